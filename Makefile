@@ -1,0 +1,36 @@
+# nilnotchkit
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+# run from the checkout, so that a planted patch in a copy of the project is the code that runs
+RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
+
+.PHONY: all env gds signoff signoff-primitives signoff-notch test clean
+
+all: signoff
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+env: $(VENV)/.done
+
+gds: env
+	$(RUN) -m nilnotchkit.cli build
+
+signoff: signoff-primitives signoff-notch
+
+signoff-primitives: gds
+	signoff run signoff/primitives.toml
+
+signoff-notch: gds
+	signoff run signoff/notch.toml
+
+test: env
+	$(RUN) -m pytest -q
+
+clean:
+	rm -rf build spec

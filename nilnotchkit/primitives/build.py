@@ -1,0 +1,26 @@
+"""Primitive layouts and netlists"""
+
+from pathlib import Path
+
+from nilnotchkit.primitives import netlist, params
+from nilnotchkit.primitives.diffpair import draw_pair
+from nilnotchkit.primitives.guardring import draw_ring_cell
+
+
+def build(root, design=params.DESIGN):
+    root = Path(root)
+    gds = root / "build" / "gds"
+    netlists = root / "build" / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    pairs, rings = params.load(design)
+
+    # layouts and schematics come from the same parameters by separate writers
+    for pair in pairs:
+        print(f"drawing {pair.name}", flush=True)
+        draw_pair(pair).write(gds / f"{pair.name}.gds")
+        (netlists / f"{pair.name}.spice").write_text(netlist.pair_netlist(pair))
+    for ring in rings:
+        print(f"drawing {ring.name}", flush=True)
+        draw_ring_cell(ring).write(gds / f"{ring.name}.gds")
+        (netlists / f"{ring.name}.spice").write_text(netlist.ring_netlist(ring))
+    return [p.name for p in pairs] + [r.name for r in rings]

@@ -1,0 +1,94 @@
+"""Common-centroid nmos pair"""
+
+from nilnotchkit.primitives import draw
+from nilnotchkit.primitives.draw import BUS_WIDTH, Canvas, bus, stub, via1, via2
+from nilnotchkit.primitives.guardring import psub_ring
+
+UNIT_GAP = 0.5
+FOOT_DEPTH = 0.6
+BUS_PITCH = 0.7
+DUMMY = "dummy"
+
+
+def pattern(units_per_half):
+    """Unit order along the row: dummies at the ends, ABBA groups between."""
+    return [DUMMY] + ["A", "B", "B", "A"] * (units_per_half // 2) + [DUMMY]
+
+
+def draw_pair(pair):
+    canvas = Canvas(pair.name)
+    width = 2 * pair.finger_w
+
+    # place the row of two-finger units
+    units = []
+    x = 0.0
+    for kind in pattern(pair.units_per_half):
+        device = canvas.nmos(width, pair.l, 2, x, 0.0)
+        units.append((kind, device))
+        x = draw.snap(device.right + UNIT_GAP)
+
+    straps = [device.gate_strap() for _, device in units]
+    strap_top = max(s[3] for s in straps)
+    strap_middle = (straps[0][1] + straps[0][3]) / 2
+
+    # bus heights: gates above the row, sources and drains below
+    gate_bus = {"A": strap_top + 0.6, "B": strap_top + 0.6 + BUS_PITCH}
+    foot_via = -FOOT_DEPTH + draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    source_bus = foot_via - BUS_PITCH
+    drain_bus = {"A": source_bus - BUS_PITCH, "B": source_bus - 2 * BUS_PITCH}
+    gate_end = gate_bus["B"] + BUS_WIDTH / 2
+    drain_end = drain_bus["B"] - BUS_WIDTH / 2
+
+    active = [(kind, device) for kind, device in units if kind != DUMMY]
+    for kind, device in active:
+        source_left, drain, source_right = device.columns
+
+        # gate: strap, Via1, stub to the upper bus, Via2 on its own half's bus
+        via1(canvas, device.centre, strap_middle)
+        stub(canvas, device.centre, strap_middle, gate_end)
+        via2(canvas, device.centre, gate_bus[kind])
+
+        # drain and sources: foot, Via1, stub down to the buses
+        for column in (source_left, drain, source_right):
+            device.column_foot(column, FOOT_DEPTH)
+            via1(canvas, column, foot_via)
+        stub(canvas, drain, foot_via, drain_end)
+        via2(canvas, drain, drain_bus[kind])
+        for column in (source_left, source_right):
+            stub(canvas, column, foot_via, source_bus - BUS_WIDTH / 2)
+            via2(canvas, column, source_bus)
+
+    first = active[0][1].columns[0] - 0.3
+    last = active[-1][1].columns[-1] + 0.3
+    for y in (gate_bus["A"], gate_bus["B"], source_bus, drain_bus["A"], drain_bus["B"]):
+        bus(canvas, y, first, last)
+
+    # dummies: every terminal on Metal1, tied to the ring below
+    dummies = [device for kind, device in units if kind == DUMMY]
+    tie_bottom = -FOOT_DEPTH
+    tie_top = tie_bottom + 0.25
+    for device in dummies:
+        for column in device.columns:
+            device.column_foot(column, FOOT_DEPTH)
+        canvas.box(draw.METAL1, device.columns[0] - 0.105, tie_bottom, device.columns[-1] + 0.105, tie_top)
+
+    # ring around everything drawn so far
+    content = canvas.bbox()
+    box = (content.left, content.bottom, content.right, content.top)
+    psub_ring(canvas, box, pair.ring_clearance, pair.ring_width)
+
+    # run each dummy's gate strap and foot strap out to the ring
+    for device, strap in ((units[0][1], straps[0]), (units[-1][1], straps[-1])):
+        outward = box[0] - pair.ring_clearance if device is units[0][1] else box[2] + pair.ring_clearance
+        for bottom, top in ((strap[1], strap[3]), (tie_bottom, tie_top)):
+            inner = strap[0] if device is units[0][1] else strap[2]
+            if bottom == tie_bottom:
+                inner = device.columns[0] if device is units[0][1] else device.columns[-1]
+            canvas.box(draw.METAL1, inner, bottom, outward, top)
+
+    # labels on the buses, at their middles
+    middle = (first + last) / 2
+    for text, y in (("G1", gate_bus["A"]), ("G2", gate_bus["B"]), ("S", source_bus),
+                    ("D1", drain_bus["A"]), ("D2", drain_bus["B"])):
+        canvas.label(draw.METAL3_TEXT, text, middle, y)
+    return canvas

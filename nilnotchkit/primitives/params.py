@@ -1,0 +1,153 @@
+"""Primitive parameter sets"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DESIGN = Path(__file__).resolve().parents[2] / "design" / "primitives.toml"
+
+# limits of sg13_lv_nmos and of the kit's PCell (um)
+MIN_WIDTH = 0.15
+MIN_LENGTH = 0.13
+CONTACT_WIDTH = 0.30
+FINGER_GRID = 0.01
+DRAWING_GRID = 0.005
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    name: str
+    finger_w: float
+    l: float
+    units_per_half: int
+    ring_width: float
+    ring_clearance: float
+    role: str
+
+    @property
+    def fingers_per_half(self):
+        return 2 * self.units_per_half
+
+    @property
+    def half_area(self):
+        return self.finger_w * self.l * self.fingers_per_half
+
+
+@dataclass(frozen=True)
+class Ring:
+    name: str
+    device_w: float
+    device_l: float
+    ring_width: float
+    ring_clearance: float
+
+
+def _number(entry, key, name):
+    if key not in entry:
+        raise ParameterError(f"{name}: '{key}' is missing")
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name}: {key} = {value!r} is not a number")
+    if value <= 0:
+        raise ParameterError(f"{name}: {key} = {value} must be above zero")
+    return float(value)
+
+
+def _count(entry, key, name):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name}: {key} = {value!r} is not a whole number")
+    if value <= 0:
+        raise ParameterError(f"{name}: {key} = {value} must be above zero")
+    return value
+
+
+def _on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def check_finger(width, name, key="finger_w_um"):
+    """Refuse a finger width that the PCell would draw without contacts."""
+    if width < MIN_WIDTH - 1e-9:
+        raise ParameterError(f"{name}: {key} = {width} is below the kit's {MIN_WIDTH} um")
+    if not _on_grid(width, DRAWING_GRID):
+        raise ParameterError(f"{name}: {key} = {width} is off the {DRAWING_GRID} um drawing grid")
+    if width < CONTACT_WIDTH - 1e-9 and not _on_grid(width, FINGER_GRID):
+        raise ParameterError(
+            f"{name}: {key} = {width} is under {CONTACT_WIDTH} um and off the {FINGER_GRID * 1000:.0f} nm "
+            f"grid, where the nmos PCell draws no contacts")
+    return width
+
+
+def check_length(length, name, key="l_um"):
+    if length < MIN_LENGTH - 1e-9:
+        raise ParameterError(f"{name}: {key} = {length} is below the kit's {MIN_LENGTH} um")
+    if not _on_grid(length, DRAWING_GRID):
+        raise ParameterError(f"{name}: {key} = {length} is off the {DRAWING_GRID} um drawing grid")
+    return length
+
+
+def check_ring(width, clearance, name):
+    if width < CONTACT_WIDTH - 1e-9:
+        raise ParameterError(f"{name}: ring_width_um = {width} is under {CONTACT_WIDTH} um, too narrow for a contact")
+    for key, value in (("ring_width_um", width), ("ring_clearance_um", clearance)):
+        if not _on_grid(value, DRAWING_GRID):
+            raise ParameterError(f"{name}: {key} = {value} is off the {DRAWING_GRID} um drawing grid")
+
+
+def diffpair(entry):
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise ParameterError(f"a diffpair entry has no name: {entry!r}")
+    pair = DiffPair(
+        name=name,
+        finger_w=check_finger(_number(entry, "finger_w_um", name), name),
+        l=check_length(_number(entry, "l_um", name), name),
+        units_per_half=_count(entry, "units_per_half", name),
+        ring_width=_number(entry, "ring_width_um", name),
+        ring_clearance=_number(entry, "ring_clearance_um", name),
+        role=str(entry.get("role", "")),
+    )
+    # ABBA needs an even number of units in each half
+    if pair.units_per_half % 2:
+        raise ParameterError(f"{name}: units_per_half = {pair.units_per_half} must be even for a common centroid")
+    check_ring(pair.ring_width, pair.ring_clearance, name)
+    return pair
+
+
+def ring(entry):
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise ParameterError(f"a ring_psub entry has no name: {entry!r}")
+    item = Ring(
+        name=name,
+        device_w=check_finger(_number(entry, "device_w_um", name), name, "device_w_um"),
+        device_l=check_length(_number(entry, "device_l_um", name), name, "device_l_um"),
+        ring_width=_number(entry, "ring_width_um", name),
+        ring_clearance=_number(entry, "ring_clearance_um", name),
+    )
+    check_ring(item.ring_width, item.ring_clearance, name)
+    return item
+
+
+def load(path=DESIGN):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"the parameter file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path} can't be read: {error}") from error
+    pairs = [diffpair(e) for e in data.get("diffpair", [])]
+    rings = [ring(e) for e in data.get("ring_psub", [])]
+    if not pairs or not rings:
+        raise ParameterError(f"{path} must hold [[diffpair]] and [[ring_psub]] entries")
+    names = [p.name for p in pairs] + [r.name for r in rings]
+    if len(set(names)) != len(names):
+        raise ParameterError(f"{path} repeats a cell name: {names}")
+    return pairs, rings

@@ -1,0 +1,90 @@
+"""ngspice runs and their logs"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from nilnotchkit import kit
+
+TIMEOUT_S = 600
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def model_header(corner="tt", mismatch=False, temp=27, name=kit.KIT):
+    """The model and temperature lines of a deck, for the kit's MOS models."""
+    models = kit.model_dir(name)
+    section = f"mos_{corner}" + ("_mismatch" if mismatch else "")
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} {section}",
+        f".temp {temp}",
+    ])
+
+
+def spiceinit(name=kit.KIT):
+    osdi = kit.kit_root(name) / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{osdi / f}'" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    for path in (osdi / "psp103.osdi",):
+        if not path.is_file():
+            raise SimError(f"the kit's compiled model {path} is missing")
+    return "\n".join(["set ngbehavior=hsa", *lines, ""])
+
+
+def run(deck, folder, timeout=TIMEOUT_S):
+    """Run one deck in batch mode in its own folder and return the log's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck)
+    log = folder / "run.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"ngspice did not finish within {timeout} s in {folder}") from error
+    log.write_bytes(result.stdout)
+    if result.returncode != 0:
+        raise SimError(f"ngspice exited with {result.returncode}; see {log}")
+    return log
+
+
+def read_figures(log, names):
+    """Read 'name = number' lines from an ngspice log.
+
+    Every name asked for must be there exactly once with a finite number, and the log
+    must hold no error line.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise SimError(f"the log {log} is missing")
+    found = {}
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if _ERROR.match(line):
+            raise SimError(f"{log}:{number}: ngspice reported: {line.strip()}")
+        match = _FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        key, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimError(f"{log}:{number}: {key} has no number: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise SimError(f"{log}:{number}: {key} is {text}")
+        if key in found:
+            raise SimError(f"{log}:{number}: {key} is printed twice")
+        found[key] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimError(f"{log}: no value for {', '.join(missing)}")
+    return found
