@@ -1,31 +1,33 @@
 * pair offset: input offset of the three common-centroid nmos pairs
 *
 * Each pair runs from its own ideal tail source with both drains held at the same
-* voltage. The input offset is the gate voltage difference G1 - G2 at which the two
-* drain currents are equal, found on one DC sweep of G1 shared by the three pairs.
+* voltage, a PMOS load's Vsg below the supply. The input offset is the gate voltage
+* difference G1 - G2 at which the two drain currents are equal, found on one DC sweep
+* of G1 shared by the three pairs.
 
 .param vcm = 0.65
-.param vdrain = 0.9
+.param vload = 0.45
 
-* gates, shared
+* supply and gates, shared
+Vdd vdd 0 dc {vdd}
 Vg1 g1 0 dc {vcm}
 Vg2 g2 0 dc {vcm}
 
 * pair_bias, 10 uA tail
-Vd1b db1 0 dc {vdrain}
-Vd2b db2 0 dc {vdrain}
+Vd1b vdd db1 dc {vload}
+Vd2b vdd db2 dc {vload}
 Itailb sb 0 dc 10u
 Xbias db1 db2 g1 g2 sb 0 pair_bias
 
 * pair_cmfb, 10 uA tail
-Vd1c dc1 0 dc {vdrain}
-Vd2c dc2 0 dc {vdrain}
+Vd1c vdd dc1 dc {vload}
+Vd2c vdd dc2 dc {vload}
 Itailc sc 0 dc 10u
 Xcmfb dc1 dc2 g1 g2 sc 0 pair_cmfb
 
 * pair_ota, 40 uA tail
-Vd1o do1 0 dc {vdrain}
-Vd2o do2 0 dc {vdrain}
+Vd1o vdd do1 dc {vload}
+Vd2o vdd do2 dc {vload}
 Itailo so 0 dc 40u
 Xota do1 do2 g1 g2 so 0 pair_ota
 

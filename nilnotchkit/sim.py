@@ -11,7 +11,8 @@ from nilnotchkit import kit
 TIMEOUT_S = 600
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# ngspice drops a bad netlist line with only a warning and then runs on without it
+_ERROR = re.compile(r"^\s*(error|fatal)\b|not a valid .* line|\bignored!|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class SimError(RuntimeError):
@@ -69,7 +70,7 @@ def read_figures(log, names):
         raise SimError(f"the log {log} is missing")
     found = {}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
-        if _ERROR.match(line):
+        if _ERROR.search(line):
             raise SimError(f"{log}:{number}: ngspice reported: {line.strip()}")
         match = _FIGURE.match(line)
         if not match or match.group(1) not in names:

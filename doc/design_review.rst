@@ -1,0 +1,226 @@
+Design review
+=============
+
+The band-notch biquad (``notch``) and its two-stage Miller OTA (``ota``) were read
+against the specification twice before either block was built. The tables below take
+each finding to its fix and to the row, bench or run that will show that the fix holds.
+Only the project skeleton and the first primitives exist so far, so most tests belong to
+a later build step. Such a row names the step in the plan (nilnotchkit architecture,
+section 4) and its open key in signoff/pending, where you can follow it until it closes.
+
+First design review
+-------------------
+
+The first design review gives eleven findings. It grades a finding high where a binding
+row or the flow would fail, and medium where a check would pass something it should
+catch.
+
+.. list-table:: Findings of the first design review
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1 Depth passes without a notch
+     - With R2 crossed instead of R3 the zeros are real, and the response is only
+       14.2 dB below DC at 10 MHz. The OTAs' roll-off still puts the sweep's minimum
+       27.7 dB down at tt, so a plain minimum passes the depth row.
+     - high
+     - Depth is the DC gain over the local minimum inside a fixed 5 to 20 MHz window.
+       The measure fails when the minimum sits on a window edge or is less than 6 dB
+       below both edge values. The R2-crossed netlist is kept in tests/cases as an
+       input that must fail.
+     - Step 4, notch bench, on rows depth and depth_mc (``notch:spec:depth``,
+       ``notch:spec:depth_mc``, ``bench:notch``). The R2-crossed case is added with
+       that bench.
+   * - DR2 The optimiser holds only small-signal rows
+     - DR and depth still hold with a 15 to 20 MHz gain-bandwidth and starved output
+       stages, so the search drives the second stages to their lower bound. The kept
+       point then distorts (about -44 dB for OA1 at 20 MHz), and an unstable loop still
+       returns finite .ac and .noise figures.
+     - high
+     - Each trial also holds THD at 1 MHz and 3 MHz at ss_cold (at most -53 dB), DM
+       and CM phase margins of at least 50 degrees, and a class-A floor of twice the
+       peak load current that the engine computes for its y1 and y2.
+     - Step 2, optimiser (``optimiser:search``). The kept point then meets row thd and
+       the loops bench in Step 4 (``notch:spec:thd``, ``bench:loops``).
+   * - DR3 The OTA input common mode is pinned at Vocm
+     - C1 and CB block DC, so OA2's inputs sit at Vocm, and OA1's do too for an input
+       at Vocm. At ss_cold and 1.08 V an NMOS pair needs about 0.6 V and the outputs
+       allow at most 0.73 V, so a VDD/2 reference (0.54 V) collapses gain and
+       gain-bandwidth.
+     - high
+     - The plan states the input common mode of both OTAs and chooses the pair type
+       (NMOS) and the Vocm ratio from that window. The INP/INN common mode is a stated
+       bench condition.
+     - Step 4, ota bench, which prints the saturation margin (Vds - Vdsat) of each
+       device at each corner (``blocks:ota``). Rows thd and depth bind the result at
+       ss_cold (``notch:spec:thd``, ``notch:spec:depth``).
+   * - DR4 The DR budget was split at 27 C
+     - Resistor-only DR at 10 kOhm is 72.1 dB at tt but 70.4 dB at ff_hot and
+       rhigh_clow_hot. Spending 3 dB on impedance scaling and 3 dB on OTA noise then
+       leaves 64.4 dB at the worst corner.
+     - high
+     - The budget is set at the worst corner, which leaves 4.4 dB for OTA noise and a
+       higher impedance level. OA1's noise budget includes 1/f noise from 1 kHz and
+       its gain of about 2.1 to the filter input.
+     - Step 1, noise equations (7) and (8) against ngspice .noise (``scaling:noise``,
+       ``proof:noise``). Step 4, noise bench on row dr at all corners
+       (``notch:spec:dr``, ``bench:noise``).
+   * - DR5 The kept point sits on the DR boundary of another netlist
+     - The search stops at 66.0 dB on a schematic with continuous y1 and y2. Whole
+       units and wiring parasitics cost some tenths of a dB, so row dr fails once the
+       block is laid out.
+     - high
+     - The search evaluates quantised values and holds DR 1.5 dB and depth 5 dB above
+       their limits until the first extracted notch measures the difference. Once a
+       layout exists, the kept point is re-run on the extracted netlist at all seven
+       corners before design/notch.toml changes.
+     - Step 2, optimiser (``optimiser:search``). Step 5, extraction and
+       re-simulation (``views:extracted``) on rows dr and depth (``notch:spec:dr``,
+       ``notch:spec:depth``).
+   * - DR6 THD at 1 MHz cannot catch a halved CA
+     - Below f0, Vo1 written in terms of Vin and Vout does not contain CA. Halving CA moves OA1's swing at
+       1 MHz from 0.774 to 0.767 of its peak and THD by 1 to 2 dB, so row thd passes
+       unless the design sits within a dB of its bound.
+     - medium
+     - Row thd_peak in signoff/notch.toml holds THD at most -50 dB for a full-scale
+       3 MHz input, where halving CA raises OA1's swing from 0.98 to 1.29 of its
+       designed peak. The fault keeps its entry on spec:thd, with the expected miss
+       listed, and gains a second entry on spec:thd_peak.
+     - Step 4, THD bench (``notch:spec:thd_peak``, ``bench:thd``). The fault entries
+       are added with that bench (``fault:ca_halved_thd``).
+   * - DR7 Power-down leaves the bias start-up running
+     - PD high forces the bias generator off, which is the zero-current state that its
+       start-up circuit detects. It then injects into a node that PD clamps, and a
+       10 uA start-up branch misses the 1 uA row tenfold.
+     - high
+     - PD also disables the start-up sense branch and its injection device. The
+       powerdown bench asserts PD from power-up and after a full enable, and prints
+       both currents.
+     - Step 4, powerdown bench on row ipd (``notch:spec:ipd``).
+   * - DR8 The enable bench passes a dead bias
+     - When the bias generator fails to start, the outputs sit at a rail from t = 0
+       and count as settled at once, so t_enable reads 0 us and passes.
+     - high
+     - The final value is taken from a PD-low operating point of the same deck (about
+       -0.363 V differential at tt). The settle time is the last exit from the 1 %
+       band and the 10 mV CM band after the PD edge. The measure fails when the
+       transient's final value differs from that operating point or the time is not
+       positive. The supply bench prints the bias generator's current.
+     - Step 4, enable bench (``notch:spec:t_enable``, ``bench:enable``) and supply
+       bench (``notch:spec:idd``).
+   * - DR9 A failed candidate stops or fools the optimiser
+     - A run that does not converge returns no figure. Read as zero current it wins
+       the search, and raised as an error it ends a long study. A candidate with the
+       wrong sign of DC gain still shows a low current and a deep notch.
+     - medium
+     - Such a trial is told to Optuna as failed, logged with its reason and counted in
+       the study report. Each trial also holds the DC gain within 1 dB of the linear
+       model, with its sign, at all corners.
+     - Step 2, optimiser and its study report (``optimiser:search``).
+   * - DR10 The search and the full benches do not fit CI
+     - 100 trials of 7 corners with three analyses each come to about 2,100
+       transistor-level runs, about 35 minutes on 2 cores before any sign-off. The
+       notch sign-off adds 86 bench runs, 14 of them transients on the extracted
+       netlist.
+     - high
+     - The search runs outside CI as ``make optimise``, and design/notch.toml names the
+       study that made it. CI re-runs the committed point once at tt in a fresh
+       process and compares its figures. The THD and enable decks have fixed settling
+       times and period counts.
+     - Each CI run prints the minutes of each sign-off run, and the README keeps the
+       minutes of the last full run on 2 cores. The search target belongs to Step 2
+       (``optimiser:search``).
+   * - DR11 A low-current design hides the mirror fault
+     - Raising one OTA's output-stage mirror 4x adds three times that stage's current.
+       A 0.5 mA design whose output stages draw 0.3 mA reaches about 1.4 mA, which is
+       still under the 2 mA row.
+     - medium
+     - Row idd_budget in signoff/notch.toml holds the supply current at most 1.25 times
+       the design point's predicted worst-corner current and not above 2 mA. The fault
+       has entries on spec:idd and spec:idd_budget, and a miss on spec:idd is listed
+       with its margin. The optimiser report prints the current that the fault would
+       add to each kept candidate.
+     - Step 4, supply bench (``notch:spec:idd_budget``). The bound is tightened when
+       the design point is fixed. The fault entries are added with that bench
+       (``fault:ota_mirror_4x``).
+
+Primitives built now
+~~~~~~~~~~~~~~~~~~~~
+
+The common-centroid nmos pair with dummies and the p-substrate guard ring are drawn
+(Step 3). They belong to none of the findings above. The offset rows of the pair in
+signoff/primitives.toml hold its systematic offset after extraction and its offset sigma
+over 30 mismatch samples. The guard-ring spacing-cut fault is a ``[[fault]]`` entry with
+``fails = "drc"``, so DRC must fail on the patched ring. Both are run by
+``signoff run signoff/primitives.toml``, and this document gives no result for them.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan, filed as an issue, gives four cases. They came from reading
+the plan and the specification, and no simulation has run for them yet. The review gives
+no severity, so the grading below is the project's. It is high where a binding row or
+the block in its receiver would fail, and medium where a check would pass something it
+should catch. The rows that the fixes add are in signoff/notch.toml.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR1 The OTAs can latch with their outputs low
+     - After sleep the filter nodes are at 0 V, the PMOS loads hold the first stages
+       at VDD and the sinks hold the outputs at 0 V. When the inputs return to Vocm,
+       OA1's input reaches only about 0.31 V, below the 0.34 V threshold at ss_cold.
+       The enable bench holds the inputs at Vocm in sleep and does not ramp VDD with PD
+       low, so it misses both.
+     - high
+     - The CMFB or a start-up clamp must recover from outputs at either rail. Rows
+       t_enable_sleep and t_enable_ramp hold the 2 us settling at all corners, with
+       the inputs rising from 0 V after sleep and with VDD ramping while PD is low.
+     - Step 4, enable bench (``notch:spec:t_enable_sleep``,
+       ``notch:spec:t_enable_ramp``, ``bench:enable``).
+   * - SR2 No output load is defined
+     - The load budget counts only R2, R4 and CB (42 uA peak per side). A 5 kOhm next
+       stage takes about 40 uA more at 0.2 V peak, and if it doubles the output-pole
+       capacitance a 50 degree margin falls to about 37 degrees.
+     - high
+     - signoff/notch.toml states a load of 5 kOhm and 2 pF per side to VOCM, which
+       the benches put on OUTP and OUTN. The load counts in the peak load current of
+       the class-A floor and in every optimiser trial. Row dm_pm holds the
+       DM phase margin at least 50 degrees with that load, and row dm_pm_unloaded
+       holds it without the load.
+     - Step 4, loops bench (``notch:spec:dm_pm``, ``notch:spec:dm_pm_unloaded``,
+       ``bench:loops``).
+   * - SR3 No row holds the passband of the required H(s)
+     - The DR rule raises OA2's feedback and outgoing admittances by its peak of
+       1.1015, so H(0) = G1/G2 = 0.908 (-0.84 dB) instead of 1. With 30 MHz OTAs the
+       notch is still about 31 dB deep, but 1/Q falls to about 0.79 and the response
+       near f0 rises by about 2 dB. No binding row sees it, because depth, DR, THD and
+       t_enable are referred to measured values.
+     - medium
+     - The scaling engine raises G1 and C1 by 1.1015 as well, so that the DC gain is 1
+       again. Row passband holds \|H\| within 1 dB of the required H(s) up to the
+       -3 dB edge, with frequency scaled to the measured f_notch.
+     - Step 1, scaling engine (``scaling:table1``). Step 4, notch bench
+       (``notch:spec:passband``, ``bench:notch``).
+   * - SR4 The input common mode has no pin
+     - INP and INN must be biased at Vocm, which had no pin, no stated value and is
+       off in sleep. The window at 1.08 V is 0.60 to 0.73 V. A driver biased at VDD/2 (0.54 V) with Vocm
+       at 0.61 V puts OA1's input near 0.58 V, below what the pair needs at ss_cold.
+     - high
+     - ``notch`` brings Vocm out on its VOCM pin for the driver to bias against. Rows
+       thd_cm_low and thd_cm_high hold THD at 1 MHz with the input common mode 50 mV
+       below and above VOCM. PD pulls VOCM to VSS, so it is defined in sleep, and row
+       t_enable_sleep starts from that state with the inputs at 0 V.
+     - Step 4, THD bench (``notch:spec:thd_cm_low``, ``notch:spec:thd_cm_high``,
+       ``bench:thd``).

@@ -1,0 +1,67 @@
+# nilnotchkit
+
+nilnotchkit is a library of IHP SG13G2 layout primitives and the analog blocks built from
+them. Its central block, `notch`, is a fully differential active-RC band-notch biquad,
+H(s) = (0.1s^2 + 1)/(s^2 + s + 1) with the notch at 10 MHz, that removes a blocker in a
+baseband receiver and sleeps between bursts. Its neighbour, `ota`, is the fully differential
+two-stage Miller OTA with common-mode feedback that the biquad uses twice.
+
+The primitives are drawn from the kit's SG13_dev PCells with klayout.db, and each one's
+schematic netlist is written by a separate writer from the same parameter set in
+design/primitives.toml. Neither `ota` nor `notch` is built yet.
+
+## Set-up and use
+
+On a fresh machine, from the checkout:
+
+| command | what it does |
+|---|---|
+| `make` | creates the Python environment in .venv, draws every layout and writes every netlist, then runs `signoff run` on signoff/primitives.toml and signoff/notch.toml |
+| `make test` | creates the same environment and runs the tests |
+
+`make gds` draws the layouts into build/gds and the netlists into build/netlists without
+signing off.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification over corners and mismatch. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending. |
+| PDK_ROOT with ihp-sg13g2 | the kit: SG13_dev PCells, ngspice models and the mismatch parameters |
+| KLayout's Python module (klayout.db) | drawing, from the environment that `make` installs |
+| ngspice | the benches, and the project's own Monte Carlo in the tests |
+| Magic and Netgen | called by `signoff` for extraction and LVS |
+
+No other kit is accepted. A kit name other than ihp-sg13g2, a missing PDK_ROOT or a missing
+kit folder stops the build with a message that names what is missing.
+
+## Primitives
+
+| cell | contents | ports |
+|---|---|---|
+| pair_bias, pair_cmfb, pair_ota | common-centroid nmos pair (ABBA two-finger units, a dummy unit at each end) inside a p-substrate ring | D1 D2 G1 G2 S B |
+| ring_psub_s, ring_psub_m, ring_psub_l | closed ptap ring around one small nmos | D G S B |
+
+The pairs' gates, drains and sources are routed identically for both halves: Metal2 stubs
+from every unit to Metal3 buses, gates above the row and drains and sources below it. Port
+labels sit on the buses, and B on the ring.
+
+The offset bench (benches/pair_offset.sp) prints each pair's systematic input offset on the
+extracted netlist and its offset sigma over 30 fixed-seed mismatch samples. The limit of
+each row and its derivation from the notch's error budget are written beside the row in
+signoff/primitives.toml.
+
+## Open items
+
+signoff/pending lists every row, cell, bench, view and fault of the specification that is
+not met or not built yet. CI prints it after both sign-off runs. doc/design_review.rst takes
+each design review finding to the test or run that covers it.
+
+## Run times
+
+Minutes measured by `.ci/run` on a clean clone:
+
+| step | runs | time |
+|---|---|---|
+| signoff run signoff/primitives.toml | 6 cells, 1 bench (3 corners and 30 samples), 1 fault | to be filled from the CI run |
+| signoff run signoff/notch.toml | no cell built yet | to be filled from the CI run |
