@@ -30,12 +30,12 @@ def model_header(corner="tt", mismatch=False, temp=27, name=kit.KIT):
 
 
 def spiceinit(name=kit.KIT):
-    osdi = kit.kit_root(name) / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi '{osdi / f}'" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    for path in (osdi / "psp103.osdi",):
+    folder = kit.kit_root(name) / "libs.tech" / "ngspice" / "osdi"
+    paths = [folder / f for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    for path in paths:
         if not path.is_file():
             raise SimError(f"the kit's compiled model {path} is missing")
-    return "\n".join(["set ngbehavior=hsa", *lines, ""])
+    return "\n".join([f"osdi '{path}'" for path in paths] + [""])
 
 
 def run(deck, folder, timeout=TIMEOUT_S):

@@ -78,13 +78,11 @@ def draw_pair(pair):
     psub_ring(canvas, box, pair.ring_clearance, pair.ring_width)
 
     # run each dummy's gate strap and foot strap out to the ring
-    for device, strap in ((units[0][1], straps[0]), (units[-1][1], straps[-1])):
-        outward = box[0] - pair.ring_clearance if device is units[0][1] else box[2] + pair.ring_clearance
-        for bottom, top in ((strap[1], strap[3]), (tie_bottom, tie_top)):
-            inner = strap[0] if device is units[0][1] else strap[2]
-            if bottom == tie_bottom:
-                inner = device.columns[0] if device is units[0][1] else device.columns[-1]
-            canvas.box(draw.METAL1, inner, bottom, outward, top)
+    ends = ((units[0][1], straps[0], box[0] - pair.ring_clearance),
+            (units[-1][1], straps[-1], box[2] + pair.ring_clearance))
+    for device, strap, edge in ends:
+        canvas.box(draw.METAL1, edge, strap[1], device.centre, strap[3])
+        canvas.box(draw.METAL1, edge, tie_bottom, device.centre, tie_top)
 
     # labels on the buses, at their middles
     middle = (first + last) / 2

@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "pair_offset.sp"
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 
-# the gm/Id of the offset bench's pairs lies between 10 and 25 /V, so Id/gm is at most 0.1 V
-ID_OVER_GM_V = 0.1
+# Id/gm of the offset bench's pairs: an ngspice operating point at tt gives gm/Id of
+# 19 to 22 /V for the three pairs
+ID_OVER_GM_V = 0.05
 
 
 def pelgrom_parameters(name=kit.KIT):
