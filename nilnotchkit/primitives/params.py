@@ -100,10 +100,15 @@ def check_ring(width, clearance, name):
             raise ParameterError(f"{name}: {key} = {value} is off the {DRAWING_GRID} um drawing grid")
 
 
-def diffpair(entry):
+def _name(entry, kind):
     name = entry.get("name")
     if not isinstance(name, str) or not name:
-        raise ParameterError(f"a diffpair entry has no name: {entry!r}")
+        raise ParameterError(f"a {kind} entry has no name: {entry!r}")
+    return name
+
+
+def diffpair(entry):
+    name = _name(entry, "diffpair")
     pair = DiffPair(
         name=name,
         finger_w=check_finger(_number(entry, "finger_w_um", name), name),
@@ -121,9 +126,7 @@ def diffpair(entry):
 
 
 def ring(entry):
-    name = entry.get("name")
-    if not isinstance(name, str) or not name:
-        raise ParameterError(f"a ring_psub entry has no name: {entry!r}")
+    name = _name(entry, "ring_psub")
     item = Ring(
         name=name,
         device_w=check_finger(_number(entry, "device_w_um", name), name, "device_w_um"),
