@@ -35,7 +35,9 @@ def spiceinit(name=kit.KIT):
     for path in paths:
         if not path.is_file():
             raise SimError(f"the kit's compiled model {path} is missing")
-    return "\n".join([f"osdi '{path}'" for path in paths] + [""])
+    # ngspice starts two OpenMP threads unless told otherwise, and the spare one spins,
+    # which slows every run tenfold once parallel runs fill the cores
+    return "\n".join(["set num_threads=1"] + [f"osdi '{path}'" for path in paths] + [""])
 
 
 def run(deck, folder, timeout=TIMEOUT_S):

@@ -104,3 +104,7 @@ def test_run_refuses_ignored_instance(tmp_path, pdk_root):
     print("running a deck with a malformed resistor line")
     with pytest.raises(sim.SimError):
         run_and_read(DIVIDER.format(top="", tail=""), tmp_path, ["vout_mv"])
+
+
+def test_runs_keep_to_one_thread(pdk_root):
+    assert "set num_threads=1" in sim.spiceinit().splitlines()
