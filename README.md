@@ -51,6 +51,22 @@ extracted netlist and its offset sigma over 30 fixed-seed mismatch samples. The 
 each row and its derivation from the notch's error budget are written beside the row in
 signoff/primitives.toml.
 
+### Offset
+
+| pair | half (fingers x W/L) | Pelgrom sigma | sigma, 30 samples, extracted | sigma limit | systematic, extracted | systematic limit |
+|---|---|---|---|---|---|---|
+| pair_bias | 4 x 1.5/1.0 um | 2.26 mV | 2.53 mV | 3.3 mV | 2.4 uV | 330 uV |
+| pair_cmfb | 4 x 1.25/0.5 um | 3.50 mV | 2.67 mV | 4.3 mV | 1.7 uV | 430 uV |
+| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.93 mV | 1.3 mV | 4.9 uV | 130 uV |
+
+The Pelgrom column uses A_VT = 3.9 mV um and A_beta = 0.5 % um from the kit's
+sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
+signoff/primitives.toml` on 2 cores (above). The systematic figure is the largest of the
+three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo of the schematics
+(seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the Pelgrom figure.
+That run gives 1.20 mV, a ratio of 1.37, which lies inside the 99.9 % spread of a
+30-sample estimate.
+
 ## Open items
 
 signoff/pending lists every row, cell, bench, view and fault of the specification that is
@@ -59,9 +75,11 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Minutes measured by `.ci/run` on a clean clone:
+Measured by `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
 
 | step | runs | time |
 |---|---|---|
-| signoff run signoff/primitives.toml | 6 cells, 1 bench (3 corners and 30 samples), 1 fault | to be filled from the CI run |
-| signoff run signoff/notch.toml | no cell built yet | to be filled from the CI run |
+| `make test` | 105 tests, one 30-sample Monte Carlo of the pairs | 10 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 46 s |
+| `signoff run signoff/notch.toml` | no cell built yet | 1 s |
+| the whole of `.ci/run` | including the Python environment | 1 min 19 s |
