@@ -57,7 +57,7 @@ signoff/primitives.toml.
 |---|---|---|---|---|---|---|
 | pair_bias | 4 x 1.5/1.0 um | 2.26 mV | 2.53 mV | 3.3 mV | 2.4 uV | 330 uV |
 | pair_cmfb | 4 x 1.25/0.5 um | 3.50 mV | 2.67 mV | 4.3 mV | 1.7 uV | 430 uV |
-| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.93 mV | 1.3 mV | 4.9 uV | 130 uV |
+| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.93 mV | 1.2 mV | 4.9 uV | 120 uV |
 
 The Pelgrom column uses A_VT = 3.9 mV um and A_beta = 0.5 % um from the kit's
 sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
