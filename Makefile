@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds signoff signoff-primitives signoff-notch test clean
+.PHONY: all env gds study doc signoff signoff-primitives signoff-notch test clean
 
 all: signoff
 
@@ -21,12 +21,19 @@ env: $(VENV)/.done
 gds: env
 	$(RUN) -m nilnotchkit.cli build
 
+# the scaling study into build/doc, which signoff compares with the committed page
+study: env
+	$(RUN) -m nilnotchkit.cli scaling --doc build/doc/scaling.md
+
+doc: env
+	$(RUN) -m nilnotchkit.cli scaling --doc doc/scaling.md
+
 signoff: signoff-primitives signoff-notch
 
 signoff-primitives: gds
 	signoff run signoff/primitives.toml
 
-signoff-notch: gds
+signoff-notch: gds study
 	signoff run signoff/notch.toml
 
 test: env

@@ -4,8 +4,8 @@ Design review
 The band-notch biquad (``notch``) and its two-stage Miller OTA (``ota``) were read
 against the specification twice before either block was built. The tables below take
 each finding to its fix and to the row, bench or run that will show that the fix holds.
-Only the project skeleton and the first primitives exist so far, so most tests belong to
-a later build step. Such a row names the step in the plan (nilnotchkit architecture,
+The project skeleton, the first primitives and the first half of the scaling engine exist
+so far, so most tests belong to a later build step. Such a row names the step in the plan (nilnotchkit architecture,
 section 4) and its open key in signoff/pending, where you can follow it until it closes.
 
 First design review
@@ -33,7 +33,11 @@ catch.
        The measure fails when the minimum sits on a window edge or is less than 6 dB
        below both edge values. The R2-crossed netlist is kept in tests/cases as an
        input that must fail.
-     - Step 4, notch bench, on rows depth and depth_mc (``notch:spec:depth``,
+     - Step 1: the scaling engine prints f_notch of the drawn unit counts at the seven
+       corners from the kit's rppd and cap_cmim models (8.12 to 12.12 MHz in
+       doc/scaling.md, from ``make doc``), and ``test_window_holds_the_corner_spread`` in
+       tests/test_scaling.py holds the notch a factor 1.5 inside each edge of the
+       window. Step 4, notch bench, on rows depth and depth_mc (``notch:spec:depth``,
        ``notch:spec:depth_mc``, ``bench:notch``). The R2-crossed case is added with
        that bench.
    * - DR2 The optimiser holds only small-signal rows
@@ -45,8 +49,12 @@ catch.
      - Each trial also holds THD at 1 MHz and 3 MHz at ss_cold (at most -53 dB), DM
        and CM phase margins of at least 50 degrees, and a class-A floor of twice the
        peak load current that the engine computes for its y1 and y2.
-     - Step 2, optimiser (``optimiser:search``). The kept point then meets row thd and
-       the loops bench in Step 4 (``notch:spec:thd``, ``bench:loops``).
+     - Step 1: the engine prints each OTA's peak output current per side over DC to
+       20 MHz (i_peak_oa1_ua, and i_peak_oa2_ua with the stated load).
+       ``test_output_currents_at_1mhz_by_hand`` in tests/test_scaling.py holds them
+       against a hand calculation at 1 MHz. Step 2, optimiser (``optimiser:search``).
+       The kept point then meets row thd and the loops bench in Step 4
+       (``notch:spec:thd``, ``bench:loops``).
    * - DR3 The OTA input common mode is pinned at Vocm
      - C1 and CB block DC, so OA2's inputs sit at Vocm, and OA1's do too for an input
        at Vocm. At ss_cold and 1.08 V an NMOS pair needs about 0.6 V and the outputs
@@ -91,8 +99,12 @@ catch.
        3 MHz input, where halving CA raises OA1's swing from 0.98 to 1.29 of its
        designed peak. The fault keeps its entry on spec:thd, with the expected miss
        listed, and gains a second entry on spec:thd_peak.
-     - Step 4, THD bench (``notch:spec:thd_peak``, ``bench:thd``). The fault entries
-       are added with that bench (``fault:ca_halved_thd``).
+     - Step 1: the engine prints each OTA's swing at 1 MHz and 3 MHz as a share of its
+       designed peak, with CA as designed and halved. ``test_swing_shares_against_hand``
+       and ``test_swing_shares_of_the_design_review`` in tests/test_scaling.py hold the
+       shares against a hand calculation and the figures of this finding. Step 4, THD
+       bench (``notch:spec:thd_peak``, ``bench:thd``). The fault entries are added with
+       that bench (``fault:ca_halved_thd``).
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its
        start-up circuit detects. It then injects into a node that PD clamps, and a
@@ -145,7 +157,9 @@ catch.
        has entries on spec:idd and spec:idd_budget, and a miss on spec:idd is listed
        with its margin. The optimiser report prints the current that the fault would
        add to each kept candidate.
-     - Step 4, supply bench (``notch:spec:idd_budget``). The bound is tightened when
+     - Step 1: the output-stage currents start from the engine's peak load currents,
+       held against a hand calculation by ``test_output_currents_at_1mhz_by_hand``.
+       Step 4, supply bench (``notch:spec:idd_budget``). The bound is tightened when
        the design point is fixed. The fault entries are added with that bench
        (``fault:ota_mirror_4x``).
 
@@ -211,7 +225,9 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
      - The scaling engine raises G1 and C1 by 1.1015 as well, so that the DC gain is 1
        again. Row passband holds \|H\| within 1 dB of the required H(s) up to the
        -3 dB edge, with frequency scaled to the measured f_notch.
-     - Step 1, scaling engine (``scaling:table1``). Step 4, notch bench
+     - Step 1: the scaling engine's design values raise G1 and C1 again, and
+       ``test_design_keeps_unity_dc_gain_and_equal_peaks`` in tests/test_scaling.py
+       holds H(0) at -1 with both OTAs peaking at 1.1015. Step 4, notch bench
        (``notch:spec:passband``, ``bench:notch``).
    * - SR4 The input common mode has no pin
      - INP and INN must be biased at Vocm, which had no pin, no stated value and is
@@ -224,3 +240,63 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
        t_enable_sleep starts from that state with the inputs at 0 V.
      - Step 4, THD bench (``notch:spec:thd_cm_low``, ``notch:spec:thd_cm_high``,
        ``bench:thd``).
+
+Second round of the design review
+---------------------------------
+
+The second round of the design review read the plan after it gained the VOCM port, the
+stated load, the shared bias cell and the wake-up rule. Its grading is the same as the
+first round's.
+
+.. list-table:: Findings of the second round
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12 The output load drags the CMFB's own reference
+     - Two 5 kOhm loads returned to VOCM put 2.5 kOhm on a divider node of about
+       30 kOhm, so VOCM follows the output common mode and the CM loop gain falls about
+       twelvefold.
+     - high
+     - The bench load returns to a unity-gain copy of VOCM. The CMFB reference is an
+       internal node, and the VOCM port serves high-impedance inputs only.
+     - Step 2 (a) and (b), every notch bench and the loops bench
+       (``blocks:ota``, ``blocks:notch``, ``bench:loops``).
+   * - DR13 No probe can be placed inside the extracted notch
+     - In the extracted notch CMO and CMC are one net, and each OTA output is one net
+       with its feedback network, so a loops bench on cell notch can break neither loop.
+     - high
+     - The loops bench runs on cell ota with two instances in the biquad's network and
+       Tian's probe at each OTA output and between CMO and CMC.
+     - Step 2 (a), loops bench (``bench:loops``, ``notch:spec:dm_pm``). The loops
+       bench in signoff/notch.toml still names cell notch until that step.
+   * - DR14 The OTA's port list has no bias port
+     - An OTA fed by the shared bias cell has an eleventh pin that the declared ports
+       lack, so LVS fails on pins.
+     - high
+     - The ota ports gain IBIAS, and the bias cell is listed with a PD and start-up
+       bench.
+     - Step 2 (a) (``blocks:ota``). The ports in signoff/notch.toml change with that
+       step.
+   * - DR15 The OTAs cannot lift their outputs from the sleep state
+     - With the outputs at 0 V both NMOS pairs are off and the PMOS drivers are off,
+       and sinks can only pull down, so without the load the block stays at 0 V.
+     - high
+     - A pull-up under CM control that works with both pairs off, a CM sense whose
+       range reaches 0 V, or a short precharge after the PD edge. The enable rows also
+       run without the load.
+     - Step 2 (a), wake-up bench case, and Step 4, enable bench
+       (``notch:spec:t_enable_sleep``, ``bench:enable``).
+   * - DR16 THD is held only at ss_cold, but the hot 1.08 V corners are tighter
+     - A driver's Vdsat grows about 1.5 times from -40 C to 125 C, so at ss_hot the top
+       of the window falls to about 0.67 V and a point kept at ss_cold can put the
+       driver into triode at the peak.
+     - medium
+     - Every trial holds the THD constraints at ss_cold, ss_hot and rhigh_clow_hot,
+       and the window is recomputed at the hot corners.
+     - Step 2 (a), ota bench saturation margins, and Step 2 (c), optimiser
+       (``optimiser:search``).

@@ -1,10 +1,21 @@
 """nilnotchkit command line"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from nilnotchkit.kit import KIT, KitError
+
+
+def _factor(name):
+    def parse(text):
+        from nilnotchkit.scaling import engine
+        try:
+            return engine.check_factor(name, text)
+        except ValueError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+    return parse
 
 
 def main(argv=None):
@@ -13,17 +24,38 @@ def main(argv=None):
     build = commands.add_parser("build", help="draw every primitive and write its netlist")
     build.add_argument("--root", default=".", help="project root (default: here)")
     build.add_argument("--kit", default=KIT)
+    scaling = commands.add_parser("scaling", help="element values of the notch, scaled for DR and impedance")
+    scaling.add_argument("--json", action="store_true", help="print one JSON object")
+    scaling.add_argument("--doc", type=Path, help="write the scaling study, with its ngspice histogram, here")
+    scaling.add_argument("--runs", type=Path, default=Path("build/runs/scaling"),
+                         help="run folder of the histogram's ngspice run")
+    scaling.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
+    scaling.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
+    scaling.add_argument("--kit", default=KIT)
     args = parser.parse_args(argv)
 
-    from nilnotchkit import kit
+    from nilnotchkit import kit, sim
     from nilnotchkit.primitives import params
+    from nilnotchkit.scaling.network import ScalingError
     try:
         kit.kit_root(args.kit)
         if args.command == "build":
             from nilnotchkit.primitives.build import build as build_primitives
             names = build_primitives(Path(args.root))
             print(f"built {len(names)} cells: {' '.join(names)}")
-    except (KitError, params.ParameterError) as error:
+        elif args.command == "scaling":
+            from nilnotchkit.scaling import report
+            if args.doc:
+                path = report.write_doc(args.doc, args.runs / "histogram", args.y1, args.y2)
+                print(f"wrote {path}")
+            else:
+                result = report.summary(args.y1, args.y2, args.kit)
+                if args.json:
+                    print(json.dumps(result, indent=2))
+                else:
+                    for key, value in result.items():
+                        print(f"{key} = {value}")
+    except (KitError, params.ParameterError, ScalingError, sim.SimError) as error:
         print(f"nilnotchkit: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,1 @@
+"""Scaling engine of the notch biquad"""

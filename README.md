@@ -8,7 +8,8 @@ two-stage Miller OTA with common-mode feedback that the biquad uses twice.
 
 The primitives are drawn from the kit's SG13_dev PCells with klayout.db, and each one's
 schematic netlist is written by a separate writer from the same parameter set in
-design/primitives.toml. Neither `ota` nor `notch` is built yet.
+design/primitives.toml. The scaling engine turns the required H(s) into the notch's element
+values. Neither `ota` nor `notch` is built yet.
 
 ## Set-up and use
 
@@ -20,7 +21,9 @@ On a fresh machine, from the checkout:
 | `make test` | creates the same environment and runs the tests |
 
 `make gds` draws the layouts into build/gds and the netlists into build/netlists without
-signing off.
+signing off. `make doc` writes the scaling study, doc/scaling.md, and `make study` writes the
+same page into build/doc, where `signoff run signoff/notch.toml` compares it with the
+committed one.
 
 ## Tools
 
@@ -66,6 +69,40 @@ three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo of the s
 (seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the Pelgrom figure.
 That run gives 1.20 mV, a ratio of 1.37, which lies inside the 99.9 % spread of a
 30-sample estimate.
+
+## Scaling engine
+
+`nilnotchkit scaling --json [--y1 Y1 --y2 Y2]` prints the notch's element values as one JSON
+object. `make` installs the command into .venv. The engine takes the normalised biquad of the
+scaling review's design example to R = 10 kOhm with C from its equation (6), sweeps a
+full-scale sine from DC to 20 MHz with ideal OTAs, and scales OA1's swing by the DR rule
+(CA times x, R3 over x). The project keeps the required H(s), so G1 and C1 stay at their
+unscaled values and the DC gain is unity. The impedance factors then multiply every
+admittance at OA1's input (R1, R2, CA) by y1 and at OA2's (R3, R4, CB, C1) by y2.
+
+| key | meaning |
+|---|---|
+| C_pF, f0_hz, f3db_hz, f_notch_hz, q | the unit capacitor at 10 kOhm, the pole, the -3 dB edge and the notch |
+| peak_vout, peak_vo1, f_peak_vout_hz, f_peak_vo1_hz | peak swings for a unit input before scaling, and where they lie |
+| x | the DR factor applied to OA1 |
+| R1_ohm to R4_ohm, CA_pF, CB_pF, C1_pF | the design values at y1 and y2 |
+| i_peak_oa1_ua, i_peak_oa2_ua | the largest output current per side for a full-scale sine from DC to 20 MHz; OA2's includes the stated load of 5 kOhm and 2 pF |
+| i_peak_oa2_network_ua | OA2's current into R2, R4 and CB alone |
+| review_rule | the values by Table 1's own rule, with the DC gain at 1/1.1015 |
+| quantised | whole rppd and cap_cmim units, the drawn values, and the shift of f_notch and of the DC gain |
+| f_notch_corners_mhz, window_room | f_notch of the drawn units at each corner, and how far it lies inside the notch bench's 5 to 20 MHz window |
+| swing_share | each OTA's swing at 1 MHz and 3 MHz over its designed peak, with CA as designed and halved |
+
+y1 and y2 must lie from 0.25 to 4. Below 0.25 a factor costs more dynamic range than the
+resistors leave at the worst corner, and above 4 the output stages alone would draw more than
+2 mA. Anything else, zero, a negative number or one that is not a number is refused. The unit
+rppd (2 by 3.6 um, 500.2 Ohm) and the unit cap_cmim (5.74 um square, 50.34 fF) are set in
+design/primitives.toml, and their values and corner spreads are read from the kit's model
+files. R1 and R2 are drawn in two equal halves, so their counts are even.
+
+doc/scaling.md compares every value with Table 1 and says where each difference comes from.
+It also checks the peak of the sweep against the review's second method, a histogram of an
+ngspice transient of the biquad with ideal OTAs, which lives only in that study netlist.
 
 ## Open items
 
