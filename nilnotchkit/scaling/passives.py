@@ -111,14 +111,19 @@ def _product(text, name, path):
     return value
 
 
+def _spreads(path, kind, name):
+    """One .param for each of the typ, bcs and wcs sections of a corner library."""
+    text = _read(path)
+    values = {}
+    for spread in SPREADS:
+        section = _block(text, rf"\.LIB\s+{kind}_{spread}\s*\n", rf"\.ENDL\s+{kind}_{spread}\b", path)
+        values[spread] = _product(section, name, path)
+    return values
+
+
 def resistor_model(name=kit.KIT):
     models = kit.model_dir(name)
-    corners_path = models / "cornerRES.lib"
-    corners = _read(corners_path)
-    sheet = {}
-    for spread in SPREADS:
-        section = _block(corners, rf"\.LIB\s+res_{spread}\s*\n", rf"\.ENDL\s+res_{spread}\b", corners_path)
-        sheet[spread] = _product(section, "rsh_rppd", corners_path)
+    sheet = _spreads(models / "cornerRES.lib", "res", "rsh_rppd")
 
     path = models / "resistors_mod.lib"
     text = _read(path)
@@ -130,6 +135,7 @@ def resistor_model(name=kit.KIT):
     return ResistorModel(
         sheet_ohm=sheet,
         width_offset_um=float(offset.group(1)) * 1e6,
+        # r3_cmc widens the body by xw (um) once more, on top of weff
         xw_um=_assignment(model, "xw", path),
         # rzspec is the end resistance times width, in ohm m
         end_ohm_um=_assignment(device, "rzspec", path) * 1e6,
@@ -142,12 +148,7 @@ def resistor_model(name=kit.KIT):
 
 def capacitor_model(name=kit.KIT):
     models = kit.model_dir(name)
-    corners_path = models / "cornerCAP.lib"
-    corners = _read(corners_path)
-    area = {}
-    for spread in SPREADS:
-        section = _block(corners, rf"\.LIB\s+cap_{spread}\s*\n", rf"\.ENDL\s+cap_{spread}\b", corners_path)
-        area[spread] = _product(section, "cap_carea", corners_path)
+    area = _spreads(models / "cornerCAP.lib", "cap", "cap_carea")
 
     path = models / "capacitors_mod.lib"
     line = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*)\)", _read(path), re.MULTILINE | re.IGNORECASE)
@@ -173,14 +174,18 @@ def _size(entry, key, table, path):
     return float(value)
 
 
-def load_units(path=DESIGN):
+def _toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise ScalingError(f"the parameter file {path} is missing")
+        raise ScalingError(f"the {what} {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ScalingError(f"{path} can't be read: {error}") from error
+
+
+def load_units(path=DESIGN):
+    data = _toml(path, "parameter file")
     for table in ("rppd_unit", "cmim_unit"):
         if not isinstance(data.get(table), dict):
             raise ScalingError(f"{path} has no [{table}] table")
@@ -194,13 +199,7 @@ def load_units(path=DESIGN):
 
 def load_corners(path=LIMITS):
     """The corners of the locked specification, with their passive spreads."""
-    path = Path(path)
-    if not path.is_file():
-        raise ScalingError(f"the specification {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ScalingError(f"{path} can't be read: {error}") from error
+    data = _toml(path, "specification")
     corners = []
     for entry in data.get("corner", []):
         name = entry.get("name")

@@ -67,6 +67,7 @@ def summary(y1=1.0, y2=1.0, name=kit.KIT, units_path=passives.DESIGN, limits_pat
     r_unit, c_unit = passives.unit_values(units, resistor, capacitor)
     count_of = passives.counts(net, r_unit, c_unit)
     drawn = passives.built(count_of, r_unit, c_unit)
+    drawn_peaks = engine.swings(drawn)
 
     # the drawn notch at each corner of the specification
     corners = {}
@@ -99,8 +100,8 @@ def summary(y1=1.0, y2=1.0, name=kit.KIT, units_path=passives.DESIGN, limits_pat
             "f_notch_shift_pct": 100 * (f_notch(drawn) / f_notch(net) - 1),
             "dc_gain": dc_gain(drawn),
             "dc_gain_shift_db": 20 * math.log10(dc_gain(drawn) / dc_gain(net)),
-            "peak_vout": engine.swings(drawn)["peak_vout"],
-            "peak_vo1": engine.swings(drawn)["peak_vo1"],
+            "peak_vout": drawn_peaks["peak_vout"],
+            "peak_vo1": drawn_peaks["peak_vo1"],
         },
         "f_notch_corners_mhz": corners,
         "f_notch_lowest": lowest,

@@ -116,7 +116,7 @@ Measured by `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 105 tests, one 30-sample Monte Carlo of the pairs | 10 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 46 s |
-| `signoff run signoff/notch.toml` | no cell built yet | 1 s |
-| the whole of `.ci/run` | including the Python environment | 1 min 19 s |
+| `make test` | 200 tests, one 30-sample Monte Carlo of the pairs, four short ngspice runs for the scaling engine | 12 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 38 s |
+| `signoff run signoff/notch.toml` | no cell built yet, the rebuilt scaling page | 1 s |
+| the whole of `.ci/run` | including the Python environment | 1 min 8 s |
