@@ -73,8 +73,9 @@ That run gives 1.20 mV, a ratio of 1.37, which lies inside the 99.9 % spread of 
 ## Scaling engine
 
 `nilnotchkit scaling --json [--y1 Y1 --y2 Y2]` prints the notch's element values as one JSON
-object. `make` installs the command into .venv. The engine takes the normalised biquad of the
-scaling review's design example to R = 10 kOhm with C from its equation (6), sweeps a
+object. `make` installs the command into .venv. The engine takes the normalised biquad of
+"Scaling for Optimum Dynamic Range and Noise-Power Tradeoff" (the scaling review), section
+Design Examples, to R = 10 kOhm with C from its equation (6), sweeps a
 full-scale sine from DC to 20 MHz with ideal OTAs, and scales OA1's swing by the DR rule
 (CA times x, R3 over x). The project keeps the required H(s), so G1 and C1 stay at their
 unscaled values and the DC gain is unity. The impedance factors then multiply every
@@ -93,12 +94,15 @@ admittance at OA1's input (R1, R2, CA) by y1 and at OA2's (R3, R4, CB, C1) by y2
 | f_notch_corners_mhz, window_room | f_notch of the drawn units at each corner, and how far it lies inside the notch bench's 5 to 20 MHz window |
 | swing_share | each OTA's swing at 1 MHz and 3 MHz over its designed peak, with CA as designed and halved |
 
-y1 and y2 must lie from 0.25 to 4. Below 0.25 a factor costs more dynamic range than the
-resistors leave at the worst corner, and above 4 the output stages alone would draw more than
-2 mA. Anything else, zero, a negative number or one that is not a number is refused. The unit
-rppd (2 by 3.6 um, 500.2 Ohm) and the unit cap_cmim (5.74 um square, 50.34 fF) are set in
-design/primitives.toml, and their values and corner spreads are read from the kit's model
-files. R1 and R2 are drawn in two equal halves, so their counts are even.
+y1 and y2 must lie from 0.25 to 4, and any other value is refused, as are zero, a negative
+number and one that is not a number. At 0.25 in both factors the resistors' noise rises 6 dB,
+more than the 4.4 dB of dynamic range that they leave at the worst corner. At 4 in both, the
+class-A floor of the four output stages alone (twice each peak current) comes to 1.5 mA of
+the 2 mA row (four times the sum of i_peak_oa1_ua and i_peak_oa2_ua from
+`nilnotchkit scaling --json --y1 4 --y2 4`). The unit
+rppd (2 by 3.6 um) and the unit cap_cmim (5.74 um square) are set in design/primitives.toml.
+Their values and corner spreads are read from the kit's model files, and
+`nilnotchkit scaling --json` gives 500.2 Ohm and 50.34 fF at the typical corner. R1 and R2 are drawn in two equal halves, so their counts are even.
 
 doc/scaling.md compares every value with Table 1 and says where each difference comes from.
 It also checks the peak of the sweep against the review's second method, a histogram of an

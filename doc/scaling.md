@@ -3,13 +3,16 @@
 
 # Scaling of the notch biquad
 
-The notch is the fully differential active-RC biquad of the scaling review's design example,
+The notch is the fully differential active-RC biquad of the design example in "Scaling for
+Optimum Dynamic Range and Noise-Power Tradeoff" (the scaling review, section Design Examples),
 H(s) = (0.1s^2 + 1)/(s^2 + s + 1) with the notch at 10 MHz. The scaling engine
 (`nilnotchkit.scaling`) takes the normalised values to a 10 kΩ level, scales OA1's swing by the
 DR rule, restores unity DC gain and applies the impedance factors y1 and y2. You can print every
-figure below with `nilnotchkit scaling --json`. This page was made at y1 = 1 and y2 = 1, with ideal OTAs and a full-scale input of 0.8 Vpp
-differential. It compares the engine with the review, and none of its differences is a pass
-mark.
+figure below with `nilnotchkit scaling --json`.
+
+This page was made at y1 = 1 and y2 = 1, with ideal OTAs and a
+full-scale input of 0.8 Vpp differential. It compares the engine with the review, and none of
+its differences is a pass mark.
 
 ## Element values against Table 1
 
