@@ -106,7 +106,7 @@ def summary(y1=1.0, y2=1.0, name=kit.KIT, units_path=passives.DESIGN, limits_pat
         "f_notch_corners_mhz": corners,
         "f_notch_lowest": lowest,
         "f_notch_highest": highest,
-        "window_room": window_room([corners[lowest] * 1e6, corners[highest] * 1e6]),
+        "window_room": window_room([value * 1e6 for value in corners.values()]),
         "swing_share": swing_shares(net),
     }
     return result
