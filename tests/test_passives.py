@@ -114,10 +114,12 @@ def test_rounding_in_both_directions(ratio, even, nearest):
     assert count_of["R3"] == count_of["CA"] == count_of["C1"] == nearest
 
 
-def test_too_few_units_are_refused():
-    net = network.Network(R1=10.0, R2=10.0, R3=10.0, R4=10.0, CA=10.0, CB=10.0, C1=1.2)
-    with pytest.raises(ScalingError, match="C1"):
-        passives.counts(net, 1.0, 1.0)
+@pytest.mark.parametrize("name, value", [("C1", 1.2), ("R1", 0.6), ("R2", 0.2)])
+def test_too_few_units_are_refused(name, value):
+    values = dict(R1=10.0, R2=10.0, R3=10.0, R4=10.0, CA=10.0, CB=10.0, C1=10.0)
+    values[name] = value
+    with pytest.raises(ScalingError, match=name):
+        passives.counts(network.Network(**values), 1.0, 1.0)
 
 
 def test_quantised_shift_by_hand(units, models):

@@ -87,22 +87,23 @@ def impedance_scale(net, y1, y2):
 def review_rule(net=None):
     """Table 1's route: the output's peak to full scale, then OA1's peak to the same.
 
+    Scaling H(s) divides both swings alike, so one sweep gives x = peak_vo1 / peak_vout.
     Returns the scaled network and the factor x applied to OA1.
     """
     net = unscaled() if net is None else net
     peaks = swings(net)
-    to_full_scale = gain_scale(net, 1 / peaks["peak_vout"])
-    x = swings(to_full_scale)["peak_vo1"]
-    return dr_scale(to_full_scale, "OA1", x), x
+    x = peaks["peak_vo1"] / peaks["peak_vout"]
+    return dr_scale(gain_scale(net, 1 / peaks["peak_vout"]), "OA1", x), x
 
 
 def design(y1=1.0, y2=1.0, net=None):
     """The project's values: the review's rule with the DC gain restored to unity.
 
-    G1 and C1 go back up by OA2's peak (second review, case 3), so H(s) is the required
-    one and both OTAs peak at 1.1015 times the input. Then y1 and y2 scale impedance.
+    Raising G1 and C1 again by OA2's peak (second review, case 3) undoes the review's
+    gain step, so only OA1's DR step remains: H(s) is the required one and both OTAs
+    peak at 1.1015 times the input. Then y1 and y2 scale impedance.
     """
     net = unscaled() if net is None else net
-    scaled, x = review_rule(net)
-    restored = gain_scale(scaled, swings(net)["peak_vout"])
-    return impedance_scale(restored, y1, y2), x
+    peaks = swings(net)
+    x = peaks["peak_vo1"] / peaks["peak_vout"]
+    return impedance_scale(dr_scale(net, "OA1", x), y1, y2), x

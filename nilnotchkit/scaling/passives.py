@@ -228,10 +228,7 @@ def counts(net, r_unit, c_unit):
     for name in RESISTORS + CAPACITORS:
         unit = r_unit if name in RESISTORS else c_unit
         ratio = getattr(net, name) / unit
-        if name in HALVED:
-            count = 2 * max(1, round(ratio / 2))
-        else:
-            count = max(1, round(ratio))
+        count = 2 * round(ratio / 2) if name in HALVED else round(ratio)
         if count < 2:
             raise ScalingError(f"{name} = {getattr(net, name):.4g} is less than two units of {unit:.4g}")
         result[name] = int(count)
