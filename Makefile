@@ -21,12 +21,14 @@ env: $(VENV)/.done
 gds: env
 	$(RUN) -m nilnotchkit.cli build
 
-# the scaling study into build/doc, which signoff compares with the committed page
+# the scaling and noise studies into build/doc, which signoff compares with the committed pages
 study: env
 	$(RUN) -m nilnotchkit.cli scaling --doc build/doc/scaling.md
+	$(RUN) -m nilnotchkit.cli noise --doc build/doc/noise.md
 
 doc: env
 	$(RUN) -m nilnotchkit.cli scaling --doc doc/scaling.md
+	$(RUN) -m nilnotchkit.cli noise --doc doc/noise.md
 
 signoff: signoff-primitives signoff-notch
 

@@ -4,9 +4,10 @@ Design review
 The band-notch biquad (``notch``) and its two-stage Miller OTA (``ota``) were read
 against the specification twice before either block was built. The tables below take
 each finding to its fix and to the row, bench or run that will show that the fix holds.
-The project skeleton, the first primitives and the first half of the scaling engine exist
-so far, so most tests belong to a later build step. Such a row names the step in the plan (nilnotchkit architecture,
-section 4) and its open key in signoff/pending, where you can follow it until it closes.
+The project skeleton, the first primitives and the scaling engine with its noise
+equations exist so far, so most tests belong to a later build step. Such a row names the
+step in the plan (nilnotchkit architecture, section 4) and its open key in
+signoff/pending, where you can follow it until it closes.
 
 First design review
 -------------------
@@ -75,9 +76,15 @@ catch.
      - The budget is set at the worst corner, which leaves 4.4 dB for OTA noise and a
        higher impedance level. OA1's noise budget includes 1/f noise from 1 kHz and
        its gain of about 2.1 to the filter input.
-     - Step 1, noise equations (7) and (8) against ngspice .noise (``scaling:noise``,
-       ``proof:noise``). Step 4, noise bench on row dr at all corners
-       (``notch:spec:dr``, ``bench:noise``).
+     - Step 1: ``nilnotchkit noise --json`` prints the resistor-only DR of the drawn
+       design at each of the seven corners, with each corner's temperature, spreads
+       and -3 dB edge. doc/noise.md (from ``make doc``) gives 71.20 dB at ff_hot, the
+       worst, at y1 = y2 = 1, which leaves 5.20 dB above the 66 dB row. Table 1's
+       level gives the failing case's 72.08 and 70.41 dB there.
+       ``test_one_corner_dr_by_hand`` in tests/test_noise.py holds ff_hot's figure
+       against a closed-form integral, and ``test_proof_eq7_eq8_against_spice`` holds
+       (7)+(8) within 20 % of ngspice .noise (ratio 0.937). Step 4, noise bench on row
+       dr at all corners (``notch:spec:dr``, ``bench:noise``).
    * - DR5 The kept point sits on the DR boundary of another netlist
      - The search stops at 66.0 dB on a schematic with continuous y1 and y2. Whole
        units and wiring parasitics cost some tenths of a dB, so row dr fails once the

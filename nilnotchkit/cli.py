@@ -32,6 +32,14 @@ def main(argv=None):
     scaling.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
     scaling.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
     scaling.add_argument("--kit", default=KIT)
+    noise = commands.add_parser("noise", help="resistor noise of the notch: (7) and (8), exact, ngspice, DR")
+    noise.add_argument("--json", action="store_true", help="print one JSON object")
+    noise.add_argument("--doc", type=Path, help="write the noise study and its plot here")
+    noise.add_argument("--runs", type=Path, default=Path("build/runs/noise"),
+                       help="run folder of the .noise runs")
+    noise.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
+    noise.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
+    noise.add_argument("--kit", default=KIT)
     args = parser.parse_args(argv)
 
     from nilnotchkit import kit, sim
@@ -50,6 +58,18 @@ def main(argv=None):
                 print(f"wrote {path}")
             else:
                 result = report.summary(args.y1, args.y2, args.kit)
+                if args.json:
+                    print(json.dumps(result, indent=2))
+                else:
+                    for key, value in result.items():
+                        print(f"{key} = {value}")
+        elif args.command == "noise":
+            from nilnotchkit.scaling import noisereport
+            if args.doc:
+                path = noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)
+                print(f"wrote {path}")
+            else:
+                result = noisereport.summary(args.y1, args.y2, args.runs, args.kit)
                 if args.json:
                     print(json.dumps(result, indent=2))
                 else:

@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from nilnotchkit import kit
 
 TIMEOUT_S = 600
@@ -91,3 +93,35 @@ def read_figures(log, names):
     if missing:
         raise SimError(f"{log}: no value for {', '.join(missing)}")
     return found
+
+
+def read_table(path, columns):
+    """Read the named columns that wrdata wrote (wr_singlescale, wr_vecnames).
+
+    The header must name exactly these columns, and every row must hold one finite
+    number for each of them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"the data file {path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise SimError(f"{path} is empty")
+    header = tuple(lines[0].split())
+    if header != tuple(columns):
+        raise SimError(f"{path}: the header is {' '.join(header)!r}, not {' '.join(columns)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise SimError(f"{path}:{number}: {len(fields)} columns, not {len(columns)}: {line.strip()}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise SimError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise SimError(f"{path}:{number}: a value is not finite: {line.strip()}")
+        rows.append(row)
+    if not rows:
+        raise SimError(f"{path} holds a header but no rows")
+    return np.array(rows)

@@ -10,9 +10,9 @@ F_NOTCH_HZ = 10e6
 # H(s) = (0.1 s^2 + 1)/(s^2 + s + 1): R = 1, C = 1 and C1 = 0.1
 NORMALISED = Network(R1=1.0, R2=1.0, R3=1.0, R4=1.0, CA=1.0, CB=1.0, C1=0.1)
 
-# At 0.25 in both factors the resistors' noise rises 6 dB, more than the 4.4 dB of DR
-# that they leave at the worst corner. At 4 in both, the class-A floor of the four output
-# stages alone comes to 1.5 mA of the 2 mA row.
+# At 0.25 in both factors the resistors' noise rises 6 dB, more than the 5.2 dB of DR
+# that they leave at the worst corner at 1 and 1 (doc/noise.md). At 4 in both, the
+# class-A floor of the four output stages alone comes to 1.5 mA of the 2 mA row.
 FACTOR_RANGE = (0.25, 4.0)
 
 # each OTA's feedback admittances and the admittances that carry its output onward

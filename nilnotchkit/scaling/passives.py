@@ -217,6 +217,15 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def load_spec(name, path=LIMITS):
+    """One [[spec]] row of the locked specification, by name."""
+    data = _toml(path, "specification")
+    rows = [entry for entry in data.get("spec", []) if entry.get("name") == name]
+    if len(rows) != 1:
+        raise ScalingError(f"{path} holds {len(rows)} [[spec]] rows named {name!r}, not one")
+    return rows[0]
+
+
 def unit_values(units, resistor, capacitor, res="typ", cap="typ", temp=TNOM_C):
     return (resistor.value(units.rppd_w_um, units.rppd_l_um, res, temp),
             capacitor.value(units.cmim_w_um, units.cmim_l_um, cap, temp))
@@ -251,3 +260,27 @@ def extremes(values):
     low = min(values, key=lambda name: values[name])
     high = max(values, key=lambda name: values[name])
     return low, high
+
+
+@dataclass(frozen=True)
+class Drawn:
+    """Whole units at the typical corner, and what they give at each corner."""
+
+    counts: dict
+    r_unit: float
+    c_unit: float
+    typical: Network
+    corners: dict  # name: (Corner, Network, r_unit, c_unit)
+
+
+def drawn(net, name=kit.KIT, units_path=DESIGN, limits_path=LIMITS):
+    """Count whole units at the typical corner and take them to every corner."""
+    resistor, capacitor = resistor_model(name), capacitor_model(name)
+    units = load_units(units_path)
+    r_unit, c_unit = unit_values(units, resistor, capacitor)
+    count_of = counts(net, r_unit, c_unit)
+    corners = {}
+    for corner in load_corners(limits_path):
+        r, c = unit_values(units, resistor, capacitor, corner.res, corner.cap, corner.temp)
+        corners[corner.name] = (corner, built(count_of, r, c), r, c)
+    return Drawn(count_of, r_unit, c_unit, built(count_of, r_unit, c_unit), corners)

@@ -61,19 +61,11 @@ def summary(y1=1.0, y2=1.0, name=kit.KIT, units_path=passives.DESIGN, limits_pat
     i2n, f_i2n = peak(freqs, oa2_network)
     i2, f_i2 = peak(freqs, oa2)
 
-    # whole units at the typical corner
-    resistor, capacitor = passives.resistor_model(name), passives.capacitor_model(name)
-    units = passives.load_units(units_path)
-    r_unit, c_unit = passives.unit_values(units, resistor, capacitor)
-    count_of = passives.counts(net, r_unit, c_unit)
-    drawn = passives.built(count_of, r_unit, c_unit)
+    # whole units at the typical corner, and the drawn notch at each corner
+    units = passives.drawn(net, name, units_path, limits_path)
+    r_unit, c_unit, count_of, drawn = units.r_unit, units.c_unit, units.counts, units.typical
     drawn_peaks = engine.swings(drawn)
-
-    # the drawn notch at each corner of the specification
-    corners = {}
-    for corner in passives.load_corners(limits_path):
-        r, c = passives.unit_values(units, resistor, capacitor, corner.res, corner.cap, corner.temp)
-        corners[corner.name] = f_notch(passives.built(count_of, r, c)) / 1e6
+    corners = {corner: f_notch(values[1]) / 1e6 for corner, values in units.corners.items()}
     lowest, highest = passives.extremes(corners)
 
     result = {

@@ -9,7 +9,7 @@ two-stage Miller OTA with common-mode feedback that the biquad uses twice.
 The primitives are drawn from the kit's SG13_dev PCells with klayout.db, and each one's
 schematic netlist is written by a separate writer from the same parameter set in
 design/primitives.toml. The scaling engine turns the required H(s) into the notch's element
-values. Neither `ota` nor `notch` is built yet.
+values and works out their resistor noise. Neither `ota` nor `notch` is built yet.
 
 ## Set-up and use
 
@@ -21,9 +21,10 @@ On a fresh machine, from the checkout:
 | `make test` | creates the same environment and runs the tests |
 
 `make gds` draws the layouts into build/gds and the netlists into build/netlists without
-signing off. `make doc` writes the scaling study, doc/scaling.md, and `make study` writes the
-same page into build/doc, where `signoff run signoff/notch.toml` compares it with the
-committed one.
+signing off. `make doc` writes the scaling study, doc/scaling.md, and the noise study,
+doc/noise.md with its plot doc/noise.svg. `make study` writes the same pages into build/doc,
+where `signoff run signoff/notch.toml` compares each page with the committed one. The plot
+is not compared, because its bytes follow matplotlib's version.
 
 ## Tools
 
@@ -32,7 +33,8 @@ committed one.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification over corners and mismatch. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending. |
 | PDK_ROOT with ihp-sg13g2 | the kit: SG13_dev PCells, ngspice models and the mismatch parameters |
 | KLayout's Python module (klayout.db) | drawing, from the environment that `make` installs |
-| ngspice | the benches, and the project's own Monte Carlo in the tests |
+| ngspice | the benches, the project's own Monte Carlo in the tests, and the scaling engine's study netlists |
+| lcapy, with SymPy, SciPy and matplotlib (from PyPI, installed by `make`) | the noise equations and the closed-loop transfer functions, their integrals, and the noise plot |
 | Magic and Netgen | called by `signoff` for extraction and LVS |
 
 No other kit is accepted. A kit name other than ihp-sg13g2, a missing PDK_ROOT or a missing
@@ -96,7 +98,8 @@ admittance at OA1's input (R1, R2, CA) by y1 and at OA2's (R3, R4, CB, C1) by y2
 
 y1 and y2 must lie from 0.25 to 4, and any other value is refused, as are zero, a negative
 number and one that is not a number. At 0.25 in both factors the resistors' noise rises 6 dB,
-more than the 4.4 dB of dynamic range that they leave at the worst corner. At 4 in both, the
+more than the 5.2 dB of dynamic range that they leave at the worst corner at y1 = y2 = 1
+(`nilnotchkit noise --json`, below). At 4 in both, the
 class-A floor of the four output stages alone (twice each peak current) comes to 1.5 mA of
 the 2 mA row (four times the sum of i_peak_oa1_ua and i_peak_oa2_ua from
 `nilnotchkit scaling --json --y1 4 --y2 4`). The unit
@@ -107,6 +110,33 @@ Their values and corner spreads are read from the kit's model files, and
 doc/scaling.md compares every value with Table 1 and says where each difference comes from.
 It also checks the peak of the sweep against the review's second method, a histogram of an
 ngspice transient of the biquad with ideal OTAs, which lives only in that study netlist.
+
+## Resistor noise
+
+`nilnotchkit noise --json [--y1 Y1 --y2 Y2]` prints the resistor noise of the notch as one
+JSON object. `nilnotchkit.scaling.noise` writes the scaling review's equations (7) and (8)
+in lcapy, and lcapy also solves a netlist of one half with ideal OTAs for the exact
+closed-loop noise of the same resistors. SciPy integrates each density from 1 kHz to the
+-3 dB edge. The engine also writes a study netlist with noisy resistors and ideal OTAs, and
+ngspice .noise on it is the second simulation.
+
+| key | meaning |
+|---|---|
+| eq7_eq8_db, exact_db, spice_db | one half's input-referred noise, dB re 1 V^2, from 1 kHz to the -3 dB edge, at Table 1's scaled values and 27 C: by (7)+(8), by the exact closed loop and by ngspice |
+| eq7_db, eq8_db, exact_r1r2_db, exact_r3r4_db, and their differences | each equation beside its exact counterpart |
+| proof_ratio, proof_holds | ngspice over (7)+(8) as a power ratio, and whether it lies within 20 % of 1 |
+| differential | the same three figures for both halves, the third from a netlist of both halves |
+| review_db | the review's "around -84 dB" (section Design Examples) |
+| design | the figures of the design at y1 and y2, before rounding to whole units |
+| dr_resistor_db, dr_corners | the differential DR (0.08 V^2 over twice one half's exact noise) of the drawn design at each corner, with that corner's temperature, spreads and -3 dB edge |
+| dr_worst_corner, dr_worst_db, dr_limit_db, dr_budget_db | the worst corner, the dr row's 66 dB, and what is left above it |
+| dr_table1_db | the same DR at Table 1's scaled values, not rounded, beside the plan's figures |
+
+At y1 = y2 = 1 the proof's ratio is 0.937, and ngspice lies within 1e-4 of the exact
+figure. The worst corner is ff_hot at 71.20 dB, 5.20 dB above the row. (7)+(8) give
+-85.78 dB for one half, 1.78 dB below the review's -84 dB. The review states neither its
+temperature nor its lower limit, so that difference is recorded and not explained. These
+figures come from `make doc`, and doc/noise.md has them all, with the plot.
 
 ## Open items
 
@@ -120,7 +150,7 @@ Measured by `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 200 tests, one 30-sample Monte Carlo of the pairs, four short ngspice runs for the scaling engine | 12 s |
+| `make test` | 244 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs | 22 s |
 | `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 38 s |
 | `signoff run signoff/notch.toml` | no cell built yet, the rebuilt scaling page | 1 s |
 | the whole of `.ci/run` | including the Python environment | 1 min 8 s |
