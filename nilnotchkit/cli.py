@@ -18,28 +18,36 @@ def _factor(name):
     return parse
 
 
+def _study(commands, name, about, doc_help, runs, runs_help):
+    """A study command: --json, --doc, its run folder, y1, y2 and the kit."""
+    study = commands.add_parser(name, help=about)
+    study.add_argument("--json", action="store_true", help="print one JSON object")
+    study.add_argument("--doc", type=Path, help=doc_help)
+    study.add_argument("--runs", type=Path, default=Path("build/runs") / runs, help=runs_help)
+    study.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
+    study.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
+    study.add_argument("--kit", default=KIT)
+
+
+def _show(result, as_json):
+    if as_json:
+        print(json.dumps(result, indent=2))
+    else:
+        for key, value in result.items():
+            print(f"{key} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nilnotchkit")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="draw every primitive and write its netlist")
     build.add_argument("--root", default=".", help="project root (default: here)")
     build.add_argument("--kit", default=KIT)
-    scaling = commands.add_parser("scaling", help="element values of the notch, scaled for DR and impedance")
-    scaling.add_argument("--json", action="store_true", help="print one JSON object")
-    scaling.add_argument("--doc", type=Path, help="write the scaling study, with its ngspice histogram, here")
-    scaling.add_argument("--runs", type=Path, default=Path("build/runs/scaling"),
-                         help="run folder of the histogram's ngspice run")
-    scaling.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
-    scaling.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
-    scaling.add_argument("--kit", default=KIT)
-    noise = commands.add_parser("noise", help="resistor noise of the notch: (7) and (8), exact, ngspice, DR")
-    noise.add_argument("--json", action="store_true", help="print one JSON object")
-    noise.add_argument("--doc", type=Path, help="write the noise study and its plot here")
-    noise.add_argument("--runs", type=Path, default=Path("build/runs/noise"),
-                       help="run folder of the .noise runs")
-    noise.add_argument("--y1", type=_factor("y1"), default=1.0, help="impedance factor of OA1's integrator")
-    noise.add_argument("--y2", type=_factor("y2"), default=1.0, help="impedance factor of OA2's integrator")
-    noise.add_argument("--kit", default=KIT)
+    _study(commands, "scaling", "element values of the notch, scaled for DR and impedance",
+           "write the scaling study, with its ngspice histogram, here", "scaling",
+           "run folder of the histogram's ngspice run")
+    _study(commands, "noise", "resistor noise of the notch: (7) and (8), exact, ngspice, DR",
+           "write the noise study and its plot here", "noise", "run folder of the .noise runs")
     args = parser.parse_args(argv)
 
     from nilnotchkit import kit, sim
@@ -54,27 +62,15 @@ def main(argv=None):
         elif args.command == "scaling":
             from nilnotchkit.scaling import report
             if args.doc:
-                path = report.write_doc(args.doc, args.runs / "histogram", args.y1, args.y2)
-                print(f"wrote {path}")
+                print(f"wrote {report.write_doc(args.doc, args.runs / 'histogram', args.y1, args.y2)}")
             else:
-                result = report.summary(args.y1, args.y2, args.kit)
-                if args.json:
-                    print(json.dumps(result, indent=2))
-                else:
-                    for key, value in result.items():
-                        print(f"{key} = {value}")
+                _show(report.summary(args.y1, args.y2, args.kit), args.json)
         elif args.command == "noise":
             from nilnotchkit.scaling import noisereport
             if args.doc:
-                path = noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)
-                print(f"wrote {path}")
+                print(f"wrote {noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)}")
             else:
-                result = noisereport.summary(args.y1, args.y2, args.runs, args.kit)
-                if args.json:
-                    print(json.dumps(result, indent=2))
-                else:
-                    for key, value in result.items():
-                        print(f"{key} = {value}")
+                _show(noisereport.summary(args.y1, args.y2, args.runs, args.kit), args.json)
     except (KitError, params.ParameterError, ScalingError, sim.SimError) as error:
         print(f"nilnotchkit: {error}", file=sys.stderr)
         return 2
