@@ -347,7 +347,8 @@ def test_command_prints_every_key(pdk_root, printed):
 def test_one_corner_dr_by_hand(printed):
     """DR4: ff_hot, the drawn design at 125 C with the bcs spreads, in closed form."""
     net, _ = engine.design(1.0, 1.0)
-    corner, drawn, _, _ = passives.drawn(net).corners["ff_hot"]
+    at = passives.drawn(net).corners["ff_hot"]
+    corner, drawn = at.corner, at.net
     assert corner.temp == 125.0 and (corner.res, corner.cap) == ("bcs", "bcs")
     half = hand_exact(drawn, 125.0, 1e3, hand_edge(drawn))
     hand = 10 * math.log10(0.08 / (2 * half))

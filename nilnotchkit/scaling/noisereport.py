@@ -7,7 +7,7 @@ import numpy as np
 
 from nilnotchkit import kit
 from nilnotchkit.scaling import engine, noise, passives
-from nilnotchkit.scaling.network import f3db
+from nilnotchkit.scaling.network import CAPACITORS, RESISTORS, f3db
 
 # the plan's resistor-only DR at Table 1's level (the plan, section Budgets)
 PLAN_DR_DB = {"tt": 72.1, "ff_hot": 70.4, "rhigh_clow_hot": 70.4}
@@ -39,16 +39,16 @@ def summary(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
     net, _ = engine.design(y1, y2)
     designed = noise.integrate(net)
     units = passives.drawn(net, name, units_path, limits_path)
-    dr, details = _corner_dr({corner: values[:2] for corner, values in units.corners.items()})
+    dr, details = _corner_dr({name: (at.corner, at.net) for name, at in units.corners.items()})
     worst = noise.worst(dr)
     limit = float(passives.load_spec("dr", limits_path)["min"])
 
     # Table 1's values, unrounded, with each corner's unit spreads (the plan's DR4 figures)
     level = {}
-    for corner, (spec, _, r, c) in units.corners.items():
-        spread = {element: units.r_unit / r for element in ("R1", "R2", "R3", "R4")}
-        spread.update({element: c / units.c_unit for element in ("CA", "CB", "C1")})
-        level[corner] = (spec, table1.admittances_times(**spread))
+    for name, at in units.corners.items():
+        spread = {element: units.r_unit / at.r_unit for element in RESISTORS}
+        spread.update({element: at.c_unit / units.c_unit for element in CAPACITORS})
+        level[name] = (at.corner, table1.admittances_times(**spread))
     dr_table1, _ = _corner_dr(level)
 
     return {
@@ -104,7 +104,6 @@ def curves(net, spice):
     def running(x, y):
         return np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(x))])
 
-    # the first step from 1 kHz has no area yet, so the integral starts at the second point
     integrals = {label: running(freqs, y) for label, y in lines.items()}
     return {"freqs": freqs, "densities": lines, "integrals": integrals,
             "spice_freqs": spice["freqs"], "spice_density": spice["density_v2"],
@@ -120,6 +119,7 @@ def plot(path, data, edge_hz, generator):
     matplotlib.rcParams.update({"svg.hashsalt": "nilnotchkit", "svg.fonttype": "none", "font.size": 9})
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     styles = {"(7)": "C0", "(8)": "C1", "(7)+(8)": "C2", "exact": "k"}
+    # a running integral is zero at 1 kHz, so its curve starts at the second point
     for label, colour in styles.items():
         top.semilogx(data["freqs"], 10 * np.log10(data["densities"][label]), colour, label=label)
         integral = data["integrals"][label][1:]

@@ -263,6 +263,16 @@ def extremes(values):
 
 
 @dataclass(frozen=True)
+class AtCorner:
+    """The drawn network at one corner, with that corner's unit values."""
+
+    corner: Corner
+    net: Network
+    r_unit: float
+    c_unit: float
+
+
+@dataclass(frozen=True)
 class Drawn:
     """Whole units at the typical corner, and what they give at each corner."""
 
@@ -270,7 +280,7 @@ class Drawn:
     r_unit: float
     c_unit: float
     typical: Network
-    corners: dict  # name: (Corner, Network, r_unit, c_unit)
+    corners: dict  # corner name: AtCorner
 
 
 def drawn(net, name=kit.KIT, units_path=DESIGN, limits_path=LIMITS):
@@ -282,5 +292,5 @@ def drawn(net, name=kit.KIT, units_path=DESIGN, limits_path=LIMITS):
     corners = {}
     for corner in load_corners(limits_path):
         r, c = unit_values(units, resistor, capacitor, corner.res, corner.cap, corner.temp)
-        corners[corner.name] = (corner, built(count_of, r, c), r, c)
+        corners[corner.name] = AtCorner(corner, built(count_of, r, c), r, c)
     return Drawn(count_of, r_unit, c_unit, built(count_of, r_unit, c_unit), corners)

@@ -65,7 +65,7 @@ def summary(y1=1.0, y2=1.0, name=kit.KIT, units_path=passives.DESIGN, limits_pat
     units = passives.drawn(net, name, units_path, limits_path)
     r_unit, c_unit, count_of, drawn = units.r_unit, units.c_unit, units.counts, units.typical
     drawn_peaks = engine.swings(drawn)
-    corners = {corner: f_notch(values[1]) / 1e6 for corner, values in units.corners.items()}
+    corners = {name: f_notch(at.net) / 1e6 for name, at in units.corners.items()}
     lowest, highest = passives.extremes(corners)
 
     result = {
