@@ -146,11 +146,11 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
+Measured by two runs of `.ci/run` on clean clones, held to 2 cores with `taskset -c 0,1`:
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 244 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs | 18 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 42 s |
+| `make test` | 244 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs | 18 to 22 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 42 to 49 s |
 | `signoff run signoff/notch.toml` | no cell built yet, the rebuilt scaling and noise pages | 1 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 1 min 47 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 1 min 47 s to 1 min 58 s |
