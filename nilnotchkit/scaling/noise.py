@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nilnotchkit import sim
-from nilnotchkit.scaling import studynet
+from nilnotchkit.scaling import passives, studynet
 from nilnotchkit.scaling.network import FULL_SCALE_V, ScalingError, f3db
 
 BOLTZMANN = 1.380649e-23
@@ -78,10 +78,11 @@ def expressions():
         "z2": _numpy(output("Vin in 0 s 0\nI2 0 b s 1\n"), args),
         # equation (7): R1's and R2's noise currents, referred to the input through R1
         "eq7": _numpy(lcapy.expr("4 * kB * T * (1/R1 + 1/R2) * R1**2"), constants),
-        # equation (8): R3's and R4's noise currents into R4 parallel CB, over |H|^2
-        "i_r1r2": _numpy(lcapy.expr("4 * kB * T * (1/R1 + 1/R2)"), constants),
+        # equation (8) is R3's and R4's noise current times |z8|^2, over |H|^2
         "i_r3r4": _numpy(lcapy.expr("4 * kB * T * (1/R3 + 1/R4)"), constants),
         "z8": _numpy(lcapy.expr("R4 / (1 + s * CB * R4)"), args),
+        # the exact loop takes R1's and R2's noise current through z1
+        "i_r1r2": _numpy(lcapy.expr("4 * kB * T * (1/R1 + 1/R2)"), constants),
     }
 
 
@@ -165,12 +166,7 @@ def proof_holds(ratio, bound=PROOF_BOUND):
 
 def worst(values):
     """The corner with the least DR, from a name-to-dB dict."""
-    if not values:
-        raise ScalingError("no corner figures to compare")
-    for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ScalingError(f"corner {name} has no finite figure: {value!r}")
-    return min(values, key=lambda name: values[name])
+    return passives.extremes(values)[0]
 
 
 # ---- the second simulation: ngspice .noise ---------------------------------
@@ -198,8 +194,7 @@ set wr_vecnames
 noise {output} lin {points} {F_LOW_HZ:g} {edge_hz:.9g}
 setplot noise1
 let points = length(frequency)
-let f_last = frequency[points - 1]
-print points f_last
+print points
 wrdata {SPECTRUM_FILE} inoise_spectrum
 setplot noise2
 print inoise_total
@@ -215,7 +210,7 @@ def read_spectrum(folder, edge_hz, points=SPICE_POINTS):
     back squared, as V^2 and V^2/Hz.
     """
     folder = Path(folder)
-    figures = sim.read_figures(folder / "run.log", ["points", "f_last", "inoise_total"])
+    figures = sim.read_figures(folder / "run.log", ["points", "inoise_total"])
     data = sim.read_table(folder / SPECTRUM_FILE, SPECTRUM_COLUMNS)
     if int(figures["points"]) != points or len(data) != points:
         raise sim.SimError(f"{folder}: .noise gave {int(figures['points'])} points and the spectrum "

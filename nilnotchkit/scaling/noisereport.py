@@ -7,7 +7,7 @@ import numpy as np
 
 from nilnotchkit import kit
 from nilnotchkit.scaling import engine, noise, passives
-from nilnotchkit.scaling.network import CAPACITORS, RESISTORS, f3db
+from nilnotchkit.scaling.network import CAPACITORS, RESISTORS
 
 # the plan's resistor-only DR at Table 1's level (the plan, section Budgets)
 PLAN_DR_DB = {"tt": 72.1, "ff_hot": 70.4, "rhigh_clow_hot": 70.4}
@@ -29,6 +29,12 @@ def _corner_dr(networks):
 
 def summary(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
             units_path=passives.DESIGN, limits_path=passives.LIMITS):
+    return study(y1, y2, runs, name, units_path, limits_path)[0]
+
+
+def study(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
+          units_path=passives.DESIGN, limits_path=passives.LIMITS):
+    """The summary, and the one-half ngspice spectrum that the plot draws."""
     table1, _ = engine.review_rule()
     parts = noise.integrate(table1)
     spice = noise.run_spice(table1, Path(runs) / "half", edge_hz=parts["edge_hz"])
@@ -39,19 +45,19 @@ def summary(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
     net, _ = engine.design(y1, y2)
     designed = noise.integrate(net)
     units = passives.drawn(net, name, units_path, limits_path)
-    dr, details = _corner_dr({name: (at.corner, at.net) for name, at in units.corners.items()})
+    dr, details = _corner_dr({corner: (at.corner, at.net) for corner, at in units.corners.items()})
     worst = noise.worst(dr)
     limit = float(passives.load_spec("dr", limits_path)["min"])
 
     # Table 1's values, unrounded, with each corner's unit spreads (the plan's DR4 figures)
     level = {}
-    for name, at in units.corners.items():
+    for corner, at in units.corners.items():
         spread = {element: units.r_unit / at.r_unit for element in RESISTORS}
         spread.update({element: at.c_unit / units.c_unit for element in CAPACITORS})
-        level[name] = (at.corner, table1.admittances_times(**spread))
+        level[corner] = (at.corner, table1.admittances_times(**spread))
     dr_table1, _ = _corner_dr(level)
 
-    return {
+    result = {
         "y1": float(y1), "y2": float(y2),
         "temp_c": noise.TEMP_C,
         "f_low_hz": noise.F_LOW_HZ,
@@ -92,6 +98,7 @@ def summary(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
         "dr_budget_db": dr[worst] - limit,
         "dr_table1_db": dr_table1,
     }
+    return result, spice
 
 
 def curves(net, spice):
@@ -293,9 +300,8 @@ def render(result, plot_name):
 def write_doc(path, runs, y1=1.0, y2=1.0):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    result = summary(y1, y2, runs)
+    result, spice = study(y1, y2, runs)
     table1, _ = engine.review_rule()
-    spice = noise.read_spectrum(Path(runs) / "half", f3db(table1))
     plot_path = path.with_suffix(".svg")
     plot(plot_path, curves(table1, spice), result["f3db_hz"],
          f"`make doc` (nilnotchkit noise --doc {path})")
