@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds study doc signoff signoff-primitives signoff-notch test clean
+.PHONY: all env gds benches study doc signoff signoff-primitives signoff-notch test clean
 
 all: signoff
 
@@ -21,8 +21,14 @@ env: $(VENV)/.done
 gds: env
 	$(RUN) -m nilnotchkit.cli build
 
-# the scaling and noise studies into build/doc, which signoff compares with the committed pages
+# the generated bench decks, committed in benches/
+benches: env
+	$(RUN) -m nilnotchkit.cli benches
+
+# the scaling and noise studies and the generated decks into build/, which signoff
+# compares with the committed ones
 study: env
+	$(RUN) -m nilnotchkit.cli benches --out build/benches
 	$(RUN) -m nilnotchkit.cli scaling --doc build/doc/scaling.md
 	$(RUN) -m nilnotchkit.cli noise --doc build/doc/noise.md
 

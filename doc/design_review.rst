@@ -54,8 +54,8 @@ catch.
        20 MHz (i_peak_oa1_ua, and i_peak_oa2_ua with the stated load).
        ``test_output_currents_at_1mhz_by_hand`` in tests/test_scaling.py holds them
        against a hand calculation at 1 MHz. Step 2, optimiser (``optimiser:search``).
-       The kept point then meets row thd and the loops bench in Step 4
-       (``notch:spec:thd``, ``bench:loops``).
+       The kept point then meets row thd (``notch:spec:thd``). The loops bench is
+       built (Step 2 (a)), and its phase margins hold on the schematic.
    * - DR3 The OTA input common mode is pinned at Vocm
      - C1 and CB block DC, so OA2's inputs sit at Vocm, and OA1's do too for an input
        at Vocm. At ss_cold and 1.08 V an NMOS pair needs about 0.6 V and the outputs
@@ -65,9 +65,11 @@ catch.
      - The plan states the input common mode of both OTAs and chooses the pair type
        (NMOS) and the Vocm ratio from that window. The INP/INN common mode is a stated
        bench condition.
-     - Step 4, ota bench, which prints the saturation margin (Vds - Vdsat) of each
-       device at each corner (``blocks:ota``). Rows thd and depth bind the result at
-       ss_cold (``notch:spec:thd``, ``notch:spec:depth``).
+     - The ota bench holds both outputs 0.22 V from VOCM and prints the least
+       Vds - Vdsat of the 14 signal-path and CMFB devices. Row sat_margin holds it on
+       the schematic at all seven corners (15 mV at ss_hot, ``signoff run``); its
+       layout item is ``notch:spec:sat_margin``. Rows thd and depth bind the notch
+       (``notch:spec:thd``, ``notch:spec:depth``).
    * - DR4 The DR budget was split at 27 C
      - Resistor-only DR at 10 kOhm is 72.1 dB at tt but 70.4 dB at ff_hot and
        rhigh_clow_hot. Spending 3 dB on impedance scaling and 3 dB on OTA noise then
@@ -120,7 +122,12 @@ catch.
      - PD also disables the start-up sense branch and its injection device. The
        powerdown bench asserts PD from power-up and after a full enable, and prints
        both currents.
-     - Step 4, powerdown bench on row ipd (``notch:spec:ipd``).
+     - The bias cell's PD turns off the start-up sense load, clamps the sense node and
+       the mirror gates, and leaves the injector unable to conduct. Its bench asserts
+       PD from power-up and after a full enable, and rows bias_ipd and
+       bias_ipd_enabled hold each at 0.1 uA on the schematic at tt (4.0 and 4.1 nA,
+       ``signoff run``). The notch's row ipd follows with the powerdown bench
+       (``notch:spec:ipd``).
    * - DR8 The enable bench passes a dead bias
      - When the bias generator fails to start, the outputs sit at a rail from t = 0
        and count as settled at once, so t_enable reads 0 us and passes.
@@ -130,8 +137,13 @@ catch.
        band and the 10 mV CM band after the PD edge. The measure fails when the
        transient's final value differs from that operating point or the time is not
        positive. The supply bench prints the bias generator's current.
-     - Step 4, enable bench (``notch:spec:t_enable``, ``bench:enable``) and supply
-       bench (``notch:spec:idd``).
+     - The bias bench takes IBIAS's settled value from a PD-low operating point and
+       fails a run whose current is still outside its 1 % band at the end of a
+       window. Rows bias_start and bias_restart hold the start from a VDD ramp and
+       after a PD pulse within 0.5 us at all seven corners (at most 0.22 us,
+       ``signoff run``), and tests/test_bias.py fails a stand-in cell that never
+       starts. The notch's enable and supply benches follow
+       (``notch:spec:t_enable``, ``bench:enable``, ``notch:spec:idd``).
    * - DR9 A failed candidate stops or fools the optimiser
      - A run that does not converge returns no figure. Read as zero current it wins
        the search, and raised as an error it ends a long study. A candidate with the
@@ -220,8 +232,10 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
        the class-A floor and in every optimiser trial. Row dm_pm holds the
        DM phase margin at least 50 degrees with that load, and row dm_pm_unloaded
        holds it without the load.
-     - Step 4, loops bench (``notch:spec:dm_pm``, ``notch:spec:dm_pm_unloaded``,
-       ``bench:loops``).
+     - The loops bench carries the load on OA2's outputs in one copy of the biquad and
+       none in the other. Rows dm_pm and dm_pm_unloaded hold on the schematic at all
+       seven corners (at least 84.8 and 90.9 degrees, ``signoff run``); their layout
+       items are ``notch:spec:dm_pm`` and ``notch:spec:dm_pm_unloaded``.
    * - SR3 No row holds the passband of the required H(s)
      - The DR rule raises OA2's feedback and outgoing admittances by its peak of
        1.1015, so H(0) = G1/G2 = 0.908 (-0.84 dB) instead of 1. With 30 MHz OTAs the
@@ -271,24 +285,30 @@ first round's.
      - high
      - The bench load returns to a unity-gain copy of VOCM. The CMFB reference is an
        internal node, and the VOCM port serves high-impedance inputs only.
-     - Step 2 (a) and (b), every notch bench and the loops bench
-       (``blocks:ota``, ``blocks:notch``, ``bench:loops``).
+     - benches/loops.sp and the wake-up case of benches/ota.sp return the load to a
+       controlled copy of VOCM; ``test_only_kit_devices_and_the_load`` in
+       tests/test_loops.py reads the generated deck. The notch's own reference comes
+       with the notch (``blocks:notch``).
    * - DR13 No probe can be placed inside the extracted notch
      - In the extracted notch CMO and CMC are one net, and each OTA output is one net
        with its feedback network, so a loops bench on cell notch can break neither loop.
      - high
      - The loops bench runs on cell ota with two instances in the biquad's network and
        Tian's probe at each OTA output and between CMO and CMC.
-     - Step 2 (a), loops bench (``bench:loops``, ``notch:spec:dm_pm``). The loops
-       bench in signoff/notch.toml still names cell notch until that step.
+     - The loops bench and rows dm_pm and dm_pm_unloaded are on cell ota. Their
+       schematic items hold at all seven corners (``signoff run``), and
+       ``test_stand_in_agrees_with_the_hand_calculation`` in tests/test_loops.py holds
+       Tian's figures against a nodal calculation. The layout items are
+       ``notch:spec:dm_pm`` and ``notch:spec:dm_pm_unloaded``.
    * - DR14 The OTA's port list has no bias port
      - An OTA fed by the shared bias cell has an eleventh pin that the declared ports
        lack, so LVS fails on pins.
      - high
      - The ota ports gain IBIAS, and the bias cell is listed with a PD and start-up
        bench.
-     - Step 2 (a) (``blocks:ota``). The ports in signoff/notch.toml change with that
-       step.
+     - signoff/notch.toml lists IBIAS among the ota ports and lists cell bias with
+       its bench; ``test_ports_match_the_configuration`` in tests/test_ota.py holds the
+       writer to those ports.
    * - DR15 The OTAs cannot lift their outputs from the sleep state
      - With the outputs at 0 V both NMOS pairs are off and the PMOS drivers are off,
        and sinks can only pull down, so without the load the block stays at 0 V.
@@ -296,8 +316,11 @@ first round's.
      - A pull-up under CM control that works with both pairs off, a CM sense whose
        range reaches 0 V, or a short precharge after the PD edge. The enable rows also
        run without the load.
-     - Step 2 (a), wake-up bench case, and Step 4, enable bench
-       (``notch:spec:t_enable_sleep``, ``bench:enable``).
+     - A detector pulls the first stage down while the sensed common mode is below an
+       NMOS threshold. The ota bench starts one OTA in OA2's network from the sleep
+       state, and rows ota_wake and ota_wake_unloaded hold it within 1 us on the
+       schematic at all seven corners (at most 0.095 us, ``signoff run``). The notch's
+       enable rows follow (``notch:spec:t_enable_sleep``, ``bench:enable``).
    * - DR16 THD is held only at ss_cold, but the hot 1.08 V corners are tighter
      - A driver's Vdsat grows about 1.5 times from -40 C to 125 C, so at ss_hot the top
        of the window falls to about 0.67 V and a point kept at ss_cold can put the
@@ -305,5 +328,8 @@ first round's.
      - medium
      - Every trial holds the THD constraints at ss_cold, ss_hot and rhigh_clow_hot,
        and the window is recomputed at the hot corners.
-     - Step 2 (a), ota bench saturation margins, and Step 2 (c), optimiser
-       (``optimiser:search``).
+     - Row sat_margin at all seven corners: a first sizing at a VOCM ratio of 0.59
+       read -27 mV at ss_hot and rhigh_clow_hot, and the design point at 0.575 reads
+       15 and 23 mV there (``signoff run``). The THD constraints at the hot corners
+       wait for the THD bench and the search (``notch:spec:thd``,
+       ``optimiser:search``).

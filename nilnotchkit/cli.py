@@ -43,6 +43,10 @@ def main(argv=None):
     build = commands.add_parser("build", help="draw every primitive and write its netlist")
     build.add_argument("--root", default=".", help="project root (default: here)")
     build.add_argument("--kit", default=KIT)
+    decks = commands.add_parser("benches", help="write the generated bench decks")
+    decks.add_argument("--root", default=".", help="project root (default: here)")
+    decks.add_argument("--out", type=Path, help="write them here instead of benches/")
+    decks.add_argument("--kit", default=KIT)
     _study(commands, "scaling", "element values of the notch, scaled for DR and impedance",
            "write the scaling study, with its ngspice histogram, here", "scaling",
            "run folder of the histogram's ngspice run")
@@ -51,6 +55,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     from nilnotchkit import kit, sim
+    from nilnotchkit.blocks.point import PointError
     from nilnotchkit.primitives import params
     from nilnotchkit.scaling.network import ScalingError
     try:
@@ -59,6 +64,13 @@ def main(argv=None):
             from nilnotchkit.primitives.build import build as build_primitives
             names = build_primitives(Path(args.root))
             print(f"built {len(names)} cells: {' '.join(names)}")
+            from nilnotchkit.blocks import build as blocks
+            for path in blocks.netlists(Path(args.root)):
+                print(f"wrote {path}")
+        elif args.command == "benches":
+            from nilnotchkit.blocks import build as blocks
+            for path in blocks.decks(Path(args.root), args.out):
+                print(f"wrote {path}")
         elif args.command == "scaling":
             from nilnotchkit.scaling import report
             if args.doc:
@@ -71,7 +83,7 @@ def main(argv=None):
                 print(f"wrote {noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)}")
             else:
                 _show(noisereport.summary(args.y1, args.y2, args.runs, args.kit), args.json)
-    except (KitError, params.ParameterError, ScalingError, sim.SimError) as error:
+    except (KitError, params.ParameterError, PointError, ScalingError, sim.SimError) as error:
         print(f"nilnotchkit: {error}", file=sys.stderr)
         return 2
     return 0

@@ -39,7 +39,8 @@ def spiceinit(name=kit.KIT):
             raise SimError(f"the kit's compiled model {path} is missing")
     # ngspice starts two OpenMP threads unless told otherwise, and the spare one spins,
     # which slows every run tenfold once parallel runs fill the cores
-    return "\n".join(["set num_threads=1"] + [f"osdi '{path}'" for path in paths] + [""])
+    # norefvalue keeps ngspice's progress counter off the lines that the error check reads
+    return "\n".join(["set num_threads=1", "set norefvalue"] + [f"osdi '{path}'" for path in paths] + [""])
 
 
 def run(deck, folder, timeout=TIMEOUT_S):

@@ -1,0 +1,135 @@
+* ota bench: open-loop gain, saturation margins, supply current and wake-up of cell ota
+*
+* written by nilnotchkit.blocks.otabench from design/notch.toml, the scaling engine's
+* drawn units and the device list of nilnotchkit.blocks.ota; rebuild it with
+* `make benches`, never by hand
+
+.param vcm = {0.575 * vdd}
+
+* reference and power-down, shared
+Vocm vocm 0 dc {vcm}
+Vpd pd 0 dc 0
+
+* open loop: unity feedback at DC through 1 GH, the signal through 1 F, 2 pF a side
+Vddol vddol 0 dc {vdd}
+Ibol vddol ibol dc 10u
+Lfp outp inn 1G
+Lfn outn inp 1G
+Cip inp acp 1
+Cin inn acn 1
+Vacp acp vocm dc 0 ac 0.5
+Vacn acn vocm dc 0 ac -0.5
+Clp outp 0 2p
+Cln outn 0 2p
+Xol vddol 0 pd ibol inp inn outp outn vocm cmo cmo ota
+
+* saturation: inverting gain of one, outputs held 0.22 V either side of VOCM
+Vddsat vddsat 0 dc {vdd}
+Ibsat vddsat ibsat dc 10u
+Vsp sp vocm dc -0.22
+Vsn sn vocm dc 0.22
+Rip sp sinn 10k
+Rfp soutp sinn 10k
+Rin sn sinp 10k
+Rfn soutn sinp 10k
+Xsat vddsat 0 pd ibsat sinp sinn soutp soutn vocm scmo scmo ota
+
+* wake-up from sleep in OA2's network, with the stated load and without it (DR15):
+* outputs and inputs start at 0 V and the first stage at VDD
+Vddw vddw 0 dc {vdd}
+Ewref wref 0 vocm 0 1
+Ibwl vddw ibwl dc 10u
+R3wlp vocm wlin 8003.34
+R3wln vocm wlip 8003.34
+C1wlp vocm wlin 5.03398e-13
+C1wln vocm wlip 5.03398e-13
+R4wlp wlp wlin 10004.2
+R4wln wln wlip 10004.2
+CBwlp wlp wlin 5.03398e-12
+CBwln wln wlip 5.03398e-12
+Xwl vddw 0 pd ibwl wlip wlin wlp wln vocm wlcmo wlcmo ota
+RLwlp wlp wref 5k
+CLwlp wlp wref 2p
+RLwln wln wref 5k
+CLwln wln wref 2p
+Ibwu vddw ibwu dc 10u
+R3wup vocm wuin 8003.34
+R3wun vocm wuip 8003.34
+C1wup vocm wuin 5.03398e-13
+C1wun vocm wuip 5.03398e-13
+R4wup wup wuin 10004.2
+R4wun wun wuip 10004.2
+CBwup wup wuin 5.03398e-12
+CBwun wun wuip 5.03398e-12
+Xwu vddw 0 pd ibwu wuip wuin wup wun vocm wucmo wucmo ota
+.ic v(wlp)=0 v(wln)=0 v(wlip)=0 v(wlin)=0 v(wup)=0 v(wun)=0 v(wuip)=0 v(wuin)=0 v(xwl.d1)={vdd} v(xwl.d2)={vdd} v(xwu.d1)={vdd} v(xwu.d2)={vdd}
+
+.control
+* open-loop gain and unity-gain frequency
+ac dec 50 1k 2G
+let adm = v(outp) - v(outn)
+let gain_db = db(adm)
+let phase_deg = 180 / pi * cph(adm)
+meas ac gain_at_1k find gain_db at=1k
+meas ac gbw_hz when gain_db=0
+meas ac phase_at_gbw find phase_deg when gain_db=0
+let dc_gain_db = gain_at_1k
+let gbw_mhz = gbw_hz / 1e6
+let ol_pm_deg = 180 + phase_at_gbw
+print dc_gain_db gbw_mhz ol_pm_deg
+
+* one OTA's supply current with its bias, its output common mode, and the margins
+op
+let idd_ua = -i(Vddol) * 1e6
+let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let sink_ua = abs(@n.xol.xm7p.nsg13_lv_nmos[ids]) * 1e6
+let sat_out_p_v = v(soutp) - v(vocm)
+let sat_out_n_v = v(soutn) - v(vocm)
+let sat_mt = abs(@n.xsat.xmt.nsg13_lv_nmos[vds]) - abs(@n.xsat.xmt.nsg13_lv_nmos[vdss])
+let sat_m1 = abs(@n.xsat.xm1.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm1.nsg13_lv_nmos[vdss])
+let sat_m2 = abs(@n.xsat.xm2.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm2.nsg13_lv_nmos[vdss])
+let sat_m3 = abs(@n.xsat.xm3.nsg13_lv_pmos[vds]) - abs(@n.xsat.xm3.nsg13_lv_pmos[vdss])
+let sat_m4 = abs(@n.xsat.xm4.nsg13_lv_pmos[vds]) - abs(@n.xsat.xm4.nsg13_lv_pmos[vdss])
+let sat_m5p = abs(@n.xsat.xm5p.nsg13_lv_pmos[vds]) - abs(@n.xsat.xm5p.nsg13_lv_pmos[vdss])
+let sat_m5n = abs(@n.xsat.xm5n.nsg13_lv_pmos[vds]) - abs(@n.xsat.xm5n.nsg13_lv_pmos[vdss])
+let sat_m7p = abs(@n.xsat.xm7p.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm7p.nsg13_lv_nmos[vdss])
+let sat_m7n = abs(@n.xsat.xm7n.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm7n.nsg13_lv_nmos[vdss])
+let sat_mct = abs(@n.xsat.xmct.nsg13_lv_nmos[vds]) - abs(@n.xsat.xmct.nsg13_lv_nmos[vdss])
+let sat_mc1 = abs(@n.xsat.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xsat.xmc1.nsg13_lv_nmos[vdss])
+let sat_mc2 = abs(@n.xsat.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xsat.xmc2.nsg13_lv_nmos[vdss])
+let sat_mc3 = abs(@n.xsat.xmc3.nsg13_lv_pmos[vds]) - abs(@n.xsat.xmc3.nsg13_lv_pmos[vdss])
+let sat_mc4 = abs(@n.xsat.xmc4.nsg13_lv_pmos[vds]) - abs(@n.xsat.xmc4.nsg13_lv_pmos[vdss])
+let sat_least = sat_mt
+let sat_least = (sat_least + sat_m1 - abs(sat_least - sat_m1)) / 2
+let sat_least = (sat_least + sat_m2 - abs(sat_least - sat_m2)) / 2
+let sat_least = (sat_least + sat_m3 - abs(sat_least - sat_m3)) / 2
+let sat_least = (sat_least + sat_m4 - abs(sat_least - sat_m4)) / 2
+let sat_least = (sat_least + sat_m5p - abs(sat_least - sat_m5p)) / 2
+let sat_least = (sat_least + sat_m5n - abs(sat_least - sat_m5n)) / 2
+let sat_least = (sat_least + sat_m7p - abs(sat_least - sat_m7p)) / 2
+let sat_least = (sat_least + sat_m7n - abs(sat_least - sat_m7n)) / 2
+let sat_least = (sat_least + sat_mct - abs(sat_least - sat_mct)) / 2
+let sat_least = (sat_least + sat_mc1 - abs(sat_least - sat_mc1)) / 2
+let sat_least = (sat_least + sat_mc2 - abs(sat_least - sat_mc2)) / 2
+let sat_least = (sat_least + sat_mc3 - abs(sat_least - sat_mc3)) / 2
+let sat_least = (sat_least + sat_mc4 - abs(sat_least - sat_mc4)) / 2
+let sat_margin_min_mv = sat_least * 1e3
+print idd_ua sink_ua cm_error_mv sat_margin_min_mv sat_out_p_v sat_out_n_v
+
+* wake-up: the last crossing of a 10 mV band around the final common mode
+tran 1n 3u uic
+let cm_loaded = (v(wlp) + v(wln)) / 2
+let cm_unloaded = (v(wup) + v(wun)) / 2
+meas tran cm_loaded_end find cm_loaded at=3u
+meas tran cm_unloaded_end find cm_unloaded at=3u
+let band_loaded = abs(cm_loaded - cm_loaded_end)
+let band_unloaded = abs(cm_unloaded - cm_unloaded_end)
+meas tran t_wake_s when band_loaded=0.01 cross=last
+meas tran t_wake_unloaded_s when band_unloaded=0.01 cross=last
+let t_wake_us = t_wake_s * 1e6
+let t_wake_unloaded_us = t_wake_unloaded_s * 1e6
+let wake_cm_error_mv = (cm_loaded_end - v(vocm)[0]) * 1e3
+let wake_cm_unloaded_error_mv = (cm_unloaded_end - v(vocm)[0]) * 1e3
+print t_wake_us t_wake_unloaded_us wake_cm_error_mv wake_cm_unloaded_error_mv
+.endc
+.end

@@ -1,0 +1,264 @@
+"""Bench decks"""
+
+import argparse
+from pathlib import Path
+
+from nilnotchkit import sim
+from nilnotchkit.blocks import point, spice
+from nilnotchkit.scaling import engine, passives
+
+ROOT = Path(__file__).resolve().parents[2]
+
+PORTS = ("VDD", "VSS", "PD", "IBIAS", "INP", "INN", "OUTP", "OUTN", "VOCM", "CMO", "CMC")
+LOAD_OHM = "5k"
+LOAD_F = "2p"
+SWEEP = "ac dec 50 1 20g"
+
+# each copy of the biquad: its name, its OA1 and OA2 instances and whether it is loaded
+COPIES = (("loaded", 1, 2, True), ("unloaded", 3, 4, False))
+ROLES = ("oa1", "oa2")
+
+
+def design_values(root):
+    """Whole units of each element, the unit sizes, the IBIAS current and the VOCM ratio."""
+    root = Path(root)
+    design_point = point.load(root / "design" / "notch.toml")
+    ibias_ua = point.number(point.table(design_point, "ota"), "ibias_ua", "ota")
+    ratio = point.number(point.table(design_point, "vocm"), "ratio", "vocm", high=1.0)
+    units_path = root / "design" / "primitives.toml"
+    net, _ = engine.design(1.0, 1.0)
+    drawn = passives.drawn(net, units_path=units_path, limits_path=root / "signoff" / "notch.limits.toml")
+    units = passives.load_units(units_path)
+    return drawn.counts, units, ibias_ua, ratio
+
+
+def _ota(k):
+    shared = {"VDD": "vdd", "VSS": "0", "PD": "pd", "VOCM": "vocm"}
+    nodes = [shared.get(port, f"oa{k}_{port.lower()}") for port in PORTS]
+    return f"Xoa{k} " + " ".join(nodes) + " ota"
+
+
+def _biquad(name, first, second, loaded, counts, units, ibias_ua):
+    """One fully differential biquad: two OTAs, each element once per side, R3 crossed."""
+    r_unit = (units.rppd_w_um, units.rppd_l_um)
+    c_unit = (units.cmim_w_um, units.cmim_l_um)
+    lines = [f"* {name} copy: OA1 is Xoa{first}, OA2 is Xoa{second}"]
+
+    # place the OTAs and feed their bias pins
+    for k in (first, second):
+        lines.append(_ota(k))
+        lines.append(f"Ibias{k} vdd oa{k}_ibias dc {ibias_ua:g}u")
+
+    # add the probes, all zero until the control block excites one pair
+    for k in (first, second):
+        for side in ("p", "n"):
+            lines.append(f"Vdm{k}{side} oa{k}_out{side} oa{k}_net{side} dc 0 ac 0")
+            lines.append(f"Idm{k}{side} 0 oa{k}_out{side} dc 0 ac 0")
+        lines.append(f"Vcm{k} oa{k}_cmo oa{k}_cmc dc 0 ac 0")
+        lines.append(f"Icm{k} 0 oa{k}_cmo dc 0 ac 0")
+
+    # draw the passives of each half; the half of OUTP feeds back to INN
+    other = {"p": "n", "n": "p"}
+    for side in ("p", "n"):
+        sum1 = f"oa{first}_in{other[side]}"
+        sum2 = f"oa{second}_in{other[side]}"
+        vo1 = f"oa{first}_net{side}"
+        vo1_crossed = f"oa{first}_net{other[side]}"
+        vout = f"oa{second}_net{side}"
+        tag = f"{side}_{name}"
+        lines += spice.resistor(f"R1{tag}", "vocm", sum1, "0", counts["R1"], r_unit)
+        lines += spice.resistor(f"R2{tag}", vout, sum1, "0", counts["R2"], r_unit)
+        lines += spice.capacitor(f"CA{tag}", sum1, vo1, counts["CA"], c_unit)
+        lines += spice.resistor(f"R3{tag}", vo1_crossed, sum2, "0", counts["R3"], r_unit)
+        lines += spice.capacitor(f"CB{tag}", sum2, vout, counts["CB"], c_unit)
+        lines += spice.resistor(f"R4{tag}", sum2, vout, "0", counts["R4"], r_unit)
+        lines += spice.capacitor(f"C1{tag}", sum2, "vocm", counts["C1"], c_unit)
+        if loaded:
+            lines.append(f"Rload{tag} {vout} vload {LOAD_OHM}")
+            lines.append(f"Cload{tag} {vout} vload {LOAD_F}")
+    return lines
+
+
+def _excite(kind, role, value):
+    """alter lines that set one probe pair of both copies, in antiphase for DM."""
+    lines = []
+    for _, first, second, _ in COPIES:
+        k = first if role == "oa1" else second
+        if kind.startswith("dm"):
+            source = "Vdm" if kind == "dm_v" else "Idm"
+            lines.append(f"alter @{source}{k}p[acmag] = {value}")
+            lines.append(f"alter @{source}{k}n[acmag] = {value}")
+            if value:
+                lines.append(f"alter @{source}{k}n[acphase] = 180")
+        else:
+            source = "Vcm" if kind == "cm_v" else "Icm"
+            lines.append(f"alter @{source}{k}[acmag] = {value}")
+    return lines
+
+
+def _probe_vectors(loop, k, run):
+    """Node voltage and probe current of one run, DM ones halved over the antiphase pair."""
+    if loop == "dm":
+        volts = f"(v(oa{k}_outp) - v(oa{k}_outn))/2"
+        amps = f"(i(Vdm{k}p) - i(Vdm{k}n))/2"
+    else:
+        volts = f"v(oa{k}_cmo)"
+        amps = f"i(Vcm{k})"
+    return [f"let {loop}{k}_v{run} = {volts}", f"let {loop}{k}_i{run} = {amps}"]
+
+
+def _loop_gain(loop, k, label, plots, sign):
+    """Tian's loop gain of one probe from its two runs, and its DC gain, crossover and phase.
+
+    A sign of +1 or -1 is the DC sign that the network fixes, and any other voids the run.
+    """
+    by_voltage, by_current = (f"{{${plot}}}." for plot in plots)
+    vv, iv = f"{by_voltage}{loop}{k}_vv", f"{by_voltage}{loop}{k}_iv"
+    vi, ii = f"{by_current}{loop}{k}_vi", f"{by_current}{loop}{k}_ii"
+    t = f"{loop}{k}_t"
+    lines = [
+        f"let {t} = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))",
+        f"let {t}_db = db({t})",
+        f"let {t}_deg = 180/pi*cph({t})",
+    ]
+    if sign:
+        wrong = "le" if sign > 0 else "ge"
+        lines.append(f"let {t}_at = real(frequency[0])*10^(-2*(real({t}[0]) {wrong} 0))")
+    else:
+        lines.append(f"let {t}_at = real(frequency[0])")
+        lines.append(f"let {label}_sign = (real({t}[0]) gt 0) - (real({t}[0]) lt 0)")
+    return lines + [
+        f"meas ac {label}_dc find {t}_db at=$&{t}_at",
+        f"meas ac {label}_fc when {t}_db=0 fall=1",
+        f"meas ac {label}_phase find {t}_deg at={label}_fc",
+    ]
+
+
+def _control():
+    # ngspice writes the reference value without a newline, so a message could follow it unseen
+    lines = [".control", "set norefvalue"]
+
+    # run each probe twice, both copies at once
+    loops = []
+    for loop in ("dm", "cm"):
+        for role in ROLES:
+            ks = [first if role == "oa1" else second for _, first, second, _ in COPIES]
+            plots = []
+            lines.append(f"* {loop.upper()} probes of {role.upper()}")
+            for run in ("v", "i"):
+                lines += _excite(f"{loop}_{run}", role, 1)
+                plots.append(f"p_{loop}_{role}_{run}")
+                lines += [SWEEP, f"set {plots[-1]} = $curplot"]
+                for k in ks:
+                    lines += _probe_vectors(loop, k, run)
+                lines += _excite(f"{loop}_{run}", role, 0)
+            loops += [(loop, role, k, name, plots) for (name, _, _, _), k in zip(COPIES, ks)]
+
+    # work out the loop gains in the last plot
+    lines += [
+        "* loop gains by Tian's formula",
+        "* The network fixes the sign of each DM loop gain at DC, and a wrong one moves the",
+        "* frequency of the _dc measure below the sweep, so that the measure fails. OA2's DM",
+        "* loop gain is negative because, with OA2's outputs cut, OA1 closes a positive loop",
+        "* through the crossed R3, R4 and R2. A CM loop gain turns negative when an OTA's",
+        "* input common mode reaches its output common mode with enough gain, as R4 and CB",
+        "* close a positive loop around OA2 once its CMFB is cut, so its sign is printed.",
+        "* A negative loop gain's phase starts at -180 degrees.",
+    ]
+    for loop, role, k, name, plots in loops:
+        label = f"{loop}_{role}" + ("" if name == "loaded" else "_unloaded")
+        sign = {"dm": {"oa1": 1, "oa2": -1}, "cm": {"oa1": None, "oa2": None}}[loop][role]
+        lines += _loop_gain(loop, k, label, plots, sign)
+
+    # print the figures, the worst of the two OTAs last
+    lines += ["* figures: DC gains at the bottom of the sweep, the sign of each CM one, phase",
+              "* margins folded into -180 to 180 degrees, and the worst of the two OTAs"]
+    names = []
+    for loop in ("dm", "cm"):
+        for name, _, _, _ in COPIES:
+            suffix = "" if name == "loaded" else "_unloaded"
+            for role in ROLES:
+                label = f"{loop}_{role}{suffix}"
+                lines += [f"let {loop}_gain_{role}{suffix}_db = {label}_dc",
+                          f"let {loop}_fc_{role}{suffix}_mhz = {label}_fc/1e6",
+                          f"let {loop}_pm_{role}{suffix}_deg = 180 + {label}_phase"
+                          f" - 360*floor((360 + {label}_phase)/360)"]
+                names += [f"{loop}_gain_{role}{suffix}_db", f"{loop}_fc_{role}{suffix}_mhz", f"{loop}_pm_{role}{suffix}_deg"]
+                if loop == "cm":
+                    lines.append(f"let cm_dc_sign_{role}{suffix} = {label}_sign")
+                    names.append(f"cm_dc_sign_{role}{suffix}")
+            first, second = (f"{loop}_pm_{role}{suffix}_deg" for role in ROLES)
+            lines.append(f"let {loop}_pm{suffix}_deg = ({first} + {second} - abs({first} - {second}))/2")
+            names.append(f"{loop}_pm{suffix}_deg")
+    lines += [f"print {name}" for name in names]
+    lines += [".endc"]
+    return lines, names
+
+
+def figure_names():
+    return _control()[1]
+
+
+def deck(root=ROOT):
+    counts, units, ibias_ua, ratio = design_values(root)
+    lines = [
+        "* loops: DM and CM loop gain of ota by Tian's probe in the biquad network",
+        "* Written by nilnotchkit.blocks.benches from the design point design/notch.toml",
+        "* ([ota] ibias_ua, [vocm] ratio) and the whole units that the scaling engine gives",
+        "* for engine.design(1.0, 1.0) with the unit sizes of design/primitives.toml.",
+        "*",
+        "* Element counts per side: " + ", ".join(f"{name} {counts[name]}" for name in counts),
+        f"* VOCM = {ratio:g} x VDD, IBIAS = {ibias_ua:g} uA into each OTA",
+        "*",
+        "* Two copies of the fully differential biquad share the supply and VOCM. Xoa1 and",
+        "* Xoa2 drive the stated load, 5 kOhm and 2 pF on each output returned to a copy of",
+        "* VOCM, and Xoa3 and Xoa4 run without it. Each OTA has a DM probe in both output",
+        "* leads and a CM probe between CMO and CMC. A probe is a series source V, + on the",
+        "* OTA side, and a current source I into the OTA side. It runs twice, V = 1 with",
+        "* I = 0 and then I = 1 with V = 0, in antiphase in the n lead for DM. From the OTA",
+        "* side's voltage and the current through V in both runs (vv, iv and vi, ii, each",
+        "* taken as (p - n)/2 for DM), Tian's loop gain is",
+        "*   T = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))",
+        "* Every probe that a run does not excite is zero, so the other loops stay closed.",
+        "",
+        "* default supply for a run by hand; signoff's own vdd comes later and wins",
+        ".param vdd = 1.2",
+        "",
+        "* supply, power-down low, VOCM and the copy that the load returns to",
+        "Vdd vdd 0 dc {vdd}",
+        "Vpd pd 0 dc 0",
+        f"Evocm vocm 0 vdd 0 {ratio:g}",
+        "Eload vload 0 vocm 0 1",
+        "",
+    ]
+    for name, first, second, loaded in COPIES:
+        lines += _biquad(name, first, second, loaded, counts, units, ibias_ua)
+        lines.append("")
+    lines += _control()[0]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def read(log):
+    """Every figure of a loops log, strictly."""
+    return sim.read_figures(log, figure_names())
+
+
+def write(root=ROOT, out=None):
+    root = Path(root)
+    out = root / "benches" / "loops.sp" if out is None else Path(out)
+    text = deck(root)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write benches/loops.sp")
+    parser.add_argument("--out", type=Path, help="output path (default: benches/loops.sp)")
+    args = parser.parse_args(argv)
+    print(write(ROOT, args.out))
+
+
+if __name__ == "__main__":
+    main()

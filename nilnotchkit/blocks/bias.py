@@ -1,0 +1,119 @@
+"""Bias generator netlist"""
+
+from pathlib import Path
+
+from nilnotchkit.blocks import point, spice
+from nilnotchkit.blocks.spice import NMOS, PMOS
+from nilnotchkit.primitives import params
+
+PORTS = "VDD VSS PD IBIAS1 IBIAS2"
+PRIMITIVES = point.ROOT / "design" / "primitives.toml"
+PAIR_PRIMITIVE = "pair_bias"
+
+DEVICES = ("source", "diode", "pair", "load", "sense", "sense_mirror", "sense_load", "inject",
+           "switch_n", "switch_p", "inverter_n", "inverter_p")
+COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units")
+
+
+def units(path=PRIMITIVES):
+    """The rppd and cap_cmim unit sizes of the primitives."""
+    data = point.load(path)
+    sizes = {}
+    for name in ("rppd_unit", "cmim_unit"):
+        entry = point.table(data, name)
+        sizes[name] = (point.number(entry, "w_um", name), point.number(entry, "l_um", name))
+    return sizes
+
+
+def pair_size(path=PRIMITIVES):
+    """pair_bias as a device size: every finger of one half."""
+    try:
+        pairs, _ = params.load(path)
+    except params.ParameterError as error:
+        raise point.PointError(str(error)) from error
+    for pair in pairs:
+        if pair.name == PAIR_PRIMITIVE:
+            return pair.finger_w * pair.fingers_per_half, pair.l, pair.fingers_per_half
+    raise point.PointError(f"{path} has no {PAIR_PRIMITIVE} diffpair")
+
+
+def read(design, pair):
+    """The [bias] table, every size and count checked."""
+    entry = point.table(design, "bias")
+    sizes = {key: point.device(entry, key, "bias") for key in DEVICES}
+    counts = {key: point.count(entry, key, "bias") for key in COUNTS}
+
+    # one diode of ratio times the other's width sets the PTAT voltage
+    counts["ratio"] = point.count(entry, "ratio", "bias", least=2)
+
+    # the error amplifier's input pair is drawn as the pair_bias primitive
+    if any(abs(a - b) > 1e-9 for a, b in zip(sizes["pair"], pair)):
+        raise point.PointError(f"[bias] pair = {sizes['pair']} differs from {PAIR_PRIMITIVE} {pair}")
+    return sizes, counts
+
+
+def netlist(design, unit_sizes=None, pair=None):
+    sizes, counts = read(design, pair or pair_size())
+    unit_sizes = unit_sizes or units()
+    resistor, capacitor = unit_sizes["rppd_unit"], unit_sizes["cmim_unit"]
+    width, length, fingers = sizes["diode"]
+    sizes["diode_wide"] = (width * counts["ratio"], length, fingers * counts["ratio"])
+    m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
+    lines = [
+        "* bias: rppd-referenced bias generator with start-up and power-down",
+        "* written from design/notch.toml by nilnotchkit.blocks.bias",
+        f".subckt bias {PORTS}",
+        "",
+        "* core: the amplifier holds LEFT and RIGHT equal, so both diodes carry the same",
+        "* current, R2 takes their Vgs difference and each R3 the Vgs of MD1",
+        m("MS1", "LEFT", "GATE", "VDD", "VDD", "source"),
+        m("MS2", "RIGHT", "GATE", "VDD", "VDD", "source"),
+        m("MD1", "LEFT", "LEFT", "VSS", "VSS", "diode"),
+        m("MD2", "PTAT", "PTAT", "VSS", "VSS", "diode_wide"),
+        *spice.resistor("R2", "RIGHT", "PTAT", "VSS", counts["ptat_units"], resistor),
+        *spice.resistor("R3L", "LEFT", "VSS", "VSS", counts["ctat_units"], resistor),
+        *spice.resistor("R3R", "RIGHT", "VSS", "VSS", counts["ctat_units"], resistor),
+        "",
+        "* outputs",
+        m("MO1", "IBIAS1", "GATE", "VDD", "VDD", "source"),
+        m("MO2", "IBIAS2", "GATE", "VDD", "VDD", "source"),
+        "",
+        "* error amplifier: a pseudo-differential pair, because LEFT sits too low for a tail.",
+        "* The degeneration bounds each half's current, so that at high current the mirror",
+        "* still wins and GATE rises instead of latching low.",
+        m("MA1", "MIRROR", "RIGHT", "DEGR", "VSS", "pair"),
+        m("MA2", "GATE", "LEFT", "DEGL", "VSS", "pair"),
+        *spice.resistor("RDR", "DEGR", "VSS", "VSS", counts["degeneration_units"], resistor),
+        *spice.resistor("RDL", "DEGL", "VSS", "VSS", counts["degeneration_units"], resistor),
+        m("MA3", "MIRROR", "MIRROR", "VDD", "VDD", "load"),
+        m("MA4", "GATE", "MIRROR", "VDD", "VDD", "load"),
+        *spice.capacitor("CG", "GATE", "VDD", counts["gate_cap_units"], capacitor),
+        "",
+        "* start-up: MU1 copies the diode current and MU2 the total, so SENSE stays high",
+        "* and MU4 pulls GATE down while the resistors carry nearly all of the current",
+        m("MU1", "SENSE", "LEFT", "VSS", "VSS", "sense"),
+        m("MU2", "SENSE", "GATE", "VDD", "VDD", "sense_mirror"),
+        m("MU3", "SENSE", "PD", "VDD", "VDD", "sense_load"),
+        m("MU4", "GATE", "SENSE", "VSS", "VSS", "inject"),
+        "",
+        "* power-down: GATE and MIRROR to VDD, SENSE to VSS, sense load off (DR7)",
+        m("MINVP", "PDB", "PD", "VDD", "VDD", "inverter_p"),
+        m("MINVN", "PDB", "PD", "VSS", "VSS", "inverter_n"),
+        m("MPG", "GATE", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPM", "MIRROR", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPS", "SENSE", "PD", "VSS", "VSS", "switch_n"),
+        ".ends",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write(root):
+    root = Path(root)
+    design = point.load(root / "design" / "notch.toml")
+    primitives = root / "design" / "primitives.toml"
+    path = root / "build" / "netlists" / "bias.spice"
+    text = netlist(design, units(primitives), pair_size(primitives))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,17 @@
+"""Block netlists and generated benches"""
+
+from pathlib import Path
+
+from nilnotchkit.blocks import benches, bias, ota, otabench
+
+
+def netlists(root):
+    """Write build/netlists/ota.spice and bias.spice from the design point."""
+    return [ota.write(root), bias.write(root)]
+
+
+def decks(root, folder=None):
+    """Write the generated benches into benches/, or into folder to compare them."""
+    root = Path(root)
+    folder = Path(folder) if folder else root / "benches"
+    return [otabench.write(root, folder / "ota.sp"), benches.write(root, folder / "loops.sp")]

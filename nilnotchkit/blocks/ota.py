@@ -1,0 +1,126 @@
+"""OTA schematic netlist"""
+
+from pathlib import Path
+
+from nilnotchkit.blocks import point, spice
+from nilnotchkit.blocks.spice import NMOS, PMOS
+from nilnotchkit.scaling import passives
+
+PORTS = "VDD VSS PD IBIAS INP INN OUTP OUTN VOCM CMO CMC"
+
+# devices in the signal path and the common-mode loop, whose saturation margin the ota
+# bench prints
+SIGNAL_PATH = {
+    "MT": NMOS, "M1": NMOS, "M2": NMOS, "M3": PMOS, "M4": PMOS,
+    "M5P": PMOS, "M5N": PMOS, "M7P": NMOS, "M7N": NMOS,
+    "MCT": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS, "MC4": PMOS,
+}
+
+DEVICES = ("bias_diode", "tail", "input", "load", "driver", "sink",
+           "cmfb_tail", "cmfb_input", "cmfb_load",
+           "wake_sense", "wake_load", "wake_sink", "switch_n", "switch_p")
+LONG_RESISTORS = ("rsense_units",)
+RESISTORS = ("rzero_units", "rdegen_units")
+CAPACITORS = ("miller_units", "sense_cap_units")
+
+
+def units(path=passives.DESIGN):
+    """The rppd, narrow rppd and cap_cmim unit sizes of the primitives."""
+    data = point.load(path)
+    sizes = {}
+    for name in ("rppd_unit", "rppd_long_unit", "cmim_unit"):
+        entry = point.table(data, name)
+        sizes[name] = (point.number(entry, "w_um", name), point.number(entry, "l_um", name))
+    return sizes
+
+
+def read(design):
+    """The [ota] table, every size checked."""
+    entry = point.table(design, "ota")
+    sizes = {key: point.device(entry, key, "ota") for key in DEVICES}
+    counts = {key: point.count(entry, key, "ota") for key in LONG_RESISTORS + RESISTORS + CAPACITORS}
+    return sizes, counts
+
+
+def netlist(design, unit_sizes=None):
+    sizes, counts = read(design)
+    unit_sizes = unit_sizes or units()
+    wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
+    m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
+    lines = [
+        "* ota: fully differential two-stage Miller OTA with CMFB and power-down",
+        "* written from design/notch.toml by nilnotchkit.blocks.ota",
+        f".subckt ota {PORTS}",
+        "",
+        "* bias mirror",
+        m("MB0", "IBIAS", "IBIAS", "VSS", "VSS", "bias_diode"),
+        m("MT", "TAIL", "IBIAS", "VSS", "VSS", "tail"),
+        "",
+        "* first stage; CMC sets the loads, so the CM loop runs through both stages",
+        m("M1", "D1", "INP", "TAIL", "VSS", "input"),
+        m("M2", "D2", "INN", "TAIL", "VSS", "input"),
+        m("M3", "D1", "CMC", "VDD", "VDD", "load"),
+        m("M4", "D2", "CMC", "VDD", "VDD", "load"),
+        "",
+        "* second stage",
+        m("M5P", "OUTP", "D1", "VDD", "VDD", "driver"),
+        m("M5N", "OUTN", "D2", "VDD", "VDD", "driver"),
+        m("M7P", "OUTP", "IBIAS", "VSS", "VSS", "sink"),
+        m("M7N", "OUTN", "IBIAS", "VSS", "VSS", "sink"),
+        "",
+        "* Miller compensation with nulling resistors",
+        *spice.resistor("RZP", "OUTP", "ZP", "VSS", counts["rzero_units"], wide),
+        *spice.capacitor("CCP", "D1", "ZP", counts["miller_units"], cap),
+        *spice.resistor("RZN", "OUTN", "ZN", "VSS", counts["rzero_units"], wide),
+        *spice.capacitor("CCN", "D2", "ZN", counts["miller_units"], cap),
+        "",
+        "* common-mode sense",
+        *spice.resistor("RSP", "OUTP", "CMS", "VSS", counts["rsense_units"], long_unit),
+        *spice.resistor("RSN", "OUTN", "CMS", "VSS", counts["rsense_units"], long_unit),
+        *spice.capacitor("CSP", "OUTP", "CMS", counts["sense_cap_units"], cap),
+        *spice.capacitor("CSN", "OUTN", "CMS", counts["sense_cap_units"], cap),
+        "",
+        "* CMFB amplifier, degenerated; the loads mirror the sense side's diode, so CMO",
+        "* rises when the output common mode is low",
+        m("MCT", "CTAIL", "IBIAS", "VSS", "VSS", "cmfb_tail"),
+        *spice.resistor("RDS", "CSS", "CTAIL", "VSS", counts["rdegen_units"], wide),
+        *spice.resistor("RDR", "CSR", "CTAIL", "VSS", counts["rdegen_units"], wide),
+        m("MC1", "CMO", "CMS", "CSS", "VSS", "cmfb_input"),
+        m("MC2", "CD2", "VOCM", "CSR", "VSS", "cmfb_input"),
+        m("MC3", "CMO", "CMO", "VDD", "VDD", "cmfb_load"),
+        m("MC4", "CD2", "CD2", "VDD", "VDD", "cmfb_load"),
+        "",
+        "* wake-up: with the outputs near 0 V both input pairs are off, so WK pulls the",
+        "* first stage down and the drivers lift the outputs (DR15)",
+        m("MW1", "WK", "CMS", "VSS", "VSS", "wake_sense"),
+        m("MW2", "WK", "PD", "VDD", "VDD", "wake_load"),
+        m("MW3", "D1", "WK", "VSS", "VSS", "wake_sink"),
+        m("MW4", "D2", "WK", "VSS", "VSS", "wake_sink"),
+        "",
+        "* power-down: bias, tails and outputs to VSS, first stage and CMFB to VDD",
+        m("MINVP", "PDB", "PD", "VDD", "VDD", "switch_p"),
+        m("MINVN", "PDB", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDB", "IBIAS", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDT", "TAIL", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDCT", "CTAIL", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDOP", "OUTP", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDON", "OUTN", "PD", "VSS", "VSS", "switch_n"),
+        m("MPDW", "WK", "PD", "VSS", "VSS", "switch_n"),
+        m("MPUD1", "D1", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPUD2", "D2", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPUCO", "CMO", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPUCC", "CMC", "PDB", "VDD", "VDD", "switch_p"),
+        m("MPUC2", "CD2", "PDB", "VDD", "VDD", "switch_p"),
+        ".ends",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write(root, design_path=None):
+    root = Path(root)
+    design = point.load(design_path or root / "design" / "notch.toml")
+    path = root / "build" / "netlists" / "ota.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(design, units(root / "design" / "primitives.toml")))
+    return path

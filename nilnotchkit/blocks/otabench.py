@@ -1,0 +1,156 @@
+"""The ota bench deck"""
+
+from pathlib import Path
+
+from nilnotchkit.blocks import ota, point
+from nilnotchkit.scaling import engine, passives
+
+# output swing per side at full scale with the DC gain restored
+SWING_V = 0.22
+WAKE_US = 3.0
+
+TEMPLATE = """\
+* ota bench: open-loop gain, saturation margins, supply current and wake-up of cell ota
+*
+* written by nilnotchkit.blocks.otabench from design/notch.toml, the scaling engine's
+* drawn units and the device list of nilnotchkit.blocks.ota; rebuild it with
+* `make benches`, never by hand
+
+.param vcm = {{{ratio} * vdd}}
+
+* reference and power-down, shared
+Vocm vocm 0 dc {{vcm}}
+Vpd pd 0 dc 0
+
+* open loop: unity feedback at DC through 1 GH, the signal through 1 F, 2 pF a side
+Vddol vddol 0 dc {{vdd}}
+Ibol vddol ibol dc {ibias}u
+Lfp outp inn 1G
+Lfn outn inp 1G
+Cip inp acp 1
+Cin inn acn 1
+Vacp acp vocm dc 0 ac 0.5
+Vacn acn vocm dc 0 ac -0.5
+Clp outp 0 2p
+Cln outn 0 2p
+Xol vddol 0 pd ibol inp inn outp outn vocm cmo cmo ota
+
+* saturation: inverting gain of one, outputs held {swing} V either side of VOCM
+Vddsat vddsat 0 dc {{vdd}}
+Ibsat vddsat ibsat dc {ibias}u
+Vsp sp vocm dc -{swing}
+Vsn sn vocm dc {swing}
+Rip sp sinn 10k
+Rfp soutp sinn 10k
+Rin sn sinp 10k
+Rfn soutn sinp 10k
+Xsat vddsat 0 pd ibsat sinp sinn soutp soutn vocm scmo scmo ota
+
+* wake-up from sleep in OA2's network, with the stated load and without it (DR15):
+* outputs and inputs start at 0 V and the first stage at VDD
+Vddw vddw 0 dc {{vdd}}
+Ewref wref 0 vocm 0 1
+{wake}
+.ic {ics}
+
+.control
+* open-loop gain and unity-gain frequency
+ac dec 50 1k 2G
+let adm = v(outp) - v(outn)
+let gain_db = db(adm)
+let phase_deg = 180 / pi * cph(adm)
+meas ac gain_at_1k find gain_db at=1k
+meas ac gbw_hz when gain_db=0
+meas ac phase_at_gbw find phase_deg when gain_db=0
+let dc_gain_db = gain_at_1k
+let gbw_mhz = gbw_hz / 1e6
+let ol_pm_deg = 180 + phase_at_gbw
+print dc_gain_db gbw_mhz ol_pm_deg
+
+* one OTA's supply current with its bias, its output common mode, and the margins
+op
+let idd_ua = -i(Vddol) * 1e6
+let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let sink_ua = abs(@n.xol.xm7p.nsg13_lv_nmos[ids]) * 1e6
+let sat_out_p_v = v(soutp) - v(vocm)
+let sat_out_n_v = v(soutn) - v(vocm)
+{margins}
+let sat_margin_min_mv = sat_least * 1e3
+print idd_ua sink_ua cm_error_mv sat_margin_min_mv sat_out_p_v sat_out_n_v
+
+* wake-up: the last crossing of a 10 mV band around the final common mode
+tran 1n {wake_us}u uic
+let cm_loaded = (v(wlp) + v(wln)) / 2
+let cm_unloaded = (v(wup) + v(wun)) / 2
+meas tran cm_loaded_end find cm_loaded at={wake_us}u
+meas tran cm_unloaded_end find cm_unloaded at={wake_us}u
+let band_loaded = abs(cm_loaded - cm_loaded_end)
+let band_unloaded = abs(cm_unloaded - cm_unloaded_end)
+meas tran t_wake_s when band_loaded=0.01 cross=last
+meas tran t_wake_unloaded_s when band_unloaded=0.01 cross=last
+let t_wake_us = t_wake_s * 1e6
+let t_wake_unloaded_us = t_wake_unloaded_s * 1e6
+let wake_cm_error_mv = (cm_loaded_end - v(vocm)[0]) * 1e3
+let wake_cm_unloaded_error_mv = (cm_unloaded_end - v(vocm)[0]) * 1e3
+print t_wake_us t_wake_unloaded_us wake_cm_error_mv wake_cm_unloaded_error_mv
+.endc
+.end
+"""
+
+
+def _wake(prefix, net, loaded):
+    """One OTA as OA2: R3 and C1 from the input at VOCM, R4 and CB across it."""
+    out_p, out_n, in_p, in_n = (f"{prefix}{node}" for node in ("p", "n", "ip", "in"))
+    lines = [
+        f"Ib{prefix} vddw ib{prefix} dc {{ibias}}u",
+        f"R3{prefix}p vocm {in_n} {net.R3:.6g}",
+        f"R3{prefix}n vocm {in_p} {net.R3:.6g}",
+        f"C1{prefix}p vocm {in_n} {net.C1:.6g}",
+        f"C1{prefix}n vocm {in_p} {net.C1:.6g}",
+        f"R4{prefix}p {out_p} {in_n} {net.R4:.6g}",
+        f"R4{prefix}n {out_n} {in_p} {net.R4:.6g}",
+        f"CB{prefix}p {out_p} {in_n} {net.CB:.6g}",
+        f"CB{prefix}n {out_n} {in_p} {net.CB:.6g}",
+        f"X{prefix} vddw 0 pd ib{prefix} {in_p} {in_n} {out_p} {out_n} vocm {prefix}cmo {prefix}cmo ota",
+    ]
+    if loaded:
+        lines += [f"RL{prefix}p {out_p} wref 5k", f"CL{prefix}p {out_p} wref 2p",
+                  f"RL{prefix}n {out_n} wref 5k", f"CL{prefix}n {out_n} wref 2p"]
+    return lines
+
+
+def margins():
+    """Vds - Vdsat of every signal-path device of the saturation dut, and the least."""
+    lines, names = [], []
+    for device, model in ota.SIGNAL_PATH.items():
+        name = f"sat_{device.lower()}"
+        probe = f"@n.xsat.x{device.lower()}.n{model}"
+        lines.append(f"let {name} = abs({probe}[vds]) - abs({probe}[vdss])")
+        names.append(name)
+    lines.append(f"let sat_least = {names[0]}")
+    lines += [f"let sat_least = (sat_least + {n} - abs(sat_least - {n})) / 2" for n in names[1:]]
+    return "\n".join(lines)
+
+
+def deck(design, net):
+    entry = point.table(design, "ota")
+    ibias = point.number(entry, "ibias_ua", "ota")
+    ratio = point.number(point.table(design, "vocm"), "ratio", "vocm", high=1.0)
+    wake = _wake("wl", net, True) + _wake("wu", net, False)
+    ics = " ".join(f"v({prefix}{node})=0" for prefix in ("wl", "wu") for node in ("p", "n", "ip", "in"))
+    ics += " " + " ".join(f"v(x{prefix}.d{k})={{vdd}}" for prefix in ("wl", "wu") for k in (1, 2))
+    text = TEMPLATE.format(ratio=f"{ratio:g}", ibias=f"{ibias:g}", swing=f"{SWING_V:g}",
+                           wake="\n".join(wake).replace("{ibias}", f"{ibias:g}"), ics=ics,
+                           margins=margins(), wake_us=f"{WAKE_US:g}")
+    return text
+
+
+def write(root, out=None):
+    root = Path(root)
+    design = point.load(root / "design" / "notch.toml")
+    net, _ = engine.design(1.0, 1.0)
+    drawn = passives.drawn(net, units_path=root / "design" / "primitives.toml")
+    path = Path(out) if out else root / "benches" / "ota.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck(design, drawn.typical))
+    return path

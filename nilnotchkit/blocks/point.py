@@ -1,0 +1,63 @@
+"""The design point"""
+
+import math
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+POINT = ROOT / "design" / "notch.toml"
+
+
+class PointError(ValueError):
+    pass
+
+
+def load(path=POINT):
+    path = Path(path)
+    if not path.is_file():
+        raise PointError(f"the design point {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PointError(f"{path} can't be read: {error}") from error
+
+
+def table(point, name):
+    value = point.get(name)
+    if not isinstance(value, dict):
+        raise PointError(f"the design point has no [{name}] table")
+    return value
+
+
+def number(entry, key, where, low=0.0, high=math.inf):
+    """A finite number above low and at most high."""
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PointError(f"[{where}] {key} = {value!r} is not a number")
+    if not low < value <= high:
+        raise PointError(f"[{where}] {key} = {value!r} lies outside ({low}, {high}]")
+    return float(value)
+
+
+def count(entry, key, where, least=1):
+    """A whole number of units or fingers, at least least."""
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise PointError(f"[{where}] {key} = {value!r} is not a whole number of at least {least}")
+    return value
+
+
+def device(entry, key, where):
+    """A transistor's size: {w_um, l_um, ng}, with w counting every finger."""
+    size = entry.get(key)
+    if not isinstance(size, dict):
+        raise PointError(f"[{where}] {key} is not a table of w_um, l_um and ng")
+    name = f"{where}.{key}"
+    w = number(size, "w_um", name)
+    l = number(size, "l_um", name)
+    ng = count(size, "ng", name)
+    if l < 0.13:
+        raise PointError(f"[{name}] l_um = {l} is below the kit's 0.13 um")
+    if w / ng < 0.15:
+        raise PointError(f"[{name}] one finger is {w / ng:.3g} um wide, below the kit's 0.15 um")
+    return w, l, ng

@@ -1,0 +1,30 @@
+"""SPICE lines of kit devices"""
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+
+def um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def mos(name, drain, gate, source, bulk, model, size):
+    w, l, ng = size
+    return f"X{name} {drain} {gate} {source} {bulk} {model} w={um(w)} l={um(l)} ng={ng}"
+
+
+def resistor(name, plus, minus, bulk, units, unit, parallel=1):
+    """units rppd segments in series from plus to minus, parallel such strings."""
+    w, l = unit
+    lines = []
+    for string in range(1, parallel + 1):
+        nodes = [plus] + [f"{name}_{string}_{k}" for k in range(1, units)] + [minus]
+        for k in range(units):
+            lines.append(f"X{name}_{string}_{k + 1} {nodes[k]} {nodes[k + 1]} {bulk} rppd w={um(w)} l={um(l)}")
+    return lines
+
+
+def capacitor(name, plus, minus, units, unit):
+    """units cap_cmim cells in parallel, top plate on plus."""
+    w, l = unit
+    return [f"X{name}_{k} {plus} {minus} cap_cmim w={um(w)} l={um(l)}" for k in range(1, units + 1)]

@@ -1,0 +1,270 @@
+"""Bias generator netlist and bench tests"""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from nilnotchkit import kit, sim
+from nilnotchkit.blocks import bias, point
+from nilnotchkit.scaling import passives
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "notch.toml"
+PRIMITIVES = ROOT / "design" / "primitives.toml"
+BENCH = ROOT / "benches" / "bias.sp"
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+FIGURES = ["ibias_ua", "ibias2_ua", "idd_ua", "ipd_ua", "t_start_us", "t_restart_us", "ipd_enabled_ua"]
+
+# weak-inversion slope factor of sg13_lv_nmos, for the hand value of dVgs
+SLOPE = 1.3
+K_OVER_Q = 8.617333e-5
+
+# a stand-in cell whose IBIAS1 settles by one RC time constant after VDD or PD moves,
+# and steps by a fraction drift at 2 us, so that the bench's measures can be checked
+# against closed-form times
+STAND_IN = """.subckt bias VDD VSS PD IBIAS1 IBIAS2
+BT T VSS V = max(0, min(1, (v(VDD) - v(PD)) / {vdd}))
+RT T K 1k
+CT K VSS {tau_ns}p
+BO1 VDD IBIAS1 I = 10u * v(K) * (1 + {drift} * u(time - 2u))
+BO2 VDD IBIAS2 I = 10u * v(K)
+.ends
+"""
+
+
+def design():
+    return point.load(DESIGN)
+
+
+def header(vdd=1.2):
+    models = kit.model_dir()
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        ".temp 27",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+def written(data=None):
+    return bias.netlist(data or design())
+
+
+def bench_deck(cell):
+    title, rest = BENCH.read_text().split("\n", 1)
+    return "\n".join([title, header(), cell, rest])
+
+
+def stand_in(tau_ns, drift=0.0):
+    # 1 kOhm times tau_ns pF gives tau_ns ns
+    return STAND_IN.replace("{tau_ns}", str(tau_ns)).replace("{drift}", str(drift))
+
+
+# ---- the writer ----------------------------------------------------------
+
+def test_missing_table():
+    data = design()
+    del data["bias"]
+    with pytest.raises(point.PointError, match=r"no \[bias\] table"):
+        written(data)
+    print("missing [bias] refused", flush=True)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("ptat_units", "28"),
+    ("ptat_units", 0),
+    ("ctat_units", 98.5),
+    ("ratio", 1),
+    ("gate_cap_units", True),
+    ("source", {"w_um": 16.0, "l_um": 2.0}),
+    ("diode", {"w_um": float("nan"), "l_um": 1.0, "ng": 3}),
+    ("inject", {"w_um": 1.0, "l_um": 0.1, "ng": 1}),
+])
+def test_garbled_key(key, value):
+    data = design()
+    data["bias"][key] = value
+    with pytest.raises(point.PointError):
+        written(data)
+    print(f"{key} = {value!r} refused", flush=True)
+
+
+def test_absent_key():
+    data = design()
+    del data["bias"]["ctat_units"]
+    with pytest.raises(point.PointError, match="ctat_units"):
+        written(data)
+    print("absent ctat_units refused", flush=True)
+
+
+def test_least_counts_accepted():
+    data = design()
+    data["bias"]["ratio"] = 2
+    data["bias"]["ptat_units"] = 1
+    text = written(data)
+    assert "XR2_1_1 RIGHT PTAT VSS rppd" in text
+    assert "XMD2 PTAT PTAT VSS VSS sg13_lv_nmos w=30u l=1u ng=6" in text
+    print("ratio = 2 and one R2 unit accepted", flush=True)
+
+
+def test_pair_differs_from_primitive():
+    data = design()
+    data["bias"]["pair"] = {"w_um": 6.0, "l_um": 0.5, "ng": 4}
+    with pytest.raises(point.PointError, match="pair_bias"):
+        written(data)
+    print("a pair other than pair_bias refused", flush=True)
+
+
+def test_primitives_without_pair(tmp_path):
+    path = tmp_path / "primitives.toml"
+    path.write_text(PRIMITIVES.read_text().replace('name = "pair_bias"', 'name = "pair_spare"'))
+    with pytest.raises(point.PointError, match="no pair_bias"):
+        bias.netlist(design(), pair=bias.pair_size(path))
+    print("primitives without pair_bias refused", flush=True)
+
+
+def test_primitives_without_cap_unit(tmp_path):
+    path = tmp_path / "primitives.toml"
+    path.write_text(PRIMITIVES.read_text().replace("[cmim_unit]", "[cmim_spare]"))
+    with pytest.raises(point.PointError, match="cmim_unit"):
+        bias.netlist(design(), unit_sizes=bias.units(path))
+    print("primitives without [cmim_unit] refused", flush=True)
+
+
+def test_write_without_design_point(tmp_path):
+    with pytest.raises(point.PointError, match="missing"):
+        bias.write(tmp_path)
+    print("a root without design/notch.toml refused", flush=True)
+
+
+def test_kit_devices_only():
+    text = written()
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert lines[0] == ".subckt bias VDD VSS PD IBIAS1 IBIAS2"
+    assert lines[-1] == ".ends"
+    models = set()
+    for line in lines[1:-1]:
+        assert line.startswith("X"), f"not a kit instance: {line}"
+        assert not re.search(r"\bm\s*=", line, re.IGNORECASE), f"m= on {line}"
+        fields = [field for field in line.split() if "=" not in field]
+        models.add(fields[-1])
+    assert models == KIT_DEVICES
+    print(f"{len(lines) - 2} instances, models {sorted(models)}", flush=True)
+
+
+def test_write(tmp_path):
+    (tmp_path / "design").mkdir()
+    for path in (DESIGN, PRIMITIVES):
+        (tmp_path / "design" / path.name).write_text(path.read_text())
+    path = bias.write(tmp_path)
+    assert path == tmp_path / "build" / "netlists" / "bias.spice"
+    first = path.read_text().splitlines()[:2]
+    assert "nilnotchkit.blocks.bias" in " ".join(first)
+    assert "design/notch.toml" in " ".join(first)
+    print(f"wrote {path}", flush=True)
+
+
+# ---- simulations at tt -----------------------------------------------------
+
+def test_current_at_tt(pdk_root, tmp_path):
+    data = design()
+    entry = data["bias"]
+    deck = "\n".join([
+        "* bias operating point against its design equation",
+        header(),
+        written(data),
+        "Vdd vdd 0 dc 1.2",
+        "Vpd pd 0 dc 0",
+        "Xdut vdd 0 pd ib1 ib2 bias",
+        "Vo1 ib1 d1 dc 0",
+        "Vo2 ib2 d2 dc 0",
+        "Xd1 d1 d1 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        "Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        ".control",
+        "op",
+        "let out1 = i(Vo1)",
+        "let out2 = i(Vo2)",
+        "let left = v(xdut.left)",
+        "let right = v(xdut.right)",
+        "let ptat = v(xdut.ptat)",
+        "print out1 out2 left right ptat",
+        ".endc",
+        ".end",
+        "",
+    ])
+    found = sim.read_figures(sim.run(deck, tmp_path / "op"), ["out1", "out2", "left", "right", "ptat"])
+
+    # each core branch carries I = dVgs/R2 + Vgs(MD1)/R3, with dVgs = n kT/q ln(ratio)
+    unit = passives.resistor_model().value(2.0, 3.6, "typ", 27.0)
+    r2 = entry["ptat_units"] * unit
+    r3 = entry["ctat_units"] * unit
+    thermal = K_OVER_Q * (27.0 + 273.15)
+    hand = SLOPE * thermal * math.log(entry["ratio"]) / r2 + found["left"] / r3
+    nodes = (found["right"] - found["ptat"]) / r2 + found["right"] / r3
+    print(f"IBIAS1 {found['out1'] * 1e6:.3f} uA, IBIAS2 {found['out2'] * 1e6:.3f} uA, "
+          f"hand {hand * 1e6:.3f} uA, from the node voltages {nodes * 1e6:.3f} uA", flush=True)
+    assert found["out1"] == pytest.approx(hand, rel=0.05)
+    assert found["out1"] == pytest.approx(nodes, rel=0.02)
+    assert found["out2"] == pytest.approx(found["out1"], rel=0.002)
+    assert found["left"] == pytest.approx(found["right"], abs=3e-3)
+
+
+def test_bench_at_tt(pdk_root, tmp_path):
+    found = sim.read_figures(sim.run(bench_deck(written()), tmp_path / "bench"), FIGURES)
+    print(", ".join(f"{name} = {value:.4g}" for name, value in found.items()), flush=True)
+    assert 9.5 < found["ibias_ua"] < 10.5
+    assert found["ibias2_ua"] == pytest.approx(found["ibias_ua"], rel=0.002)
+    assert 0 < found["idd_ua"] < 40
+    assert 0 < found["ipd_ua"] < 0.1
+    assert 0 < found["ipd_enabled_ua"] < 0.1
+    assert 0 <= found["t_start_us"] < 0.5
+    assert 0 < found["t_restart_us"] < 0.5
+
+
+# ---- the bench's measures, on a stand-in cell ------------------------------
+
+def test_bench_times_closed_form(pdk_root, tmp_path):
+    tau = 50e-9
+    found = sim.read_figures(sim.run(bench_deck(stand_in(50)), tmp_path / "rc"), FIGURES)
+
+    # after a ramp of 1 us the lag decays from tau/ramp, after a PD edge of 10 ns from
+    # (tau/10 ns)(1 - exp(-10 ns/tau)), measured from the edge's midpoint
+    start = tau * math.log(tau / 1e-6 * (1 - math.exp(-1e-6 / tau)) / 0.01)
+    restart = 5e-9 + tau * math.log(tau / 10e-9 * (1 - math.exp(-10e-9 / tau)) / 0.01)
+    print(f"t_start {found['t_start_us']:.4f} us against {start * 1e6:.4f} us, "
+          f"t_restart {found['t_restart_us']:.4f} us against {restart * 1e6:.4f} us", flush=True)
+    assert found["ibias_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert found["t_start_us"] == pytest.approx(start * 1e6, rel=0.03)
+    assert found["t_restart_us"] == pytest.approx(restart * 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("tau_ns, start_us", [(5, 0.0), (20, 20e-3 * math.log(2))])
+def test_bench_start_inside_band(pdk_root, tmp_path, tau_ns, start_us):
+    # at the ramp's end the lag is tau/ramp, so 5 ns is inside the band and 20 ns not
+    found = sim.read_figures(sim.run(bench_deck(stand_in(tau_ns)), tmp_path / "rc"), FIGURES)
+    print(f"tau {tau_ns} ns: t_start {found['t_start_us']:.4f} us", flush=True)
+    assert found["t_start_us"] == pytest.approx(start_us, abs=2e-3)
+
+
+@pytest.mark.parametrize("drift, settles", [(0.008, True), (0.012, False)])
+def test_bench_band_edge(pdk_root, tmp_path, drift, settles):
+    deck = bench_deck(stand_in(50, drift))
+    if settles:
+        found = sim.read_figures(sim.run(deck, tmp_path / "drift"), FIGURES)
+        print(f"drift {drift:.1%}: t_start {found['t_start_us']:.4f} us", flush=True)
+        assert found["t_start_us"] < 0.1
+    else:
+        with pytest.raises(sim.SimError):
+            sim.read_figures(sim.run(deck, tmp_path / "drift"), FIGURES)
+        print(f"drift {drift:.1%}: the run fails", flush=True)
+
+
+def test_bench_dead_cell(pdk_root, tmp_path):
+    # a time constant of 1 ms never reaches the band within the window
+    with pytest.raises(sim.SimError):
+        sim.read_figures(sim.run(bench_deck(stand_in(1_000_000)), tmp_path / "dead"), FIGURES)
+    print("a cell that never starts fails the bench", flush=True)

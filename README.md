@@ -9,7 +9,8 @@ two-stage Miller OTA with common-mode feedback that the biquad uses twice.
 The primitives are drawn from the kit's SG13_dev PCells with klayout.db, and each one's
 schematic netlist is written by a separate writer from the same parameter set in
 design/primitives.toml. The scaling engine turns the required H(s) into the notch's element
-values and works out their resistor noise. Neither `ota` nor `notch` is built yet.
+values and works out their resistor noise. The OTA and the bias cell exist as schematics,
+written from the design point design/notch.toml, and the notch itself is not built yet.
 
 ## Set-up and use
 
@@ -20,8 +21,11 @@ On a fresh machine, from the checkout:
 | `make` | creates the Python environment in .venv, draws every layout and writes every netlist, then runs `signoff run` on signoff/primitives.toml and signoff/notch.toml |
 | `make test` | creates the same environment and runs the tests |
 
-`make gds` draws the layouts into build/gds and the netlists into build/netlists without
-signing off. `make doc` writes the scaling study, doc/scaling.md, and the noise study,
+`make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
+OTA and the bias cell into build/netlists without signing off. `make benches` writes the
+generated bench decks benches/ota.sp and benches/loops.sp from the design point and the
+scaling engine, and `make study` writes the same decks into build/benches, where signoff
+compares them with the committed ones. `make doc` writes the scaling study, doc/scaling.md, and the noise study,
 doc/noise.md with its plot doc/noise.svg. `make study` writes the same pages into build/doc,
 where `signoff run signoff/notch.toml` compares each page with the committed one. The plot
 is not compared, because its bytes follow matplotlib's version.
@@ -61,7 +65,7 @@ signoff/primitives.toml.
 | pair | half (fingers x W/L) | Pelgrom sigma | sigma, 30 samples, extracted | sigma limit | systematic, extracted | systematic limit |
 |---|---|---|---|---|---|---|
 | pair_bias | 4 x 1.5/1.0 um | 2.26 mV | 2.53 mV | 3.3 mV | 2.4 uV | 330 uV |
-| pair_cmfb | 4 x 1.25/0.5 um | 3.50 mV | 2.67 mV | 4.3 mV | 1.7 uV | 430 uV |
+| pair_cmfb | 8 x 2.5/1.0 um | 1.23 mV | 1.00 mV | 4.3 mV | 1.2 uV | 430 uV |
 | pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.93 mV | 1.2 mV | 4.9 uV | 120 uV |
 
 The Pelgrom column uses A_VT = 3.9 mV um and A_beta = 0.5 % um from the kit's
@@ -137,6 +141,27 @@ figure. The worst corner is ff_hot at 71.20 dB, 5.20 dB above the row. (7)+(8) g
 -85.78 dB for one half, 1.78 dB below the review's -84 dB. The review states neither its
 temperature nor its lower limit, so that difference is recorded and not explained. These
 figures come from `make doc`, and doc/noise.md has them all, with the plot.
+
+## OTA and bias
+
+The OTA is a fully differential two-stage Miller OTA with an NMOS input pair, a CMFB that
+sets the first-stage loads, a wake-up detector for the sleep state and PD. doc/ota.md
+describes it, with its sizing by gm/Id and its figures at each corner.
+`python -m nilnotchkit.blocks.gmid` sweeps sg13_lv_nmos and sg13_lv_pmos from the kit's
+models and writes the lookup tables in design/gmid/. The design point design/notch.toml
+holds every size, bias current, Miller capacitor and nulling resistor, in whole cap_cmim and
+rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spice from it.
+
+| bench | cell | prints |
+|---|---|---|
+| benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the least saturation margin with the outputs 0.22 V from VOCM, and the wake-up time from the sleep state with the stated load and without it |
+| benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it |
+| benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, and its start-up after a VDD ramp and after a PD pulse |
+
+Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabench.py and
+benches.py) and run `make benches`, never the decks. The saturation margins read the
+devices' operating points, which only the schematic gives, so the sat_margin row holds
+the schematic until the layout's own probes replace them.
 
 ## Open items
 

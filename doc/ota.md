@@ -1,0 +1,166 @@
+# OTA and bias
+
+The cell `ota` is the fully differential two-stage Miller OTA that the notch uses twice,
+as OA1 and OA2. Its first stage is an NMOS pair (the primitive pair_ota) with PMOS current
+loads, and its second stage is a PMOS common-source driver on each side with an NMOS sink.
+Each side is compensated by a Miller capacitor in series with a nulling resistor. Every
+NMOS current source mirrors a one-finger diode at the IBIAS pin, into which the bias cell
+drives 10 uA. The netlist build/netlists/ota.spice is written from design/notch.toml by
+nilnotchkit.blocks.ota, with kit devices only.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| PD | input | high powers the OTA down |
+| IBIAS | input | 10 uA from the bias cell, into a diode-connected NMOS |
+| INP, INN | input | OUTP - OUTN = A (INP - INN); the input common mode sits at VOCM |
+| OUTP, OUTN | output | the outputs, around VOCM |
+| VOCM | input | the CMFB's reference, a gate input |
+| CMO | output | the CMFB amplifier's output |
+| CMC | input | the common-mode control of the first-stage loads; the notch straps it to CMO |
+
+## Common mode
+
+Two resistors of 103 kOhm (ten narrow rppd units each, with 0.1 pF across) sense the
+output common mode. The CMFB amplifier is the primitive pair_cmfb with 1 kOhm of source
+degeneration and a PMOS diode on each side. The first-stage loads mirror the diode on the
+sense side at twice its current, so CMO rises when the output common mode falls, the loads
+turn down, the first stage falls and the drivers lift the outputs. The common-mode loop
+thus runs through both stages and the Miller capacitors, like the differential one.
+
+With the outputs near 0 V after sleep, both input pairs are off and the loads are turned
+down, so nothing would pull the first stage low (DR15). A detector then takes over: an
+NMOS with its gate at the sensed common mode holds a node at VSS against a PMOS of about
+1 uA, and when the common mode falls below the NMOS threshold that node rises and pulls
+both first-stage outputs down. The drivers then lift the outputs until the detector lets
+go and the CMFB takes over. The ota bench starts one OTA from that state in OA2's network
+(outputs and inputs at 0 V, first stage at VDD) and prints the time to a common mode that
+stays within 10 mV of its final value.
+
+PD drives the bias line, both tails and both outputs to VSS, and the first-stage outputs,
+CMO, CMC and the CMFB's reference-side diode to VDD, through switches and an inverter
+inside the cell. The wake-up detector's PMOS has PD on its gate, so it draws nothing in
+power-down. The first-stage outputs at VDD and the outputs at 0 V are the state from
+which the enable rows start.
+
+## Headroom and VOCM
+
+VOCM is 0.575 times VDD (0.621 V at 1.08 V). The window is narrowest at the hot 1.08 V
+corners, where the drivers' Vdsat is largest (DR16) and the tails sit lowest. The ota bench
+holds both outputs 0.22 V from VOCM, the full-scale peak per side, and prints the least
+Vds - Vdsat over the 14 devices of the signal path and the CMFB. A first sizing at 0.59
+times VDD put the drivers 27 mV into triode at ss_hot and rhigh_clow_hot. Twice the driver
+and load width and the lower ratio give 15 mV at ss_hot, where the CMFB tail and the driver
+are the tightest devices.
+
+## Sizing by gm/Id
+
+The devices were sized from the lookup tables in design/gmid/, which
+`python -m nilnotchkit.blocks.gmid` sweeps from the kit's models (W = 10 um, |Vds| = 0.6 V,
+L from 0.13 to 2 um, at tt 27 C and at ss and ff, -40 C and 125 C). The table below puts
+each drawn device's current density at tt into the table (gmid.lookup, inverted by
+bisection) and compares the gm/Id that the table gives with the operating point of the
+ota bench's open-loop OTA at tt. Both come from one run of the design point of this page.
+
+| device | role | W/L (um) | Id (uA) | Id/W (uA/um) | gm/Id, table | gm/Id, operating point |
+|---|---|---|---|---|---|---|
+| MT | tail | 40/2 | 98.8 | 2.47 | 10.6 | 10.4 |
+| M1 | input pair | 40/1 | 49.4 | 1.23 | 17.1 | 16.9 |
+| M3 | first-stage load | 32/0.5 | 49.4 | 1.54 | 12.3 | 12.4 |
+| M5P | driver | 128/0.5 | 239.3 | 1.87 | 11.4 | 11.5 |
+| M7P | sink | 88/2 | 239.3 | 2.72 | 10.2 | 10.1 |
+| MCT | CMFB tail | 20/2 | 48.8 | 2.44 | 10.6 | 10.5 |
+| MC1 | CMFB pair | 20/1 | 24.6 | 1.23 | 17.1 | 16.8 |
+| MC3 | CMFB diode | 16/0.5 | 24.6 | 1.54 | 12.3 | 12.4 |
+
+The input pair sits in moderate inversion for noise and gain, and the current sources at
+gm/Id of about 10 with L = 2 um for output resistance, because the NMOS gm/gds of the kit
+is only about 33 at L = 1 um. The sinks carry 239 uA per side at tt, 1.32 times the class-A
+floor of twice OA2's peak load current of 90.5 uA. Their mirror ratio is 22 fingers to one,
+and the 9 % above 220 uA is the sinks' higher Vds.
+
+## Figures at each corner
+
+The table comes from `signoff run signoff/notch.toml` on the schematic, the ota and loops
+benches' logs at each corner. The bias current is the bench's ideal 10 uA, and the supply
+current counts it. The ota bench's open loop has 2 pF on each output and unity feedback
+at DC through 1 GH, so its unity-gain frequency is not the loop's crossover in the notch.
+The loops bench puts two OTAs in the biquad's network with the engine's whole units and
+the stated load, and measures each loop by Tian's probe.
+
+| corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 54.4 | 111 | 637 | 1.9 | 111 | 0.062 / 0.059 | 90.9 / 109.5 | 66.9 / 71.9 |
+| ss_hot | 51.8 | 66 | 618 | 3.1 | 15 | 0.082 / 0.077 | 94.0 / 107.7 | 67.8 / 71.8 |
+| ss_cold | 54.5 | 170 | 613 | 2.5 | 34 | 0.094 / 0.095 | 90.9 / 90.9 | 71.9 / 77.1 |
+| ff_hot | 53.8 | 75 | 655 | 2.6 | 127 | 0.056 / 0.056 | 86.2 / 100.9 | 62.1 / 66.6 |
+| ff_cold | 56.5 | 164 | 663 | 1.5 | 189 | 0.050 / 0.048 | 84.8 / 105.1 | 64.4 / 70.3 |
+| rhigh_clow_hot | 51.9 | 78 | 627 | 2.6 | 23 | 0.068 / 0.063 | 88.9 / 105.0 | 63.4 / 68.0 |
+| rlow_chigh_cold | 56.4 | 150 | 651 | 1.6 | 189 | 0.058 / 0.056 | 92.4 / 111.6 | 69.8 / 75.0 |
+
+Every schematic item of rows ota_gain, cmfb_pm, dm_pm, dm_pm_unloaded, sat_margin,
+ota_wake and ota_wake_unloaded is met at all seven corners. The layout items wait for
+Step 4 and are listed in signoff/pending.
+
+The first common-mode loop of this design drove PMOS sources beside the drivers from a
+high-gain CMFB amplifier. Its margin was 20 degrees at tt, because the drivers' own Miller
+loop makes the output common mode a low impedance above a few MHz, so the CMFB acted on a
+stage without gain. Moving the CMFB onto the first-stage loads and adding the wake-up
+detector gave the margins above.
+
+## Checks by hand
+
+tests/test_ota.py runs the ota bench at tt with operating-point probes. The DC gain agrees
+with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.1 dB (the test holds
+3 dB), the open-loop unity-gain frequency of 111 MHz is 1.26 times gm1/(2 pi Cc) (the test
+holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
+supply current of 637 uA agrees with the mirror ratios' 600 uA within 15 %.
+tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
+with a nodal calculation of the same network, within 0.06 degrees and 0.12 % of the
+crossover. It does not repeat that comparison on this transistor-level OTA.
+
+## Bias
+
+The cell `bias` feeds both OTAs. Each of its two core branches carries
+I = dVgs/R2 + Vgs(MD1)/R3, where dVgs comes from two NMOS diodes in weak inversion with a
+width ratio of 8 and an error amplifier (two pair_bias halves, degenerated, with a PMOS
+mirror load) holds the branch nodes equal. The first term rises with temperature and the
+second falls, so the current stays within 0.935 to 1.073 of its tt value over the seven
+corners, and because both terms are a voltage over rppd the MOS and resistor spreads
+partly cancel at the ss and ff corners. A PMOS mirror copies the branch current one to
+one into IBIAS1 and IBIAS2. The netlist build/netlists/bias.spice is written from the
+[bias] table of design/notch.toml by nilnotchkit.blocks.bias.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| PD | input | high powers the cell down |
+| IBIAS1, IBIAS2 | output | 10 uA at tt, sourced into each OTA's IBIAS pin |
+
+A start-up sense compares a copy of the diode current with a copy of the total current
+and injects into the mirror gate line while the resistors carry almost all of it. PD turns
+off the sense load, clamps the sense node, the mirror gates and the amplifier's mirror,
+and leaves the injector unable to conduct, so nothing injects in power-down (DR7).
+
+The bias bench loads each output with the OTA's IBIAS diode, ramps VDD from 0 V in 1 us
+with PD low, and pulses PD high for 3 us. Each time runs from the ramp's end or the PD
+falling edge to the last exit from a 1 % band around the PD-low operating point (DR8).
+The figures come from `signoff run signoff/notch.toml` on the schematic, and the OTA
+currents from one operating point of the bias cell feeding two OTAs, each in an inverting
+gain of one around VOCM, at each corner (a script run for this page, not a bench).
+
+| corner | IBIAS (uA) | ratio to tt | own current (uA) | PD current (uA) | start (us) | restart (us) | one OTA (uA) | two OTAs and bias (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.00 | 1.000 | 24.5 | 0.004 | 0.017 | 0.105 | 627 | 1299 |
+| ss_hot | 10.20 | 1.021 | 25.2 | 0.059 | 0.000 | 0.217 | 620 | 1285 |
+| ss_cold | 9.35 | 0.936 | 21.4 | 0.00002 | 0.030 | 0.127 | 566 | 1172 |
+| ff_hot | 10.59 | 1.059 | 28.7 | 0.56 | 0.186 | 0.180 | 680 | 1411 |
+| ff_cold | 9.86 | 0.986 | 24.6 | 0.0007 | 0.012 | 0.117 | 644 | 1333 |
+| rhigh_clow_hot | 9.35 | 0.935 | 23.9 | 0.18 | 0.135 | 0.205 | 580 | 1202 |
+| rlow_chigh_cold | 10.72 | 1.073 | 25.8 | 0.0002 | 0.015 | 0.113 | 684 | 1416 |
+
+A start of 0 us means that IBIAS is inside its band before the ramp ends. The OTA's own
+current excludes its IBIAS input, which the last column counts once in the bias cell's
+supply. The VOCM divider and the notch's other parts come with the notch. The bias rows
+(bias_current, bias_start, bias_restart, bias_ipd and bias_ipd_enabled) are met on the
+schematic, and their layout items are listed in signoff/pending.
