@@ -111,18 +111,23 @@ def read_table(path, columns):
     header = tuple(lines[0].split())
     if header != tuple(columns):
         raise SimError(f"{path}: the header is {' '.join(header)!r}, not {' '.join(columns)!r}")
+    return parse_rows(lines[1:], columns, path, 2)
+
+
+def parse_rows(lines, columns, where, first=1):
+    """Rows of one finite number for each column; first is the first line's number."""
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines, first):
         fields = line.split()
         if len(fields) != len(columns):
-            raise SimError(f"{path}:{number}: {len(fields)} columns, not {len(columns)}: {line.strip()}")
+            raise SimError(f"{where}:{number}: {len(fields)} columns, not {len(columns)}: {line.strip()}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
-            raise SimError(f"{path}:{number}: not a number: {line.strip()}") from None
+            raise SimError(f"{where}:{number}: not a number: {line.strip()}") from None
         if not all(math.isfinite(value) for value in row):
-            raise SimError(f"{path}:{number}: a value is not finite: {line.strip()}")
+            raise SimError(f"{where}:{number}: a value is not finite: {line.strip()}")
         rows.append(row)
     if not rows:
-        raise SimError(f"{path} holds a header but no rows")
+        raise SimError(f"{where} holds a header but no rows")
     return np.array(rows)

@@ -131,7 +131,7 @@ def test_primitives_without_cap_unit(tmp_path):
     path = tmp_path / "primitives.toml"
     path.write_text(PRIMITIVES.read_text().replace("[cmim_unit]", "[cmim_spare]"))
     with pytest.raises(point.PointError, match="cmim_unit"):
-        bias.netlist(design(), unit_sizes=bias.units(path))
+        bias.netlist(design(), unit_sizes=point.units(path))
     print("primitives without [cmim_unit] refused", flush=True)
 
 

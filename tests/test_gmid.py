@@ -110,7 +110,7 @@ def test_garbled_row(copied):
 def test_short_row(copied):
     row = first_row(copied)
     edit(copied, row, row.rsplit("\t", 1)[0])
-    with pytest.raises(gmid.TableError, match="7 fields"):
+    with pytest.raises(gmid.TableError, match="7 columns"):
         gmid.load(spice.NMOS, "tt_27", copied.parent)
 
 

@@ -157,7 +157,7 @@ def tt_run(design, tmp_path_factory):
 
 def test_dc_gain_against_the_operating_point(design, tt_run):
     values, figures = tt_run
-    sense = ota.units()["rppd_long_unit"]
+    sense = point.units()["rppd_long_unit"]
     r_sense = design["ota"]["rsense_units"] * passives.resistor_model().value(*sense)
     first = abs(values["xm1.gm"]) / (abs(values["xm1.gds"]) + abs(values["xm3.gds"]))
     second = abs(values["xm5p.gm"]) / (abs(values["xm5p.gds"]) + abs(values["xm7p.gds"]) + 1 / r_sense)
@@ -168,7 +168,7 @@ def test_dc_gain_against_the_operating_point(design, tt_run):
 
 def test_unity_gain_frequency_against_gm_over_cc(design, tt_run):
     values, figures = tt_run
-    unit = ota.units()["cmim_unit"]
+    unit = point.units()["cmim_unit"]
     cc = design["ota"]["miller_units"] * passives.capacitor_model().value(*unit)
     hand_mhz = abs(values["xm1.gm"]) / (2 * math.pi * cc) / 1e6
     print(f"unity-gain frequency: bench {figures['gbw_mhz']:.1f} MHz, gm1/(2 pi Cc) {hand_mhz:.1f} MHz", flush=True)

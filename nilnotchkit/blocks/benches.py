@@ -1,6 +1,5 @@
-"""Bench decks"""
+"""The loops bench deck"""
 
-import argparse
 from pathlib import Path
 
 from nilnotchkit import sim
@@ -252,13 +251,3 @@ def write(root=ROOT, out=None):
     out.write_text(text)
     return out
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write benches/loops.sp")
-    parser.add_argument("--out", type=Path, help="output path (default: benches/loops.sp)")
-    args = parser.parse_args(argv)
-    print(write(ROOT, args.out))
-
-
-if __name__ == "__main__":
-    main()

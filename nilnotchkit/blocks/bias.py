@@ -7,22 +7,12 @@ from nilnotchkit.blocks.spice import NMOS, PMOS
 from nilnotchkit.primitives import params
 
 PORTS = "VDD VSS PD IBIAS1 IBIAS2"
-PRIMITIVES = point.ROOT / "design" / "primitives.toml"
+PRIMITIVES = point.PRIMITIVES
 PAIR_PRIMITIVE = "pair_bias"
 
 DEVICES = ("source", "diode", "pair", "load", "sense", "sense_mirror", "sense_load", "inject",
            "switch_n", "switch_p", "inverter_n", "inverter_p")
 COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units")
-
-
-def units(path=PRIMITIVES):
-    """The rppd and cap_cmim unit sizes of the primitives."""
-    data = point.load(path)
-    sizes = {}
-    for name in ("rppd_unit", "cmim_unit"):
-        entry = point.table(data, name)
-        sizes[name] = (point.number(entry, "w_um", name), point.number(entry, "l_um", name))
-    return sizes
 
 
 def pair_size(path=PRIMITIVES):
@@ -54,7 +44,7 @@ def read(design, pair):
 
 def netlist(design, unit_sizes=None, pair=None):
     sizes, counts = read(design, pair or pair_size())
-    unit_sizes = unit_sizes or units()
+    unit_sizes = unit_sizes or point.units()
     resistor, capacitor = unit_sizes["rppd_unit"], unit_sizes["cmim_unit"]
     width, length, fingers = sizes["diode"]
     sizes["diode_wide"] = (width * counts["ratio"], length, fingers * counts["ratio"])
@@ -113,7 +103,7 @@ def write(root):
     design = point.load(root / "design" / "notch.toml")
     primitives = root / "design" / "primitives.toml"
     path = root / "build" / "netlists" / "bias.spice"
-    text = netlist(design, units(primitives), pair_size(primitives))
+    text = netlist(design, point.units(primitives), pair_size(primitives))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

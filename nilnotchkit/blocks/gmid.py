@@ -298,21 +298,10 @@ def load(device, corner, folder=TABLES):
         raise TableError(f"{path}: the header is {found!r}, not {' '.join(COLUMNS)!r}")
 
     # read the rows
-    data = []
-    for line_number, line in enumerate(lines[len(comments) + 1:], len(comments) + 2):
-        fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"{path}:{line_number}: {len(fields)} fields, not {len(COLUMNS)}: {line!r}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path}:{line_number}: not a number: {line!r}") from None
-        if not all(math.isfinite(x) for x in row):
-            raise TableError(f"{path}:{line_number}: a value is not finite: {line!r}")
-        data.append(row)
-    if not data:
-        raise TableError(f"{path} holds a header but no rows")
-    data = np.array(data)
+    try:
+        data = sim.parse_rows(lines[len(comments) + 1:], COLUMNS, path, len(comments) + 2)
+    except sim.SimError as error:
+        raise TableError(str(error)) from None
 
     # check the lengths and the |Vgs| order
     lengths = tuple(sorted(set(data[:, 0])))

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from nilnotchkit.blocks import point, spice
 from nilnotchkit.blocks.spice import NMOS, PMOS
-from nilnotchkit.scaling import passives
 
 PORTS = "VDD VSS PD IBIAS INP INN OUTP OUTN VOCM CMO CMC"
 
@@ -24,16 +23,6 @@ RESISTORS = ("rzero_units", "rdegen_units")
 CAPACITORS = ("miller_units", "sense_cap_units")
 
 
-def units(path=passives.DESIGN):
-    """The rppd, narrow rppd and cap_cmim unit sizes of the primitives."""
-    data = point.load(path)
-    sizes = {}
-    for name in ("rppd_unit", "rppd_long_unit", "cmim_unit"):
-        entry = point.table(data, name)
-        sizes[name] = (point.number(entry, "w_um", name), point.number(entry, "l_um", name))
-    return sizes
-
-
 def read(design):
     """The [ota] table, every size checked."""
     entry = point.table(design, "ota")
@@ -44,7 +33,7 @@ def read(design):
 
 def netlist(design, unit_sizes=None):
     sizes, counts = read(design)
-    unit_sizes = unit_sizes or units()
+    unit_sizes = unit_sizes or point.units()
     wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
     m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
     lines = [
@@ -122,5 +111,5 @@ def write(root, design_path=None):
     design = point.load(design_path or root / "design" / "notch.toml")
     path = root / "build" / "netlists" / "ota.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(design, units(root / "design" / "primitives.toml")))
+    path.write_text(netlist(design, point.units(root / "design" / "primitives.toml")))
     return path

@@ -6,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 POINT = ROOT / "design" / "notch.toml"
+PRIMITIVES = ROOT / "design" / "primitives.toml"
+UNITS = ("rppd_unit", "rppd_long_unit", "cmim_unit")
 
 
 class PointError(ValueError):
@@ -61,3 +63,13 @@ def device(entry, key, where):
     if w / ng < 0.15:
         raise PointError(f"[{name}] one finger is {w / ng:.3g} um wide, below the kit's 0.15 um")
     return w, l, ng
+
+
+def units(path=PRIMITIVES):
+    """The (w, l) in um of each passive unit that the primitives draw."""
+    data = load(path)
+    sizes = {}
+    for name in UNITS:
+        entry = table(data, name)
+        sizes[name] = (number(entry, "w_um", name), number(entry, "l_um", name))
+    return sizes
