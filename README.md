@@ -160,8 +160,8 @@ rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spic
 
 Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabench.py and
 benches.py) and run `make benches`, never the decks. The saturation margins read the
-devices' operating points, which only the schematic gives, so the sat_margin row holds
-the schematic until the layout's own probes replace them.
+devices' operating points (Vds and Vdsat), which signoff gives only on the schematic, so
+the extracted OTA of Step 4 will need another form of that measure.
 
 ## Open items
 
@@ -171,11 +171,11 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by two runs of `.ci/run` on clean clones, held to 2 cores with `taskset -c 0,1`:
+Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 244 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs | 18 to 22 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 42 to 49 s |
-| `signoff run signoff/notch.toml` | no cell built yet, the rebuilt scaling and noise pages | 1 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 1 min 47 s to 1 min 58 s |
+| `make test` | 367 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA and bias cells at tt | 48 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 38 s |
+| `signoff run signoff/notch.toml` | the ota, loops and bias benches on the schematics at seven corners, the rebuilt pages and decks | 53 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 2 min 58 s |

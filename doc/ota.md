@@ -117,7 +117,11 @@ holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load)
 supply current of 637 uA agrees with the mirror ratios' 600 uA within 15 %.
 tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
 with a nodal calculation of the same network, within 0.06 degrees and 0.12 % of the
-crossover. It does not repeat that comparison on this transistor-level OTA.
+crossover. On this OTA at tt, tests/test_ota.py breaks OA1's CM loop a second way, closed
+at DC through 1 GH between CMO and CMC and driven at CMC through 1 F. That gives 77.8
+degrees at 19.01 MHz against Tian's 72.0 degrees at 18.81 MHz, because the break leaves
+CMO without the load of CMC's gates (the test holds 10 degrees and 0.8 to 1.25 in the
+crossover). The DM loops have no second method on this OTA.
 
 ## Bias
 
