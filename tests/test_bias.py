@@ -106,7 +106,7 @@ def test_least_counts_accepted():
     data["bias"]["ratio"] = 2
     data["bias"]["ptat_units"] = 1
     text = written(data)
-    assert "XR2_1_1 RIGHT PTAT VSS rppd" in text
+    assert "XR2_1 RIGHT PTAT VSS rppd" in text
     assert "XMD2 PTAT PTAT VSS VSS sg13_lv_nmos w=30u l=1u ng=6" in text
     print("ratio = 2 and one R2 unit accepted", flush=True)
 

@@ -24,11 +24,16 @@ def design_values(root):
     design_point = point.load(root / "design" / "notch.toml")
     ibias_ua = point.number(point.table(design_point, "ota"), "ibias_ua", "ota")
     ratio = point.number(point.table(design_point, "vocm"), "ratio", "vocm", high=1.0)
-    units_path = root / "design" / "primitives.toml"
+    units = passives.load_units(root / "design" / "primitives.toml")
+    return drawn(root).counts, units, ibias_ua, ratio
+
+
+def drawn(root):
+    """The engine's design at y1 = y2 = 1 in whole units of the primitives."""
+    root = Path(root)
     net, _ = engine.design(1.0, 1.0)
-    drawn = passives.drawn(net, units_path=units_path, limits_path=root / "signoff" / "notch.limits.toml")
-    units = passives.load_units(units_path)
-    return drawn.counts, units, ibias_ua, ratio
+    return passives.drawn(net, units_path=root / "design" / "primitives.toml",
+                          limits_path=root / "signoff" / "notch.limits.toml")
 
 
 def _ota(k):

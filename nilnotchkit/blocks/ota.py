@@ -106,9 +106,9 @@ def netlist(design, unit_sizes=None):
     return "\n".join(lines)
 
 
-def write(root, design_path=None):
+def write(root):
     root = Path(root)
-    design = point.load(design_path or root / "design" / "notch.toml")
+    design = point.load(root / "design" / "notch.toml")
     path = root / "build" / "netlists" / "ota.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist(design, point.units(root / "design" / "primitives.toml")))

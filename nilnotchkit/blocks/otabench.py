@@ -2,8 +2,7 @@
 
 from pathlib import Path
 
-from nilnotchkit.blocks import ota, point
-from nilnotchkit.scaling import engine, passives
+from nilnotchkit.blocks import benches, ota, point
 
 # output swing per side at full scale with the DC gain restored
 SWING_V = 0.22
@@ -98,11 +97,11 @@ print t_wake_us t_wake_unloaded_us wake_cm_error_mv wake_cm_unloaded_error_mv
 """
 
 
-def _wake(prefix, net, loaded):
+def _wake(prefix, net, loaded, ibias):
     """One OTA as OA2: R3 and C1 from the input at VOCM, R4 and CB across it."""
     out_p, out_n, in_p, in_n = (f"{prefix}{node}" for node in ("p", "n", "ip", "in"))
     lines = [
-        f"Ib{prefix} vddw ib{prefix} dc {{ibias}}u",
+        f"Ib{prefix} vddw ib{prefix} dc {ibias}u",
         f"R3{prefix}p vocm {in_n} {net.R3:.6g}",
         f"R3{prefix}n vocm {in_p} {net.R3:.6g}",
         f"C1{prefix}p vocm {in_n} {net.C1:.6g}",
@@ -136,11 +135,11 @@ def deck(design, net):
     entry = point.table(design, "ota")
     ibias = point.number(entry, "ibias_ua", "ota")
     ratio = point.number(point.table(design, "vocm"), "ratio", "vocm", high=1.0)
-    wake = _wake("wl", net, True) + _wake("wu", net, False)
+    wake = _wake("wl", net, True, f"{ibias:g}") + _wake("wu", net, False, f"{ibias:g}")
     ics = " ".join(f"v({prefix}{node})=0" for prefix in ("wl", "wu") for node in ("p", "n", "ip", "in"))
     ics += " " + " ".join(f"v(x{prefix}.d{k})={{vdd}}" for prefix in ("wl", "wu") for k in (1, 2))
     text = TEMPLATE.format(ratio=f"{ratio:g}", ibias=f"{ibias:g}", swing=f"{SWING_V:g}",
-                           wake="\n".join(wake).replace("{ibias}", f"{ibias:g}"), ics=ics,
+                           wake="\n".join(wake), ics=ics,
                            margins=margins(), wake_us=f"{WAKE_US:g}")
     return text
 
@@ -148,9 +147,7 @@ def deck(design, net):
 def write(root, out=None):
     root = Path(root)
     design = point.load(root / "design" / "notch.toml")
-    net, _ = engine.design(1.0, 1.0)
-    drawn = passives.drawn(net, units_path=root / "design" / "primitives.toml")
     path = Path(out) if out else root / "benches" / "ota.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(deck(design, drawn.typical))
+    path.write_text(deck(design, benches.drawn(root).typical))
     return path

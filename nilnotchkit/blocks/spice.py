@@ -13,15 +13,11 @@ def mos(name, drain, gate, source, bulk, model, size):
     return f"X{name} {drain} {gate} {source} {bulk} {model} w={um(w)} l={um(l)} ng={ng}"
 
 
-def resistor(name, plus, minus, bulk, units, unit, parallel=1):
-    """units rppd segments in series from plus to minus, parallel such strings."""
+def resistor(name, plus, minus, bulk, units, unit):
+    """units rppd segments in series from plus to minus."""
     w, l = unit
-    lines = []
-    for string in range(1, parallel + 1):
-        nodes = [plus] + [f"{name}_{string}_{k}" for k in range(1, units)] + [minus]
-        for k in range(units):
-            lines.append(f"X{name}_{string}_{k + 1} {nodes[k]} {nodes[k + 1]} {bulk} rppd w={um(w)} l={um(l)}")
-    return lines
+    nodes = [plus] + [f"{name}_{k}" for k in range(1, units)] + [minus]
+    return [f"X{name}_{k + 1} {nodes[k]} {nodes[k + 1]} {bulk} rppd w={um(w)} l={um(l)}" for k in range(units)]
 
 
 def capacitor(name, plus, minus, units, unit):
