@@ -32,9 +32,11 @@ study: env
 	$(RUN) -m nilnotchkit.cli scaling --doc build/doc/scaling.md
 	$(RUN) -m nilnotchkit.cli noise --doc build/doc/noise.md
 
-doc: env
+# the OTA page's tables come from signoff sim on the netlists that gds writes
+doc: gds
 	$(RUN) -m nilnotchkit.cli scaling --doc doc/scaling.md
 	$(RUN) -m nilnotchkit.cli noise --doc doc/noise.md
+	$(RUN) -m nilnotchkit.cli ota-doc
 
 signoff: signoff-primitives signoff-notch
 

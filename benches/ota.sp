@@ -34,6 +34,13 @@ Rin sn sinp 10k
 Rfn soutn sinp 10k
 Xsat vddsat 0 pd ibsat sinp sinn soutp soutn vocm scmo scmo ota
 
+* power-down with IBIAS unfed, as the bias cell leaves it: inputs held at the common
+* mode by a driver that keeps its own, and inputs at 0 V
+Vddpc vddpc 0 dc {vdd}
+Xpc vddpc 0 vddpc ibpc vocm vocm pcp pcn vocm pccmo pccmo ota
+Vddpz vddpz 0 dc {vdd}
+Xpz vddpz 0 vddpz ibpz 0 0 pzp pzn vocm pzcmo pzcmo ota
+
 * wake-up from sleep in OA2's network, with the stated load and without it (DR15):
 * outputs and inputs start at 0 V and the first stage at VDD
 Vddw vddw 0 dc {vdd}
@@ -78,13 +85,35 @@ let gbw_mhz = gbw_hz / 1e6
 let ol_pm_deg = 180 + phase_at_gbw
 print dc_gain_db gbw_mhz ol_pm_deg
 
-* one OTA's supply current with its bias, its output common mode, and the margins
+* one OTA's supply current with its bias, its output common mode and the power-down
+* currents; the larger power-down current is the figure
 op
 let idd_ua = -i(Vddol) * 1e6
 let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
+let cm_error_abs_mv = abs(cm_error_mv)
 let sink_ua = abs(@n.xol.xm7p.nsg13_lv_nmos[ids]) * 1e6
+let ipd_cm_ua = -i(Vddpc) * 1e6
+let ipd_zero_ua = -i(Vddpz) * 1e6
+let ipd_ua = (ipd_cm_ua + ipd_zero_ua + abs(ipd_cm_ua - ipd_zero_ua)) / 2
+print idd_ua sink_ua cm_error_mv cm_error_abs_mv ipd_cm_ua ipd_zero_ua ipd_ua
+
+* saturation margins: scale the drive once for the closed loop's gain error, so that
+* the outputs reach the stated swing, and void the run if either misses it by more
+* than 5 mV
+let sat_reached = (v(soutp) - v(soutn)) / 2
+let sat_drive = 0.22 * 0.22 / sat_reached
+let sat_drive_n = -sat_drive
+print sat_drive
+alter Vsp dc = $&sat_drive_n
+alter Vsn dc = $&sat_drive
+op
 let sat_out_p_v = v(soutp) - v(vocm)
 let sat_out_n_v = v(soutn) - v(vocm)
+print sat_out_p_v sat_out_n_v
+if abs(sat_out_p_v - 0.22) > 0.005 | abs(sat_out_n_v + 0.22) > 0.005
+  echo "error: the saturation block's outputs miss +-0.22 V by more than 5 mV"
+  quit 1
+end
 let sat_mt = abs(@n.xsat.xmt.nsg13_lv_nmos[vds]) - abs(@n.xsat.xmt.nsg13_lv_nmos[vdss])
 let sat_m1 = abs(@n.xsat.xm1.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm1.nsg13_lv_nmos[vdss])
 let sat_m2 = abs(@n.xsat.xm2.nsg13_lv_nmos[vds]) - abs(@n.xsat.xm2.nsg13_lv_nmos[vdss])
@@ -114,22 +143,28 @@ let sat_least = (sat_least + sat_mc2 - abs(sat_least - sat_mc2)) / 2
 let sat_least = (sat_least + sat_mc3 - abs(sat_least - sat_mc3)) / 2
 let sat_least = (sat_least + sat_mc4 - abs(sat_least - sat_mc4)) / 2
 let sat_margin_min_mv = sat_least * 1e3
-print idd_ua sink_ua cm_error_mv sat_margin_min_mv sat_out_p_v sat_out_n_v
+print sat_margin_min_mv
 
-* wake-up: the last crossing of a 10 mV band around the final common mode
+* wake-up: the last crossing of a 10 mV band around VOCM, which the common mode
+* must end inside
 tran 1n 3u uic
 let cm_loaded = (v(wlp) + v(wln)) / 2
 let cm_unloaded = (v(wup) + v(wun)) / 2
-meas tran cm_loaded_end find cm_loaded at=3u
-meas tran cm_unloaded_end find cm_unloaded at=3u
-let band_loaded = abs(cm_loaded - cm_loaded_end)
-let band_unloaded = abs(cm_unloaded - cm_unloaded_end)
+let band_loaded = abs(cm_loaded - v(vocm))
+let band_unloaded = abs(cm_unloaded - v(vocm))
+meas tran band_loaded_end find band_loaded at=3u
+meas tran band_unloaded_end find band_unloaded at=3u
+let wake_cm_error_mv = band_loaded_end * 1e3
+let wake_cm_unloaded_error_mv = band_unloaded_end * 1e3
+print wake_cm_error_mv wake_cm_unloaded_error_mv
+if band_loaded_end >= 0.01 | band_unloaded_end >= 0.01
+  echo "error: a woken common mode ends outside its 10 mV band around VOCM"
+  quit 1
+end
 meas tran t_wake_s when band_loaded=0.01 cross=last
 meas tran t_wake_unloaded_s when band_unloaded=0.01 cross=last
 let t_wake_us = t_wake_s * 1e6
 let t_wake_unloaded_us = t_wake_unloaded_s * 1e6
-let wake_cm_error_mv = (cm_loaded_end - v(vocm)[0]) * 1e3
-let wake_cm_unloaded_error_mv = (cm_unloaded_end - v(vocm)[0]) * 1e3
-print t_wake_us t_wake_unloaded_us wake_cm_error_mv wake_cm_unloaded_error_mv
+print t_wake_us t_wake_unloaded_us
 .endc
 .end

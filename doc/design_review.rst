@@ -319,7 +319,8 @@ first round's.
      - A detector pulls the first stage down while the sensed common mode is below an
        NMOS threshold. The ota bench starts one OTA in OA2's network from the sleep
        state, and rows ota_wake and ota_wake_unloaded hold it within 1 us on the
-       schematic at all seven corners (at most 0.095 us, ``signoff run``). The notch's
+       schematic at all seven corners (at most 0.100 us, ``signoff run``), with the
+       time taken to a common mode within 10 mV of VOCM. The notch's
        enable rows follow (``notch:spec:t_enable_sleep``, ``bench:enable``).
    * - DR16 THD is held only at ss_cold, but the hot 1.08 V corners are tighter
      - A driver's Vdsat grows about 1.5 times from -40 C to 125 C, so at ss_hot the top
@@ -333,3 +334,119 @@ first round's.
        15 and 23 mV there (``signoff run``). The THD constraints at the hot corners
        wait for the THD bench and the search (``notch:spec:thd``,
        ``optimiser:search``).
+
+Third review: the OTA's benches and tests
+-----------------------------------------
+
+A third review, filed as an issue, read the landed OTA, its benches and tests, and ran
+changed copies. It gives nine items and no severity, so the grading below is the
+project's, as for the second review.
+
+.. list-table:: Items of the third review
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TR1 A wrong output common mode and an unreached swing pass
+     - With the CMFB's load diodes cut to 6/0.5 um in 2 fingers, the output common
+       mode sits 122 mV below VOCM and the saturation block's outputs at +0.098 and
+       -0.339 V, yet every OTA row is met at tt.
+     - high
+     - Row ota_cm_error holds the output common mode within 10 mV of VOCM at every
+       corner. The saturation block scales its drive once for the loop's gain error and
+       voids the run when an output misses 0.22 V by more than 5 mV. The wake-up time
+       runs to a common mode within 10 mV of VOCM, and a run that ends outside fails.
+     - tests/cases/cmfb_load_small.patch, applied to a copy by
+       ``test_small_cmfb_load_fails_cm_error_and_swing`` in tests/test_ota.py (122.4 mV,
+       and the swing check voids the run). ``test_swing_check_at_its_edge`` and
+       ``test_wake_band_at_its_edge`` run the deck's own checks 0.1 mV inside and outside
+       each band. ota_cm_error reads at most 3.15 mV (ss_hot) on the schematic
+       (``signoff run``).
+   * - TR2 The CM loops' sign is not checked
+     - A CM loop with the wrong DC sign still reads more than 30 degrees of margin on
+       the stand-in OTA.
+     - medium
+     - Each CM loop must have its DC sign, as each DM loop has. OA1's is positive,
+       because CA blocks the DC path from its output common mode to its input. OA2's
+       is negative on this OTA at every corner: R4 returns 0.44 of its output common
+       mode to its input, and the OTA's common-mode gain with the CMFB cut is about
+       35 dB, so the cut leaves a positive loop that the CMFB holds. The closed loop is
+       stable and conditionally so (doc/ota.md, Common mode). A reversed CMFB flips both.
+     - tests/test_loops.py: the stand-in now has OA2's negative sign like the OTA, and
+       ``test_reversed_cmfb_voids_the_run`` (both signs flipped, an unstable closed
+       loop) and ``test_positive_oa2_cm_loop_voids_the_run`` fail the run. OA2's CM loop
+       gain at DC is 31 to 37 dB over the corners (``signoff run``).
+   * - TR3 Tests restate the rows' bounds
+     - tests/test_bias.py and tests/test_ota.py held figures to bounds that
+       ``signoff run`` already judges, and the hand checks were looser than what they
+       show.
+     - medium
+     - Each bound is replaced by a second method: the bias current against a plain
+       operating point, the bias cell's own current against its branch currents
+       (24.5 against 23.8 uA, held at 5 %), the power-down current from power-up against
+       the one after an enable (10 %). The DC gain is held to gm/gds within 0.5 dB and
+       the supply current to the mirror ratios within 8 %.
+     - ``test_bench_at_tt`` in tests/test_bias.py, and
+       ``test_dc_gain_against_the_operating_point`` and
+       ``test_supply_current_against_the_mirror_ratios`` in tests/test_ota.py.
+   * - TR4 Figures in doc/ota.md that no committed run makes
+     - The gm/Id table claimed an inversion that no code did, two bias columns came
+       from a script run for the page, and the corner table was typed from logs.
+     - medium
+     - ``make doc`` writes every table of doc/ota.md (nilnotchkit.blocks.otadoc) from
+       one ``signoff sim ... --schematic`` run at the seven corners and one operating
+       point at tt, and each table names its run. The two bias columns are gone, and
+       the unsourced "about 1.6 mA" in signoff/notch.toml is replaced by its derivation.
+     - tests/test_otadoc.py (the parser, the marker rewrite and the tables), and
+       ``gm_id_at_density`` in tests/test_gmid.py.
+   * - TR5 The kit reader turns an unread value into zero
+     - ``tc2rc=tc2rc_rppd`` read as 0, and ``tc1=170e-6*1.1`` as 170e-6.
+     - medium
+     - A default stands only for a key that is absent. A value is accepted only as a
+       whole number before whitespace, a bracket or the line's end, for the width
+       offset as well.
+     - ``test_expression_for_a_number``, ``test_expression_for_the_width_offset``,
+       ``test_absent_key_takes_the_default`` and
+       ``test_number_before_a_bracket_or_the_line_end`` in tests/test_passives.py.
+   * - TR6 Copied figures in tests
+     - An rppd unit's capacitance, the unit size, the weak-inversion slope and C1's
+       count were typed into tests.
+     - medium
+     - Each is computed where it is used: the capacitance by a short ngspice AC run of
+       one unit, the unit size from design/primitives.toml, the slope from two operating
+       points of the bias diodes at the current they carry (n = 1.36), the count from
+       the engine.
+     - tests/test_loops.py, tests/test_bias.py and tests/test_passives.py.
+   * - TR7 signoff/pending holds rows that are not true
+     - A bare ``miss:*`` row named no case, check:guardring claimed the pairs' rings
+       were untested, and idd_budget's reason did not say what it waits for.
+     - medium
+     - The bare row is gone (a ``miss:NAME`` row is added with each kept miss), the
+       guard-ring row names the cap arrays, and idd_budget waits for the search's
+       design point.
+     - ``signoff run`` compares signoff/pending with its locked copy.
+   * - TR8 Parallel ``signoff sim`` runs shared one folder
+     - Two runs of one bench at once lost results.
+     - medium
+     - Each run gets its own ``--out`` folder, and ``make doc`` runs its corners in one
+       ``signoff sim`` with ``-j``. No file of the project said that corners must run
+       one after another.
+     - nilnotchkit.blocks.otadoc.
+   * - TR9 Power-down draws through the input pair and the CMFB
+     - With the inputs at the common mode, the landed switches pulled both tails to
+       VSS under drains pulled to VDD: 405 uA per OTA at tt, and 130 uA with the inputs
+       at 0 V through the CMFB's reference side.
+     - high
+     - The tail pull-downs are removed, so both tails float behind mirrors that the
+       bias line turns off. Row ota_ipd holds one OTA's power-down current, the larger
+       of the inputs at 0.575 VDD and at 0 V, at 0.1 uA at tt. The notch's powerdown
+       bench, not built yet (``notch:spec:ipd``), must hold its inputs at the common
+       mode as well as at 0 V.
+     - tests/cases/pd_tails_pulled_down.patch, applied to a copy by
+       ``test_landed_power_down_switches_fail_ipd`` in tests/test_ota.py.
+       ota_ipd reads 0.021 uA at tt on the schematic (``signoff run``), and every wake
+       row still holds.

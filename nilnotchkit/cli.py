@@ -52,6 +52,11 @@ def main(argv=None):
            "run folder of the histogram's ngspice run")
     _study(commands, "noise", "resistor noise of the notch: (7) and (8), exact, ngspice, DR",
            "write the noise study and its plot here", "noise", "run folder of the .noise runs")
+    page = commands.add_parser("ota-doc", help="run the OTA and bias benches and write the tables of doc/ota.md")
+    page.add_argument("--page", type=Path, default=Path("doc/ota.md"), help="the page to rewrite")
+    page.add_argument("--runs", type=Path, default=Path("build/runs/doc"), help="folder for the runs")
+    page.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
+    page.add_argument("--kit", default=KIT)
     args = parser.parse_args(argv)
 
     from nilnotchkit import kit, sim
@@ -83,6 +88,9 @@ def main(argv=None):
                 print(f"wrote {noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)}")
             else:
                 _show(noisereport.summary(args.y1, args.y2, args.runs, args.kit), args.json)
+        elif args.command == "ota-doc":
+            from nilnotchkit.blocks import otadoc
+            print(f"wrote {otadoc.write_doc(args.page, args.runs, args.jobs)}")
     except (KitError, params.ParameterError, PointError, ScalingError, sim.SimError) as error:
         print(f"nilnotchkit: {error}", file=sys.stderr)
         return 2

@@ -18,8 +18,6 @@ BENCH = ROOT / "benches" / "bias.sp"
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 FIGURES = ["ibias_ua", "ibias2_ua", "idd_ua", "ipd_ua", "t_start_us", "t_restart_us", "ipd_enabled_ua"]
 
-# weak-inversion slope factor of sg13_lv_nmos, for the hand value of dVgs
-SLOPE = 1.3
 K_OVER_Q = 8.617333e-5
 
 # a stand-in cell whose IBIAS1 settles by one RC time constant after VDD or PD moves,
@@ -49,6 +47,29 @@ def header(vdd=1.2):
         f".param vdd={vdd}",
         "",
     ])
+
+
+def slope(entry, current, folder):
+    """Weak-inversion slope of sg13_lv_nmos: the core diodes' dVgs at one current over kT/q ln(ratio)."""
+    size = entry["diode"]
+    deck = "\n".join([
+        "* weak-inversion slope of the bias cell's core diodes",
+        header(),
+        f"I1 0 d1 dc {current}",
+        f"I2 0 d2 dc {current}",
+        f"Xd1 d1 d1 0 0 sg13_lv_nmos w={size['w_um']}u l={size['l_um']}u ng={size['ng']}",
+        f"Xd2 d2 d2 0 0 sg13_lv_nmos w={entry['ratio'] * size['w_um']}u l={size['l_um']}u "
+        f"ng={entry['ratio'] * size['ng']}",
+        ".control",
+        "op",
+        "let dvgs = v(d1) - v(d2)",
+        "print dvgs",
+        ".endc",
+        ".end",
+        "",
+    ])
+    dvgs = sim.read_figures(sim.run(deck, folder), ["dvgs"])["dvgs"]
+    return dvgs / (K_OVER_Q * (27.0 + 273.15) * math.log(entry["ratio"]))
 
 
 def written(data=None):
@@ -199,14 +220,17 @@ def test_current_at_tt(pdk_root, tmp_path):
     found = sim.read_figures(sim.run(deck, tmp_path / "op"), ["out1", "out2", "left", "right", "ptat"])
 
     # each core branch carries I = dVgs/R2 + Vgs(MD1)/R3, with dVgs = n kT/q ln(ratio)
-    unit = passives.resistor_model().value(2.0, 3.6, "typ", 27.0)
+    unit = passives.resistor_model().value(*point.units(PRIMITIVES)["rppd_unit"], "typ", 27.0)
     r2 = entry["ptat_units"] * unit
     r3 = entry["ctat_units"] * unit
+    # n at the current that both diodes carry, the one through R2
+    n = slope(entry, (found["right"] - found["ptat"]) / r2, tmp_path / "slope")
     thermal = K_OVER_Q * (27.0 + 273.15)
-    hand = SLOPE * thermal * math.log(entry["ratio"]) / r2 + found["left"] / r3
+    hand = n * thermal * math.log(entry["ratio"]) / r2 + found["left"] / r3
     nodes = (found["right"] - found["ptat"]) / r2 + found["right"] / r3
     print(f"IBIAS1 {found['out1'] * 1e6:.3f} uA, IBIAS2 {found['out2'] * 1e6:.3f} uA, "
-          f"hand {hand * 1e6:.3f} uA, from the node voltages {nodes * 1e6:.3f} uA", flush=True)
+          f"hand {hand * 1e6:.3f} uA with n = {n:.4f}, from the node voltages {nodes * 1e6:.3f} uA",
+          flush=True)
     assert found["out1"] == pytest.approx(hand, rel=0.05)
     assert found["out1"] == pytest.approx(nodes, rel=0.02)
     assert found["out2"] == pytest.approx(found["out1"], rel=0.002)
@@ -214,15 +238,52 @@ def test_current_at_tt(pdk_root, tmp_path):
 
 
 def test_bench_at_tt(pdk_root, tmp_path):
-    found = sim.read_figures(sim.run(bench_deck(written()), tmp_path / "bench"), FIGURES)
+    data = design()
+    entry = data["bias"]
+    found = sim.read_figures(sim.run(bench_deck(written(data)), tmp_path / "bench"), FIGURES)
     print(", ".join(f"{name} = {value:.4g}" for name, value in found.items()), flush=True)
-    assert 9.5 < found["ibias_ua"] < 10.5
+
+    # a second simulation: a plain operating point with the amplifier's source nodes
+    deck = "\n".join([
+        "* bias operating point beside the bench",
+        header(),
+        written(data),
+        "Vdd vdd 0 dc 1.2",
+        "Vpd pd 0 dc 0",
+        "Xdut vdd 0 pd ib1 ib2 bias",
+        "Vo1 ib1 d1 dc 0",
+        "Vo2 ib2 d2 dc 0",
+        "Xd1 d1 d1 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        "Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        ".control",
+        "op",
+        "let out1 = i(Vo1)",
+        "let degl = v(xdut.degl)",
+        "let degr = v(xdut.degr)",
+        "print out1 degl degr",
+        ".endc",
+        ".end",
+        "",
+    ])
+    op = sim.read_figures(sim.run(deck, tmp_path / "op"), ["out1", "degl", "degr"])
+    assert found["ibias_ua"] == pytest.approx(op["out1"] * 1e6, rel=1e-3)
     assert found["ibias2_ua"] == pytest.approx(found["ibias_ua"], rel=0.002)
-    assert 0 < found["idd_ua"] < 40
-    assert 0 < found["ipd_ua"] < 0.1
-    assert 0 < found["ipd_enabled_ua"] < 0.1
-    assert 0 <= found["t_start_us"] < 0.5
-    assert 0 < found["t_restart_us"] < 0.5
+
+    # the cell's own current: both core branches carry IBIAS (the same mirror), the
+    # amplifier's halves what their degeneration resistors carry, and the start-up
+    # sense branch the sense mirror's share of IBIAS
+    unit = passives.resistor_model().value(*point.units(PRIMITIVES)["rppd_unit"], "typ", 27.0)
+    degeneration = entry["degeneration_units"] * unit
+    share = entry["sense_mirror"]["w_um"] / entry["sense_mirror"]["l_um"] / (entry["source"]["w_um"] / entry["source"]["l_um"])
+    hand = op["out1"] * (2 + share) + (op["degl"] + op["degr"]) / degeneration
+    print(f"own current: bench {found['idd_ua']:.2f} uA, hand {hand * 1e6:.2f} uA", flush=True)
+    assert found["idd_ua"] == pytest.approx(hand * 1e6, rel=0.05)
+
+    # the power-down current from power-up (an operating point) and after a full enable
+    # (the transient's average) are two simulations of the same state
+    print(f"power-down: {found['ipd_ua'] * 1e3:.3f} nA from power-up, "
+          f"{found['ipd_enabled_ua'] * 1e3:.3f} nA after an enable", flush=True)
+    assert found["ipd_enabled_ua"] == pytest.approx(found["ipd_ua"], rel=0.1)
 
 
 # ---- the bench's measures, on a stand-in cell ------------------------------

@@ -188,6 +188,68 @@ def test_lookup_at_unswept_length(nmos_tt, l_um):
         gmid.lookup(nmos_tt, l_um, 12.0)
 
 
+# gm/Id from a current density
+
+def strong_rows(table, l_um):
+    """The rows of one L from the gm/Id peak upwards."""
+    rows = table.data[table.data[:, 0] == l_um]
+    return rows[int(np.argmax(rows[:, 4])):]
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_density_at_a_row(device):
+    table = gmid.load(device, "tt_27")
+    for l_um in gmid.LENGTHS_UM:
+        rows = strong_rows(table, l_um)
+        for row in rows[::5]:
+            got = gmid.gm_id_at_density(table, l_um, row[3])
+            print(f"{device} L = {l_um} um: Id/W {row[3]:.4g} uA/um -> gm/Id {got:.4g}, row {row[4]:.4g}",
+                  flush=True)
+            assert got == pytest.approx(row[4], rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 4.0), (4.0, 1.0)])
+def test_density_is_monotone(nmos_tt, first, second):
+    a = gmid.gm_id_at_density(nmos_tt, 1.0, first)
+    b = gmid.gm_id_at_density(nmos_tt, 1.0, second)
+    print(f"Id/W {first} -> gm/Id {a:.4g}, Id/W {second} -> gm/Id {b:.4g}", flush=True)
+    # more current per width means less gm/Id
+    assert math.copysign(1, b - a) == -math.copysign(1, second - first)
+
+
+@pytest.mark.parametrize("density", [0.7, 1.23, 2.47, 9.0])
+def test_density_inverts_lookup(nmos_tt, density):
+    ratio = gmid.gm_id_at_density(nmos_tt, 2.0, density)
+    back = gmid.lookup(nmos_tt, 2.0, ratio)["id_w_ua_um"]
+    print(f"Id/W {density} -> gm/Id {ratio:.5g} -> Id/W {back:.6g}", flush=True)
+    assert back == pytest.approx(density, rel=1e-9)
+
+
+def test_density_limits(nmos_tt):
+    rows = strong_rows(nmos_tt, 0.5)
+    low, high = rows[0, 3], rows[-1, 3]
+    assert gmid.gm_id_at_density(nmos_tt, 0.5, low) == pytest.approx(rows[0, 4], rel=1e-9)
+    assert gmid.gm_id_at_density(nmos_tt, 0.5, high) == pytest.approx(rows[-1, 4], rel=1e-9)
+    with pytest.raises(gmid.TableError, match="outside"):
+        gmid.gm_id_at_density(nmos_tt, 0.5, high * (1 + 1e-6))
+    with pytest.raises(gmid.TableError, match="outside"):
+        gmid.gm_id_at_density(nmos_tt, 0.5, low * (1 - 1e-6))
+    for bad in (math.nan, math.inf, 0.0, -1.0):
+        with pytest.raises(gmid.TableError, match="not a positive number"):
+            gmid.gm_id_at_density(nmos_tt, 0.5, bad)
+    with pytest.raises(gmid.TableError, match="not swept"):
+        gmid.gm_id_at_density(nmos_tt, 0.3, 1.0)
+
+
+def test_density_on_a_branch_that_does_not_rise(nmos_tt):
+    broken = gmid.Table(nmos_tt.device, nmos_tt.corner, nmos_tt.path, nmos_tt.data.copy())
+    rows = np.flatnonzero(broken.data[:, 0] == 1.0)
+    top = rows[-1]
+    broken.data[top, 3] = broken.data[top - 1, 3]
+    with pytest.raises(gmid.TableError, match="does not rise"):
+        gmid.gm_id_at_density(broken, 1.0, 1.0)
+
+
 # a real sweep, copied and damaged
 
 @pytest.fixture(scope="module")

@@ -4,6 +4,7 @@ import functools
 import math
 import re
 import shutil
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,9 +21,31 @@ STAND_IN = ROOT / "tests" / "cases" / "ota_macro.spice"
 TWO_PI = 2 * math.pi
 SUFFIX = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-# one rppd unit's capacitance to the substrate, from an ngspice AC run of the kit's
-# model at typ, 27 C (2 um by 3.6 um)
-RPPD_UNIT_F = 1.126e-15
+# one rppd unit of design/primitives.toml's [rppd_unit] size, both ends driven together
+# against the substrate, at typ and 27 C
+RPPD_UNIT_DECK = """* one rppd unit's capacitance to the substrate
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+v1 a 0 dc 0 ac 1
+x1 a a 0 rppd w={w}u l={l}u
+.control
+ac lin 1 1e6 1e6
+let c_f = -imag(i(v1)) / (2 * pi * 1e6)
+print c_f
+.endc
+.end
+"""
+
+
+@functools.lru_cache(maxsize=None)
+def rppd_unit_f():
+    """One rppd unit's capacitance to the substrate, from an ngspice AC run of the kit's model."""
+    w, l = point.units()["rppd_unit"]
+    with tempfile.TemporaryDirectory() as folder:
+        log = sim.run(RPPD_UNIT_DECK.format(models=kit.model_dir(), w=w, l=l), folder)
+        value = sim.read_figures(log, ["c_f"])["c_f"]
+    print(f"one rppd unit of {w} um by {l} um: {value * 1e15:.4f} fF to the substrate", flush=True)
+    return value
 
 # the deck against the hand calculation; at nominal they agree within 0.06 degrees and
 # 0.12 %, so a margin of 180 - x or a crossover off by two stands out
@@ -37,11 +60,14 @@ VARIANTS = {
     "oa1_slow": {"oa1": {"f_dm2": "60meg", "f_cmc": "40meg"}},
     # 30 times the DM gain moves the crossover past the second pole and the load's
     "unstable": {"a_dm1": "3000"},
-    # the input common mode reaching the output: OA2's CM loop gain is negative at DC
-    "cm_negative": {"a_icm": "10"},
-    # CM loop gain at DC about 0.5 dB above and 0.5 dB below unity
-    "cm_just_above": {"a_cms": "0.225"},
-    "cm_just_below": {"a_cms": "0.19"},
+    # the CMFB senses the common mode the wrong way round, so both CM loops have the wrong sign
+    "cm_reversed": {"cm_swap": True},
+    # an OTA whose common-mode gain stays below (R3 + R4)/R3: OA2's CM loop gain turns
+    # positive and the deck's sign no longer holds
+    "cm_oa2_positive": {"a_icm": "0"},
+    # OA1's CM loop gain at DC about 0.9 dB above and 0.9 dB below unity
+    "cm_just_above": {"oa1": {"a_cms": "0.16"}},
+    "cm_just_below": {"oa1": {"a_cms": "0.13"}},
     # OUTP and OUTN exchanged inside, so every DM loop has the wrong sign
     "swapped": {"swap": True},
 }
@@ -84,6 +110,10 @@ def variant_files(name, folder, deck):
         swapped = base.replace("+ 0.5*v(dm2", "+ SWAP").replace("- 0.5*v(dm2", "+ 0.5*v(dm2").replace("+ SWAP", "- 0.5*v(dm2")
         assert swapped != base
         base = swapped
+    if change.pop("cm_swap", False):
+        reversed_sense = re.sub(r"(?m)^(Gcms[pn] CMO VSS) (OUT[PN]) (VOCM)", r"\1 \3 \2", base)
+        assert reversed_sense.count("CMO VSS VOCM OUT") == 2
+        base = reversed_sense
     text = with_parameters(base, change)
     if one:
         slow = with_parameters(base, one).replace(".subckt ota ", ".subckt ota_slow ").replace(".ends ota", ".ends ota_slow")
@@ -177,7 +207,7 @@ class Nodal:
         return values[np.isfinite(values)]
 
 
-def add_stand_in(nodal, k, p, swap=False):
+def add_stand_in(nodal, k, p, swap=False, cm_swap=False):
     """The stand-in's equations, as tests/cases/ota_macro.spice writes them, for OTA k."""
     def name(part):
         return f"oa{k}_{part}"
@@ -193,7 +223,8 @@ def add_stand_in(nodal, k, p, swap=False):
     # add the CM sense into CMO, which is one node with CMC while the CM probe is zero
     cm_node = name("cmo")
     for side in ("p", "n"):
-        nodal.vccs(f"cms{side}_{k}", cm_node, "0", name(f"out{side}"), "vocm", p["gm_cms"] / 2)
+        sensed = (name(f"out{side}"), "vocm")
+        nodal.vccs(f"cms{side}_{k}", cm_node, "0", *(sensed[::-1] if cm_swap else sensed), p["gm_cms"] / 2)
     nodal.resistor(cm_node, "vocm", p["a_cms"] / p["gm_cms"])
     nodal.capacitor(cm_node, "0", p["gm_cms"] / (TWO_PI * p["a_cms"] * p["f_cms"]))
 
@@ -224,7 +255,7 @@ def add_biquad(nodal, first, second, values, counts, loaded):
         # rppd's own capacitance to the substrate, half of it at each end
         nodal.resistor(a, b, getattr(values, name))
         for node in (a, b):
-            nodal.capacitor(node, "0", counts[name] * RPPD_UNIT_F / 2)
+            nodal.capacitor(node, "0", counts[name] * rppd_unit_f() / 2)
 
     for side in ("p", "n"):
         sum1, sum2 = f"oa{first}_in{other[side]}", f"oa{second}_in{other[side]}"
@@ -242,11 +273,11 @@ def add_biquad(nodal, first, second, values, counts, loaded):
             nodal.capacitor(vout, "vload", 2e-12)
 
 
-def hand_network(first, second, loaded, swap=False):
+def hand_network(first, second, loaded, swap=False, cm_swap=False):
     drawn = passives.drawn(engine.design(1.0, 1.0)[0])
     nodal = Nodal()
-    add_stand_in(nodal, 1, first, swap)
-    add_stand_in(nodal, 2, second, swap)
+    add_stand_in(nodal, 1, first, swap, cm_swap)
+    add_stand_in(nodal, 2, second, swap, cm_swap)
     add_biquad(nodal, 1, 2, drawn.typical, drawn.counts, loaded)
     return nodal
 
@@ -272,12 +303,13 @@ def hand_figures(name):
     base = stand_in_parameters(STAND_IN.read_text())
     one = change.pop("oa1", {})
     swap = change.pop("swap", False)
+    cm_swap = change.pop("cm_swap", False)
     second = base | {key: spice_number(value) for key, value in change.items()}
     first = second | {key: spice_number(value) for key, value in one.items()}
     freqs = np.logspace(0, math.log10(20e9), 2001)
     figures = {}
     for suffix, loaded in (("", True), ("_unloaded", False)):
-        nodal = hand_network(first, second, loaded, swap)
+        nodal = hand_network(first, second, loaded, swap, cm_swap)
         for loop, source in (("dm", "dm1"), ("cm", "cmc")):
             for k, role in ((1, "oa1"), (2, "oa2")):
                 t = nodal.return_ratio(f"{source}_{k}", freqs)
@@ -506,10 +538,11 @@ def test_stand_in_agrees_with_the_hand_calculation(runs):
     compare(measured, hand, per_ota(benches.figure_names()))
     assert max(hand["poles"].real) < 0 and max(hand["poles_unloaded"].real) < 0
 
-    # OA2's DM loop gain is negative at DC: with its outputs cut, OA1 alone is unstable
+    # every DC sign is the one that the deck demands
     for suffix in ("", "_unloaded"):
-        assert hand[f"dm_dc_sign_oa1{suffix}"] == 1 and hand[f"dm_dc_sign_oa2{suffix}"] == -1
-        assert measured[f"cm_dc_sign_oa1{suffix}"] == 1 and measured[f"cm_dc_sign_oa2{suffix}"] == 1
+        for loop, signs in benches.SIGNS.items():
+            for role, sign in signs.items():
+                assert hand[f"{loop}_dc_sign_{role}{suffix}"] == sign, f"{loop} {role}{suffix}"
 
 
 @pytest.mark.parametrize("name", ["dm_pm_oa1_deg", "dm_fc_oa2_mhz", "cm_pm_oa2_unloaded_deg", "cm_fc_oa1_mhz"])
@@ -546,27 +579,49 @@ def test_unstable_stand_in_runs_and_misses_the_row(runs):
     assert max(hand["poles"].real) > 0
 
 
-def test_negative_cm_loop_gain_is_printed_and_read_from_minus_180(runs):
-    measured = figures_of(runs, "cm_negative")
-    hand = hand_figures("cm_negative")
-    compare(measured, hand, per_ota(benches.figure_names()))
-    print(f"  cm_negative: cm_pm_oa2_deg {measured['cm_pm_oa2_deg']:.1f}, sign {measured['cm_dc_sign_oa2']:g}", flush=True)
-    assert measured["cm_dc_sign_oa2"] == -1 and measured["cm_dc_sign_oa2_unloaded"] == -1
-    assert measured["cm_pm_oa2_deg"] > 30
-    assert max(hand["poles"].real) < 0 and max(hand["poles_unloaded"].real) < 0
+def test_negative_cm_loop_gain_is_read_from_minus_180(runs):
+    # OA2's CM loop gain is negative at DC, and its margin agrees with the nodal one
+    measured = figures_of(runs, "nominal")
+    hand = hand_figures("nominal")
+    print(f"  nominal: cm_pm_oa2_deg {measured['cm_pm_oa2_deg']:.1f}, hand {hand['cm_pm_oa2_deg']:.1f}", flush=True)
+    assert hand["cm_dc_sign_oa2"] == -1 and hand["cm_dc_sign_oa2_unloaded"] == -1
+    assert measured["cm_pm_oa2_deg"] == pytest.approx(hand["cm_pm_oa2_deg"], abs=PM_TOLERANCE_DEG)
+
+
+def test_reversed_cmfb_voids_the_run(runs):
+    # both CM signs flip, and the closed loop is unstable, yet OA1's margin would read
+    # like a stable one without the sign check
+    log, result = runs["cm_reversed"]
+    hand = hand_figures("cm_reversed")
+    print(f"  cm_reversed: hand signs {hand['cm_dc_sign_oa1']:g} {hand['cm_dc_sign_oa2']:g}, "
+          f"hand cm_pm_oa1_deg {hand['cm_pm_oa1_deg']}", flush=True)
+    assert hand["cm_dc_sign_oa1"] == -1 and hand["cm_dc_sign_oa2"] == 1
+    assert max(hand["poles"].real) > 0
+    assert isinstance(result, sim.SimError)
+    assert re.search(r"cm_oa\d\w*_dc", str(result)), str(result)
+
+
+def test_positive_oa2_cm_loop_voids_the_run(runs):
+    # stable, but the sign that the deck demands encodes the OTA's own common-mode gain,
+    # so an OTA with better rejection must change benches.SIGNS with a reason
+    log, result = runs["cm_oa2_positive"]
+    hand = hand_figures("cm_oa2_positive")
+    assert hand["cm_dc_sign_oa2"] == 1 and max(hand["poles"].real) < 0
+    assert isinstance(result, sim.SimError)
+    assert re.search(r"cm_oa2\w*_dc", str(result)), str(result)
 
 
 def test_crossover_just_above_unity(runs):
     measured = figures_of(runs, "cm_just_above")
     hand = hand_figures("cm_just_above")
-    assert 0 < min(hand[name] for name in hand if name.startswith("cm_gain")) < 1.0
+    assert 0 < hand["cm_gain_oa1_db"] < 1.0 and 0 < hand["cm_gain_oa1_unloaded_db"] < 1.0
     compare(measured, hand, per_ota(benches.figure_names()))
 
 
 def test_no_crossover_voids_the_run(runs):
     log, result = runs["cm_just_below"]
     hand = hand_figures("cm_just_below")
-    assert -1.0 < max(hand[name] for name in hand if name.startswith("cm_gain")) < 0
+    assert -1.0 < hand["cm_gain_oa1_db"] < 0 and -1.0 < hand["cm_gain_oa1_unloaded_db"] < 0
     assert isinstance(result, sim.SimError)
     assert re.search(r"cm_oa\d\w*_fc", str(result)), str(result)
 

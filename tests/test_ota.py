@@ -1,7 +1,11 @@
 """OTA netlist and ota bench tests"""
 
+import importlib.util
 import math
 import re
+import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -131,6 +135,116 @@ def test_least_margin_in_both_orders(pdk_root, tmp_path, first, second):
     assert figures["sat_least"] == pytest.approx(min(first, second), abs=1e-12)
 
 
+def control_block(start, end="end"):
+    """The lines of the committed ota deck from the one that starts with start to end."""
+    lines = (ROOT / "benches" / "ota.sp").read_text().splitlines()
+    first = next(i for i, line in enumerate(lines) if line.startswith(start))
+    last = next(i for i in range(first, len(lines)) if lines[i].strip() == end)
+    return lines[first:last + 1]
+
+
+def run_snippet(tmp_path, values, block, names):
+    deck = "\n".join(["* deck snippet", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      *[f"let {name} = {value}" for name, value in values.items()],
+                      *block, *[f"print {name}" for name in names], ".endc", ".end", ""])
+    return sim.read_figures(sim.run(deck, tmp_path), names)
+
+
+@pytest.mark.parametrize("p_out, n_out, passes", [
+    (0.2249, -0.2249, True), (0.2151, -0.2151, True),
+    (0.2251, -0.22, False), (0.22, -0.2251, False),
+    (0.2149, -0.22, False), (0.22, -0.2149, False),
+])
+def test_swing_check_at_its_edge(pdk_root, tmp_path, p_out, n_out, passes):
+    # the deck's own check, on outputs 4.9 mV inside and 5.1 mV outside the band
+    block = control_block("if abs(sat_out_p_v")
+    values = {"sat_out_p_v": p_out, "sat_out_n_v": n_out}
+    if passes:
+        run_snippet(tmp_path, values, block, ["sat_out_p_v"])
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run_snippet(tmp_path, values, block, ["sat_out_p_v"])
+        assert "miss +-0.22 V" in (tmp_path / "run.log").read_text()
+    print(f"outputs {p_out:+.4f} / {n_out:+.4f} V: {'kept' if passes else 'voided'}", flush=True)
+
+
+@pytest.mark.parametrize("loaded, unloaded, passes", [
+    (0.0099, 0.0099, True), (0.0101, 0.002, False), (0.002, 0.0101, False),
+])
+def test_wake_band_at_its_edge(pdk_root, tmp_path, loaded, unloaded, passes):
+    block = control_block("if band_loaded_end")
+    values = {"band_loaded_end": loaded, "band_unloaded_end": unloaded}
+    if passes:
+        run_snippet(tmp_path, values, block, ["band_loaded_end"])
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run_snippet(tmp_path, values, block, ["band_loaded_end"])
+    print(f"wake bands {loaded * 1e3:.1f} / {unloaded * 1e3:.1f} mV: {'kept' if passes else 'voided'}", flush=True)
+
+
+@pytest.mark.parametrize("first, second", [(0.021, 0.016), (0.016, 0.021)])
+def test_larger_power_down_current_in_both_orders(pdk_root, tmp_path, first, second):
+    block = [line for line in control_block("let ipd_cm_ua", "print idd_ua sink_ua cm_error_mv cm_error_abs_mv ipd_cm_ua ipd_zero_ua ipd_ua")
+             if line.startswith("let ipd_ua")]
+    assert len(block) == 1
+    found = run_snippet(tmp_path, {"ipd_cm_ua": first, "ipd_zero_ua": second}, block, ["ipd_ua"])
+    assert found["ipd_ua"] == pytest.approx(max(first, second), abs=1e-12)
+
+
+# ---- cases that must fail rows --------------------------------------------------
+
+def row_bound(name, key):
+    rows = tomllib.loads((ROOT / "signoff" / "notch.toml").read_text())["spec"]
+    return next(row[key] for row in rows if row["name"] == name)
+
+
+def patched_copy(tmp_path, case, parts):
+    """A copy of the named parts of the project with a case's patch applied."""
+    for part in parts:
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, tmp_path / part)
+    patch = ROOT / "tests" / "cases" / case
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
+    return tmp_path
+
+
+def bench_on(tmp_path, design, cells):
+    net, _ = engine.design(1.0, 1.0)
+    body = otabench.deck(design, passives.drawn(net).typical)
+    return sim.run(header() + cells + "\n".join(body.splitlines()[1:]), tmp_path / "run")
+
+
+def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path):
+    copy = patched_copy(tmp_path, "cmfb_load_small.patch", ["design/notch.toml"])
+    design = point.load(copy / "design" / "notch.toml")
+    assert design["ota"]["cmfb_load"]["w_um"] == 6.0
+    print("running the ota bench at tt with the CMFB loads cut", flush=True)
+    with pytest.raises(sim.SimError, match="exited with 1"):
+        bench_on(tmp_path, design, ota.netlist(design))
+    log = tmp_path / "run" / "run.log"
+    text = log.read_text()
+    cm_error = float(re.search(r"^cm_error_abs_mv = (\S+)", text, re.M)[1])
+    print(f"output CM {cm_error:.1f} mV off VOCM; swing check: "
+          f"{'voided' if 'miss +-0.22 V' in text else 'passed'}", flush=True)
+    assert cm_error > row_bound("ota_cm_error", "max")
+    assert "error: the saturation block's outputs miss +-0.22 V" in text
+
+
+def test_landed_power_down_switches_fail_ipd(pdk_root, tmp_path):
+    copy = patched_copy(tmp_path, "pd_tails_pulled_down.patch", ["nilnotchkit/blocks/ota.py"])
+    spec = importlib.util.spec_from_file_location("ota_landed", copy / "nilnotchkit" / "blocks" / "ota.py")
+    landed = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(landed)
+    design = point.load(ROOT / "design" / "notch.toml")
+    text = landed.netlist(design)
+    assert "XMPDT TAIL PD VSS VSS" in text
+    print("running the ota bench at tt with the landed power-down switches", flush=True)
+    found = sim.read_figures(bench_on(tmp_path, design, text), ["ipd_cm_ua", "ipd_zero_ua", "ipd_ua"])
+    print(f"power-down current: {found['ipd_cm_ua']:.3g} uA with the inputs at the common mode, "
+          f"{found['ipd_zero_ua']:.3g} uA at 0 V", flush=True)
+    assert found["ipd_ua"] > row_bound("ota_ipd", "max")
+
+
 # ---- hand checks at tt ---------------------------------------------------------
 
 OPERATING = ["xm1", "xm3", "xm5p", "xm7p"]
@@ -151,7 +265,7 @@ def tt_run(design, tmp_path_factory):
     log = sim.run(deck, tmp_path_factory.mktemp("ota_tt"))
     text = log.read_text()
     values = {f"{m[1]}.{m[2]}": float(m[3]) for m in re.finditer(r"^@n\.xol\.(\w+)\.\w+\[(\w+)\] = (\S+)", text, re.M)}
-    figures = sim.read_figures(log, ["dc_gain_db", "gbw_mhz", "idd_ua", "sat_margin_min_mv"])
+    figures = sim.read_figures(log, ["dc_gain_db", "gbw_mhz", "idd_ua"])
     return values, figures
 
 
@@ -163,7 +277,7 @@ def test_dc_gain_against_the_operating_point(design, tt_run):
     second = abs(values["xm5p.gm"]) / (abs(values["xm5p.gds"]) + abs(values["xm7p.gds"]) + 1 / r_sense)
     hand_db = 20 * math.log10(first * second)
     print(f"DC gain: bench {figures['dc_gain_db']:.2f} dB, hand {hand_db:.2f} dB", flush=True)
-    assert abs(figures["dc_gain_db"] - hand_db) < 3.0
+    assert abs(figures["dc_gain_db"] - hand_db) < 0.5
 
 
 def test_unity_gain_frequency_against_gm_over_cc(design, tt_run):
@@ -182,8 +296,7 @@ def test_supply_current_against_the_mirror_ratios(design, tt_run):
     # every NMOS source mirrors the one-finger diode; the drivers carry the sinks' current
     hand_ua = entry["ibias_ua"] * (1 + fingers / entry["bias_diode"]["ng"])
     print(f"supply current: bench {figures['idd_ua']:.1f} uA, mirror ratios {hand_ua:.1f} uA", flush=True)
-    assert 0.85 < figures["idd_ua"] / hand_ua < 1.15
-    assert figures["sat_margin_min_mv"] > 0
+    assert 0.92 < figures["idd_ua"] / hand_ua < 1.08
 
 
 # ---- the CM loop by a second method at tt ------------------------------------

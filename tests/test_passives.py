@@ -101,7 +101,7 @@ def test_counts_round_to_the_nearest_unit(units, models):
     count_of = passives.counts(net, r, c)
     assert count_of["R3"] == round(10e3 / x / r)
     assert count_of["CA"] == round(engine.capacitor() * x / c)
-    assert count_of["C1"] == 10
+    assert count_of["C1"] == round(engine.NORMALISED.C1 * engine.capacitor() / c)
     assert count_of["R1"] % 2 == 0 and count_of["R2"] % 2 == 0
 
 
@@ -183,6 +183,38 @@ def test_missing_temperature_coefficient(model_copy):
     path.write_text(text[:start] + text[start:].replace("+tc1=170e-6", "", 1))
     with pytest.raises(kit.KitError, match="tc1"):
         passives.resistor_model()
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("+tc1rc=-950e-6", "+tc1rc=-950e-6\n+tc2rc=tc2rc_rppd", "tc2rc"),
+    ("+tc1=170e-6", "+tc1=170e-6*1.1", "tc1"),
+])
+def test_expression_for_a_number(model_copy, old, new, key):
+    path = model_copy / "resistors_mod.lib"
+    text = path.read_text()
+    start = text.index(".subckt rppd")
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    with pytest.raises(kit.KitError, match=f"{key} = .* is not a plain number"):
+        passives.resistor_model()
+
+
+def test_expression_for_the_width_offset(model_copy):
+    path = model_copy / "resistors_mod.lib"
+    text = path.read_text()
+    start = text.index(".subckt rppd")
+    path.write_text(text[:start] + text[start:].replace("+weff=w+0.006e-6", "+weff=w+0.006e-6*2", 1))
+    with pytest.raises(kit.KitError, match="weff"):
+        passives.resistor_model()
+
+
+def test_absent_key_takes_the_default(models):
+    # rppd's model gives no tc2rc
+    assert models[0].tc2_end == 0.0
+
+
+@pytest.mark.parametrize("text", ["(tc1=170e-6)", "+tc1=170e-6", "+tc1 = 170e-6\n+tc2=0.4e-6"])
+def test_number_before_a_bracket_or_the_line_end(text):
+    assert passives._assignment(text, "tc1", "x") == 170e-6
 
 
 def test_garbled_capacitor_model(model_copy):

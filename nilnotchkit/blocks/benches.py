@@ -13,6 +13,10 @@ LOAD_OHM = "5k"
 LOAD_F = "2p"
 SWEEP = "ac dec 50 1 20g"
 
+# the DC sign of each loop gain: DM from the network, CM from the network and the OTA
+# (see the deck's comment), and a run that reads another sign is voided
+SIGNS = {"dm": {"oa1": 1, "oa2": -1}, "cm": {"oa1": 1, "oa2": -1}}
+
 # each copy of the biquad: its name, its OA1 and OA2 instances and whether it is loaded
 COPIES = (("loaded", 1, 2, True), ("unloaded", 3, 4, False))
 ROLES = ("oa1", "oa2")
@@ -114,23 +118,21 @@ def _probe_vectors(loop, k, run):
 def _loop_gain(loop, k, label, plots, sign):
     """Tian's loop gain of one probe from its two runs, and its DC gain, crossover and phase.
 
-    A sign of +1 or -1 is the DC sign that the network fixes, and any other voids the run.
+    sign is the DC sign of +1 or -1 that the loop must have, and any other voids the run.
     """
+    if sign not in (1, -1):
+        raise ValueError(f"the DC sign of {label} must be +1 or -1, not {sign!r}")
     by_voltage, by_current = (f"{{${plot}}}." for plot in plots)
     vv, iv = f"{by_voltage}{loop}{k}_vv", f"{by_voltage}{loop}{k}_iv"
     vi, ii = f"{by_current}{loop}{k}_vi", f"{by_current}{loop}{k}_ii"
     t = f"{loop}{k}_t"
+    wrong = "le" if sign > 0 else "ge"
     lines = [
         f"let {t} = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))",
         f"let {t}_db = db({t})",
         f"let {t}_deg = 180/pi*cph({t})",
+        f"let {t}_at = real(frequency[0])*10^(-2*(real({t}[0]) {wrong} 0))",
     ]
-    if sign:
-        wrong = "le" if sign > 0 else "ge"
-        lines.append(f"let {t}_at = real(frequency[0])*10^(-2*(real({t}[0]) {wrong} 0))")
-    else:
-        lines.append(f"let {t}_at = real(frequency[0])")
-        lines.append(f"let {label}_sign = (real({t}[0]) gt 0) - (real({t}[0]) lt 0)")
     return lines + [
         f"meas ac {label}_dc find {t}_db at=$&{t}_at",
         f"meas ac {label}_fc when {t}_db=0 fall=1",
@@ -161,22 +163,24 @@ def _control():
     # work out the loop gains in the last plot
     lines += [
         "* loop gains by Tian's formula",
-        "* The network fixes the sign of each DM loop gain at DC, and a wrong one moves the",
-        "* frequency of the _dc measure below the sweep, so that the measure fails. OA2's DM",
-        "* loop gain is negative because, with OA2's outputs cut, OA1 closes a positive loop",
-        "* through the crossed R3, R4 and R2. A CM loop gain turns negative when an OTA's",
-        "* input common mode reaches its output common mode with enough gain, as R4 and CB",
-        "* close a positive loop around OA2 once its CMFB is cut, so its sign is printed.",
-        "* A negative loop gain's phase starts at -180 degrees.",
+        "* Each loop gain must have its DC sign, and a wrong one moves the frequency of the",
+        "* _dc measure below the sweep, so that the measure fails. OA2's DM loop gain is",
+        "* negative because, with OA2's outputs cut, OA1 closes a positive loop through the",
+        "* crossed R3, R4 and R2. OA1's CM loop gain is positive, because CA blocks the only",
+        "* DC path from OA1's output common mode to its input. OA2's is negative, because R4",
+        "* returns R3/(R3 + R4) of its output common mode to its input, and with the CMFB cut",
+        "* the OTA's own common-mode gain through its tail is well above (R3 + R4)/R3, so the",
+        "* cut leaves a positive loop that the CMFB holds. A negative loop gain's phase starts",
+        "* at -180 degrees, and the margin read from there is the distance from -1 on the",
+        "* Nyquist plot. A reversed CMFB flips both CM signs.",
     ]
     for loop, role, k, name, plots in loops:
         label = f"{loop}_{role}" + ("" if name == "loaded" else "_unloaded")
-        sign = {"dm": {"oa1": 1, "oa2": -1}, "cm": {"oa1": None, "oa2": None}}[loop][role]
-        lines += _loop_gain(loop, k, label, plots, sign)
+        lines += _loop_gain(loop, k, label, plots, SIGNS[loop][role])
 
     # print the figures, the worst of the two OTAs last
-    lines += ["* figures: DC gains at the bottom of the sweep, the sign of each CM one, phase",
-              "* margins folded into -180 to 180 degrees, and the worst of the two OTAs"]
+    lines += ["* figures: DC gains at the bottom of the sweep, phase margins folded into -180",
+              "* to 180 degrees, and the worst of the two OTAs"]
     names = []
     for loop in ("dm", "cm"):
         for name, _, _, _ in COPIES:
@@ -188,9 +192,6 @@ def _control():
                           f"let {loop}_pm_{role}{suffix}_deg = 180 + {label}_phase"
                           f" - 360*floor((360 + {label}_phase)/360)"]
                 names += [f"{loop}_gain_{role}{suffix}_db", f"{loop}_fc_{role}{suffix}_mhz", f"{loop}_pm_{role}{suffix}_deg"]
-                if loop == "cm":
-                    lines.append(f"let cm_dc_sign_{role}{suffix} = {label}_sign")
-                    names.append(f"cm_dc_sign_{role}{suffix}")
             first, second = (f"{loop}_pm_{role}{suffix}_deg" for role in ROLES)
             lines.append(f"let {loop}_pm{suffix}_deg = ({first} + {second} - abs({first} - {second}))/2")
             names.append(f"{loop}_pm{suffix}_deg")

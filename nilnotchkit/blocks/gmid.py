@@ -346,6 +346,33 @@ def lookup(table, l_um, gm_id):
     return result
 
 
+def gm_id_at_density(table, l_um, id_w_ua_um):
+    """gm/Id at a current density Id/W (uA/um), on the strong inversion side.
+
+    The inverse of lookup over the same rows: gm/Id is interpolated linearly in
+    ln(Id/W), so lookup of the result gives the density back.
+    """
+    if l_um not in LENGTHS_UM:
+        raise TableError(f"L = {l_um} um was not swept; the table holds {LENGTHS_UM}")
+    if not math.isfinite(id_w_ua_um) or id_w_ua_um <= 0:
+        raise TableError(f"Id/W = {id_w_ua_um} uA/um is not a positive number")
+
+    # keep the branch above the gm/Id peak
+    ratio = table.column("gm_id_per_v", l_um)
+    peak = int(np.argmax(ratio))
+    ratio = ratio[peak:]
+    density = table.column("id_w_ua_um", l_um)[peak:]
+    if ratio.size < 2 or np.any(np.diff(ratio) >= 0):
+        raise TableError(f"{table.path}: gm/Id does not fall monotonically above its peak at L = {l_um} um")
+    if np.any(density <= 0) or np.any(np.diff(density) <= 0):
+        raise TableError(f"{table.path}: Id/W does not rise above the gm/Id peak at L = {l_um} um")
+    low, high = density[0], density[-1]
+    if not low <= id_w_ua_um <= high:
+        raise TableError(f"Id/W = {id_w_ua_um:g} uA/um lies outside {low:.4g} to {high:.4g} uA/um "
+                         f"at L = {l_um} um in {table.path}")
+    return float(np.interp(math.log(id_w_ua_um), np.log(density), ratio))
+
+
 def sweep(device, corner, folder):
     log = sim.run(deck(device, corner), folder)
     print(f"  {device} {corner}: ran {log}", flush=True)

@@ -88,14 +88,19 @@ def _block(text, start, end, path):
 
 
 def _assignment(text, name, path, default=None):
-    matches = re.findall(r"(?<![\w.])" + name + r"\s*=\s*(" + _NUMBER + r")(?![\w.])", text, re.IGNORECASE)
-    if not matches:
+    """The plain number given to name; the default only when name is not assigned at all."""
+    # the value runs to whitespace, ')' or the end of the line, and must be a number as a whole
+    values = re.findall(r"(?<![\w.])" + name + r"[ \t]*=[ \t]*([^\s)]*)", text, re.IGNORECASE)
+    if not values:
         if default is not None:
             return default
         raise kit.KitError(f"{path} gives no number for {name}")
-    if len(set(matches)) > 1:
-        raise kit.KitError(f"{path} gives {name} more than one value: {matches}")
-    return float(matches[0])
+    for value in values:
+        if not re.fullmatch(_NUMBER, value):
+            raise kit.KitError(f"{path}: {name} = {value!r} is not a plain number")
+    if len({float(value) for value in values}) > 1:
+        raise kit.KitError(f"{path} gives {name} more than one value: {values}")
+    return float(values[0])
 
 
 def _product(text, name, path):
@@ -128,7 +133,7 @@ def resistor_model(name=kit.KIT):
     path = models / "resistors_mod.lib"
     text = _read(path)
     device = _block(text, r"\.subckt\s+rppd\s", r"\.ends\s+rppd\b", path)
-    offset = re.search(r"weff\s*=\s*w\s*\+\s*(" + _NUMBER + ")", device)
+    offset = re.search(r"weff\s*=\s*w\s*\+\s*(" + _NUMBER + r")(?=[\s)]|$)", device, re.MULTILINE)
     if not offset:
         raise kit.KitError(f"{path}: rppd's weff is not of the form w+offset")
     model = _block(device, r"\.model\s+res_rppd\s", r"$", path)

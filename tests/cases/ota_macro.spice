@@ -13,8 +13,9 @@
 * CM gain a_cms x a_cmc, with the pole f_cms counting the CMC pin's own c_cmc
 .param a_cms = 20 f_cms = 1meg gm_cms = 200u c_cmc = 0.5p
 .param a_cmc = 5 f_cmc = 100meg gm_cmc = 500u
-* gain from the input common mode to the output common mode, off by default
-.param a_icm = 0 f_icm = 1meg r_icm = 10k
+* gain from the input common mode to the output common mode with the CMFB cut; like
+* the OTA's own, it is above (R3 + R4)/R3, so OA2's CM loop gain is negative at DC
+.param a_icm = 10 f_icm = 1meg r_icm = 10k
 
 * give the bias, supply and PD pins a DC path
 Rbias IBIAS VSS 50k

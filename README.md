@@ -25,8 +25,10 @@ On a fresh machine, from the checkout:
 OTA and the bias cell into build/netlists without signing off. `make benches` writes the
 generated bench decks benches/ota.sp and benches/loops.sp from the design point and the
 scaling engine, and `make study` writes the same decks into build/benches, where signoff
-compares them with the committed ones. `make doc` writes the scaling study, doc/scaling.md, and the noise study,
-doc/noise.md with its plot doc/noise.svg. `make study` writes the same pages into build/doc,
+compares them with the committed ones. `make doc` writes the scaling study, doc/scaling.md, the noise study,
+doc/noise.md with its plot doc/noise.svg, and the tables of doc/ota.md from one
+`signoff sim` run of the ota, loops and bias benches at the seven corners (about 20 s on
+8 cores). `make study` writes the same pages into build/doc,
 where `signoff run signoff/notch.toml` compares each page with the committed one. The plot
 is not compared, because its bytes follow matplotlib's version.
 
@@ -154,8 +156,8 @@ rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spic
 
 | bench | cell | prints |
 |---|---|---|
-| benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the least saturation margin with the outputs 0.22 V from VOCM, and the wake-up time from the sleep state with the stated load and without it |
-| benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it |
+| benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the power-down current with the inputs at 0.575 VDD and at 0 V, the least saturation margin with the outputs 0.22 V from VOCM (the run fails if either output misses it by more than 5 mV), and the wake-up time from the sleep state to a common mode within 10 mV of VOCM, with the stated load and without it |
+| benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it; a loop gain whose DC sign differs from the expected one fails the run |
 | benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, and its start-up after a VDD ramp and after a PD pulse |
 
 Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabench.py and

@@ -1,3 +1,6 @@
+<!-- The tables of this page are written by `make doc` (nilnotchkit.blocks.otadoc) from
+`signoff sim signoff/notch.toml ota loops bias --schematic` at the seven corners
+and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
 # OTA and bias
 
 The cell `ota` is the fully differential two-stage Miller OTA that the notch uses twice,
@@ -28,6 +31,20 @@ sense side at twice its current, so CMO rises when the output common mode falls,
 turn down, the first stage falls and the drivers lift the outputs. The common-mode loop
 thus runs through both stages and the Miller capacitors, like the differential one.
 
+The two CM loops differ in sign at DC. OA1's loop gain is positive, because CA blocks
+the only DC path from OA1's output common mode back to its input. OA2's is negative:
+R4 returns R3/(R3 + R4), about 0.44, of OA2's output common mode to its input, and with
+the CMFB cut the OTA's own gain from input to output common mode is about 35 dB at tt,
+because the first-stage loads are current sources and the tail's output conductance is
+comparable to theirs. The cut therefore leaves a positive loop of about 30 around OA2,
+which the CMFB holds. The closed loop is stable, and the margin that the loops bench
+reads from -180 degrees is the distance from -1 on the Nyquist plot. Note that such a
+loop is conditionally stable: OA2's CMFB must keep its DC loop gain above 0 dB (it has
+31 to 37 dB over the corners, printed as cm_gain_oa2_db). The loops bench voids a run
+whose CM loop gain at DC has another sign than these, as it does for the DM loops, so a
+reversed CMFB cannot pass. An OTA with better common-mode rejection would turn OA2's sign
+positive, and the expected signs in nilnotchkit.blocks.benches must then change with it.
+
 With the outputs near 0 V after sleep, both input pairs are off and the loads are turned
 down, so nothing would pull the first stage low (DR15). A detector then takes over: an
 NMOS with its gate at the sensed common mode holds a node at VSS against a PMOS of about
@@ -35,20 +52,35 @@ NMOS with its gate at the sensed common mode holds a node at VSS against a PMOS 
 both first-stage outputs down. The drivers then lift the outputs until the detector lets
 go and the CMFB takes over. The ota bench starts one OTA from that state in OA2's network
 (outputs and inputs at 0 V, first stage at VDD) and prints the time to a common mode that
-stays within 10 mV of its final value.
+stays within 10 mV of VOCM. A run whose common mode ends outside that band fails.
 
-PD drives the bias line, both tails and both outputs to VSS, and the first-stage outputs,
-CMO, CMC and the CMFB's reference-side diode to VDD, through switches and an inverter
-inside the cell. The wake-up detector's PMOS has PD on its gate, so it draws nothing in
-power-down. The first-stage outputs at VDD and the outputs at 0 V are the state from
-which the enable rows start.
+PD drives the bias line and both outputs to VSS, and the first-stage outputs, CMO, CMC
+and the CMFB's reference-side diode to VDD, through switches and an inverter inside the
+cell. The tails of the input pair and the CMFB pair are left to float behind their
+mirrors, which the bias line turns off. A tail pulled to VSS under drains pulled to VDD
+would let a pair conduct whenever its gates sit at the common mode, and the first
+switches did exactly that: 405 uA per OTA at tt with the inputs and VOCM held at
+0.575 VDD, and 130 uA with the inputs at 0 V, through the CMFB's reference side
+(tests/test_ota.py keeps that case). The wake-up detector's PMOS has PD on its gate, so
+it draws nothing in power-down. The first-stage outputs at VDD and the outputs at 0 V
+are the state from which the enable rows start.
+
+The ota bench measures the power-down current of one OTA with IBIAS unfed, as the bias
+cell leaves it, once with the inputs and VOCM held at 0.575 VDD by a driver that keeps
+its own common mode and once with the inputs at 0 V. Row ota_ipd holds the larger of the
+two at 0.1 uA at tt, a tenth of the notch's ipd row. At the hot corners leakage takes it
+to 0.3 to 2.4 uA (the PD current column below, 2.4 uA at ff_hot), which the stretch row
+ipd_hot will print for the notch.
 
 ## Headroom and VOCM
 
 VOCM is 0.575 times VDD (0.621 V at 1.08 V). The window is narrowest at the hot 1.08 V
 corners, where the drivers' Vdsat is largest (DR16) and the tails sit lowest. The ota bench
 holds both outputs 0.22 V from VOCM, the full-scale peak per side, and prints the least
-Vds - Vdsat over the 14 devices of the signal path and the CMFB. A first sizing at 0.59
+Vds - Vdsat over the 14 devices of the signal path and the CMFB. It scales its drive once
+for the closed loop's gain error and fails the run when either output then misses its
+0.22 V by more than 5 mV, so the margin is read at the stated swing. The output common
+mode's own error counts in that miss, and row ota_cm_error holds it within 10 mV of VOCM. A first sizing at 0.59
 times VDD put the drivers 27 mV into triode at ss_hot and rhigh_clow_hot. Twice the driver
 and load width and the lower ratio give 15 mV at ss_hot, where the CMFB tail and the driver
 are the tightest devices.
@@ -58,9 +90,15 @@ are the tightest devices.
 The devices were sized from the lookup tables in design/gmid/, which
 `python -m nilnotchkit.blocks.gmid` sweeps from the kit's models (W = 10 um, |Vds| = 0.6 V,
 L from 0.13 to 2 um, at tt 27 C and at ss and ff, -40 C and 125 C). The table below puts
-each drawn device's current density at tt into the table (gmid.lookup, inverted by
-bisection) and compares the gm/Id that the table gives with the operating point of the
-ota bench's open-loop OTA at tt. Both come from one run of the design point of this page.
+each drawn device's current density at tt into the table (gmid.gm_id_at_density, which
+interpolates gm/Id linearly in ln(Id/W) over the rows above the gm/Id peak, the inverse
+of gmid.lookup) and compares the gm/Id that the table gives with the operating point of
+the ota bench's open-loop OTA at tt.
+
+<!-- otadoc: gmid -->
+Operating point of the ota bench's open-loop OTA (Xol) from one ngspice run at tt (run
+folder build/runs/doc/op_tt), against the tables design/gmid/sg13_lv_nmos_tt_27.tsv and
+design/gmid/sg13_lv_pmos_tt_27.tsv.
 
 | device | role | W/L (um) | Id (uA) | Id/W (uA/um) | gm/Id, table | gm/Id, operating point |
 |---|---|---|---|---|---|---|
@@ -73,6 +111,8 @@ ota bench's open-loop OTA at tt. Both come from one run of the design point of t
 | MC1 | CMFB pair | 20/1 | 24.6 | 1.23 | 17.1 | 16.8 |
 | MC3 | CMFB diode | 16/0.5 | 24.6 | 1.54 | 12.3 | 12.4 |
 
+<!-- otadoc: end -->
+
 The input pair sits in moderate inversion for noise and gain, and the current sources at
 gm/Id of about 10 with L = 2 um for output resistance, because the NMOS gm/gds of the kit
 is only about 33 at L = 1 um. The sinks carry 239 uA per side at tt, 1.32 times the class-A
@@ -81,25 +121,31 @@ and the 9 % above 220 uA is the sinks' higher Vds.
 
 ## Figures at each corner
 
-The table comes from `signoff run signoff/notch.toml` on the schematic, the ota and loops
-benches' logs at each corner. The bias current is the bench's ideal 10 uA, and the supply
-current counts it. The ota bench's open loop has 2 pF on each output and unity feedback
-at DC through 1 GH, so its unity-gain frequency is not the loop's crossover in the notch.
+The bias current of the ota bench is its ideal 10 uA, and the supply current counts it.
+The ota bench's open loop has 2 pF on each output and unity feedback at DC through 1 GH,
+so its unity-gain frequency is not the loop's crossover in the notch.
 The loops bench puts two OTAs in the biquad's network with the engine's whole units and
 the stated load, and measures each loop by Tian's probe.
 
-| corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 54.4 | 111 | 637 | 1.9 | 111 | 0.062 / 0.059 | 90.9 / 109.5 | 66.9 / 71.9 |
-| ss_hot | 51.8 | 66 | 618 | 3.1 | 15 | 0.082 / 0.077 | 94.0 / 107.7 | 67.8 / 71.8 |
-| ss_cold | 54.5 | 170 | 613 | 2.5 | 34 | 0.094 / 0.095 | 90.9 / 90.9 | 71.9 / 77.1 |
-| ff_hot | 53.8 | 75 | 655 | 2.6 | 127 | 0.056 / 0.056 | 86.2 / 100.9 | 62.1 / 66.6 |
-| ff_cold | 56.5 | 164 | 663 | 1.5 | 189 | 0.050 / 0.048 | 84.8 / 105.1 | 64.4 / 70.3 |
-| rhigh_clow_hot | 51.9 | 78 | 627 | 2.6 | 23 | 0.068 / 0.063 | 88.9 / 105.0 | 63.4 / 68.0 |
-| rlow_chigh_cold | 56.4 | 150 | 651 | 1.6 | 189 | 0.058 / 0.056 | 92.4 / 111.6 | 69.8 / 75.0 |
+<!-- otadoc: corners -->
+Figures of the ota and loops benches from `signoff sim signoff/notch.toml ota loops bias
+--schematic` (run folder build/runs/doc/corners).
+
+| corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 54.4 | 111 | 637 | 1.9 | 110 | 0.021 | 0.061 / 0.058 | 90.9 / 109.5 | 66.9 / 71.9 |
+| ss_hot | 51.8 | 66 | 618 | 3.1 | 15 | 0.32 | 0.079 / 0.074 | 94.0 / 107.7 | 67.8 / 71.8 |
+| ss_cold | 54.5 | 170 | 613 | 2.5 | 34 | 0.00014 | 0.100 / 0.100 | 90.9 / 90.9 | 71.9 / 77.0 |
+| ff_hot | 53.8 | 75 | 655 | 2.6 | 125 | 2.4 | 0.051 / 0.051 | 86.2 / 100.9 | 62.1 / 66.5 |
+| ff_cold | 56.5 | 164 | 663 | 1.5 | 187 | 0.0042 | 0.066 / 0.047 | 84.8 / 105.1 | 64.4 / 70.3 |
+| rhigh_clow_hot | 51.9 | 78 | 627 | 2.6 | 21 | 0.85 | 0.066 / 0.061 | 88.9 / 105.0 | 63.4 / 68.0 |
+| rlow_chigh_cold | 56.4 | 150 | 651 | 1.6 | 187 | 0.0010 | 0.057 / 0.055 | 92.4 / 111.6 | 69.8 / 75.0 |
+
+<!-- otadoc: end -->
 
 Every schematic item of rows ota_gain, cmfb_pm, dm_pm, dm_pm_unloaded, sat_margin,
-ota_wake and ota_wake_unloaded is met at all seven corners. The layout items wait for
+ota_cm_error, ota_wake and ota_wake_unloaded is met at all seven corners, and ota_ipd at
+tt. The layout items wait for
 Step 4 and are listed in signoff/pending.
 
 The first common-mode loop of this design drove PMOS sources beside the drivers from a
@@ -112,9 +158,9 @@ detector gave the margins above.
 
 tests/test_ota.py runs the ota bench at tt with operating-point probes. The DC gain agrees
 with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.1 dB (the test holds
-3 dB), the open-loop unity-gain frequency of 111 MHz is 1.26 times gm1/(2 pi Cc) (the test
+0.5 dB), the open-loop unity-gain frequency of 111 MHz is 1.26 times gm1/(2 pi Cc) (the test
 holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
-supply current of 637 uA agrees with the mirror ratios' 600 uA within 15 %.
+supply current of 637 uA lies 6 % above the mirror ratios' 600 uA (the test holds 8 %).
 tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
 with a nodal calculation of the same network, within 0.06 degrees and 0.12 % of the
 crossover. On this OTA at tt, tests/test_ota.py breaks OA1's CM loop a second way, closed
@@ -149,22 +195,24 @@ and leaves the injector unable to conduct, so nothing injects in power-down (DR7
 The bias bench loads each output with the OTA's IBIAS diode, ramps VDD from 0 V in 1 us
 with PD low, and pulses PD high for 3 us. Each time runs from the ramp's end or the PD
 falling edge to the last exit from a 1 % band around the PD-low operating point (DR8).
-The figures come from `signoff run signoff/notch.toml` on the schematic, and the OTA
-currents from one operating point of the bias cell feeding two OTAs, each in an inverting
-gain of one around VOCM, at each corner (a script run for this page, not a bench).
 
-| corner | IBIAS (uA) | ratio to tt | own current (uA) | PD current (uA) | start (us) | restart (us) | one OTA (uA) | two OTAs and bias (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.00 | 1.000 | 24.5 | 0.004 | 0.017 | 0.105 | 627 | 1299 |
-| ss_hot | 10.20 | 1.021 | 25.2 | 0.059 | 0.000 | 0.217 | 620 | 1285 |
-| ss_cold | 9.35 | 0.936 | 21.4 | 0.00002 | 0.030 | 0.127 | 566 | 1172 |
-| ff_hot | 10.59 | 1.059 | 28.7 | 0.56 | 0.186 | 0.180 | 680 | 1411 |
-| ff_cold | 9.86 | 0.986 | 24.6 | 0.0007 | 0.012 | 0.117 | 644 | 1333 |
-| rhigh_clow_hot | 9.35 | 0.935 | 23.9 | 0.18 | 0.135 | 0.205 | 580 | 1202 |
-| rlow_chigh_cold | 10.72 | 1.073 | 25.8 | 0.0002 | 0.015 | 0.113 | 684 | 1416 |
+<!-- otadoc: bias -->
+Figures of the bias bench from the same run, `signoff sim signoff/notch.toml ota loops
+bias --schematic` (run folder build/runs/doc/corners).
 
-A start of 0 us means that IBIAS is inside its band before the ramp ends. The OTA's own
-current excludes its IBIAS input, which the last column counts once in the bias cell's
-supply. The VOCM divider and the notch's other parts come with the notch. The bias rows
+| corner | IBIAS (uA) | ratio to tt | own current (uA) | PD current (uA) | start (us) | restart (us) |
+|---|---|---|---|---|---|---|
+| tt | 10.00 | 1.000 | 24.5 | 0.0040 | 0.017 | 0.105 |
+| ss_hot | 10.20 | 1.021 | 25.2 | 0.059 | 0.000 | 0.217 |
+| ss_cold | 9.35 | 0.936 | 21.4 | 0.000019 | 0.030 | 0.127 |
+| ff_hot | 10.59 | 1.059 | 28.7 | 0.56 | 0.186 | 0.180 |
+| ff_cold | 9.86 | 0.986 | 24.6 | 0.00071 | 0.012 | 0.117 |
+| rhigh_clow_hot | 9.35 | 0.935 | 23.9 | 0.18 | 0.135 | 0.205 |
+| rlow_chigh_cold | 10.72 | 1.073 | 25.8 | 0.00015 | 0.015 | 0.113 |
+
+<!-- otadoc: end -->
+
+A start of 0 us means that IBIAS is inside its band before the ramp ends. The VOCM
+divider and the notch's other parts come with the notch. The bias rows
 (bias_current, bias_start, bias_restart, bias_ipd and bias_ipd_enabled) are met on the
 schematic, and their layout items are listed in signoff/pending.
