@@ -177,7 +177,7 @@ Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 367 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA and bias cells at tt | 48 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 38 s |
-| `signoff run signoff/notch.toml` | the ota, loops and bias benches on the schematics at seven corners, the rebuilt pages and decks | 53 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 2 min 58 s |
+| `make test` | 459 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA and bias cells at tt, the OTA's failing cases | 58 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 39 s |
+| `signoff run signoff/notch.toml` | the ota, loops and bias benches on the schematics at seven corners, the rebuilt pages and decks | 1 min 10 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 3 min 25 s |
