@@ -81,19 +81,24 @@ def read_figures(log, names):
         if not match or match.group(1) not in names:
             continue
         key, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimError(f"{log}:{number}: {key} has no number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise SimError(f"{log}:{number}: {key} is {text}")
-        if key in found:
-            raise SimError(f"{log}:{number}: {key} is printed twice")
-        found[key] = value
+        add_figure(found, key, text, f"{log}:{number}")
     missing = [n for n in names if n not in found]
     if missing:
         raise SimError(f"{log}: no value for {', '.join(missing)}")
     return found
+
+
+def add_figure(found, key, text, where, error=SimError):
+    """Add one printed figure to found: a finite number, and the first of its name."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {key} has no number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {key} is {text}")
+    if key in found:
+        raise error(f"{where}: {key} is printed twice")
+    found[key] = value
 
 
 def read_table(path, columns):

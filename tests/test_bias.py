@@ -191,11 +191,10 @@ def test_write(tmp_path):
 
 # ---- simulations at tt -----------------------------------------------------
 
-def test_current_at_tt(pdk_root, tmp_path):
-    data = design()
-    entry = data["bias"]
+def operating_point(data, probes, folder):
+    """The cell feeding two OTA bias diodes at tt, PD low: each probe's value by name."""
     deck = "\n".join([
-        "* bias operating point against its design equation",
+        "* bias operating point",
         header(),
         written(data),
         "Vdd vdd 0 dc 1.2",
@@ -207,17 +206,20 @@ def test_current_at_tt(pdk_root, tmp_path):
         "Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=2u ng=1",
         ".control",
         "op",
-        "let out1 = i(Vo1)",
-        "let out2 = i(Vo2)",
-        "let left = v(xdut.left)",
-        "let right = v(xdut.right)",
-        "let ptat = v(xdut.ptat)",
-        "print out1 out2 left right ptat",
+        *[f"let {name} = {probe}" for name, probe in probes.items()],
+        "print " + " ".join(probes),
         ".endc",
         ".end",
         "",
     ])
-    found = sim.read_figures(sim.run(deck, tmp_path / "op"), ["out1", "out2", "left", "right", "ptat"])
+    return sim.read_figures(sim.run(deck, folder), list(probes))
+
+
+def test_current_at_tt(pdk_root, tmp_path):
+    data = design()
+    entry = data["bias"]
+    found = operating_point(data, {"out1": "i(Vo1)", "out2": "i(Vo2)", "left": "v(xdut.left)",
+                                    "right": "v(xdut.right)", "ptat": "v(xdut.ptat)"}, tmp_path / "op")
 
     # each core branch carries I = dVgs/R2 + Vgs(MD1)/R3, with dVgs = n kT/q ln(ratio)
     unit = passives.resistor_model().value(*point.units(PRIMITIVES)["rppd_unit"], "typ", 27.0)
@@ -244,28 +246,8 @@ def test_bench_at_tt(pdk_root, tmp_path):
     print(", ".join(f"{name} = {value:.4g}" for name, value in found.items()), flush=True)
 
     # a second simulation: a plain operating point with the amplifier's source nodes
-    deck = "\n".join([
-        "* bias operating point beside the bench",
-        header(),
-        written(data),
-        "Vdd vdd 0 dc 1.2",
-        "Vpd pd 0 dc 0",
-        "Xdut vdd 0 pd ib1 ib2 bias",
-        "Vo1 ib1 d1 dc 0",
-        "Vo2 ib2 d2 dc 0",
-        "Xd1 d1 d1 0 0 sg13_lv_nmos w=4u l=2u ng=1",
-        "Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=2u ng=1",
-        ".control",
-        "op",
-        "let out1 = i(Vo1)",
-        "let degl = v(xdut.degl)",
-        "let degr = v(xdut.degr)",
-        "print out1 degl degr",
-        ".endc",
-        ".end",
-        "",
-    ])
-    op = sim.read_figures(sim.run(deck, tmp_path / "op"), ["out1", "degl", "degr"])
+    op = operating_point(data, {"out1": "i(Vo1)", "degl": "v(xdut.degl)", "degr": "v(xdut.degr)"},
+                         tmp_path / "op")
     assert found["ibias_ua"] == pytest.approx(op["out1"] * 1e6, rel=1e-3)
     assert found["ibias2_ua"] == pytest.approx(found["ibias_ua"], rel=0.002)
 

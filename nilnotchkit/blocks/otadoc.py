@@ -157,15 +157,7 @@ def parse_line(line, where="signoff output"):
         if not found:
             raise DocError(f"{where}: {bench} {corner}: garbled figure {item!r}")
         name, text = found.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DocError(f"{where}: {bench} {corner}: {name} has no number: {text!r}") from None
-        if not math.isfinite(value):
-            raise DocError(f"{where}: {bench} {corner}: {name} is {text}")
-        if name in values:
-            raise DocError(f"{where}: {bench} {corner}: {name} is printed twice")
-        values[name] = value
+        sim.add_figure(values, name, text, f"{where}: {bench} {corner}", DocError)
     return bench, corner, values, count
 
 
