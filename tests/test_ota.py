@@ -184,8 +184,7 @@ def test_wake_band_at_its_edge(pdk_root, tmp_path, loaded, unloaded, passes):
 
 @pytest.mark.parametrize("first, second", [(0.021, 0.016), (0.016, 0.021)])
 def test_larger_power_down_current_in_both_orders(pdk_root, tmp_path, first, second):
-    block = [line for line in control_block("let ipd_cm_ua", "print idd_ua sink_ua cm_error_mv cm_error_abs_mv ipd_cm_ua ipd_zero_ua ipd_ua")
-             if line.startswith("let ipd_ua")]
+    block = [line for line in (ROOT / "benches" / "ota.sp").read_text().splitlines() if line.startswith("let ipd_ua ")]
     assert len(block) == 1
     found = run_snippet(tmp_path, {"ipd_cm_ua": first, "ipd_zero_ua": second}, block, ["ipd_ua"])
     assert found["ipd_ua"] == pytest.approx(max(first, second), abs=1e-12)
@@ -208,10 +207,15 @@ def patched_copy(tmp_path, case, parts):
     return tmp_path
 
 
-def bench_on(tmp_path, design, cells):
+def bench_deck(design, cells):
+    """The ota bench at tt on the given cells, without its title line."""
     net, _ = engine.design(1.0, 1.0)
     body = otabench.deck(design, passives.drawn(net).typical)
-    return sim.run(header() + cells + "\n".join(body.splitlines()[1:]), tmp_path / "run")
+    return header() + cells + "\n".join(body.splitlines()[1:])
+
+
+def bench_on(tmp_path, design, cells):
+    return sim.run(bench_deck(design, cells), tmp_path / "run")
 
 
 def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path):
@@ -252,15 +256,12 @@ OPERATING = ["xm1", "xm3", "xm5p", "xm7p"]
 
 @pytest.fixture(scope="module")
 def tt_run(design, tmp_path_factory):
-    net, _ = engine.design(1.0, 1.0)
-    drawn = passives.drawn(net)
-    body = otabench.deck(design, drawn.typical)
     probes = []
     for device in OPERATING:
         model = "nsg13_lv_pmos" if device in ("xm3", "xm5p") else "nsg13_lv_nmos"
         probes.append(f"print @n.xol.{device}.{model}[gm] @n.xol.{device}.{model}[gds]")
-    body = body.replace("let idd_ua = -i(Vddol) * 1e6", "let idd_ua = -i(Vddol) * 1e6\n" + "\n".join(probes), 1)
-    deck = header() + ota.netlist(design) + "\n".join(body.splitlines()[1:])
+    deck = bench_deck(design, ota.netlist(design)).replace(
+        "let idd_ua = -i(Vddol) * 1e6", "let idd_ua = -i(Vddol) * 1e6\n" + "\n".join(probes), 1)
     print("running the ota bench at tt with operating-point probes", flush=True)
     log = sim.run(deck, tmp_path_factory.mktemp("ota_tt"))
     text = log.read_text()

@@ -120,8 +120,6 @@ def _loop_gain(loop, k, label, plots, sign):
 
     sign is the DC sign of +1 or -1 that the loop must have, and any other voids the run.
     """
-    if sign not in (1, -1):
-        raise ValueError(f"the DC sign of {label} must be +1 or -1, not {sign!r}")
     by_voltage, by_current = (f"{{${plot}}}." for plot in plots)
     vv, iv = f"{by_voltage}{loop}{k}_vv", f"{by_voltage}{loop}{k}_iv"
     vi, ii = f"{by_current}{loop}{k}_vi", f"{by_current}{loop}{k}_ii"
