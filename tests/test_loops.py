@@ -365,6 +365,12 @@ def deck_text():
 
 def strings(deck, element):
     """Terminal nodes and unit count of one element's string or bank of kit devices."""
+    # R1 is drawn in two halves that meet at one node
+    if element.startswith("R1") and f"X{element}_" not in deck:
+        first, second = (strings(deck, f"R1{half}{element[2:]}") for half in "AB")
+        joint = first[0] & second[0]
+        assert len(joint) == 1 and first[1] == second[1] and first[2] == second[2], element
+        return (first[0] | second[0]) - joint, first[1] + second[1], first[2], first[3] | second[3]
     lines = [line.split() for line in deck.splitlines() if line.startswith(f"X{element}_")]
     if not lines:
         raise AssertionError(f"{element} is not in the deck")

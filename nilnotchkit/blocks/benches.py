@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from nilnotchkit import sim
-from nilnotchkit.blocks import point, spice
+from nilnotchkit.blocks import notch, point
 from nilnotchkit.scaling import engine, passives
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -74,13 +74,9 @@ def _biquad(name, first, second, loaded, counts, units, ibias_ua):
         vo1_crossed = f"oa{first}_net{other[side]}"
         vout = f"oa{second}_net{side}"
         tag = f"{side}_{name}"
-        lines += spice.resistor(f"R1{tag}", "vocm", sum1, "0", counts["R1"], r_unit)
-        lines += spice.resistor(f"R2{tag}", vout, sum1, "0", counts["R2"], r_unit)
-        lines += spice.capacitor(f"CA{tag}", sum1, vo1, counts["CA"], c_unit)
-        lines += spice.resistor(f"R3{tag}", vo1_crossed, sum2, "0", counts["R3"], r_unit)
-        lines += spice.capacitor(f"CB{tag}", sum2, vout, counts["CB"], c_unit)
-        lines += spice.resistor(f"R4{tag}", sum2, vout, "0", counts["R4"], r_unit)
-        lines += spice.capacitor(f"C1{tag}", sum2, "vocm", counts["C1"], c_unit)
+        nodes = {"vin": "vocm", "sum1": sum1, "vo1": vo1, "vo1_crossed": vo1_crossed,
+                 "sum2": sum2, "vout": vout}
+        lines += notch.biquad(tag, nodes, counts, r_unit, c_unit, "0")
         if loaded:
             lines.append(f"Rload{tag} {vout} vload {LOAD_OHM}")
             lines.append(f"Cload{tag} {vout} vload {LOAD_F}")

@@ -2,12 +2,12 @@
 
 from pathlib import Path
 
-from nilnotchkit.blocks import benches, bias, ota, otabench
+from nilnotchkit.blocks import benches, bias, notch, ota, otabench
 
 
 def netlists(root):
-    """Write build/netlists/ota.spice and bias.spice from the design point."""
-    return [ota.write(root), bias.write(root)]
+    """Write build/netlists/ota.spice, bias.spice and notch.spice from the design point."""
+    return [ota.write(root), bias.write(root), notch.write(root, benches.drawn(root).counts)]
 
 
 def decks(root, folder=None):
