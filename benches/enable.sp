@@ -1,0 +1,148 @@
+* enable bench: settling of cell notch after the PD edge and after a VDD ramp
+*
+* Six copies of notch share one transient, each on a full-scale DC input of 0.4 V
+* differential around a copy of its own VOCM, so that each output settles near -0.4 V.
+* The pd copies leave the PD-high operating point. The sleep copies start with the
+* inputs and every filter node at 0 V, and scale their input with VOCM as it wakes.
+* The ramp copies see VDD rise from 0 V with PD low. Each start runs with the stated
+* load and without it. PD falls through half VDD at 1 us, where the ramp ends, and
+* every time counts from there. The settled values are each copy's PD-low operating
+* point, and a copy settles at the later of its last exits from 1 % of the final
+* differential output and from 10 mV of the final common mode (DR8). The run is voided
+* when an end lies outside a band, when a time is not positive, or when an operating
+* point's output is more than 1 % off its input times the 10 Hz gain (DR17).
+
+* default supply for a run by hand; signoff's own vdd comes later and wins
+.param vdd = 1.2
+
+* supplies and power-down; op reads the dc values, the transient starts from the waves
+Vdd vdd 0 dc {vdd}
+
+* The ramp takes 0.2 us, because at ff_cold the outputs settle before the end of a
+* 1 us ramp, which leaves no time to count. The bias bench keeps the 1 us ramp.
+Vramp vramp 0 dc {vdd} pwl(0 0 0.8u 0 1u {vdd})
+Vpd pd 0 dc 0 pulse({vdd} 0 0.995u 10n 10n 1 2)
+
+* pd copies: 0.4 V on a copy of VOCM
+Ecopy_pd copy_pd 0 vocm_pd 0 1
+Vinp_pd inp_pd copy_pd dc 0.2 ac 0.5
+Vinn_pd inn_pd copy_pd dc -0.2 ac 0.5 180
+Rlp_pd outp_pd copy_pd 5k
+Clp_pd outp_pd copy_pd 2p
+Rln_pd outn_pd copy_pd 5k
+Cln_pd outn_pd copy_pd 2p
+Xpd vdd 0 pd inp_pd inn_pd outp_pd outn_pd vocm_pd notch
+
+Ecopy_pd_unloaded copy_pd_unloaded 0 vocm_pd_unloaded 0 1
+Vinp_pd_unloaded inp_pd_unloaded copy_pd_unloaded dc 0.2 ac 0.5
+Vinn_pd_unloaded inn_pd_unloaded copy_pd_unloaded dc -0.2 ac 0.5 180
+Xpd_unloaded vdd 0 pd inp_pd_unloaded inn_pd_unloaded outp_pd_unloaded outn_pd_unloaded vocm_pd_unloaded notch
+
+* sleep copies: the input scales with VOCM, so both inputs sit at 0 V while PD is high
+Ecopy_sleep copy_sleep 0 vocm_sleep 0 1
+Bdp_sleep dp_sleep copy_sleep v = 0.2 * v(vocm_sleep) / (0.575 * {vdd})
+Bdn_sleep dn_sleep copy_sleep v = -0.2 * v(vocm_sleep) / (0.575 * {vdd})
+Vinp_sleep inp_sleep dp_sleep dc 0 ac 0.5
+Vinn_sleep inn_sleep dn_sleep dc 0 ac 0.5 180
+Rlp_sleep outp_sleep copy_sleep 5k
+Clp_sleep outp_sleep copy_sleep 2p
+Rln_sleep outn_sleep copy_sleep 5k
+Cln_sleep outn_sleep copy_sleep 2p
+Xsleep vdd 0 pd inp_sleep inn_sleep outp_sleep outn_sleep vocm_sleep notch
+
+Ecopy_sleep_unloaded copy_sleep_unloaded 0 vocm_sleep_unloaded 0 1
+Bdp_sleep_unloaded dp_sleep_unloaded copy_sleep_unloaded v = 0.2 * v(vocm_sleep_unloaded) / (0.575 * {vdd})
+Bdn_sleep_unloaded dn_sleep_unloaded copy_sleep_unloaded v = -0.2 * v(vocm_sleep_unloaded) / (0.575 * {vdd})
+Vinp_sleep_unloaded inp_sleep_unloaded dp_sleep_unloaded dc 0 ac 0.5
+Vinn_sleep_unloaded inn_sleep_unloaded dn_sleep_unloaded dc 0 ac 0.5 180
+Xsleep_unloaded vdd 0 pd inp_sleep_unloaded inn_sleep_unloaded outp_sleep_unloaded outn_sleep_unloaded vocm_sleep_unloaded notch
+
+* ramp copies: PD low throughout
+Ecopy_ramp copy_ramp 0 vocm_ramp 0 1
+Vinp_ramp inp_ramp copy_ramp dc 0.2 ac 0.5
+Vinn_ramp inn_ramp copy_ramp dc -0.2 ac 0.5 180
+Rlp_ramp outp_ramp copy_ramp 5k
+Clp_ramp outp_ramp copy_ramp 2p
+Rln_ramp outn_ramp copy_ramp 5k
+Cln_ramp outn_ramp copy_ramp 2p
+Xramp vramp 0 0 inp_ramp inn_ramp outp_ramp outn_ramp vocm_ramp notch
+
+Ecopy_ramp_unloaded copy_ramp_unloaded 0 vocm_ramp_unloaded 0 1
+Vinp_ramp_unloaded inp_ramp_unloaded copy_ramp_unloaded dc 0.2 ac 0.5
+Vinn_ramp_unloaded inn_ramp_unloaded copy_ramp_unloaded dc -0.2 ac 0.5 180
+Xramp_unloaded vramp 0 0 inp_ramp_unloaded inn_ramp_unloaded outp_ramp_unloaded outn_ramp_unloaded vocm_ramp_unloaded notch
+
+* Hold the sleep copies' filter nodes at 0 V by .ic, and run the transient without uic.
+* An extracted netlist splits these nets into pieces that .ic reaches only through the
+* operating point. The first-stage outputs are left where PD puts them (VDD).
+.ic v(xsleep.s1p)=0 v(xsleep.s1n)=0 v(xsleep.o1p)=0 v(xsleep.o1n)=0 v(xsleep.s2p)=0 v(xsleep.s2n)=0
++ v(xsleep.r1p_mid)=0 v(xsleep.r1n_mid)=0 v(outp_sleep)=0 v(outn_sleep)=0
+.ic v(xsleep_unloaded.s1p)=0 v(xsleep_unloaded.s1n)=0 v(xsleep_unloaded.o1p)=0 v(xsleep_unloaded.o1n)=0
++ v(xsleep_unloaded.s2p)=0 v(xsleep_unloaded.s2n)=0 v(xsleep_unloaded.r1p_mid)=0 v(xsleep_unloaded.r1n_mid)=0
++ v(outp_sleep_unloaded)=0 v(outn_sleep_unloaded)=0
+
+* Leave the initial transient solution, some 10,000 lines, out of the log. Skip the
+* plain Newton start of each operating point, because on six copies it fails after
+* 100 iterations before gmin stepping converges, which costs about 8 s a run.
+.option noinit noopiter
+
+.control
+* settled values, PD low; op is the first analysis, so its plot is op1
+op
+foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
+  let dm_$case = v(outp_$case) - v(outn_$case)
+  let cm_$case = (v(outp_$case) + v(outn_$case)) / 2
+  let in_$case = v(inp_$case) - v(inn_$case)
+  print dm_$case cm_$case
+end
+
+* hold each settled output to its input times the 10 Hz gain
+ac lin 1 10 10
+foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
+  let dc_gain_$case = real((v(outp_$case) - v(outn_$case)) / (v(inp_$case) - v(inn_$case)))
+  let dm_linear = dc_gain_$case * op1.in_$case
+  print dc_gain_$case
+  if abs(op1.dm_$case - dm_linear) > 0.01 * abs(dm_linear)
+    echo "error: the settled output of $case is more than 1 % off its input times the DC gain"
+    quit 1
+  end
+end
+
+* last exits from both bands, counted from 1 us
+tran 10n 4u
+foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
+  let dm = v(outp_$case) - v(outn_$case)
+  let cm = (v(outp_$case) + v(outn_$case)) / 2
+  let dm_band = abs(dm - op1.dm_$case) - 0.01 * abs(op1.dm_$case)
+  let cm_band = abs(cm - op1.cm_$case) - 0.01
+  meas tran dm_end_$case find dm_band at=4u
+  meas tran cm_end_$case find cm_band at=4u
+  if dm_end_$case > 0 | cm_end_$case > 0
+    echo "error: the output of $case ends outside its band around the operating point"
+    quit 1
+  end
+
+  * A band left only before 1 us loses the pick. Both exits start at 0, so that a
+  * measure that finds nothing leaves a time that is not positive.
+  let dm_last_$case = 0
+  let cm_last_$case = 0
+  meas tran dm_last_$case when dm_band=0 cross=last
+  meas tran cm_last_$case when cm_band=0 cross=last
+  let last = (dm_last_$case + cm_last_$case + abs(dm_last_$case - cm_last_$case)) / 2
+  let settle_$case = (last - 1u) * 1e6
+  if settle_$case <= 0
+    echo "error: the settling time of $case is not positive"
+    quit 1
+  end
+end
+
+let t_settle_us = settle_pd
+let t_settle_unloaded_us = settle_pd_unloaded
+let t_settle_sleep_us = settle_sleep
+let t_settle_sleep_unloaded_us = settle_sleep_unloaded
+let t_settle_ramp_us = settle_ramp
+let t_settle_ramp_unloaded_us = settle_ramp_unloaded
+print t_settle_us t_settle_unloaded_us t_settle_sleep_us t_settle_sleep_unloaded_us
+print t_settle_ramp_us t_settle_ramp_unloaded_us
+.endc
+.end

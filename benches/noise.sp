@@ -1,0 +1,108 @@
+* noise bench: dynamic range of cell notch
+*
+* The output noise v(outp,outn) is integrated from 1 kHz to the -3 dB edge of the
+* notch bench's sweep, referred to the input by the DC gain, and set against the
+* full-scale 0.08 V^2 (dr_db). The last block prints each OTA's share of the output
+* noise power, from device names that only the schematic has.
+
+* default supply for a run by hand; signoff's own vdd comes later and wins
+.param vdd = 1.2
+
+* supply, power-down low
+Vdd vdd 0 dc {vdd}
+Vpd pd 0 dc 0
+
+* input on a copy of VOCM
+Ecopy copy 0 vocm 0 1
+Vinp inp copy dc 0 ac 0.5
+Vinn inn copy dc 0 ac 0.5 180
+
+* The load stands for the next stage's input, whose noise that stage counts in its own
+* budget, so its resistors are noiseless. Behind OA2's output impedance they would add
+* under 0.001 % at tt.
+Rlp outp copy 5k noisy=0
+Clp outp copy 2p
+Rln outn copy 5k noisy=0
+Cln outn copy 2p
+
+Xdut vdd 0 pd inp inn outp outn vocm notch
+
+.control
+* measure the DC gain and the -3 dB edge
+ac dec 100 10 100meg
+set ac_plot = "$curplot"
+let h = v(outp) - v(outn)
+let h_db = db(h)
+meas ac dc_gain_db find h_db at=10
+let h_rel = h_db - dc_gain_db
+let edge_hz = 0
+meas ac edge_hz when h_rel=-3 fall=1
+if edge_hz < 10e3
+  echo "error: no -3 dB edge above 10 kHz in the sweep"
+  quit 1
+end
+
+* integrate the output noise from 1 kHz to the edge
+* The total spectrum is integrated here, with ngspice's power-law rule, because
+* onoise_total turns nan on fine lin sweeps: it sums every source's own integral, and
+* that of a CMFB device's residue overflows where it crosses ngspice's 1e-38 floor.
+set edge = "$&edge_hz"
+noise v(outp,outn) Vinp lin 1000 1k $edge
+setplot previous
+let n = length(frequency)
+let f = real(frequency)
+let s = onoise_spectrum^2
+let f1 = f[0, n - 2]
+let f2 = f[1, n - 1]
+let s1 = s[0, n - 2]
+let s2 = s[1, n - 1]
+let width = ln(f2 / f1)
+let slope = ln(s2 / s1) / width + 1
+let flat = abs(slope) lt 1e-9
+let part = s1 * f1 * (flat * width + (1 - flat) * (exp(slope * width) - 1) / (slope + flat))
+let total_v2 = mean(part) * length(part)
+set spectrum_plot = "$curplot"
+setplot $ac_plot
+let out_v2 = {$spectrum_plot}.total_v2
+if not (out_v2 > 0 & out_v2 < 1)
+  echo "error: the integrated output noise is not a finite positive power"
+  quit 1
+end
+
+* refer to the input by the DC gain
+let in_v2 = out_v2 / 10^(dc_gain_db / 10)
+let dr_db = 10 * log10(0.08 / in_v2)
+let out_noise_uv = 1e6 * sqrt(out_v2)
+let in_noise_uv = 1e6 * sqrt(in_v2)
+let edge_mhz = edge_hz / 1e6
+print dr_db out_noise_uv in_noise_uv edge_mhz
+
+* sum each OTA's share, schematic only
+* Delete this block for an extracted run, which renames the devices. The sum runs over
+* the sources of each signal-path transistor, because ngspice's integrated total of a
+* whole OSDI device is not the sum of its sources. PSP names two sources flicker, one
+* of them always zero, and a lookup finds the other. Everything else in the OTAs (tail,
+* CMFB, switches, resistors, capacitors) falls in the rest, with R1 to R4.
+noise v(outp,outn) Vinp lin 200 1k $edge 1
+set source_plot = "$curplot"
+setplot $ac_plot
+let oa1_v2 = 0
+let oa2_v2 = 0
+foreach device xm1 xm2 xm7p xm7n
+  foreach source flicker idid ididedge igig igs igd ibs ibd rgate rsource rdrain rbulk rwell rjuns rjund
+    let oa1_v2 = oa1_v2 + {$source_plot}.onoise_total_n.xdut.xoa1.{$device}.nsg13_lv_nmos_{$source}^2
+    let oa2_v2 = oa2_v2 + {$source_plot}.onoise_total_n.xdut.xoa2.{$device}.nsg13_lv_nmos_{$source}^2
+  end
+end
+foreach device xm3 xm4 xm5p xm5n
+  foreach source flicker idid ididedge igig igs igd ibs ibd rgate rsource rdrain rbulk rwell rjuns rjund
+    let oa1_v2 = oa1_v2 + {$source_plot}.onoise_total_n.xdut.xoa1.{$device}.nsg13_lv_pmos_{$source}^2
+    let oa2_v2 = oa2_v2 + {$source_plot}.onoise_total_n.xdut.xoa2.{$device}.nsg13_lv_pmos_{$source}^2
+  end
+end
+let oa1_share_pct = 100 * oa1_v2 / out_v2
+let oa2_share_pct = 100 * oa2_v2 / out_v2
+let rest_share_pct = 100 - oa1_share_pct - oa2_share_pct
+print oa1_share_pct oa2_share_pct rest_share_pct
+.endc
+.end

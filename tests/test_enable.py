@@ -1,0 +1,266 @@
+"""Enable bench tests"""
+
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from nilnotchkit import kit, sim
+from nilnotchkit.blocks import benches, bias, ota, point
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "enable.sp"
+CASES = ["pd", "pd_unloaded", "sleep", "sleep_unloaded", "ramp", "ramp_unloaded"]
+FIGURES = {
+    "t_settle_us": "pd",
+    "t_settle_unloaded_us": "pd_unloaded",
+    "t_settle_sleep_us": "sleep",
+    "t_settle_sleep_unloaded_us": "sleep_unloaded",
+    "t_settle_ramp_us": "ramp",
+    "t_settle_ramp_unloaded_us": "ramp_unloaded",
+}
+DM_FINAL = -0.4
+CM_FINAL = 0.69
+
+
+def header(corner="tt", res="typ", cap="typ", temp=27, vdd=1.2):
+    models = kit.model_dir()
+    return "\n".join([
+        "* enable test run",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+# ---- pieces of the committed deck ----------------------------------------------
+
+def deck_lines():
+    return DECK.read_text().splitlines()
+
+
+def deck_line(start):
+    found = [line for line in deck_lines() if line.startswith(start)]
+    assert len(found) == 1, start
+    return found[0]
+
+
+def loop_body(analysis):
+    """The body of the case loop that follows the deck's line starting with analysis."""
+    lines = deck_lines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(analysis))
+    first = next(i for i in range(start, len(lines)) if lines[i].startswith("foreach case "))
+    last = next(i for i in range(first, len(lines)) if lines[i] == "end")
+    return lines[first + 1:last]
+
+
+def body_block(body, start):
+    """The lines of a loop body from the one starting with start to its own end."""
+    first = next(i for i, line in enumerate(body) if line.strip().startswith(start))
+    if not body[first].strip().startswith("if "):
+        return body[first:first + 1]
+    last = next(i for i in range(first, len(body)) if body[i].strip() == "end")
+    return body[first:last + 1]
+
+
+def run_case(tmp_path, circuit, values, analysis, block, names, printed=True):
+    """Run deck lines for a stand-in case x: op values into op1, one analysis, the lines.
+
+    The names are read from the log, and printed after the lines unless they print them.
+    """
+    deck = "\n".join(["* enable stand-in", "V1 a 0 1", "R1 a 0 1k", *circuit, ".control", "op",
+                      *[f"let {name} = {value}" for name, value in values.items()],
+                      *([analysis] if analysis else []), "set case = x", *block,
+                      *[f"print {name}" for name in names if printed], ".endc", ".end", ""])
+    return sim.read_figures(sim.run(deck, tmp_path), names)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:g}u {v:.6g}" for t, v in points) + ")"
+
+
+def outputs(dm_points, cm_points):
+    """A stand-in output pair for case x, built from its DM and CM waves."""
+    return [f"Vdm dm 0 {pwl(dm_points)}", f"Vcm cm 0 {pwl(cm_points)}",
+            "Boutp outp_x 0 v = v(cm) + v(dm) / 2", "Boutn outn_x 0 v = v(cm) - v(dm) / 2"]
+
+
+def settle(tmp_path, dm_points, cm_points):
+    values = {"dm_x": DM_FINAL, "cm_x": CM_FINAL}
+    found = run_case(tmp_path, outputs(dm_points, cm_points), values, deck_line("tran "),
+                     loop_body("tran "), ["settle_x"])
+    return found["settle_x"]
+
+
+# DM reaches its final value at 1.2 us and CM at 0.5 us, before the 1 us start
+DM_SETTLED = [(0, 0), (1.0, 0), (1.2, DM_FINAL), (4, DM_FINAL)]
+CM_SETTLED = [(0, 0), (0.5, CM_FINAL), (4, CM_FINAL)]
+EARLY_US = 0.2 * (1 - 0.01)
+
+
+def bump(final, height):
+    """A wave settled at 1.2 us that leaves its final value by height from 2.0 to 2.3 us."""
+    return [(0, 0), (1.0, 0), (1.2, final), (2.0, final), (2.1, final + height),
+            (2.2, final + height), (2.3, final), (4, final)]
+
+
+def bump_exit_us(height, band):
+    return 2.2 + 0.1 * (1 - band / abs(height))
+
+
+# ---- the deck's own figures ----------------------------------------------------
+
+def test_every_loop_runs_every_case():
+    loops = [line for line in deck_lines() if line.startswith("foreach case ")]
+    assert len(loops) == 3
+    for line in loops:
+        assert line.split()[2:] == CASES, line
+
+
+def test_figures_come_from_their_cases():
+    for figure, case in FIGURES.items():
+        assert deck_line(f"let {figure} = ") == f"let {figure} = settle_{case}"
+    printed = [word for line in deck_lines() if line.startswith("print t_settle") for word in line.split()[1:]]
+    assert printed == list(FIGURES)
+
+
+# ---- the 1 % and 10 mV bands ----------------------------------------------------
+
+@pytest.mark.parametrize("share, leaves", [(0.0099, False), (0.0101, True)])
+def test_dm_band_at_its_edge(pdk_root, tmp_path, share, leaves):
+    height = share * abs(DM_FINAL)
+    found = settle(tmp_path, bump(DM_FINAL, height), CM_SETTLED)
+    expected = bump_exit_us(height, 0.01 * abs(DM_FINAL)) - 1 if leaves else EARLY_US
+    print(f"DM off by {share:.2%} at 2.1 us: settles at {found:.4f} us", flush=True)
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("height, leaves", [(0.0099, False), (0.0101, True), (-0.0099, False), (-0.0101, True)])
+def test_cm_band_at_its_edge(pdk_root, tmp_path, height, leaves):
+    # DM settles at 1.2 us, so a CM that leaves its band later wins the pick
+    found = settle(tmp_path, DM_SETTLED, bump(CM_FINAL, height))
+    expected = bump_exit_us(height, 0.01) - 1 if leaves else EARLY_US
+    print(f"CM off by {height * 1e3:+.1f} mV at 2.1 us: settles at {found:.4f} us", flush=True)
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("dm_share, cm_off, passes", [
+    (0.0099, 0.0, True), (0.0101, 0.0, False), (0.0, 0.0099, True), (0.0, 0.0101, False),
+])
+def test_end_outside_a_band_voids(pdk_root, tmp_path, dm_share, cm_off, passes):
+    # both waves drift from their final values after 3 us and end there
+    dm_end = DM_FINAL * (1 + dm_share)
+    dm = [(0, 0), (1.0, 0), (1.2, DM_FINAL), (3.0, DM_FINAL), (3.5, dm_end), (4, dm_end)]
+    cm = [(0, 0), (0.5, CM_FINAL), (3.0, CM_FINAL), (3.5, CM_FINAL + cm_off), (4, CM_FINAL + cm_off)]
+    if passes:
+        settle(tmp_path, dm, cm)
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            settle(tmp_path, dm, cm)
+        assert "error: the output of x ends outside its band" in (tmp_path / "run.log").read_text()
+    print(f"end off by {dm_share:.2%} DM, {cm_off * 1e3:.1f} mV CM: {'kept' if passes else 'voided'}", flush=True)
+
+
+def test_settled_before_the_start_voids(pdk_root, tmp_path):
+    dm = [(0, 0), (0.6, 0), (0.8, DM_FINAL), (4, DM_FINAL)]
+    with pytest.raises(sim.SimError, match="exited with 1"):
+        settle(tmp_path, dm, CM_SETTLED)
+    assert "error: the settling time of x is not positive" in (tmp_path / "run.log").read_text()
+    print("outputs settled before 1 us: voided", flush=True)
+
+
+# ---- the later of the two exits, and the sign of the time ----------------------
+
+@pytest.mark.parametrize("dm_last, cm_last", [(1.4e-6, 1.1e-6), (1.1e-6, 1.4e-6), (0.7e-6, 1.3e-6), (1.3e-6, 0.7e-6)])
+def test_later_exit_in_both_orders(pdk_root, tmp_path, dm_last, cm_last):
+    body = loop_body("tran ")
+    block = body_block(body, "let last = ") + body_block(body, "let settle_$case = ")
+    found = run_case(tmp_path, [], {"dm_last_x": dm_last, "cm_last_x": cm_last}, None, block, ["settle_x"])
+    print(f"exits {dm_last * 1e6:.1f} / {cm_last * 1e6:.1f} us: settles at {found['settle_x']:.3f} us", flush=True)
+    assert found["settle_x"] == pytest.approx((max(dm_last, cm_last) - 1e-6) * 1e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("last, passes", [(1.001e-6, True), (1.0e-6, False), (0.999e-6, False), (0.2e-6, False)])
+def test_time_not_positive_voids(pdk_root, tmp_path, last, passes):
+    body = loop_body("tran ")
+    block = body_block(body, "let last = ") + body_block(body, "let settle_$case = ") + body_block(body, "if settle_$case")
+    values = {"dm_last_x": last, "cm_last_x": 0.5e-6}
+    if passes:
+        run_case(tmp_path, [], values, None, block, ["settle_x"])
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run_case(tmp_path, [], values, None, block, ["settle_x"])
+        assert "is not positive" in (tmp_path / "run.log").read_text()
+    print(f"last exit at {last * 1e6:.3f} us: {'kept' if passes else 'voided'}", flush=True)
+
+
+# ---- the settled output against the DC gain (DR17) -----------------------------
+
+@pytest.mark.parametrize("ratio, passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_settled_output_against_the_dc_gain(pdk_root, tmp_path, ratio, passes):
+    gain = -0.99
+    circuit = ["Vinp inp_x 0 dc 0 ac 0.5", "Vinn inn_x 0 dc 0 ac 0.5 180",
+               f"Eoutp outp_x 0 inp_x inn_x {gain / 2}", f"Eoutn outn_x 0 inp_x inn_x {-gain / 2}"]
+    values = {"dm_x": 0.4 * gain * ratio, "in_x": 0.4}
+    run = lambda: run_case(tmp_path, circuit, values, deck_line("ac "), loop_body("ac "), ["dc_gain_x"], printed=False)
+    if passes:
+        assert run()["dc_gain_x"] == pytest.approx(gain, rel=1e-9)
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run()
+        assert "more than 1 % off its input times the DC gain" in (tmp_path / "run.log").read_text()
+    print(f"settled output {ratio:.4f} x input x gain: {'kept' if passes else 'voided'}", flush=True)
+
+
+# ---- the figures as read from a log ----------------------------------------------
+
+def test_missing_and_garbled_figures_fail(tmp_path):
+    good = [f"{name} = 0.5" for name in FIGURES]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(good) + "\n")
+    assert sim.read_figures(log, list(FIGURES)) == {name: 0.5 for name in FIGURES}
+    log.write_text("\n".join(good[:-1]) + "\n")
+    with pytest.raises(sim.SimError, match="no value for t_settle_ramp_unloaded_us"):
+        sim.read_figures(log, list(FIGURES))
+    log.write_text("\n".join(good[1:] + ["t_settle_us = 0.5us"]) + "\n")
+    with pytest.raises(sim.SimError, match="has no number"):
+        sim.read_figures(log, list(FIGURES))
+    log.write_text("\n".join(good[1:] + ["t_settle_us = nan"]) + "\n")
+    with pytest.raises(sim.SimError, match="is nan"):
+        sim.read_figures(log, list(FIGURES))
+    print("missing, unitful and nan figures refused", flush=True)
+
+
+# ---- the whole deck on a dead bias (DR8) -------------------------------------------
+
+def patched_copy(tmp_path, case, parts):
+    """A copy of the named parts of the project with a case's patch applied."""
+    for part in parts:
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, tmp_path / part)
+    patch = ROOT / "tests" / "cases" / case
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
+    return tmp_path
+
+
+def test_dead_bias_voids_the_run(pdk_root, tmp_path):
+    copy = patched_copy(tmp_path / "copy", "enable_dead_bias.patch", ["nilnotchkit/blocks/notch.py"])
+    spec = importlib.util.spec_from_file_location("notch_dead", copy / "nilnotchkit" / "blocks" / "notch.py")
+    dead = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dead)
+    design = point.load(ROOT / "design" / "notch.toml")
+    text = dead.netlist(design, benches.drawn(ROOT).counts)
+    assert "Xoa1 VDD VSS PD VSS " in text
+    cells = "\n".join([bias.netlist(design), ota.netlist(design), text])
+    body = "\n".join(deck_lines()[1:])
+    print("running the enable deck at tt with OA1's bias tied to VSS", flush=True)
+    with pytest.raises(sim.SimError, match="exited with 1"):
+        sim.run(header() + cells + "\n" + body + "\n", tmp_path / "run")
+    voided = [line for line in (tmp_path / "run" / "run.log").read_text().splitlines() if line.startswith("error: ")]
+    print(f"voided: {voided}", flush=True)
+    assert voided
