@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds benches study doc signoff signoff-primitives signoff-notch test clean
+.PHONY: all env gds benches study doc signoff signoff-primitives signoff-notch mc corners test clean
 
 all: signoff
 
@@ -32,11 +32,12 @@ study: env
 	$(RUN) -m nilnotchkit.cli scaling --doc build/doc/scaling.md
 	$(RUN) -m nilnotchkit.cli noise --doc build/doc/noise.md
 
-# the OTA page's tables come from signoff sim on the netlists that gds writes
+# the OTA and notch pages' tables come from signoff sim on the netlists that gds writes
 doc: gds
 	$(RUN) -m nilnotchkit.cli scaling --doc doc/scaling.md
 	$(RUN) -m nilnotchkit.cli noise --doc doc/noise.md
 	$(RUN) -m nilnotchkit.cli ota-doc
+	$(RUN) -m nilnotchkit.cli notch-doc
 
 signoff: signoff-primitives signoff-notch
 
@@ -45,6 +46,17 @@ signoff-primitives: gds
 
 signoff-notch: gds study
 	signoff run signoff/notch.toml
+
+# outside CI: 300 mismatch samples of the notch bench at tt, and the notch and noise
+# benches over the full corner product
+JOBS ?= $(shell nproc)
+
+mc: gds
+	signoff sim signoff/notch.toml notch --schematic --samples 300 -j $(JOBS) --out build/runs/mc
+
+corners: gds
+	$(RUN) -m nilnotchkit.cli corners --out build/corners.toml
+	signoff sim build/corners.toml notch noise --schematic --samples 0 -j $(JOBS) --out build/runs/corners
 
 test: env
 	$(RUN) -m pytest -q

@@ -38,9 +38,15 @@ catch.
        corners from the kit's rppd and cap_cmim models (8.12 to 12.12 MHz in
        doc/scaling.md, from ``make doc``), and ``test_window_holds_the_corner_spread`` in
        tests/test_scaling.py holds the notch a factor 1.5 inside each edge of the
-       window. Step 4, notch bench, on rows depth and depth_mc (``notch:spec:depth``,
-       ``notch:spec:depth_mc``, ``bench:notch``). The R2-crossed case is added with
-       that bench.
+       window. The notch bench (benches/notch.sp) measures the windowed depth with the
+       6 dB rule, and voids a run whose least point fails it.
+       ``test_r2_crossed_notch_fails_the_depth_measure`` in tests/test_notch.py applies
+       tests/cases/notch_r2_crossed.patch to a copy and the bench voids it; the rule's
+       edge is run on an ideal stand-in at 6.2 and 5.8 dB. On the schematic, depth
+       reads at least 35.2 dB at ff_hot over the seven corners and depth_mc at least
+       37.1 dB over 30 samples at tt (``signoff run signoff/notch.toml`` of issue 9); the measured notch lies at 7.82 to
+       11.80 MHz. The layout items are ``notch:spec:depth`` and
+       ``notch:spec:depth_mc``.
    * - DR2 The optimiser holds only small-signal rows
      - DR and depth still hold with a 15 to 20 MHz gain-bandwidth and starved output
        stages, so the search drives the second stages to their lower bound. The kept
@@ -112,8 +118,12 @@ catch.
        designed peak, with CA as designed and halved. ``test_swing_shares_against_hand``
        and ``test_swing_shares_of_the_design_review`` in tests/test_scaling.py hold the
        shares against a hand calculation and the figures of this finding. Step 4, THD
-       bench (``notch:spec:thd_peak``, ``bench:thd``). The fault entries are added with
-       that bench (``fault:ca_halved_thd``).
+       bench (benches/thd.sp): row thd_peak reads at most -63.2 dB at rhigh_clow_hot on
+       the schematic (``signoff run signoff/notch.toml`` of issue 9). tests/faults/ca_halved_thd.patch is planted by signoff's
+       faults check: entry ca_halved_thd on thd_peak is caught at -41.9 dB (ss_hot),
+       and entry ca_halved_thd_1mhz on thd is the expected miss (-58.6 dB at ss_hot
+       against -50 dB), listed in signoff/pending as
+       ``notch:faults:ca_halved_thd_1mhz``.
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its
        start-up circuit detects. It then injects into a node that PD clamps, and a
@@ -126,8 +136,10 @@ catch.
        the mirror gates, and leaves the injector unable to conduct. Its bench asserts
        PD from power-up and after a full enable, and rows bias_ipd and
        bias_ipd_enabled hold each at 0.1 uA on the schematic at tt (4.0 and 4.1 nA,
-       ``signoff run``). The notch's row ipd follows with the powerdown bench
-       (``notch:spec:ipd``).
+       ``signoff run``). The notch's powerdown bench (benches/powerdown.sp) runs three
+       copies, from power-up, after a full enable and with the inputs held at the
+       enabled common mode, and row ipd reads 0.035 uA at tt on the schematic
+       (``signoff run signoff/notch.toml`` of issue 9); the layout item is ``notch:spec:ipd``.
    * - DR8 The enable bench passes a dead bias
      - When the bias generator fails to start, the outputs sit at a rail from t = 0
        and count as settled at once, so t_enable reads 0 us and passes.
@@ -142,8 +154,14 @@ catch.
        window. Rows bias_start and bias_restart hold the start from a VDD ramp and
        after a PD pulse within 0.5 us at all seven corners (at most 0.22 us,
        ``signoff run``), and tests/test_bias.py fails a stand-in cell that never
-       starts. The notch's enable and supply benches follow
-       (``notch:spec:t_enable``, ``bench:enable``, ``notch:spec:idd``).
+       starts. The notch's supply bench prints IBIAS through a replica of each OTA's
+       bias diode, and its enable bench takes each final value from a PD-low operating
+       point and voids a run whose output there is more than 1 % off the input times
+       the 10 Hz gain. tests/cases/supply_dead_bias.patch and
+       tests/cases/enable_dead_bias.patch, applied to copies by tests/test_supply.py
+       and tests/test_enable.py, void both runs. Row t_enable reads at most 0.773 us
+       at ss_hot on the schematic (``signoff run signoff/notch.toml`` of issue 9); the layout item is
+       ``notch:spec:t_enable``.
    * - DR9 A failed candidate stops or fools the optimiser
      - A run that does not converge returns no figure. Read as zero current it wins
        the search, and raised as an error it ends a long study. A candidate with the
@@ -178,9 +196,11 @@ catch.
        add to each kept candidate.
      - Step 1: the output-stage currents start from the engine's peak load currents,
        held against a hand calculation by ``test_output_currents_at_1mhz_by_hand``.
-       Step 4, supply bench (``notch:spec:idd_budget``). The bound is tightened when
-       the design point is fixed. The fault entries are added with that bench
-       (``fault:ota_mirror_4x``).
+       The supply bench reads idd at most 1.423 mA at rlow_chigh_cold on the
+       schematic (``signoff run signoff/notch.toml`` of issue 9). tests/faults/ota_mirror_4x.patch draws both OTAs' sinks four
+       times as wide; signoff's faults check catches it on idd and on idd_budget at
+       3.79 to 4.56 mA, so no miss is listed. The bound of idd_budget is tightened when
+       the optimiser fixes the design point (``notch:spec:idd_budget``).
 
 Primitives built now
 ~~~~~~~~~~~~~~~~~~~~
@@ -220,8 +240,13 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
      - The CMFB or a start-up clamp must recover from outputs at either rail. Rows
        t_enable_sleep and t_enable_ramp hold the 2 us settling at all corners, with
        the inputs rising from 0 V after sleep and with VDD ramping while PD is low.
-     - Step 4, enable bench (``notch:spec:t_enable_sleep``,
-       ``notch:spec:t_enable_ramp``, ``bench:enable``).
+     - The enable bench (benches/enable.sp) starts copies from every node at 0 V with
+       the inputs rising with VOCM, and after a VDD ramp with PD low. On the schematic
+       t_enable_sleep reads at most 0.655 us and t_enable_ramp 0.707 us, both at
+       ss_hot (``signoff run signoff/notch.toml`` of issue 9). The VDD ramp lasts 0.2 us, not the 1 us first tried, because at
+       ff_cold a 1 us ramp left the block settled before PD fell and the time was
+       not positive. Layout items ``notch:spec:t_enable_sleep`` and
+       ``notch:spec:t_enable_ramp``.
    * - SR2 No output load is defined
      - The load budget counts only R2, R4 and CB (42 uA peak per side). A 5 kOhm next
        stage takes about 40 uA more at 0.2 V peak, and if it doubles the output-pole
@@ -248,8 +273,11 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
        -3 dB edge, with frequency scaled to the measured f_notch.
      - Step 1: the scaling engine's design values raise G1 and C1 again, and
        ``test_design_keeps_unity_dc_gain_and_equal_peaks`` in tests/test_scaling.py
-       holds H(0) at -1 with both OTAs peaking at 1.1015. Step 4, notch bench
-       (``notch:spec:passband``, ``bench:notch``).
+       holds H(0) at -1 with both OTAs peaking at 1.1015. The notch bench's passband
+       measure is run on an ideal stand-in with gains of 1.05 and 0.95
+       (``test_passband_error_of_each_sign`` in tests/test_notch.py). On the schematic
+       the DC gain is -0.06 dB at tt and passband reads at most 0.436 dB at ff_hot
+       (``signoff run signoff/notch.toml`` of issue 9); the layout item is ``notch:spec:passband``.
    * - SR4 The input common mode has no pin
      - INP and INN must be biased at Vocm, which had no pin, no stated value and is
        off in sleep. The window at 1.08 V is 0.60 to 0.73 V. A driver biased at VDD/2 (0.54 V) with Vocm
@@ -259,8 +287,10 @@ should catch. The rows that the fixes add are in signoff/notch.toml.
        thd_cm_low and thd_cm_high hold THD at 1 MHz with the input common mode 50 mV
        below and above VOCM. PD pulls VOCM to VSS, so it is defined in sleep, and row
        t_enable_sleep starts from that state with the inputs at 0 V.
-     - Step 4, THD bench (``notch:spec:thd_cm_low``, ``notch:spec:thd_cm_high``,
-       ``bench:thd``).
+     - The notch brings VOCM out from a second gated divider beside the CMFB's own
+       reference. The THD bench's copies at VOCM - 50 mV and + 50 mV read at most
+       -60.5 and -60.3 dB at ss_hot on the schematic (``signoff run signoff/notch.toml`` of issue 9); the layout items are
+       ``notch:spec:thd_cm_low`` and ``notch:spec:thd_cm_high``.
 
 Second round of the design review
 ---------------------------------
@@ -287,8 +317,10 @@ first round's.
        internal node, and the VOCM port serves high-impedance inputs only.
      - benches/loops.sp and the wake-up case of benches/ota.sp return the load to a
        controlled copy of VOCM; ``test_only_kit_devices_and_the_load`` in
-       tests/test_loops.py reads the generated deck. The notch's own reference comes
-       with the notch (``blocks:notch``).
+       tests/test_loops.py reads the generated deck. The notch's CMFB reference (VREF)
+       is its own gated divider, apart from the one behind the VOCM pin, and every
+       notch bench returns its load to an E-source copy of VOCM
+       (``test_gated_dividers`` in tests/test_notch.py reads the netlist).
    * - DR13 No probe can be placed inside the extracted notch
      - In the extracted notch CMO and CMC are one net, and each OTA output is one net
        with its feedback network, so a loops bench on cell notch can break neither loop.
@@ -320,8 +352,10 @@ first round's.
        NMOS threshold. The ota bench starts one OTA in OA2's network from the sleep
        state, and rows ota_wake and ota_wake_unloaded hold it within 1 us on the
        schematic at all seven corners (at most 0.100 us, ``signoff run``), with the
-       time taken to a common mode within 10 mV of VOCM. The notch's
-       enable rows follow (``notch:spec:t_enable_sleep``, ``bench:enable``).
+       time taken to a common mode within 10 mV of VOCM. The notch's three enable
+       rows run without the load as well (t_enable_unloaded,
+       t_enable_sleep_unloaded, t_enable_ramp_unloaded), at most 0.771, 0.651 and
+       0.726 us at ss_hot on the schematic (``signoff run signoff/notch.toml`` of issue 9).
    * - DR16 THD is held only at ss_cold, but the hot 1.08 V corners are tighter
      - A driver's Vdsat grows about 1.5 times from -40 C to 125 C, so at ss_hot the top
        of the window falls to about 0.67 V and a point kept at ss_cold can put the
@@ -331,9 +365,9 @@ first round's.
        and the window is recomputed at the hot corners.
      - Row sat_margin at all seven corners: a first sizing at a VOCM ratio of 0.59
        read -27 mV at ss_hot and rhigh_clow_hot, and the design point at 0.575 reads
-       15 and 23 mV there (``signoff run``). The THD constraints at the hot corners
-       wait for the THD bench and the search (``notch:spec:thd``,
-       ``optimiser:search``).
+       15 and 23 mV there (``signoff run``). The THD bench runs at all seven corners,
+       and its worst is at ss_hot: thd -60.4 dB (``signoff run signoff/notch.toml`` of issue 9). The THD constraints of
+       each trial wait for the search (``optimiser:search``).
 
 Third review: the OTA's benches and tests
 -----------------------------------------
@@ -444,9 +478,72 @@ project's, as for the second review.
      - The tail pull-downs are removed, so both tails float behind mirrors that the
        bias line turns off. Row ota_ipd holds one OTA's power-down current, the larger
        of the inputs at 0.575 VDD and at 0 V, at 0.1 uA at tt. The notch's powerdown
-       bench, not built yet (``notch:spec:ipd``), must hold its inputs at the common
-       mode as well as at 0 V.
+       bench holds one copy's inputs at the enabled common mode on their own driver,
+       beside the copies whose inputs follow VOCM to 0 V.
      - tests/cases/pd_tails_pulled_down.patch, applied to a copy by
        ``test_landed_power_down_switches_fail_ipd`` in tests/test_ota.py.
        ota_ipd reads 0.021 uA at tt on the schematic (``signoff run``), and every wake
        row still holds.
+
+Findings while building the notch benches
+-----------------------------------------
+
+These came up while the notch schematic and its six benches were built and run (issue 9).
+The severity follows the grading of the tables above.
+
+.. list-table:: Findings of the notch benches
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NB1 A slow VDD ramp settles the block before the time starts
+     - With VDD ramping over 1 us and PD falling at its end, the ff_cold copies had
+       settled before the ramp ended, so a time counted from there was not positive
+       and the run was voided.
+     - medium
+     - The ramp lasts 0.2 us (0.8 to 1.0 us) and PD falls at its end. A ramp the
+       block outruns is a weaker case, not a harder one, so the shorter ramp keeps
+       the row's meaning.
+     - ``test_time_not_positive_voids`` in tests/test_enable.py; t_enable_ramp reads
+       at most 0.707 us at ss_hot on the schematic (``signoff run
+       signoff/notch.toml`` of issue 9).
+   * - NB2 ngspice's integrated total noise turns nan
+     - On a linear sweep of 1000 points, onoise_total sums each source's own
+       integral, and that of a CMFB device's residue overflows where it crosses
+       ngspice's 1e-38 floor, so dr_db would read nan.
+     - high
+     - The noise bench integrates the total output spectrum itself, with a power-law
+       rule between points, and voids a power that is not finite and positive.
+     - ``test_integration_against_4ktr`` and
+       ``test_power_check_refuses_what_is_not_a_power`` in tests/test_noisebench.py.
+   * - NB3 The noise share block names schematic devices
+     - The last block of benches/noise.sp sums each OTA's noise from device names
+       such as xdut.xoa1.xm1, which the extracted netlist renames, so the bench
+       would void an extracted run.
+     - medium
+     - The block must be cut or renamed when the notch is extracted; the shares are
+       printed figures that no row reads.
+     - Open with ``views:extracted`` in signoff/pending.
+   * - NB4 The OTAs lower the notch below the drawn zeros
+     - The OTAs' finite gain-bandwidth puts the notch about 3 % below the zeros of
+       the drawn elements at tt (9.57 against 9.88 MHz), and the corners add the
+       rest: 7.82 MHz at ss_hot, 0.32 MHz inside the f_notch stretch row.
+     - medium
+     - None yet: f_notch gates nothing, and the depth window of 5 to 20 MHz holds the
+       notch at every corner. The optimiser's search (Step 2, part (c)) sees the
+       measured notch.
+     - ``test_notch_frequency_against_the_drawn_zeros`` in tests/test_notch.py
+       holds the measured notch within 5 % of the drawn zeros at tt.
+   * - NB5 The power-down current at the cold corners is an upper estimate
+     - The powerdown bench averages from 8 to 10 us. In runs of it at ss_cold and
+       ff_cold while it was built, the current was still falling from the enabled
+       state there, so a cold figure reads high.
+     - low
+     - The row ipd is bound at tt only, where the current has settled, and the
+       hot corners of ipd_hot are printed; the bench is not run at the cold corners.
+     - ``test_power_down_current_against_an_operating_point`` in tests/test_supply.py
+       holds the tt figures within 2 % of an operating point with PD high.

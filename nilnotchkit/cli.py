@@ -57,6 +57,14 @@ def main(argv=None):
     page.add_argument("--runs", type=Path, default=Path("build/runs/doc"), help="folder for the runs")
     page.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
     page.add_argument("--kit", default=KIT)
+    notch_page = commands.add_parser("notch-doc", help="run the notch benches and write the tables and plot of doc/notch.md")
+    notch_page.add_argument("--page", type=Path, default=Path("doc/notch.md"), help="the page to rewrite")
+    notch_page.add_argument("--runs", type=Path, default=Path("build/runs/doc/notch"), help="folder for the runs")
+    notch_page.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
+    notch_page.add_argument("--kit", default=KIT)
+    product = commands.add_parser("corners", help="write the configuration of the full corner product")
+    product.add_argument("--out", type=Path, default=Path("build/corners.toml"), help="the configuration to write")
+    product.add_argument("--kit", default=KIT)
     args = parser.parse_args(argv)
 
     from nilnotchkit import kit, sim
@@ -88,6 +96,13 @@ def main(argv=None):
                 print(f"wrote {noisereport.write_doc(args.doc, args.runs, args.y1, args.y2)}")
             else:
                 _show(noisereport.summary(args.y1, args.y2, args.runs, args.kit), args.json)
+        elif args.command == "notch-doc":
+            from nilnotchkit.blocks import notchdoc
+            print(f"wrote {notchdoc.write_doc(args.page, args.runs, args.jobs)}")
+        elif args.command == "corners":
+            from nilnotchkit.blocks import corners
+            path, count = corners.write(args.out)
+            print(f"wrote {path}: {count} corners beside the specification's")
         elif args.command == "ota-doc":
             from nilnotchkit.blocks import otadoc
             print(f"wrote {otadoc.write_doc(args.page, args.runs, args.jobs)}")

@@ -35,9 +35,8 @@ HEADER = f"""\
 `{COMMAND}` at the seven corners
 and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
 """
-START = re.compile(r"<!-- otadoc: (\w+) -->")
+TAG = "otadoc"
 BLOCKS = ("gmid", "corners", "bias")
-END = "<!-- otadoc: end -->"
 
 
 class DocError(sim.SimError):
@@ -217,10 +216,10 @@ def logged_figures(printed, names, spec, where="signoff output"):
     return figures
 
 
-def run_signoff(folder, jobs):
-    """Run the benches at every corner on the schematics and return the standard output."""
+def run_signoff(folder, jobs, benches=BENCHES, options=("--samples", "0")):
+    """Run the benches on the schematics, at every corner unless options say otherwise."""
     folder = Path(folder)
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-j", str(jobs), "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", *options, "-j", str(jobs), "--out", str(folder)]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     print(f"running {' '.join(command)}", flush=True)
     try:
@@ -360,15 +359,17 @@ def corner_table(columns, figures, corner_names):
     return markdown(["corner"] + [column.heading for column in columns], rows)
 
 
-def rewrite(page, blocks, where="the page"):
+def rewrite(page, blocks, where="the page", header=HEADER, tag=TAG):
     """The page with the text between each pair of markers replaced, and nothing else."""
-    if not page.startswith(HEADER):
+    start_marker = re.compile(rf"<!-- {tag}: (\w+) -->")
+    end_marker = f"<!-- {tag}: end -->"
+    if not page.startswith(header):
         raise DocError(f"{where} does not begin with the generator's note on how its tables are made")
     out, open_name, seen = [], None, []
     for number, line in enumerate(page.splitlines(keepends=True), 1):
         bare = line.rstrip("\r\n")
-        start = START.fullmatch(bare)
-        if bare == END:
+        start = start_marker.fullmatch(bare)
+        if bare == end_marker:
             if not open_name:
                 raise DocError(f"{where}:{number}: an end marker without a start")
             out.append(line)
@@ -384,7 +385,7 @@ def rewrite(page, blocks, where="the page"):
             open_name = name
             seen.append(name)
             out += [line, blocks[name].strip("\n") + "\n\n"]
-        elif "otadoc:" in bare:
+        elif f"{tag}:" in bare:
             raise DocError(f"{where}:{number}: garbled marker {bare!r}")
         elif not open_name:
             out.append(line)

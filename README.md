@@ -9,8 +9,9 @@ two-stage Miller OTA with common-mode feedback that the biquad uses twice.
 The primitives are drawn from the kit's SG13_dev PCells with klayout.db, and each one's
 schematic netlist is written by a separate writer from the same parameter set in
 design/primitives.toml. The scaling engine turns the required H(s) into the notch's element
-values and works out their resistor noise. The OTA and the bias cell exist as schematics,
-written from the design point design/notch.toml, and the notch itself is not built yet.
+values and works out their resistor noise. The notch, the OTA and the bias cell exist as
+schematics, written from the design point design/notch.toml and the engine's whole unit
+counts; none of the three has a layout yet.
 
 ## Set-up and use
 
@@ -22,13 +23,14 @@ On a fresh machine, from the checkout:
 | `make test` | creates the same environment and runs the tests |
 
 `make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
-OTA and the bias cell into build/netlists without signing off. `make benches` writes the
+OTA, the bias cell and the notch into build/netlists without signing off. `make benches` writes the
 generated bench decks benches/ota.sp and benches/loops.sp from the design point and the
 scaling engine, and `make study` writes the same decks into build/benches, where signoff
 compares them with the committed ones. `make doc` writes the scaling study, doc/scaling.md, the noise study,
 doc/noise.md with its plot doc/noise.svg, and the tables of doc/ota.md from one
 `signoff sim` run of the ota, loops and bias benches at the seven corners (about 20 s on
-8 cores). `make study` writes the same pages into build/doc,
+8 cores), and the tables and plots of doc/notch.md from `signoff sim` runs of the six notch
+benches (below). `make study` writes the same pages into build/doc,
 where `signoff run signoff/notch.toml` compares each page with the committed one. The plot
 is not compared, because its bytes follow matplotlib's version.
 
@@ -164,6 +166,35 @@ Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabe
 benches.py) and run `make benches`, never the decks. The saturation margins read the
 devices' operating points (Vds and Vdsat), which signoff gives only on the schematic, so
 the extracted OTA of Step 4 will need another form of that measure.
+
+## Notch
+
+`notch` (ports VDD VSS PD INP INN OUTP OUTN VOCM) holds OA1, OA2, one bias cell, R1 to R4
+of rppd units (R1 in two halves), CA, CB and C1 of cap_cmim units, the one crossing on R3,
+and two gated rppd dividers at 0.575 VDD: one for the CMFB reference and one for the VOCM
+pin, which PD pulls to VSS. nilnotchkit.blocks.notch writes build/netlists/notch.spice.
+doc/notch.md describes it, with its element values against the engine's, its response and
+noise density at three corners, and its figures at each corner and over 30 mismatch
+samples.
+
+Every notch bench loads OUTP and OUTN with 5 kOhm and 2 pF a side, returned to a copy of
+VOCM, and biases INP and INN from a copy of VOCM.
+
+| bench | prints |
+|---|---|
+| benches/supply.sp | the supply current with PD low, and each OTA's bias current through a replica of its bias diode |
+| benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
+| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it |
+| benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, the dynamic range against 0.08 V^2, and each OTA's share of the noise (schematic only) |
+| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM |
+| benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
+
+Two targets run longer studies, outside CI: `make mc` runs 300 mismatch samples of the notch
+bench at tt (`signoff sim ... notch --samples 300`), and `make corners` writes
+build/corners.toml, which includes signoff/notch.toml and adds the 236 corners of the full
+product of mos tt/ff/ss, res and cap typ/bcs/wcs, -40/27/125 C and 1.08/1.20/1.32 V beyond
+the seven, and runs the notch and noise benches over them. Both take `JOBS=N` (default: all
+cores) and write into build/runs.
 
 ## Open items
 

@@ -1,0 +1,186 @@
+<!-- The tables and plots of this page are written by `make doc` (nilnotchkit.blocks.notchdoc)
+from these runs: `signoff sim signoff/notch.toml supply enable noise thd notch --schematic --samples 0` at the seven corners;
+`signoff sim signoff/notch.toml powerdown --schematic --samples 0` at its rows' corners;
+`signoff sim signoff/notch.toml notch --schematic --corner tt` over 30 mismatch samples;
+and signoff's own decks of the notch and noise benches, run again with their data written out.
+The prose is hand-written. -->
+# Band-notch biquad
+
+The cell `notch` is the fully differential active-RC biquad of the plan, with
+H(s) = (0.1 s^2 + 1) / (s^2 + s + 1) and the notch at 10 MHz. It holds two instances of
+the cell `ota` (OA1 and OA2, see the OTA page), one bias cell that feeds both, R1 to R4
+of rppd unit segments, CA, CB and C1 of cap_cmim units, and two gated rppd dividers that
+make the common-mode reference. The netlist build/netlists/notch.spice is written by
+nilnotchkit.blocks.notch from design/notch.toml and the scaling engine's whole unit
+counts, with kit devices only.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| PD | input | high powers the block down and pulls VOCM to VSS |
+| INP, INN | input | the differential input, biased at VOCM by the driver |
+| OUTP, OUTN | output | the differential output, 5 kOhm and 2 pF a side to VOCM |
+| VOCM | output | a copy of the block's common-mode reference, 0.575 VDD |
+
+## Circuit
+
+Each half is the Tow-Thomas-like loop of the plan: R1 from the input and R2 from the
+output sum into OA1, whose feedback is CA; R3 takes OA1's output to OA2, whose feedback
+is CB with R4 across it; C1 feeds the input forward into OA2's summing node. The one
+crossing of the two halves is on R3 (OUTP's half takes R3 from O1N), which makes the
+loop's sign. R1 is drawn in two halves, R1A and R1B, with a named middle net, so that
+a short across one half can be planted for LVS later.
+
+The DC gain is unity: G1 and C1 are raised by OA2's peak of 1.1015 (second review,
+case 3), so the gain that the loop loses at DC is given back. The table below gives the
+whole units of one half against the engine's values; the rounding moves no element by
+more than a few percent.
+
+<!-- notchdoc: elements -->
+Element values of one half: whole rppd and cap_cmim units at tt against the scaling
+engine's values at y1 = y2 = 1 (nilnotchkit.blocks.benches.drawn).
+
+| element | units a side | drawn at tt | engine | difference |
+|---|---|---|---|---|
+| R1 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
+| R2 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
+| R3 | 16 | 8.003 kOhm | 7.821 kOhm | +2.33 % |
+| R4 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
+| CA | 128 | 6.4435 pF | 6.4351 pF | +0.13 % |
+| CB | 100 | 5.0340 pF | 5.0329 pF | +0.02 % |
+| C1 | 10 | 0.5034 pF | 0.5033 pF | +0.02 % |
+
+<!-- notchdoc: end -->
+
+VOCM comes from two equal dividers of 40 rppd_long units each, 17 over 23, so 0.575 VDD.
+One (VREF) is the internal reference of both CMFB loops; the other is the VOCM pin, so
+that a load on the pin does not move the CMFB's reference. A PMOS switch at the top of
+each divider, gated by PD, cuts its current in power-down, and an NMOS pulls the tap to
+VSS, so that VOCM is defined in sleep.
+
+## Benches
+
+Every bench loads OUTP and OUTN with 5 kOhm and 2 pF each, returned to a unity-gain copy
+of VOCM (DR12), and biases INP and INN from a copy of VOCM. They are plain ngspice
+decks in benches/, the same ones that signoff will run on the extracted notch.
+
+| bench | figures | method |
+|---|---|---|
+| supply | idd_ma, ibias_ua | supply current with PD low; the bias current through a replica of each OTA's bias diode, held at the IBIAS net's voltage, so that no device probe is needed (DR8) |
+| powerdown | ipd_ua | three copies with PD high: from power-up, after a full enable, and after an enable with the inputs held at the enabled VOCM by their own driver (DR7); the current is averaged from 8 to 10 us and ipd_ua is the largest of the three |
+| enable | t_settle_us and five more | six copies: from the PD-high state, from every node at 0 V (sleep), and after a VDD ramp with PD low, each with the load and without it (DR15); a copy settles at the later of its last exits from 1 % of the final differential output and from 10 mV of the final common mode |
+| noise | dr_db | output noise of OUTP - OUTN integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, against the full-scale 0.08 V^2 |
+| thd | thd_db, thd_3mhz_db, thd_cm_low_db, thd_cm_high_db | a full-scale sine (0.4 V differential peak) at 1 MHz, at 3 MHz (DR6), and at 1 MHz with the input common mode 50 mV below and above VOCM; harmonics 2 to 9 from a DFT over exactly 1 us after 1.5 us of settling |
+| notch | dc_gain_db, depth_db, f_notch_mhz, edge_mhz, passband_err_db | AC sweep from 10 Hz to 100 MHz; depth below the DC gain at the least point of 5 to 20 MHz, refined by a linear sweep around it (DR1); passband error against the required H(s) scaled to the measured f_notch, from 10 Hz to the -3 dB edge |
+
+Four choices in the benches go beyond what the plan's bench table states:
+
+- The enable bench ramps VDD in 0.2 us, from 0.8 to 1.0 us, and PD falls at 1 us, where
+  the ramp ends. With a 1 us ramp the ff_cold copies were settled before the ramp ended,
+  so a time from the ramp's end was not positive, and the bench voids such a run.
+- The noise bench integrates the output spectrum itself, with a power-law rule between
+  points, because ngspice's onoise_total turns nan on fine linear sweeps: it sums each
+  source's own integral, and that of a CMFB device's residue overflows where it crosses
+  ngspice's floor. Its last block prints each OTA's share of the noise from device names
+  that only the schematic has, and must be cut for an extracted run.
+- The depth's 6 dB rule (DR1) is read as: the least point must lie at least 6 dB below
+  the gain at each edge of the window, and not on an edge. A point that fails voids the
+  run.
+- The passband error is taken up to the measured -3 dB edge, where the required H(s)
+  still falls slowly; above it the notch's own shape dominates and is judged by the
+  depth.
+
+## Figures at each corner
+
+<!-- notchdoc: corners -->
+Figures of the notch benches on the schematic from `signoff sim signoff/notch.toml supply
+enable noise thd notch --schematic --samples 0` (run folder build/runs/doc/notch/corners).
+
+| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.305 | 10.00 | -0.060 | 37.5 | 9.57 | 3.519 | 0.29 | 69.77 | -67.6 / -70.2 | -67.8 / -67.5 | 0.495 / 0.493 | 0.514 / 0.511 | 0.521 / 0.543 |
+| ss_hot | 1.291 | 10.20 | -0.082 | 36.2 | 7.82 | 2.863 | 0.32 | 68.26 | -60.4 / -71.7 | -60.5 / -60.3 | 0.773 / 0.771 | 0.655 / 0.651 | 0.707 / 0.726 |
+| ss_cold | 1.177 | 9.35 | -0.052 | 39.1 | 8.04 | 2.959 | 0.21 | 71.52 | -67.4 / -77.2 | -67.5 / -67.2 | 0.594 / 0.573 | 0.613 / 0.597 | 0.505 / 0.658 |
+| ff_hot | 1.418 | 10.58 | -0.076 | 35.2 | 11.49 | 4.215 | 0.44 | 67.52 | -66.8 / -64.1 | -67.0 / -66.7 | 0.538 / 0.537 | 0.533 / 0.529 | 0.497 / 0.488 |
+| ff_cold | 1.340 | 9.86 | -0.047 | 38.3 | 11.80 | 4.348 | 0.27 | 70.91 | -72.7 / -69.7 | -72.9 / -72.5 | 0.392 / 0.390 | 0.408 / 0.407 | 0.380 / 0.398 |
+| rhigh_clow_hot | 1.207 | 9.35 | -0.082 | 35.7 | 9.52 | 3.487 | 0.36 | 67.62 | -60.6 / -63.2 | -60.7 / -60.5 | 0.648 / 0.651 | 0.548 / 0.542 | 0.598 / 0.602 |
+| rlow_chigh_cold | 1.423 | 10.72 | -0.047 | 38.8 | 9.69 | 3.568 | 0.24 | 71.54 | -72.1 / -74.6 | -72.3 / -71.9 | 0.479 / 0.476 | 0.498 / 0.495 | 0.484 / 0.513 |
+
+<!-- notchdoc: end -->
+
+The power-down current runs only at the corners of its rows.
+
+<!-- notchdoc: powerdown -->
+Power-down current from VDD at the corners of the ipd and ipd_hot rows from `signoff sim
+signoff/notch.toml powerdown --schematic --samples 0` (run folder
+build/runs/doc/notch/powerdown); the first column is the greatest of the other three.
+
+| corner | PD high, worst (uA) | from power-up (uA) | after an enable (uA) | inputs held at the enabled VOCM (uA) |
+|---|---|---|---|---|
+| tt | 0.035 | 0.031 | 0.031 | 0.035 |
+| ss_hot | 0.55 | 0.50 | 0.50 | 0.55 |
+| ff_hot | 4.4 | 4.0 | 4.0 | 4.4 |
+| rhigh_clow_hot | 1.5 | 1.4 | 1.4 | 1.5 |
+
+<!-- notchdoc: end -->
+
+Over mismatch, the notch's depth at tt:
+
+<!-- notchdoc: mc -->
+Notch depth at tt over 30 fixed-seed mismatch samples from `signoff sim signoff/notch.toml
+notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
+
+| samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
+|---|---|---|---|---|
+| 30 | 37.11 | 37.46 | 37.77 | 0.166 |
+
+<!-- notchdoc: end -->
+
+`make mc` runs 300 samples of the notch bench at tt, and `make corners` runs the notch
+and noise benches over the 236 further corners of the full product of process, resistor
+and capacitor corners, supply and temperature (nilnotchkit.blocks.corners). Neither runs
+in CI.
+
+## Response and noise
+
+![|H| at three corners against the required H(s)](notch.svg)
+
+The notch sits below 10 MHz at every corner, because the OTAs' finite gain-bandwidth
+lowers it by about 3 % at tt against the notch of the drawn elements alone (the case
+test_notch_frequency_against_the_drawn_zeros in tests/test_notch.py), and the resistor
+and capacitor corners move it further. The f_notch row (7.5 to 12.5 MHz) is printed and
+gates nothing.
+
+![Output noise density at three corners](notch_noise.svg)
+
+The OTAs' signal-path transistors give 44 to 58 % of the integrated output noise over the
+seven corners, OA1 alone 33 to 43 %, as the share block of the noise bench prints it in
+the corner run above (oa1_share_pct and oa2_share_pct in each corner's run.log); the rest
+is R1 to R4, the CMFB devices and the OTAs' other devices. Below about 100 kHz the density
+falls as 1/sqrt(f), so flicker noise takes much of the band from 1 kHz. The worst dynamic
+range is at ff_hot, in the corner table above.
+
+## Checks by hand
+
+Each kind of figure that the benches report was run once on a case whose answer is
+known, in the tests:
+
+- notch: an ideal stand-in of the required H(s) (tests/cases/notch_ideal.spice) gives
+  unity DC gain, the notch at 10 MHz and the -3 dB edge of the required H(s); a gain error of each sign gives its passband error; a
+  leak across the zeros moves the least point across the 6 dB rule; and the R2-crossed
+  netlist (tests/cases/notch_r2_crossed.patch) has no notch in the window, so the depth
+  measure voids it (DR1).
+- thd: a controlled source with a known cubic term gives the HD3 worked by hand
+  (tests/test_thd.py, test_cubic_term), and even terms, single harmonics and the tenth
+  are counted or left out as they should be.
+- noise: an RC low-pass of 10 kOhm gives 4kTR integrated through its pole within 1 %,
+  and a stand-in with half the gain moves the dynamic range by 6 dB
+  (tests/test_noisebench.py).
+- supply and powerdown: idd against the sum of the currents of every PMOS on VDD, IBIAS
+  against the bias diode's own current at tt, and the power-down current against an operating point
+  with PD high (tests/test_supply.py).
+- enable: each band at its edge and the later exit in both orders, on stand-ins
+  (tests/test_enable.py).
+
+A dead bias cell (tests/cases/supply_dead_bias.patch, tests/cases/enable_dead_bias.patch)
+voids the supply and enable runs instead of passing them.
