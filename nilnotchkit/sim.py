@@ -31,6 +31,20 @@ def model_header(corner="tt", mismatch=False, temp=27, name=kit.KIT):
     ])
 
 
+def corner_header(title="* test run", process="tt", res="typ", cap="typ", temp=27, vdd=1.2, name=kit.KIT):
+    """A deck's title line, the MOS, resistor and capacitor corners, its temperature and vdd."""
+    models = kit.model_dir(name)
+    return "\n".join([
+        title,
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        "",
+    ])
+
+
 def spiceinit(name=kit.KIT):
     folder = kit.kit_root(name) / "libs.tech" / "ngspice" / "osdi"
     paths = [folder / f for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import bias, point
 from nilnotchkit.scaling import passives
 
@@ -37,24 +37,13 @@ def design():
     return point.load(DESIGN)
 
 
-def header(vdd=1.2):
-    models = kit.model_dir()
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        f".param vdd={vdd}",
-        "",
-    ])
-
 
 def slope(entry, current, folder):
     """Weak-inversion slope of sg13_lv_nmos: the core diodes' dVgs at one current over kT/q ln(ratio)."""
     size = entry["diode"]
     deck = "\n".join([
         "* weak-inversion slope of the bias cell's core diodes",
-        header(),
+        sim.corner_header(),
         f"I1 0 d1 dc {current}",
         f"I2 0 d2 dc {current}",
         f"Xd1 d1 d1 0 0 sg13_lv_nmos w={size['w_um']}u l={size['l_um']}u ng={size['ng']}",
@@ -78,7 +67,7 @@ def written(data=None):
 
 def bench_deck(cell):
     title, rest = BENCH.read_text().split("\n", 1)
-    return "\n".join([title, header(), cell, rest])
+    return "\n".join([title, sim.corner_header(), cell, rest])
 
 
 def stand_in(tau_ns, drift=0.0):
@@ -195,7 +184,7 @@ def operating_point(data, probes, folder):
     """The cell feeding two OTA bias diodes at tt, PD low: each probe's value by name."""
     deck = "\n".join([
         "* bias operating point",
-        header(),
+        sim.corner_header(),
         written(data),
         "Vdd vdd 0 dc 1.2",
         "Vpd pd 0 dc 0",

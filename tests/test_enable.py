@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import benches, bias, ota, point
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,18 +24,6 @@ FIGURES = {
 DM_FINAL = -0.4
 CM_FINAL = 0.69
 
-
-def header(corner="tt", res="typ", cap="typ", temp=27, vdd=1.2):
-    models = kit.model_dir()
-    return "\n".join([
-        "* enable test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner}",
-        f".lib {models / 'cornerRES.lib'} res_{res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        "",
-    ])
 
 
 # ---- pieces of the committed deck ----------------------------------------------
@@ -260,7 +248,7 @@ def test_dead_bias_voids_the_run(pdk_root, tmp_path):
     body = "\n".join(deck_lines()[1:])
     print("running the enable deck at tt with OA1's bias tied to VSS", flush=True)
     with pytest.raises(sim.SimError, match="exited with 1"):
-        sim.run(header() + cells + "\n" + body + "\n", tmp_path / "run")
+        sim.run(sim.corner_header("* enable test run") + cells + "\n" + body + "\n", tmp_path / "run")
     voided = [line for line in (tmp_path / "run" / "run.log").read_text().splitlines() if line.startswith("error: ")]
     print(f"voided: {voided}", flush=True)
     assert voided

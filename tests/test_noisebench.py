@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "noise.sp"
@@ -23,18 +23,6 @@ C_FARAD = 4.42097e-12
 FC_HZ = 1 / (2 * math.pi * R_OHM * C_FARAD)
 
 
-def header():
-    models = kit.model_dir()
-    return "\n".join([
-        "* noise bench test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-        "",
-    ])
-
 
 def bench_body():
     """The committed deck without its title line and without its block of OTA shares.
@@ -49,7 +37,7 @@ def bench_body():
 
 
 def run_bench(folder, case):
-    deck = header() + (CASES / case).read_text() + bench_body()
+    deck = sim.corner_header("* noise bench test run") + (CASES / case).read_text() + bench_body()
     return sim.run(deck, folder / case.removesuffix(".spice"))
 
 

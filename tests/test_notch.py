@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import benches, bias, notch, ota, point
 from nilnotchkit.scaling import engine, network
 
@@ -40,23 +40,11 @@ def text(design, counts):
     return notch.netlist(design, counts)
 
 
-def header(corner="tt", vdd=1.2):
-    models = kit.model_dir()
-    return "\n".join([
-        "* notch bench test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner}",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        f".param vdd={vdd}",
-        "",
-    ])
-
 
 def bench(cells):
     """The committed notch bench on the given cells, without its title line."""
     body = DECK.read_text().split("\n", 1)[1]
-    return header() + cells + "\n" + body
+    return sim.corner_header("* notch bench test run") + cells + "\n" + body
 
 
 def stand_in(**params):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import ota, otabench, point
 from nilnotchkit.scaling import engine, passives
 
@@ -27,18 +27,6 @@ def design():
 def text(design):
     return ota.netlist(design)
 
-
-def header(corner="tt", res="typ", cap="typ", temp=27, vdd=1.2):
-    models = kit.model_dir()
-    return "\n".join([
-        "* ota test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner}",
-        f".lib {models / 'cornerRES.lib'} res_{res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        "",
-    ])
 
 
 # ---- the writer --------------------------------------------------------------
@@ -211,7 +199,7 @@ def bench_deck(design, cells):
     """The ota bench at tt on the given cells, without its title line."""
     net, _ = engine.design(1.0, 1.0)
     body = otabench.deck(design, passives.drawn(net).typical)
-    return header() + cells + "\n".join(body.splitlines()[1:])
+    return sim.corner_header("* ota test run") + cells + "\n".join(body.splitlines()[1:])
 
 
 def bench_on(tmp_path, design, cells):
@@ -316,7 +304,7 @@ def loops_network(break_cm=False):
 def test_cm_margin_against_a_dc_break(design, tmp_path):
     cells = ota.netlist(design)
     print("running the loops bench and OA1's CM loop broken by 1 GH at tt", flush=True)
-    tian_deck = header() + cells + "\n".join((ROOT / "benches" / "loops.sp").read_text().splitlines()[1:])
+    tian_deck = sim.corner_header("* ota test run") + cells + "\n".join((ROOT / "benches" / "loops.sp").read_text().splitlines()[1:])
     tian = sim.read_figures(sim.run(tian_deck, tmp_path / "tian"), ["cm_pm_oa1_deg", "cm_fc_oa1_mhz"])
     control = "\n".join([
         ".control",
@@ -333,7 +321,7 @@ def test_cm_margin_against_a_dc_break(design, tmp_path):
         ".end",
         "",
     ])
-    broken = sim.read_figures(sim.run(header() + cells + loops_network(True) + control, tmp_path / "break"),
+    broken = sim.read_figures(sim.run(sim.corner_header("* ota test run") + cells + loops_network(True) + control, tmp_path / "break"),
                               ["break_fc_mhz", "break_pm_deg"])
     print(f"OA1 CM loop: Tian {tian['cm_pm_oa1_deg']:.1f} deg at {tian['cm_fc_oa1_mhz']:.2f} MHz, "
           f"broken at DC {broken['break_pm_deg']:.1f} deg at {broken['break_fc_mhz']:.2f} MHz", flush=True)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import benches, bias, notch, ota, point
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,18 +22,6 @@ POWERDOWN_FIGURES = ["ipd_powerup_ua", "ipd_enabled_ua", "ipd_held_ua", "ipd_ua"
 # the instance paths of each cell inside the supply bench's Xdut
 INSTANCES = {"notch": ["xdut"], "ota": ["xdut.xoa1", "xdut.xoa2"], "bias": ["xdut.xbias"]}
 
-
-def header():
-    models = kit.model_dir()
-    return "\n".join([
-        "* supply test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-        "",
-    ])
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +43,7 @@ def bench_deck(path, texts, extra=None):
     for line, added in (extra or {}).items():
         assert body.count(line + "\n") == 1, line
         body = body.replace(line + "\n", line + "\n" + "\n".join(added) + "\n")
-    return header() + "".join(texts.values()) + body
+    return sim.corner_header("* supply test run") + "".join(texts.values()) + body
 
 
 def supply_pmos(texts):
@@ -206,7 +194,7 @@ def test_power_down_current_against_an_operating_point(pdk_root, design, powerdo
     # one copy of the cell with PD high at its DC operating point, inputs and load on VOCM
     _, figures = powerdown_run
     deck = "\n".join([
-        header(),
+        sim.corner_header("* supply test run"),
         "".join(cell_texts(design).values()),
         "Vdd vdd 0 dc {vdd}",
         "Vpd pd 0 dc {vdd}",

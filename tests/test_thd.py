@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "thd.sp"
@@ -23,17 +23,8 @@ HARMONIC_LEVEL = FULL_SCALE * 10 ** (-55 / 20)
 
 
 def header(params):
-    models = kit.model_dir()
-    return "\n".join([
-        "* thd test run",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-        ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
-        "",
-    ])
+    return sim.corner_header("* thd test run") + ".param " + " ".join(
+        f"{name}={value:.9g}" for name, value in params.items()) + "\n"
 
 
 def run_bench(folder, stand_in, params):

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nilnotchkit import kit, sim
+from nilnotchkit import sim
 from nilnotchkit.blocks import bias, gmid, ota, point
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -259,14 +259,10 @@ def check_netlists(design):
 
 def operating_deck(corner, netlist, bench):
     """The ota bench's circuit at one corner, with an op that prints each device's Id and gm."""
-    models = kit.model_dir()
     lines = [
-        f"* ota bench operating point at {corner['name']}, written by nilnotchkit.blocks.otadoc",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}",
+        sim.corner_header(f"* ota bench operating point at {corner['name']}, written by nilnotchkit.blocks.otadoc",
+                          corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+                          corner["temp"], corner["vdd"]),
         netlist,
     ]
 
