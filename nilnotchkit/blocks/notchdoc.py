@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nilnotchkit import sim
+from nilnotchkit import plots, sim
 from nilnotchkit.blocks import benches, notch, otadoc, point
 from nilnotchkit.blocks.otadoc import Column, DocError, display, significant
 from nilnotchkit.scaling import engine, network
@@ -26,6 +26,7 @@ MC_COMMAND = f"signoff sim {otadoc.CONFIG} notch --schematic --corner tt"
 SWEEP_CORNERS = ("tt", "ss_hot", "ff_cold")
 NOISE_CORNERS = ("tt", "ff_hot", "ss_cold")
 TAG = "notchdoc"
+GENERATOR = "nilnotchkit.blocks.notchdoc (make doc)"
 BLOCKS = ("elements", "corners", "powerdown", "mc")
 
 HEADER = f"""\
@@ -123,13 +124,7 @@ def noise_density(source, folder):
 
 
 def plot_noise(path, runs):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    matplotlib.rcParams.update({"svg.hashsalt": "nilnotchkit", "svg.fonttype": "none", "font.size": 9})
-    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    figure, axis = plots.figure(size=(6.4, 3.6))
     for (name, (freqs, density, figures)), colour in zip(runs.items(), ("k", "C3", "C0")):
         axis.loglog(freqs, density * 1e9, colour,
                     label=f"{name}, {figures['out_noise_uv']:.1f} uV rms, DR {figures['dr_db']:.2f} dB")
@@ -138,7 +133,7 @@ def plot_noise(path, runs):
     axis.set_ylabel("output noise, OUTP - OUTN (nV/sqrt(Hz))")
     axis.legend(loc="upper right")
     figure.tight_layout()
-    save(figure, path)
+    plots.save_svg(figure, path, GENERATOR)
 
 
 def required_db(freqs, f_notch_hz):
@@ -147,13 +142,7 @@ def required_db(freqs, f_notch_hz):
 
 
 def plot_sweeps(path, sweeps):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    matplotlib.rcParams.update({"svg.hashsalt": "nilnotchkit", "svg.fonttype": "none", "font.size": 9})
-    figure, axis = pyplot.subplots(figsize=(6.4, 4.0))
+    figure, axis = plots.figure()
     for (name, (freqs, h_db, figures)), colour in zip(sweeps.items(), ("k", "C0", "C3")):
         axis.semilogx(freqs, h_db, colour, label=f"{name}, notch at {figures['f_notch_mhz']:.2f} MHz")
     freqs, _, figures = sweeps["tt"]
@@ -167,20 +156,7 @@ def plot_sweeps(path, sweeps):
     axis.set_ylabel("|(OUTP - OUTN) / (INP - INN)| (dB)")
     axis.legend(loc="lower left")
     figure.tight_layout()
-    save(figure, path)
-
-
-def save(figure, path):
-    from matplotlib import pyplot
-
-    path = Path(path)
-    figure.savefig(path, format="svg", metadata={"Date": None})
-    pyplot.close(figure)
-    text = path.read_text()
-    head, rest = text.split("\n", 1)
-    if not head.startswith("<?xml"):
-        raise DocError(f"{display(path)} is not an SVG file")
-    path.write_text(head + "\n<!-- Written by nilnotchkit.blocks.notchdoc (make doc). -->\n" + rest)
+    plots.save_svg(figure, path, GENERATOR)
 
 
 # ---- the page ---------------------------------------------------------------
