@@ -4,10 +4,11 @@ Design review
 The band-notch biquad (``notch``) and its two-stage Miller OTA (``ota``) were read
 against the specification twice before either block was built. The tables below take
 each finding to its fix and to the row, bench or run that will show that the fix holds.
-The project skeleton, the first primitives and the scaling engine with its noise
-equations exist so far, so most tests belong to a later build step. Such a row names the
-step in the plan (nilnotchkit architecture, section 4) and its open key in
-signoff/pending, where you can follow it until it closes.
+The first primitives, the scaling engine with its noise equations, and the schematics
+of the notch, the OTA and the bias cell with their benches exist so far; no block has a
+layout yet. A row whose test belongs to a later build step names the step in the plan
+(nilnotchkit architecture, section 4) and its open key in signoff/pending, where you can
+follow it until it closes.
 
 First design review
 -------------------

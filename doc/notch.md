@@ -24,7 +24,7 @@ counts, with kit devices only.
 
 ## Circuit
 
-Each half is the Tow-Thomas-like loop of the plan: R1 from the input and R2 from the
+Each half is the two-integrator loop of the plan: R1 from the input and R2 from the
 output sum into OA1, whose feedback is CA; R3 takes OA1's output to OA2, whose feedback
 is CB with R4 across it; C1 feeds the input forward into OA2's summing node. The one
 crossing of the two halves is on R3 (OUTP's half takes R3 from O1N), which makes the
@@ -139,7 +139,15 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 `make mc` runs 300 samples of the notch bench at tt, and `make corners` runs the notch
 and noise benches over the 236 further corners of the full product of process, resistor
 and capacitor corners, supply and temperature (nilnotchkit.blocks.corners). Neither runs
-in CI.
+in CI. One run of each with JOBS=6, on the schematics of this page's netlists, gave:
+
+- `make mc`: depth 36.83 to 38.00 dB over 300 samples at tt, sigma 0.203 dB, the least
+  at sample 110 (6 min 37 s);
+- `make corners`: over all 243 corners, depth at least 34.92 dB (ff, res and cap bcs,
+  125 C, 1.08 V), dr at least 67.47 dB (ss, res and cap bcs, 125 C, 1.08 V), f_notch
+  from 7.80 to 11.80 MHz and passband at most 0.436 dB (ff_hot) (9 min 27 s).
+
+These figures are copied here from the runs' output, which is not committed.
 
 ## Response and noise
 
