@@ -23,16 +23,17 @@ On a fresh machine, from the checkout:
 | `make test` | creates the same environment and runs the tests |
 
 `make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
-OTA, the bias cell and the notch into build/netlists without signing off. `make benches` writes the
-generated bench decks benches/ota.sp and benches/loops.sp from the design point and the
-scaling engine, and `make study` writes the same decks into build/benches, where signoff
-compares them with the committed ones. `make doc` writes the scaling study, doc/scaling.md, the noise study,
-doc/noise.md with its plot doc/noise.svg, and the tables of doc/ota.md from one
-`signoff sim` run of the ota, loops and bias benches at the seven corners (about 20 s on
-8 cores), and the tables and plots of doc/notch.md from `signoff sim` runs of the six notch
-benches (below). `make study` writes the same pages into build/doc,
-where `signoff run signoff/notch.toml` compares each page with the committed one. The plot
-is not compared, because its bytes follow matplotlib's version.
+OTA, the bias cell and the notch into build/netlists without signing off. `make benches`
+writes the generated bench decks benches/ota.sp and benches/loops.sp from the design point
+and the scaling engine, and `make study` writes the same decks into build/benches, where
+signoff compares them with the committed ones. `make doc` writes the scaling study,
+doc/scaling.md, the noise study, doc/noise.md with its plot doc/noise.svg, the tables of
+doc/ota.md from one `signoff sim` run of the ota, loops and bias benches at the seven
+corners (about 20 s on 8 cores), and the tables and plots of doc/notch.md from `signoff
+sim` runs of the six notch benches (below; about 5 minutes on 6 cores). `make study`
+writes the first two pages into build/doc, where `signoff run signoff/notch.toml` compares
+each page with the committed one. The plots are not compared, because their bytes follow
+matplotlib's version.
 
 ## Tools
 
@@ -208,7 +209,25 @@ Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 459 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA and bias cells at tt, the OTA's failing cases | 58 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 39 s |
-| `signoff run signoff/notch.toml` | the ota, loops and bias benches on the schematics at seven corners, the rebuilt pages and decks | 1 min 10 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 3 min 25 s |
+| `make test` | 597 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the benches' stand-ins and failing cases | 2 min 28 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 54 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), and the notch bench over 30 samples | 11 min 0 s |
+| `signoff run signoff/notch.toml`, faults | 4 planted faults: the supply bench twice and the THD bench twice, at seven corners each | 5 min 40 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 16 min 41 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 20 min 59 s |
+
+The spec step's time by bench, in the same run: each run's time is taken from the times of
+its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
+halved for the two cores.
+
+| bench | runs | minutes on 2 cores |
+|---|---|---|
+| enable | 7 corners | 3.4 |
+| thd | 7 corners | 3.3 |
+| notch | 7 corners and 30 samples | 2.3 |
+| ota | 7 corners | 0.7 |
+| loops | 7 corners | 0.6 |
+| noise | 7 corners | 0.3 |
+| powerdown | 4 corners | 0.3 |
+| supply | 7 corners | 0.1 |
+| bias | 7 corners | 0.1 |
