@@ -116,16 +116,20 @@ def run_snippet(folder, name, value, block):
     return sim.read_figures(sim.run(deck, folder), [name])
 
 
-@pytest.mark.parametrize("edge_hz, passes", [(10.1e3, True), (9.9e3, False), (0, False)])
-def test_edge_check_at_its_limit(pdk_root, tmp_path, edge_hz, passes):
-    block = control_block("if edge_hz < ")
+def judge(folder, name, value, block, passes, message):
+    """Run one check of the deck on a value: kept when passes, else voided with its message."""
     if passes:
-        run_snippet(tmp_path, "edge_hz", edge_hz, block)
+        run_snippet(folder, name, value, block)
     else:
         with pytest.raises(sim.SimError, match="exited with 1"):
-            run_snippet(tmp_path, "edge_hz", edge_hz, block)
-        assert "error: no -3 dB edge" in (tmp_path / "run.log").read_text()
-    print(f"edge {edge_hz:g} Hz: {'kept' if passes else 'voided'}", flush=True)
+            run_snippet(folder, name, value, block)
+        assert message in (folder / "run.log").read_text()
+    print(f"{name} {value}: {'kept' if passes else 'voided'}", flush=True)
+
+
+@pytest.mark.parametrize("edge_hz, passes", [(10.1e3, True), (9.9e3, False), (0, False)])
+def test_edge_check_at_its_limit(pdk_root, tmp_path, edge_hz, passes):
+    judge(tmp_path, "edge_hz", edge_hz, control_block("if edge_hz < "), passes, "error: no -3 dB edge")
 
 
 @pytest.mark.parametrize("power, passes", [
@@ -133,14 +137,7 @@ def test_edge_check_at_its_limit(pdk_root, tmp_path, edge_hz, passes):
     ("1e308 * 10", False), ("1e308 * 10 - 1e308 * 10", False),
 ])
 def test_power_check_refuses_what_is_not_a_power(pdk_root, tmp_path, power, passes):
-    block = control_block("if not (out_v2 ")
-    if passes:
-        run_snippet(tmp_path, "out_v2", power, block)
-    else:
-        with pytest.raises(sim.SimError, match="exited with 1"):
-            run_snippet(tmp_path, "out_v2", power, block)
-        assert "error: the integrated output noise" in (tmp_path / "run.log").read_text()
-    print(f"output noise power {power}: {'kept' if passes else 'voided'}", flush=True)
+    judge(tmp_path, "out_v2", power, control_block("if not (out_v2 "), passes, "error: the integrated output noise")
 
 
 # ---- the figures as read ---------------------------------------------------

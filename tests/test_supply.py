@@ -135,6 +135,27 @@ def test_dead_bias_voids_the_supply_run(pdk_root, design, tmp_path):
     assert "error: an OTA's bias current is below 1 uA" in text
 
 
+def judge(folder, values, lines, name, passes):
+    """Run the deck's checks on the values: kept when passes, else voided with an error line."""
+    if passes:
+        run_snippet(folder, values, lines, [name])
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run_snippet(folder, values, lines, [name])
+        assert "error: " in (folder / "run.log").read_text()
+    print(f"{values}: {'kept' if passes else 'voided'}", flush=True)
+
+
+def refuse(log, folder, name, garbled, names):
+    """A copy of the log with the figure garbled, or missing when garbled is None, must be refused."""
+    text = log.read_text()
+    line = re.search(rf"^{name} = \S+$", text, re.M)[0]
+    (folder / "run.log").write_text(text.replace(line, f"{name} = {garbled}" if garbled else ""))
+    with pytest.raises(sim.SimError, match=name):
+        sim.read_figures(folder / "run.log", names)
+    print(f"{'garbled' if garbled else 'missing'} {name}: refused", flush=True)
+
+
 @pytest.mark.parametrize("values, passes", [
     ({"ibias_ua": 1.01, "ibias2_ua": 1.01}, True),
     ({"ibias_ua": 0.99, "ibias2_ua": 10.0}, False),
@@ -154,25 +175,12 @@ def test_supply_checks_at_their_edges(pdk_root, tmp_path, values, passes):
     for start in ("if ibias_ua < 1", "if abs(vocm_ratio", "if abs(out_cm_mv"):
         lines += block(SUPPLY, start)
     full = {"ibias_ua": 10.0, "ibias2_ua": 10.0, "vocm_ratio": 0.575, "out_cm_mv": 0.0, **values}
-    if passes:
-        run_snippet(tmp_path, full, lines, ["ibias_ua"])
-    else:
-        with pytest.raises(sim.SimError, match="exited with 1"):
-            run_snippet(tmp_path, full, lines, ["ibias_ua"])
-        assert "error: " in (tmp_path / "run.log").read_text()
-    print(f"{values}: {'kept' if passes else 'voided'}", flush=True)
+    judge(tmp_path, full, lines, "ibias_ua", passes)
 
 
 @pytest.mark.parametrize("change", ["garbled", "missing"])
 def test_bad_supply_figure_fails(supply_run, tmp_path, change):
-    log, *_ = supply_run
-    text = log.read_text()
-    line = re.search(r"^idd_ma = \S+$", text, re.M)[0]
-    broken = text.replace(line, "idd_ma = 1.30.4e+00" if change == "garbled" else "")
-    (tmp_path / "run.log").write_text(broken)
-    with pytest.raises(sim.SimError, match="idd_ma"):
-        sim.read_figures(tmp_path / "run.log", SUPPLY_FIGURES)
-    print(f"{change} idd_ma: refused", flush=True)
+    refuse(supply_run[0], tmp_path, "idd_ma", "1.30.4e+00" if change == "garbled" else None, SUPPLY_FIGURES)
 
 
 # ---- the powerdown bench at tt -----------------------------------------------
@@ -244,22 +252,9 @@ def test_powerdown_checks_at_their_edges(pdk_root, tmp_path, values, passes):
     lines = block(POWERDOWN, "if abs(vocm_on_ratio") + block(POWERDOWN, "if abs(vocm_pd_pu)")
     full = {"vocm_on_ratio": 0.575, "vocm_on_held_ratio": 0.575,
             "vocm_pd_pu": 0.0, "vocm_pd_en": 0.0, "vocm_pd_hd": 0.0, **values}
-    if passes:
-        run_snippet(tmp_path, full, lines, ["vocm_on_ratio"])
-    else:
-        with pytest.raises(sim.SimError, match="exited with 1"):
-            run_snippet(tmp_path, full, lines, ["vocm_on_ratio"])
-        assert "error: " in (tmp_path / "run.log").read_text()
-    print(f"{values}: {'kept' if passes else 'voided'}", flush=True)
+    judge(tmp_path, full, lines, "vocm_on_ratio", passes)
 
 
 @pytest.mark.parametrize("change", ["garbled", "missing"])
 def test_bad_powerdown_figure_fails(powerdown_run, tmp_path, change):
-    log, _ = powerdown_run
-    text = log.read_text()
-    line = re.search(r"^ipd_ua = \S+$", text, re.M)[0]
-    broken = text.replace(line, "ipd_ua = 3.5e-02uA" if change == "garbled" else "")
-    (tmp_path / "run.log").write_text(broken)
-    with pytest.raises(sim.SimError, match="ipd_ua"):
-        sim.read_figures(tmp_path / "run.log", POWERDOWN_FIGURES)
-    print(f"{change} ipd_ua: refused", flush=True)
+    refuse(powerdown_run[0], tmp_path, "ipd_ua", "3.5e-02uA" if change == "garbled" else None, POWERDOWN_FIGURES)
