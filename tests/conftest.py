@@ -1,6 +1,9 @@
 """Shared test fixtures"""
 
+import importlib.util
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -24,3 +27,32 @@ def pdk_root(monkeypatch):
 @pytest.fixture(scope="session")
 def design():
     return params.load(ROOT / "design" / "primitives.toml")
+
+
+def copy_with_patch(folder, case, parts):
+    """A copy of the named parts of the project in folder, with tests/cases/CASE applied."""
+    folder = Path(folder)
+    for part in parts:
+        (folder / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, folder / part)
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "cases" / case)], cwd=folder, check=True)
+    return folder
+
+
+def load_patched(folder, case, part, name):
+    """The module at part, loaded under name from a copy with the case's patch applied."""
+    copy_with_patch(folder, case, [part])
+    spec = importlib.util.spec_from_file_location(name, Path(folder) / part)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def patched_copy():
+    return copy_with_patch
+
+
+@pytest.fixture
+def patched_module():
+    return load_patched

@@ -1,8 +1,5 @@
 """Enable bench tests"""
 
-import importlib.util
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -226,21 +223,8 @@ def test_missing_and_garbled_figures_fail(tmp_path):
 
 # ---- the whole deck on a dead bias (DR8) -------------------------------------------
 
-def patched_copy(tmp_path, case, parts):
-    """A copy of the named parts of the project with a case's patch applied."""
-    for part in parts:
-        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, tmp_path / part)
-    patch = ROOT / "tests" / "cases" / case
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
-    return tmp_path
-
-
-def test_dead_bias_voids_the_run(pdk_root, tmp_path):
-    copy = patched_copy(tmp_path / "copy", "enable_dead_bias.patch", ["nilnotchkit/blocks/notch.py"])
-    spec = importlib.util.spec_from_file_location("notch_dead", copy / "nilnotchkit" / "blocks" / "notch.py")
-    dead = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(dead)
+def test_dead_bias_voids_the_run(pdk_root, tmp_path, patched_module):
+    dead = patched_module(tmp_path / "copy", "enable_dead_bias.patch", "nilnotchkit/blocks/notch.py", "notch_dead")
     design = point.load(ROOT / "design" / "notch.toml")
     text = dead.netlist(design, benches.drawn(ROOT).counts)
     assert "Xoa1 VDD VSS PD VSS " in text

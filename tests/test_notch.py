@@ -1,10 +1,7 @@
 """Notch netlist and notch bench tests"""
 
-import importlib.util
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -265,15 +262,8 @@ def cells(notch_text, design):
     return "\n".join([notch_text, ota.netlist(design), bias.netlist(design)])
 
 
-def test_r2_crossed_notch_fails_the_depth_measure(pdk_root, tmp_path, design, counts):
-    for part in ("nilnotchkit/blocks/notch.py",):
-        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, tmp_path / part)
-    patch = ROOT / "tests" / "cases" / "notch_r2_crossed.patch"
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location("notch_r2_crossed", tmp_path / "nilnotchkit" / "blocks" / "notch.py")
-    crossed = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(crossed)
+def test_r2_crossed_notch_fails_the_depth_measure(pdk_root, tmp_path, design, counts, patched_module):
+    crossed = patched_module(tmp_path, "notch_r2_crossed.patch", "nilnotchkit/blocks/notch.py", "notch_r2_crossed")
     text = crossed.netlist(design, counts)
     assert "R2 crossed in place of R3" in (tmp_path / "nilnotchkit" / "blocks" / "notch.py").read_text()
     print("running the notch bench at tt with R2 crossed in place of R3", flush=True)

@@ -1,10 +1,7 @@
 """OTA netlist and ota bench tests"""
 
-import importlib.util
 import math
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -185,16 +182,6 @@ def row_bound(name, key):
     return next(row[key] for row in rows if row["name"] == name)
 
 
-def patched_copy(tmp_path, case, parts):
-    """A copy of the named parts of the project with a case's patch applied."""
-    for part in parts:
-        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, tmp_path / part)
-    patch = ROOT / "tests" / "cases" / case
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
-    return tmp_path
-
-
 def bench_deck(design, cells):
     """The ota bench at tt on the given cells, without its title line."""
     net, _ = engine.design(1.0, 1.0)
@@ -206,7 +193,7 @@ def bench_on(tmp_path, design, cells):
     return sim.run(bench_deck(design, cells), tmp_path / "run")
 
 
-def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path):
+def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path, patched_copy):
     copy = patched_copy(tmp_path, "cmfb_load_small.patch", ["design/notch.toml"])
     design = point.load(copy / "design" / "notch.toml")
     assert design["ota"]["cmfb_load"]["w_um"] == 6.0
@@ -222,11 +209,8 @@ def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path):
     assert "error: the saturation block's outputs miss +-0.22 V" in text
 
 
-def test_landed_power_down_switches_fail_ipd(pdk_root, tmp_path):
-    copy = patched_copy(tmp_path, "pd_tails_pulled_down.patch", ["nilnotchkit/blocks/ota.py"])
-    spec = importlib.util.spec_from_file_location("ota_landed", copy / "nilnotchkit" / "blocks" / "ota.py")
-    landed = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(landed)
+def test_landed_power_down_switches_fail_ipd(pdk_root, tmp_path, patched_module):
+    landed = patched_module(tmp_path, "pd_tails_pulled_down.patch", "nilnotchkit/blocks/ota.py", "ota_landed")
     design = point.load(ROOT / "design" / "notch.toml")
     text = landed.netlist(design)
     assert "XMPDT TAIL PD VSS VSS" in text

@@ -1,10 +1,7 @@
 """Supply and powerdown bench tests"""
 
-import importlib.util
 import itertools
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -115,15 +112,8 @@ def test_idd_against_the_branch_currents(supply_run):
     assert figures["idd_ma"] == pytest.approx(summed_ma, rel=0.005)
 
 
-def test_dead_bias_voids_the_supply_run(pdk_root, design, tmp_path):
-    for part in ["nilnotchkit/blocks/notch.py"]:
-        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / part, tmp_path / part)
-    patch = ROOT / "tests" / "cases" / "supply_dead_bias.patch"
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location("notch_dead", tmp_path / "nilnotchkit" / "blocks" / "notch.py")
-    dead = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(dead)
+def test_dead_bias_voids_the_supply_run(pdk_root, design, tmp_path, patched_module):
+    dead = patched_module(tmp_path, "supply_dead_bias.patch", "nilnotchkit/blocks/notch.py", "notch_dead")
     texts = cell_texts(design, dead)
     assert "XMDEAD IB1 VDD VSS VSS" in texts["notch"]
     print("running the supply bench at tt with IB1 tied to VSS", flush=True)
