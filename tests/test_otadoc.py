@@ -277,6 +277,18 @@ def test_signoff_output_is_kept(tmp_path, monkeypatch):
     assert log.read_text() == OUTPUT
 
 
+@pytest.mark.parametrize("benches, options", [(otadoc.BENCHES, ()), (("notch",), ("--corner", "tt"))])
+def test_run_is_the_command_that_the_page_names(tmp_path, monkeypatch, benches, options):
+    seen = []
+    def run(command, **_):
+        seen.append(command)
+        return otadoc.subprocess.CompletedProcess(command, 0, OUTPUT, "")
+    monkeypatch.setattr(otadoc.subprocess, "run", run)
+    otadoc.run_signoff(tmp_path / "corners", 3, benches, options)
+    assert seen == [otadoc.command(benches, options) + ["-j", "3", "--out", str(tmp_path / "corners")]]
+    assert otadoc.COMMAND == "signoff sim signoff/notch.toml ota loops bias --schematic"
+
+
 @pytest.mark.parametrize("run, words", [
     (fake_run(1, OUTPUT, "Traceback: boom\n"), "exited with 1"),
     (fake_run(2, "", "SIGNOFF ERROR: no bench loops\n"), "SIGNOFF ERROR"),

@@ -18,11 +18,13 @@ PAGE = ROOT / "doc" / "notch.md"
 RUNS = ROOT / "build" / "runs" / "doc" / "notch"
 NETLISTS = ROOT / "build" / "netlists"
 BENCHES = ("supply", "enable", "noise", "thd", "notch")
-COMMAND = f"signoff sim {otadoc.CONFIG} {' '.join(BENCHES)} --schematic --samples 0"
+NOMINAL = ("--samples", "0")
+COMMAND = " ".join(otadoc.command(BENCHES, NOMINAL))
 # the powerdown bench runs only at the corners of its rows, ipd and ipd_hot
 POWERDOWN_CORNERS = ("tt", "ss_hot", "ff_hot", "rhigh_clow_hot")
-POWERDOWN_COMMAND = f"signoff sim {otadoc.CONFIG} powerdown --schematic --samples 0"
-MC_COMMAND = f"signoff sim {otadoc.CONFIG} notch --schematic --corner tt"
+POWERDOWN_COMMAND = " ".join(otadoc.command(("powerdown",), NOMINAL))
+MC_OPTIONS = ("--corner", "tt")
+MC_COMMAND = " ".join(otadoc.command(("notch",), MC_OPTIONS))
 SWEEP_CORNERS = ("tt", "ss_hot", "ff_cold")
 NOISE_CORNERS = ("tt", "ff_hot", "ss_cold")
 TAG = "notchdoc"
@@ -198,7 +200,7 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
 
     # run the notch benches at every corner
     folder = runs / "corners"
-    output, log = otadoc.run_signoff(folder, jobs, BENCHES)
+    output, log = otadoc.run_signoff(folder, jobs, BENCHES, NOMINAL)
     printed = otadoc.parse_output(output, BENCHES, names, display(log))
     wanted = [pair for column in CORNER_COLUMNS for pair in column.names()]
     figures = otadoc.logged_figures(printed, wanted, folder / "spec", display(log))
@@ -206,14 +208,14 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
 
     # run the powerdown bench at its own corners
     pd_folder = runs / "powerdown"
-    pd_output, pd_log = otadoc.run_signoff(pd_folder, jobs, ("powerdown",))
+    pd_output, pd_log = otadoc.run_signoff(pd_folder, jobs, ("powerdown",), NOMINAL)
     pd_printed = otadoc.parse_output(pd_output, ("powerdown",), POWERDOWN_CORNERS, display(pd_log))
     pd_wanted = [pair for column in POWERDOWN_COLUMNS for pair in column.names()]
     pd_figures = otadoc.logged_figures(pd_printed, pd_wanted, pd_folder / "spec", display(pd_log))
 
     # run the depth over the mismatch samples
     mc_folder = runs / "mc"
-    mc_output, mc_log = otadoc.run_signoff(mc_folder, jobs, ("notch",), ("--corner", "tt"))
+    mc_output, mc_log = otadoc.run_signoff(mc_folder, jobs, ("notch",), MC_OPTIONS)
     mc = mc_table(mc_output, mc_folder / "spec", display(mc_log))
 
     # run the sweeps for the plot

@@ -20,7 +20,14 @@ LIMITS = ROOT / "signoff" / "notch.limits.toml"
 BENCH_DECK = ROOT / "benches" / "ota.sp"
 NETLISTS = ROOT / "build" / "netlists"
 BENCHES = ("ota", "loops", "bias")
-COMMAND = f"signoff sim {CONFIG} {' '.join(BENCHES)} --schematic"
+
+
+def command(benches=BENCHES, options=()):
+    """The signoff sim command of a page's run, as run_signoff runs it and the page names it."""
+    return ["signoff", "sim", CONFIG, *benches, "--schematic", *options]
+
+
+COMMAND = " ".join(command())
 TYPICAL = "tt"
 TIMEOUT_S = 1800
 WIDTH = 90
@@ -216,18 +223,18 @@ def logged_figures(printed, names, spec, where="signoff output"):
     return figures
 
 
-def run_signoff(folder, jobs, benches=BENCHES, options=("--samples", "0")):
-    """Run the benches on the schematics, at every corner unless options say otherwise."""
+def run_signoff(folder, jobs, benches=BENCHES, options=()):
+    """Run command(benches, options) on jobs cores into folder and return its standard output."""
     folder = Path(folder)
-    command = ["signoff", "sim", CONFIG, *benches, "--schematic", *options, "-j", str(jobs), "--out", str(folder)]
+    run = command(benches, options) + ["-j", str(jobs), "--out", str(folder)]
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    print(f"running {' '.join(command)}", flush=True)
+    print(f"running {' '.join(run)}", flush=True)
     try:
-        result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(run, cwd=ROOT, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError:
         raise DocError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DocError(f"{' '.join(command)} did not finish within {TIMEOUT_S} s") from None
+        raise DocError(f"{' '.join(run)} did not finish within {TIMEOUT_S} s") from None
 
     # keep the output beside the folder, which signoff empties first
     log = folder.with_suffix(".out")
