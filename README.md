@@ -209,12 +209,12 @@ Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 597 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the benches' stand-ins and failing cases | 2 min 28 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 54 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), and the notch bench over 30 samples | 11 min 0 s |
-| `signoff run signoff/notch.toml`, faults | 4 planted faults: the supply bench twice and the THD bench twice, at seven corners each | 5 min 40 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 16 min 41 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 20 min 59 s |
+| `make test` | 599 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the benches' stand-ins and failing cases | 2 min 11 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 52 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), and the notch bench over 30 samples | 10 min 12 s |
+| `signoff run signoff/notch.toml`, faults | 4 planted faults: the supply bench twice and the THD bench twice, at seven corners each | 6 min 13 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 16 min 26 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 20 min 21 s |
 
 The spec step's time by bench, in the same run: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
@@ -222,11 +222,11 @@ halved for the two cores.
 
 | bench | runs | minutes on 2 cores |
 |---|---|---|
-| enable | 7 corners | 3.4 |
-| thd | 7 corners | 3.3 |
+| enable | 7 corners | 3.1 |
+| thd | 7 corners | 2.8 |
 | notch | 7 corners and 30 samples | 2.3 |
-| ota | 7 corners | 0.7 |
-| loops | 7 corners | 0.6 |
+| ota | 7 corners | 0.6 |
+| loops | 7 corners | 0.5 |
 | noise | 7 corners | 0.3 |
 | powerdown | 4 corners | 0.3 |
 | supply | 7 corners | 0.1 |
