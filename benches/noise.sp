@@ -2,8 +2,8 @@
 *
 * The output noise v(outp,outn) is integrated from 1 kHz to the -3 dB edge of the
 * notch bench's sweep, referred to the input by the DC gain, and set against the
-* full-scale 0.08 V^2 (dr_db). The last block prints each OTA's share of the output
-* noise power, from device names that only the schematic has.
+* full-scale 0.08 V^2 (dr_db). The last block writes each device's share of the output
+* noise power, under names that only the schematic has.
 
 * default supply for a run by hand; signoff's own vdd comes later and wins
 .param vdd = 1.2
@@ -77,32 +77,12 @@ let in_noise_uv = 1e6 * sqrt(in_v2)
 let edge_mhz = edge_hz / 1e6
 print dr_db out_noise_uv in_noise_uv edge_mhz
 
-* sum each OTA's share, schematic only
-* Delete this block for an extracted run, which renames the devices. The sum runs over
-* the sources of each signal-path transistor, because ngspice's integrated total of a
-* whole OSDI device is not the sum of its sources. PSP names two sources flicker, one
-* of them always zero, and a lookup finds the other. Everything else in the OTAs (tail,
-* CMFB, switches, resistors, capacitors) falls in the rest, with R1 to R4.
+* write every device's integrated noise, schematic only
+* nilnotchkit.blocks.noiseshare reads shares.txt after the run and prints each OTA's
+* share and the largest devices. Delete this block for an extracted run, which renames
+* the devices.
 noise v(outp,outn) Vinp lin 200 1k $edge 1
-set source_plot = "$curplot"
-setplot $ac_plot
-let oa1_v2 = 0
-let oa2_v2 = 0
-foreach device xm1 xm2 xm7p xm7n
-  foreach source flicker idid ididedge igig igs igd ibs ibd rgate rsource rdrain rbulk rwell rjuns rjund
-    let oa1_v2 = oa1_v2 + {$source_plot}.onoise_total_n.xdut.xoa1.{$device}.nsg13_lv_nmos_{$source}^2
-    let oa2_v2 = oa2_v2 + {$source_plot}.onoise_total_n.xdut.xoa2.{$device}.nsg13_lv_nmos_{$source}^2
-  end
-end
-foreach device xm3 xm4 xm5p xm5n
-  foreach source flicker idid ididedge igig igs igd ibs ibd rgate rsource rdrain rbulk rwell rjuns rjund
-    let oa1_v2 = oa1_v2 + {$source_plot}.onoise_total_n.xdut.xoa1.{$device}.nsg13_lv_pmos_{$source}^2
-    let oa2_v2 = oa2_v2 + {$source_plot}.onoise_total_n.xdut.xoa2.{$device}.nsg13_lv_pmos_{$source}^2
-  end
-end
-let oa1_share_pct = 100 * oa1_v2 / out_v2
-let oa2_share_pct = 100 * oa2_v2 / out_v2
-let rest_share_pct = 100 - oa1_share_pct - oa2_share_pct
-print oa1_share_pct oa2_share_pct rest_share_pct
+let bench_total_v2 = {$ac_plot}.out_v2
+print all > shares.txt
 .endc
 .end

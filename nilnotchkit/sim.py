@@ -79,26 +79,27 @@ def run(deck, folder, timeout=TIMEOUT_S):
 
 
 def read_figures(log, names):
-    """Read 'name = number' lines from an ngspice log.
+    """Read 'name = number' lines from an ngspice log, or from several logs of one run.
 
-    Every name asked for must be there exactly once with a finite number, and the log
-    must hold no error line.
+    Every name asked for must be there exactly once with a finite number, and no log
+    may hold an error line.
     """
-    log = Path(log)
-    if not log.is_file():
-        raise SimError(f"the log {log} is missing")
+    logs = [Path(path) for path in log] if isinstance(log, (list, tuple)) else [Path(log)]
     found = {}
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
-        if _ERROR.search(line):
-            raise SimError(f"{log}:{number}: ngspice reported: {line.strip()}")
-        match = _FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        key, text = match.groups()
-        add_figure(found, key, text, f"{log}:{number}")
+    for path in logs:
+        if not path.is_file():
+            raise SimError(f"the log {path} is missing")
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            if _ERROR.search(line):
+                raise SimError(f"{path}:{number}: ngspice reported: {line.strip()}")
+            match = _FIGURE.match(line)
+            if not match or match.group(1) not in names:
+                continue
+            key, text = match.groups()
+            add_figure(found, key, text, f"{path}:{number}")
     missing = [n for n in names if n not in found]
     if missing:
-        raise SimError(f"{log}: no value for {', '.join(missing)}")
+        raise SimError(f"{', '.join(map(str, logs))}: no value for {', '.join(missing)}")
     return found
 
 

@@ -25,14 +25,14 @@ FC_HZ = 1 / (2 * math.pi * R_OHM * C_FARAD)
 
 
 def bench_body():
-    """The committed deck without its title line and without its block of OTA shares.
+    """The committed deck without its title line and without its block of device noise.
 
-    The shares name devices of the schematic, which a stand-in lacks, so the block is
-    cut as it would be for an extracted run.
+    The block writes the summary for the share script, which names devices of the
+    schematic that a stand-in lacks, so the block is cut as it would be for an extracted run.
     """
     lines = BENCH.read_text().splitlines()
-    first = next(i for i, line in enumerate(lines) if line.startswith("* sum each OTA's share"))
-    last = next(i for i in range(first, len(lines)) if lines[i].startswith("print oa1_share_pct"))
+    first = next(i for i, line in enumerate(lines) if line.startswith("* write every device's integrated noise"))
+    last = next(i for i in range(first, len(lines)) if lines[i].startswith("print all > shares.txt"))
     return "\n".join(lines[1:first] + lines[last + 1:]) + "\n"
 
 

@@ -286,7 +286,7 @@ def test_run_is_the_command_that_the_page_names(tmp_path, monkeypatch, benches, 
     monkeypatch.setattr(otadoc.subprocess, "run", run)
     otadoc.run_signoff(tmp_path / "corners", 3, benches, options)
     assert seen == [otadoc.command(benches, options) + ["-j", "3", "--out", str(tmp_path / "corners")]]
-    assert otadoc.COMMAND == "signoff sim signoff/notch.toml ota loops bias --schematic"
+    assert otadoc.COMMAND == "signoff sim signoff/notch.toml ota loops bias noise --schematic"
 
 
 @pytest.mark.parametrize("run, words", [
@@ -315,3 +315,48 @@ def test_netlists_of_another_design(tmp_path, monkeypatch):
     (tmp_path / "bias.spice").write_text((tmp_path / "bias.spice").read_text().replace("ng=4", "ng=2", 1))
     with pytest.raises(DocError, match="bias.spice is not what design/notch.toml writes"):
         otadoc.check_netlists(design)
+
+
+# ---- the largest noise elements ---------------------------------------------------------
+
+POST_LOG = """oa1_share_pct = 24.3
+largest_1_pct = 10.641
+largest 1: R2N 10.641 %
+largest_2_pct = 10.641
+largest 2: R2P 10.641 %
+largest_3_pct = 8.2
+largest 3: OA1.M3 8.200 %
+"""
+LARGEST_FIGURES = {("noise", "tt", "largest_1_pct"): 10.641, ("noise", "tt", "largest_2_pct"): 10.641,
+                   ("noise", "tt", "largest_3_pct"): 8.2}
+
+
+def post_log(tmp_path, text):
+    folder = tmp_path / "noise" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+    return tmp_path
+
+
+def test_largest_elements_in_rank_order(tmp_path):
+    spec = post_log(tmp_path, POST_LOG)
+    assert otadoc.largest_devices(spec, "tt", LARGEST_FIGURES) == [("R2N", 10.641), ("R2P", 10.641), ("OA1.M3", 8.2)]
+
+
+@pytest.mark.parametrize("text, words", [
+    (POST_LOG.replace("largest 3: OA1.M3 8.200 %", "largest 3: OA1.M3 8.200"), "garbled line"),
+    (POST_LOG.replace("largest 3: OA1.M3 8.200 %", "largest 3: OA1.M3 8.2x %"), "has no number"),
+    (POST_LOG.replace("largest 3: OA1.M3 8.200 %", "largest 3: OA1.M3 nan %"), "is nan"),
+    (POST_LOG.replace("largest 3: OA1.M3 8.200 %", "largest 3: OA1.M3 9.100 %"), "differs from largest_3_pct"),
+    (POST_LOG.replace("largest 3: OA1.M3 8.200 %\n", ""), "no device of rank 3"),
+    (POST_LOG + "largest 2: R2P 10.641 %\n", "printed twice"),
+])
+def test_garbled_share_log_fails(tmp_path, text, words):
+    spec = post_log(tmp_path, text)
+    with pytest.raises(DocError, match=words):
+        otadoc.largest_devices(spec, "tt", LARGEST_FIGURES)
+
+
+def test_missing_share_log_fails(tmp_path):
+    with pytest.raises(DocError, match="is missing"):
+        otadoc.largest_devices(tmp_path, "tt", LARGEST_FIGURES)

@@ -75,6 +75,18 @@ def test_non_finite_value(tmp_path, text):
         sim.read_figures(log, ["gain_db"])
 
 
+def test_two_logs_of_one_run(tmp_path):
+    run = write_log(tmp_path, "gain_db = 12.5\n")
+    post = tmp_path / "post.log"
+    post.write_text("share_pct = 40\n")
+    assert sim.read_figures([run, post], ["gain_db", "share_pct"]) == {"gain_db": 12.5, "share_pct": 40.0}
+    post.write_text("share_pct = 40\ngain_db = 12.5\n")
+    with pytest.raises(sim.SimError, match="twice"):
+        sim.read_figures([run, post], ["gain_db", "share_pct"])
+    with pytest.raises(sim.SimError, match="missing"):
+        sim.read_figures([run, tmp_path / "absent.log"], ["gain_db"])
+
+
 def test_error_line(tmp_path):
     log = write_log(tmp_path, "gain_db = 12.5\nError: measure gain_db : out of interval\n")
     with pytest.raises(sim.SimError, match="Error:"):

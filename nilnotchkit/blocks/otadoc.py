@@ -19,7 +19,7 @@ CONFIG = "signoff/notch.toml"
 LIMITS = ROOT / "signoff" / "notch.limits.toml"
 BENCH_DECK = ROOT / "benches" / "ota.sp"
 NETLISTS = ROOT / "build" / "netlists"
-BENCHES = ("ota", "loops", "bias")
+BENCHES = ("ota", "loops", "bias", "noise")
 
 
 def command(benches=BENCHES, options=()):
@@ -43,7 +43,7 @@ HEADER = f"""\
 and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
 """
 TAG = "otadoc"
-BLOCKS = ("gmid", "corners", "bias")
+BLOCKS = ("gmid", "corners", "bias", "noise")
 
 
 class DocError(sim.SimError):
@@ -99,6 +99,17 @@ BIAS_COLUMNS = (
     Column("bias.t_start_us", "start (us)", ".3f"),
     Column("bias.t_restart_us", "restart (us)", ".3f"),
 )
+
+NOISE_COLUMNS = (
+    Column("noise.dr_db", "DR (dB)", ".2f"),
+    Column("noise.edge_mhz", "edge (MHz)", ".2f"),
+    Column("noise.oa1_share_pct noise.oa2_share_pct", "OA1 / OA2 (%)", ".1f"),
+    Column("noise.oa1_flicker_pct", "OA1 flicker (%)", ".1f"),
+    Column("noise.resistor_share_pct", "R1 to R4 (%)", ".1f"),
+    Column("noise.ota_to_resistor", "OTAs / resistors", ".2f"),
+)
+LARGEST_SHOWN = 3
+LARGEST_LINE = re.compile(r"largest (\d+): (\S+) (\S+) %")
 
 # device, its [ota] entry and its role
 GMID_DEVICES = (
@@ -213,7 +224,10 @@ def logged_figures(printed, names, spec, where="signoff output"):
         hidden = [name for name in wanted if name not in line.values]
         if hidden and not line.more:
             raise DocError(f"{where}:{line.number}: {bench} {corner} prints no {', '.join(hidden)}")
-        logged = sim.read_figures(Path(spec) / bench / corner / "run.log", wanted)
+        # a bench's post script writes its figures to post.log beside the run's own log
+        folder = Path(spec) / bench / corner
+        logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else [])
+        logged = sim.read_figures(logs, wanted)
         for name in wanted:
             if name in line.values and not math.isclose(line.values[name], logged[name],
                                                          rel_tol=PRINTED_REL_TOL, abs_tol=1e-12):
@@ -221,6 +235,47 @@ def logged_figures(printed, names, spec, where="signoff output"):
                                f"but its log holds {logged[name]:g}")
             figures[bench, corner, name] = logged[name]
     return figures
+
+
+def largest_devices(spec, corner, figures, count=LARGEST_SHOWN):
+    """The noise bench's largest elements at one corner, from its share script's log.
+
+    Each share must agree with the figure largest_N_pct of the same run.
+    """
+    path = Path(spec) / "noise" / corner / "post.log"
+    if not path.is_file():
+        raise DocError(f"the share script's log {display(path)} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.startswith("largest "):
+            continue
+        match = LARGEST_LINE.fullmatch(line.strip())
+        if not match:
+            raise DocError(f"{display(path)}:{number}: garbled line {line.strip()!r}")
+        rank, name, text = int(match.group(1)), match.group(2), match.group(3)
+        share = {}
+        sim.add_figure(share, name, text, f"{display(path)}:{number}", DocError)
+        if rank in found:
+            raise DocError(f"{display(path)}:{number}: rank {rank} is printed twice")
+        figure = figures.get(("noise", corner, f"largest_{rank}_pct"))
+        if figure is None or not math.isclose(figure, share[name], rel_tol=1e-3):
+            raise DocError(f"{display(path)}:{number}: {name} at {share[name]} % differs from largest_{rank}_pct")
+        found[rank] = (name, share[name])
+    missing = [rank for rank in range(1, count + 1) if rank not in found]
+    if missing:
+        raise DocError(f"{display(path)} names no device of rank {missing[0]}")
+    return [found[rank] for rank in range(1, count + 1)]
+
+
+def noise_table(figures, spec, corner_names):
+    """The noise columns at every corner and the largest elements of each."""
+    table = corner_table(NOISE_COLUMNS, figures, corner_names).splitlines()
+    table[0] += " largest elements (%) |"
+    table[1] += "---|"
+    for row, corner in enumerate(corner_names, 2):
+        largest = largest_devices(spec, corner, figures)
+        table[row] += " " + ", ".join(f"{name} {share:.1f}" for name, share in largest) + " |"
+    return "\n".join(table)
 
 
 def run_signoff(folder, jobs, benches=BENCHES, options=()):
@@ -409,8 +464,9 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
     if not page.is_file():
         raise DocError(f"the page {display(page)} is missing")
     rewrite(page.read_text(), dict.fromkeys(BLOCKS, ""), display(page))
-    wanted = [pair for column in CORNER_COLUMNS + BIAS_COLUMNS for pair in column.names()]
+    wanted = [pair for column in CORNER_COLUMNS + BIAS_COLUMNS + NOISE_COLUMNS for pair in column.names()]
     wanted.append(("ota", "idd_ua"))
+    wanted += [("noise", f"largest_{rank}_pct") for rank in range(1, LARGEST_SHOWN + 1)]
     unknown = sorted({bench for bench, _ in wanted} - set(BENCHES))
     if unknown:
         raise DocError(f"the tables ask for figures of {', '.join(unknown)}, which the run leaves out")
@@ -441,11 +497,14 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
                  f"{TYPICAL} (run folder {display(op_folder)}), against the tables {used_tables}."),
         "corners": f"Figures of the ota and loops benches from {run}.",
         "bias": f"Figures of the bias bench from the same run, {run}.",
+        "noise": (f"Figures of the notch's noise bench and its share script from the same run, {run}, "
+                  f"with the largest elements from each corner's post.log."),
     }
     tables = {
         "gmid": markdown(GMID_HEADINGS, gmid_rows(design, values)),
         "corners": corner_table(CORNER_COLUMNS, figures, names),
         "bias": corner_table(BIAS_COLUMNS, figures, names),
+        "noise": noise_table(figures, folder / "spec", names),
     }
     blocks = {name: caption(captions[name]) + "\n\n" + tables[name] for name in BLOCKS}
     page.write_text(rewrite(page.read_text(), blocks, display(page)))
