@@ -1,9 +1,11 @@
 * thd bench: harmonic distortion of cell notch at full scale
 *
-* Four copies of the block share the supply and PD, and each has its own copy of
+* Six copies of the block share the supply and PD, and each has its own copy of
 * VOCM, load and input: a full-scale sine (0.4 V differential peak) at 1 MHz (case
 * f1), the same at 3 MHz (f3), and 1 MHz with the input common mode 50 mV below (lo)
-* and above (hi) VOCM. The transient starts from the PD-low operating point. THD is
+* and above (hi) VOCM, and 1 MHz at 1.2 and 1.4 times full scale (x12, x14), which
+* are printed to show the margin above full scale and gate nothing. The transient
+* starts from the PD-low operating point. THD is
 * the root sum of harmonics 2 to 9 over the fundamental of v(outp) - v(outn), in dB,
 * from a DFT over exactly 1 us after the settling time. A fundamental below 0.1 V
 * peak is no filter output, so it voids the run.
@@ -57,6 +59,26 @@ Rln_hi outn_hi copy_hi 5k
 Cln_hi outn_hi copy_hi 2p
 Xdut_hi vdd 0 pd inp_hi inn_hi outp_hi outn_hi vocm_hi notch
 
+* case x12: 1 MHz at 1.2 times full scale
+Ecopy_x12 copy_x12 0 vocm_x12 0 1
+Vinp_x12 inp_x12 copy_x12 dc 0 sin(0 0.24 1meg)
+Vinn_x12 inn_x12 copy_x12 dc 0 sin(0 -0.24 1meg)
+Rlp_x12 outp_x12 copy_x12 5k
+Clp_x12 outp_x12 copy_x12 2p
+Rln_x12 outn_x12 copy_x12 5k
+Cln_x12 outn_x12 copy_x12 2p
+Xdut_x12 vdd 0 pd inp_x12 inn_x12 outp_x12 outn_x12 vocm_x12 notch
+
+* case x14: 1 MHz at 1.4 times full scale
+Ecopy_x14 copy_x14 0 vocm_x14 0 1
+Vinp_x14 inp_x14 copy_x14 dc 0 sin(0 0.28 1meg)
+Vinn_x14 inn_x14 copy_x14 dc 0 sin(0 -0.28 1meg)
+Rlp_x14 outp_x14 copy_x14 5k
+Clp_x14 outp_x14 copy_x14 2p
+Rln_x14 outn_x14 copy_x14 5k
+Cln_x14 outn_x14 copy_x14 2p
+Xdut_x14 vdd 0 pd inp_x14 inn_x14 outp_x14 outn_x14 vocm_x14 notch
+
 .control
 * run past the settling time on a fixed step
 * The Q = 1 pole pair decays with about 130 ns at the slowest corner (ss_hot), so
@@ -74,7 +96,9 @@ let out_f1 = v(outp_f1) - v(outn_f1)
 let out_f3 = v(outp_f3) - v(outn_f3)
 let out_lo = v(outp_lo) - v(outn_lo)
 let out_hi = v(outp_hi) - v(outn_hi)
-linearize out_f1 out_f3 out_lo out_hi
+let out_x12 = v(outp_x12) - v(outn_x12)
+let out_x14 = v(outp_x14) - v(outn_x14)
+linearize out_f1 out_f3 out_lo out_hi out_x12 out_x14
 let points = length(time) - 1
 let t = time[0, points - 1]
 
@@ -83,7 +107,9 @@ let tone_f1 = 1e6
 let tone_f3 = 3e6
 let tone_lo = 1e6
 let tone_hi = 1e6
-foreach case f1 f3 lo hi
+let tone_x12 = 1e6
+let tone_x14 = 1e6
+foreach case f1 f3 lo hi x12 x14
   let whole = out_$case
   let wave = whole[0, points - 1]
   let omega = 2 * pi * tone_$case
@@ -120,7 +146,9 @@ let h1_v = h1_f1
 let h1_3mhz_v = h1_f3
 let h1_cm_low_v = h1_lo
 let h1_cm_high_v = h1_hi
-print thd_db thd_3mhz_db thd_cm_low_db thd_cm_high_db
+let thd_1p2_db = thd_x12
+let thd_1p4_db = thd_x14
+print thd_db thd_3mhz_db thd_cm_low_db thd_cm_high_db thd_1p2_db thd_1p4_db
 print h1_v h1_3mhz_v h1_cm_low_v h1_cm_high_v
 .endc
 .end

@@ -196,7 +196,7 @@ def bench_on(tmp_path, design, cells):
 def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path, patched_copy):
     copy = patched_copy(tmp_path, "cmfb_load_small.patch", ["design/notch.toml"])
     design = point.load(copy / "design" / "notch.toml")
-    assert design["ota"]["cmfb_load"]["w_um"] == 6.0
+    assert design["ota"]["cmfb_load"]["w_um"] == 9.0
     print("running the ota bench at tt with the CMFB loads cut", flush=True)
     with pytest.raises(sim.SimError, match="exited with 1"):
         bench_on(tmp_path, design, ota.netlist(design))
@@ -223,7 +223,7 @@ def test_landed_power_down_switches_fail_ipd(pdk_root, tmp_path, patched_module)
 
 # ---- hand checks at tt ---------------------------------------------------------
 
-OPERATING = ["xm1", "xm3", "xm5p", "xm7p"]
+OPERATING = ["xm1", "xm3", "xm5p", "xm7p", "xmt"]
 
 
 @pytest.fixture(scope="module")
@@ -231,7 +231,7 @@ def tt_run(design, tmp_path_factory):
     probes = []
     for device in OPERATING:
         model = "nsg13_lv_pmos" if device in ("xm3", "xm5p") else "nsg13_lv_nmos"
-        probes.append(f"print @n.xol.{device}.{model}[gm] @n.xol.{device}.{model}[gds]")
+        probes.append(f"print @n.xol.{device}.{model}[gm] @n.xol.{device}.{model}[gds] @n.xol.{device}.{model}[ids]")
     deck = bench_deck(design, ota.netlist(design)).replace(
         "let idd_ua = -i(Vddol) * 1e6", "let idd_ua = -i(Vddol) * 1e6\n" + "\n".join(probes), 1)
     print("running the ota bench at tt with operating-point probes", flush=True)
@@ -263,12 +263,19 @@ def test_unity_gain_frequency_against_gm_over_cc(design, tt_run):
 
 
 def test_supply_current_against_the_mirror_ratios(design, tt_run):
-    _, figures = tt_run
+    values, figures = tt_run
     entry = design["ota"]
-    fingers = entry["tail"]["ng"] + 2 * entry["sink"]["ng"] + entry["cmfb_tail"]["ng"]
-    # every NMOS source mirrors the one-finger diode; the drivers carry the sinks' current
-    hand_ua = entry["ibias_ua"] * (1 + fingers / entry["bias_diode"]["ng"])
-    print(f"supply current: bench {figures['idd_ua']:.1f} uA, mirror ratios {hand_ua:.1f} uA", flush=True)
+    diode = entry["bias_diode"]
+    ratio = lambda key: (entry[key]["w_um"] / entry[key]["l_um"]) / (diode["w_um"] / diode["l_um"])
+
+    # the L = 4 um tails carry more than W/L from the L = 2 um diode; read the factor off the tail
+    long_factor = abs(values["xmt.ids"]) / (entry["ibias_ua"] * 1e-6 * ratio("tail"))
+    factor = lambda key: long_factor if entry[key]["l_um"] != diode["l_um"] else 1.0
+    sources = {"tail": 1, "sink": 2, "cmfb_tail": 1}
+    hand_ua = entry["ibias_ua"] * (1 + sum(count * ratio(key) * factor(key) for key, count in sources.items()))
+    print(f"supply current: bench {figures['idd_ua']:.1f} uA, mirror ratios {hand_ua:.1f} uA; "
+          f"the L = {entry['tail']['l_um']:g} um tail at {long_factor:.3f} times its W/L ratio", flush=True)
+    assert 0.95 < long_factor < 1.25
     assert 0.92 < figures["idd_ua"] / hand_ua < 1.08
 
 
@@ -280,8 +287,10 @@ def loops_network(break_cm=False):
     if break_cm:
         probe = "Vcm1 oa1_cmo oa1_cmc dc 0 ac 0"
         assert probe in body
-        # closed at DC through 1 GH, driven at CMC through 1 F, open at CMO
-        body = body.replace(probe, "Lcm1 oa1_cmo oa1_cmc 1G\nCcm1 oa1_cmc inject 1\nVinject inject 0 dc 0 ac 1")
+        # closed at DC through 1 GH, driven at CMC through 1 F, open at CMO, where a
+        # capacitor stands for the first-stage loads' gates that the break takes away
+        body = body.replace(probe, "Lcm1 oa1_cmo oa1_cmc 1G\nCcm1 oa1_cmc inject 1\nVinject inject 0 dc 0 ac 1\n"
+                                   "Cgates oa1_cmo 0 1f")
     return body
 
 
@@ -292,6 +301,10 @@ def test_cm_margin_against_a_dc_break(design, tmp_path):
     tian = sim.read_figures(sim.run(tian_deck, tmp_path / "tian"), ["cm_pm_oa1_deg", "cm_fc_oa1_mhz"])
     control = "\n".join([
         ".control",
+        "op",
+        "let gates_f = @n.xoa1.xm3.nsg13_lv_pmos[cgg] + @n.xoa1.xm4.nsg13_lv_pmos[cgg]",
+        "alter Cgates = $&gates_f",
+        "print gates_f",
         "ac dec 50 1 20g",
         "let gain = -v(oa1_cmo) / v(oa1_cmc)",
         "let gain_db = db(gain)",
@@ -306,10 +319,10 @@ def test_cm_margin_against_a_dc_break(design, tmp_path):
         "",
     ])
     broken = sim.read_figures(sim.run(sim.corner_header("* ota test run") + cells + loops_network(True) + control, tmp_path / "break"),
-                              ["break_fc_mhz", "break_pm_deg"])
+                              ["break_fc_mhz", "break_pm_deg", "gates_f"])
     print(f"OA1 CM loop: Tian {tian['cm_pm_oa1_deg']:.1f} deg at {tian['cm_fc_oa1_mhz']:.2f} MHz, "
-          f"broken at DC {broken['break_pm_deg']:.1f} deg at {broken['break_fc_mhz']:.2f} MHz", flush=True)
-    # the break leaves CMO unloaded by CMC's gates, which costs the probe a few degrees;
+          f"broken at DC {broken['break_pm_deg']:.1f} deg at {broken['break_fc_mhz']:.2f} MHz, "
+          f"with {broken['gates_f'] * 1e15:.0f} fF for the loads' gates at CMO", flush=True)
     # a swapped sense reads 180 - x and a doubled crossover moves the margin far more
-    assert abs(tian["cm_pm_oa1_deg"] - broken["break_pm_deg"]) < 10.0
+    assert abs(tian["cm_pm_oa1_deg"] - broken["break_pm_deg"]) < 5.0
     assert 0.8 < tian["cm_fc_oa1_mhz"] / broken["break_fc_mhz"] < 1.25

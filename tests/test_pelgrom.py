@@ -22,11 +22,11 @@ def test_parameters_come_from_the_kit():
 
 def test_hand_value_of_the_ota_pair():
     _, pair = ota_pair()
-    # 8 fingers of 5 um by 1 um in each half
-    assert pair.half_area == pytest.approx(40.0)
-    hand = math.sqrt(2) * math.sqrt(0.0039 ** 2 + (0.005 * 0.05) ** 2) / math.sqrt(40.0)
+    # 16 fingers of 5 um by 1 um in each half
+    assert pair.half_area == pytest.approx(80.0)
+    hand = math.sqrt(2) * math.sqrt(0.0039 ** 2 + (0.005 * 0.05) ** 2) / math.sqrt(80.0)
     assert mismatch.offset_sigma(pair) == pytest.approx(hand, rel=1e-9)
-    assert 0.85e-3 < hand < 0.90e-3
+    assert 0.60e-3 < hand < 0.64e-3
 
 
 def test_monte_carlo_sigma_matches_pelgrom(tmp_path):

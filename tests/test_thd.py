@@ -78,6 +78,18 @@ def test_cubic_term(pdk_root, tmp_path):
     assert_figures(found, h1, thd_db)
 
 
+def test_cases_above_full_scale_against_the_cubic_term(pdk_root, tmp_path):
+    log = polynomial(tmp_path, cubic=CUBIC)
+    found = sim.read_figures(log, ["thd_db", "thd_1p2_db", "thd_1p4_db"])
+    for name, scale in (("thd_db", 1.0), ("thd_1p2_db", 1.2), ("thd_1p4_db", 1.4)):
+        _, thd_db = hand_polynomial(1.0, 0.0, CUBIC, amplitude=scale * FULL_SCALE)
+        print(f"{scale:g} x full scale: hand THD {thd_db:.3f} dB, bench {found[name]:.3f} dB", flush=True)
+        assert found[name] == pytest.approx(thd_db, abs=0.2), name
+
+    # a cubic term's HD3 grows as the square of the amplitude
+    assert found["thd_1p4_db"] - found["thd_db"] == pytest.approx(40 * math.log10(1.4), abs=0.3)
+
+
 def test_even_term_is_counted(pdk_root, tmp_path):
     h1, thd_db = hand_polynomial(1.0, SQUARE, CUBIC)
     _, odd_only_db = hand_polynomial(1.0, 0.0, CUBIC)

@@ -22,17 +22,23 @@ LONG_RESISTORS = ("rsense_units",)
 RESISTORS = ("rzero_units", "rdegen_units")
 CAPACITORS = ("miller_units", "sense_cap_units")
 
+# devices drawn as diffpair primitives
+PAIRS = {"input": "pair_ota", "cmfb_input": "pair_cmfb"}
 
-def read(design):
-    """The [ota] table, every size checked."""
+
+def read(design, pairs=None):
+    """The [ota] table, every size checked, the pairs against their primitives."""
     entry = point.table(design, "ota")
     sizes = {key: point.device(entry, key, "ota") for key in DEVICES}
+    pairs = pairs or {key: point.pair_size(name) for key, name in PAIRS.items()}
+    for key, name in PAIRS.items():
+        point.same_size(sizes[key], pairs[key], "ota", key, name)
     counts = {key: point.count(entry, key, "ota") for key in LONG_RESISTORS + RESISTORS + CAPACITORS}
     return sizes, counts
 
 
-def netlist(design, unit_sizes=None):
-    sizes, counts = read(design)
+def netlist(design, unit_sizes=None, pairs=None):
+    sizes, counts = read(design, pairs)
     unit_sizes = unit_sizes or point.units()
     wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
     m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
@@ -112,5 +118,7 @@ def write(root):
     design = point.load(root / "design" / "notch.toml")
     path = root / "build" / "netlists" / "ota.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(design, point.units(root / "design" / "primitives.toml")))
+    primitives = root / "design" / "primitives.toml"
+    pairs = {key: point.pair_size(name, primitives) for key, name in PAIRS.items()}
+    path.write_text(netlist(design, point.units(primitives), pairs))
     return path

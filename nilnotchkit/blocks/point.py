@@ -4,6 +4,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from nilnotchkit.primitives import params
+
 ROOT = Path(__file__).resolve().parents[2]
 POINT = ROOT / "design" / "notch.toml"
 PRIMITIVES = ROOT / "design" / "primitives.toml"
@@ -63,6 +65,24 @@ def device(entry, key, where):
     if w / ng < 0.15:
         raise PointError(f"[{name}] one finger is {w / ng:.3g} um wide, below the kit's 0.15 um")
     return w, l, ng
+
+
+def pair_size(name, path=PRIMITIVES):
+    """A diffpair primitive as a device size: every finger of one half."""
+    try:
+        pairs, _ = params.load(path)
+    except params.ParameterError as error:
+        raise PointError(str(error)) from error
+    for pair in pairs:
+        if pair.name == name:
+            return pair.finger_w * pair.fingers_per_half, pair.l, pair.fingers_per_half
+    raise PointError(f"{path} has no {name} diffpair")
+
+
+def same_size(size, pair, where, key, name):
+    """Refuse a device that is not drawn as its primitive."""
+    if any(abs(a - b) > 1e-9 for a, b in zip(size, pair)):
+        raise PointError(f"[{where}] {key} = {size} differs from {name} {pair}")
 
 
 def units(path=PRIMITIVES):
