@@ -4,8 +4,8 @@ and one ngspice operating point of the ota bench at tt. The prose is hand-writte
 # OTA and bias
 
 The cell `ota` is the fully differential two-stage Miller OTA that the notch uses twice,
-as OA1 and OA2. Its first stage is an NMOS pair (the primitive pair_ota) with PMOS current
-loads, and its second stage is a PMOS common-source driver on each side with an NMOS sink.
+as OA1 and OA2. Its first stage is an NMOS pair (the primitive pair_ota, 16 fingers of
+5/1 um a side) with PMOS current loads sized for flicker noise, and its second stage is a PMOS common-source driver on each side with an NMOS sink.
 Each side is compensated by a Miller capacitor in series with a nulling resistor. Every
 NMOS current source mirrors a one-finger diode at the IBIAS pin, into which the bias cell
 drives 10 uA. The netlist build/netlists/ota.spice is written from design/notch.toml by
@@ -24,9 +24,9 @@ nilnotchkit.blocks.ota, with kit devices only.
 
 ## Common mode
 
-Two resistors of 103 kOhm (ten narrow rppd units each, with 0.1 pF across) sense the
-output common mode. The CMFB amplifier is the primitive pair_cmfb with 1 kOhm of source
-degeneration and a PMOS diode on each side. The first-stage loads mirror the diode on the
+Two resistors of 103 kOhm (ten narrow rppd units each, with 0.2 pF across) sense the
+output common mode. The CMFB amplifier is the primitive pair_cmfb (16 fingers of 2.5/1 um
+a side) with 1 kOhm of source degeneration and a PMOS diode on each side. The first-stage loads mirror the diode on the
 sense side at twice its current, so CMO rises when the output common mode falls, the loads
 turn down, the first stage falls and the drivers lift the outputs. The common-mode loop
 thus runs through both stages and the Miller capacitors, like the differential one.
@@ -40,7 +40,7 @@ comparable to theirs. The cut therefore leaves a positive loop of about 30 aroun
 which the CMFB holds. The closed loop is stable, and the margin that the loops bench
 reads from -180 degrees is the distance from -1 on the Nyquist plot. Note that such a
 loop is conditionally stable: OA2's CMFB must keep its DC loop gain above 0 dB (it has
-31 to 37 dB over the corners, printed as cm_gain_oa2_db). The loops bench voids a run
+34 to 41 dB over the corners, printed as cm_gain_oa2_db). The loops bench voids a run
 whose CM loop gain at DC has another sign than these, as it does for the DM loops, so a
 reversed CMFB cannot pass. An OTA with better common-mode rejection would turn OA2's sign
 positive, and the expected signs in nilnotchkit.blocks.benches must then change with it.
@@ -154,20 +154,94 @@ loop makes the output common mode a low impedance above a few MHz, so the CMFB a
 stage without gain. Moving the CMFB onto the first-stage loads and adding the wake-up
 detector gave the margins above.
 
+## Noise
+
+The notch's noise bench writes the integrated noise of every source in the notch to
+shares.txt, and its share script (nilnotchkit.blocks.noiseshare) prints each OTA's share of
+the output noise power, the share of R1 to R4, the OTAs' flicker part and the six largest
+elements (a transistor, or a resistor or capacitor with all its units). A device's noise is
+the sum of its sources, because ngspice's own total of an OSDI device is not: at ss_hot on
+the first OTA the device totals added up to 1.62 times the output noise, and the sources to
+100.00 %. tests/test_noiseshare.py holds the sources of every device within 1 % of the
+bench's own integral at tt (99.99 %), and the script fails a run whose devices miss it by
+more than 5 %. The split is read on the schematic only, because the extracted netlist
+renames the devices (design review NB3).
+
+The plan's budget lets the two OTAs add at most a third of the resistors' noise power, which
+keeps DR at 68 dB or more at every corner (row dr_design, 2 dB above row dr). Every figure
+integrates from 1 kHz to the -3 dB edge that the bench measures at its corner (design review
+DR20). The first OTA, as landed before this revision, gave the figures below, from the
+same bench and share script on its netlists (`signoff sim signoff/notch.toml noise
+--schematic`; the run's output is not committed). OA1's first-stage loads (32/0.5 um) were
+the largest elements at every corner, and about two thirds of their noise was flicker noise.
+
+| corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 69.77 | 3.52 | 37.4 / 12.9 | 21.5 | 49.7 | 1.01 | OA1.M3 13.1, OA1.M4 13.1, R2P 8.0 |
+| ss_hot | 68.26 | 2.86 | 43.1 / 14.5 | 25.9 | 42.3 | 1.36 | OA1.M3 15.7, OA1.M4 15.7, R2N 6.8 |
+| ss_cold | 71.52 | 2.96 | 36.6 / 11.4 | 23.1 | 52.0 | 0.92 | OA1.M3 12.8, OA1.M4 12.8, R2N 8.5 |
+| ff_hot | 67.52 | 4.21 | 40.0 / 15.6 | 20.1 | 44.4 | 1.25 | OA1.M3 14.2, OA1.M4 14.2, R2P 7.1 |
+| ff_cold | 70.91 | 4.35 | 32.7 / 11.6 | 17.6 | 55.7 | 0.80 | OA1.M3 11.1, OA1.M4 11.1, R2P 9.0 |
+| rhigh_clow_hot | 67.62 | 3.49 | 40.2 / 14.9 | 21.3 | 44.9 | 1.23 | OA1.M3 14.4, OA1.M4 14.4, R2N 7.2 |
+| rlow_chigh_cold | 71.54 | 3.57 | 35.8 / 11.6 | 21.8 | 52.6 | 0.90 | OA1.M3 12.4, OA1.M4 12.4, R2N 8.5 |
+
+The OTA of this page gives the figures below. DR is at least 68.7 dB at every corner, and
+the OTAs add 0.42 to 0.70 of the resistors' noise power, not the third that the budget
+asks for, so that target stays open in signoff/pending (target:ota_noise_third).
+
+<!-- otadoc: noise -->
+<!-- otadoc: end -->
+
+Four sizings were run at the seven corners with the ota, loops and noise benches
+(`signoff sim ... --schematic` on changed copies of the design point; the runs are not
+committed):
+
+1. A plain L = 2 um load, run before this revision, raised DR at ss_hot only to 69.0 dB on
+   a fixed 3.69 MHz band, while the CM phase margin fell from 67.8 to 41.2 degrees and the
+   least saturation margin to -18.9 mV.
+2. Source degeneration of each load with 8 rppd units (4 kOhm, 0.2 V) and of each CMFB
+   diode with 16 gave DR of at least 69.2 dB and OTAs at 0.34 to 0.54 of the resistors.
+   It failed the OTA, though. The output common mode sat 6 to 36 mV off VOCM, because the
+   loads' Vds no longer matched the CMFB diodes', and OA1's CM loop gain changed sign at six
+   of the seven corners, so the loops bench voided those runs.
+3. The same with both tails at L = 4 um added a second operating point: at ss_hot, ss_cold
+   and rhigh_clow_hot both OTAs settled with their outputs near VDD, and DR read 47.5 dB.
+4. The point kept here widens the input pair to 16 fingers a side, so that gm1 rises and
+   its own flicker noise halves, and widens the CMFB pair with it, so that both tails sit
+   at the same Vds (CM error 2.2 mV at most, against up to 7.9 mV with the old CMFB pair).
+   The loads grow to 48/0.75 um, 2.25 times the area at the same W/L, and both tails move
+   to L = 4 um. The wider pair moved OA1's DM crossover through the nulling resistor to
+   444 MHz at ss_cold with 43.5 degrees of margin, so the nulling resistor drops from three
+   units to two. Four sense-capacitor units in place of two bring the CM margin at ff_hot
+   back from 50.4 to 56.0 degrees.
+
+The second and third sizings show why a third is not reached by the loads alone. With its
+CMFB cut, the OTA's output common mode follows its input common mode with a gain of 29 to
+37 dB over the corners (the first-stage load's output resistance over the tail's), and in
+the biquad about 1.6 to 1.9 % of OA1's output common mode comes back to its input through
+OA2, R2 and R1. Their product is close to one on this OTA, so any load of higher output
+resistance (longer, or degenerated) turns OA1's common-mode loop positive and can latch it
+once the CMFB runs out of range. Lowering the loads' noise a further four times first needs
+a tail with more output resistance than the headroom allows today, or a CMFB that acts on
+the tails; the class-AB revision and the search take that up (Step 2, parts (b2) and (c)).
+
 ## Checks by hand
 
 tests/test_ota.py runs the ota bench at tt with operating-point probes. The DC gain agrees
-with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.1 dB (the test holds
-0.5 dB), the open-loop unity-gain frequency of 111 MHz is 1.26 times gm1/(2 pi Cc) (the test
+with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.01 dB (the test holds
+0.5 dB), the open-loop unity-gain frequency of 103.5 MHz is 0.91 times gm1/(2 pi Cc) (the test
 holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
-supply current of 637 uA lies 6 % above the mirror ratios' 600 uA (the test holds 8 %).
+supply current of 647.8 uA lies 6.4 % above the mirror ratios' 608.8 uA (the test holds 8 %).
+The L = 4 um tails carry 1.176 times their W/L ratio from the L = 2 um diode, a factor that
+the test reads off the tail's own current and applies to both tails.
 tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
 with a nodal calculation of the same network, within 0.06 degrees and 0.12 % of the
 crossover. On this OTA at tt, tests/test_ota.py breaks OA1's CM loop a second way, closed
-at DC through 1 GH between CMO and CMC and driven at CMC through 1 F. That gives 77.8
-degrees at 19.01 MHz against Tian's 72.0 degrees at 18.81 MHz, because the break leaves
-CMO without the load of CMC's gates (the test holds 10 degrees and 0.8 to 1.25 in the
-crossover). The DM loops have no second method on this OTA.
+at DC through 1 GH between CMO and CMC and driven at CMC through 1 F, with a capacitor at
+CMO equal to the loads' gate capacitance at the operating point (489 fF), which the break
+takes away. That gives 66.9 degrees at 20.36 MHz against Tian's 65.2 degrees at 20.10 MHz
+(the test holds 5 degrees and 0.8 to 1.25 in the crossover). The DM loops have no second
+method on this OTA.
 
 ## Bias
 
