@@ -3,7 +3,7 @@
 * Each output drives the diode-connected NMOS of an OTA's IBIAS pin. VDD ramps from
 * 0 V to the supply in 1 us with PD low, and PD is high from 4 us to 7 us. The settled
 * value of IBIAS1 is the PD-low operating point, and each settling time runs to the
-* last exit from its 1 % band.
+* last exit from its 1 % band. The amplifier's offset is LEFT - RIGHT at that point.
 
 * supply, power-down and the two OTA bias diodes
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -29,6 +29,11 @@ let supply = v(vdd)
 set settled_a = "$&settled"
 set supply_v = "$&supply"
 print ibias_ua ibias2_ua idd_ua
+
+* offset that the error amplifier leaves between the core branches
+let amp_offset_mv = (v(xdut.left) - v(xdut.right)) * 1e3
+let amp_offset_abs_mv = abs(amp_offset_mv)
+print amp_offset_mv amp_offset_abs_mv
 
 * operating point, PD high
 alter Vpd dc = $supply_v

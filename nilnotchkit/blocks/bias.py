@@ -10,7 +10,7 @@ PORTS = "VDD VSS PD IBIAS1 IBIAS2"
 PRIMITIVES = point.PRIMITIVES
 PAIR_PRIMITIVE = "pair_bias"
 
-DEVICES = ("source", "diode", "pair", "load", "sense", "sense_mirror", "sense_load", "inject",
+DEVICES = ("source", "diode", "pair", "cascode", "load", "sense", "sense_mirror", "sense_load", "inject",
            "switch_n", "switch_p", "inverter_n", "inverter_p")
 COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units")
 
@@ -71,20 +71,27 @@ def netlist(design, unit_sizes=None, pair=None):
         "* error amplifier: a pseudo-differential pair, because LEFT sits too low for a tail.",
         "* The degeneration bounds each half's current, so that at high current the mirror",
         "* still wins and GATE rises instead of latching low.",
-        m("MA1", "MIRROR", "RIGHT", "DEGR", "VSS", "pair"),
-        m("MA2", "GATE", "LEFT", "DEGL", "VSS", "pair"),
+        m("MA1", "CASR", "RIGHT", "DEGR", "VSS", "pair"),
+        m("MA2", "CASL", "LEFT", "DEGL", "VSS", "pair"),
         *spice.resistor("RDR", "DEGR", "VSS", "VSS", counts["degeneration_units"], resistor),
         *spice.resistor("RDL", "DEGL", "VSS", "VSS", counts["degeneration_units"], resistor),
+        "* The cascodes hold both pair drains one Vgs below MIRROR, because the pair's DIBL in",
+        "* weak inversion turns the GATE to MIRROR difference into an offset of about 25 uV/mV.",
+        m("MC1", "MIRROR", "MIRROR", "CASR", "VSS", "cascode"),
+        m("MC2", "GATE", "MIRROR", "CASL", "VSS", "cascode"),
         m("MA3", "MIRROR", "MIRROR", "VDD", "VDD", "load"),
         m("MA4", "GATE", "MIRROR", "VDD", "VDD", "load"),
         *spice.capacitor("CG", "GATE", "VDD", counts["gate_cap_units"], capacitor),
         "",
         "* start-up: MU1 copies the diode current and MU2 the total, so SENSE stays high",
-        "* and MU4 pulls GATE down while the resistors carry nearly all of the current",
+        "* and MU4 pulls GATE down while the resistors carry nearly all of the current.",
+        "* MU4 and MU5 are stacked, because a single injector leaks tens of nA into GATE at",
+        "* ff_hot with SENSE near VSS, and the amplifier takes that up as offset.",
         m("MU1", "SENSE", "LEFT", "VSS", "VSS", "sense"),
         m("MU2", "SENSE", "GATE", "VDD", "VDD", "sense_mirror"),
         m("MU3", "SENSE", "PD", "VDD", "VDD", "sense_load"),
-        m("MU4", "GATE", "SENSE", "VSS", "VSS", "inject"),
+        m("MU4", "GATE", "SENSE", "STACK", "VSS", "inject"),
+        m("MU5", "STACK", "SENSE", "VSS", "VSS", "inject"),
         "",
         "* power-down: GATE and MIRROR to VDD, SENSE to VSS, sense load off (DR7)",
         m("MINVP", "PDB", "PD", "VDD", "VDD", "inverter_p"),
