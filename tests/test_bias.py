@@ -16,19 +16,22 @@ PRIMITIVES = ROOT / "design" / "primitives.toml"
 BENCH = ROOT / "benches" / "bias.sp"
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-FIGURES = ["ibias_ua", "ibias2_ua", "idd_ua", "ipd_ua", "t_start_us", "t_restart_us", "ipd_enabled_ua"]
+FIGURES = ["ibias_ua", "ibias2_ua", "idd_ua", "amp_offset_mv", "amp_offset_abs_mv", "ipd_ua", "t_start_us",
+           "t_restart_us", "ipd_enabled_ua"]
 
 K_OVER_Q = 8.617333e-5
 
 # a stand-in cell whose IBIAS1 settles by one RC time constant after VDD or PD moves,
 # and steps by a fraction drift at 2 us, so that the bench's measures can be checked
-# against closed-form times
+# against closed-form times; RIGHT sits offset_mv below LEFT
 STAND_IN = """.subckt bias VDD VSS PD IBIAS1 IBIAS2
 BT T VSS V = max(0, min(1, (v(VDD) - v(PD)) / {vdd}))
 RT T K 1k
 CT K VSS {tau_ns}p
 BO1 VDD IBIAS1 I = 10u * v(K) * (1 + {drift} * u(time - 2u))
 BO2 VDD IBIAS2 I = 10u * v(K)
+VL LEFT VSS dc 0.25
+VR LEFT RIGHT dc {offset_mv}m
 .ends
 """
 
@@ -70,9 +73,10 @@ def bench_deck(cell):
     return "\n".join([title, sim.corner_header(), cell, rest])
 
 
-def stand_in(tau_ns, drift=0.0):
+def stand_in(tau_ns, drift=0.0, offset_mv=0.0):
     # 1 kOhm times tau_ns pF gives tau_ns ns
-    return STAND_IN.replace("{tau_ns}", str(tau_ns)).replace("{drift}", str(drift))
+    text = STAND_IN.replace("{tau_ns}", str(tau_ns)).replace("{drift}", str(drift))
+    return text.replace("{offset_mv}", str(offset_mv))
 
 
 # ---- the writer ----------------------------------------------------------
@@ -117,7 +121,7 @@ def test_least_counts_accepted():
     data["bias"]["ptat_units"] = 1
     text = written(data)
     assert "XR2_1 RIGHT PTAT VSS rppd" in text
-    assert "XMD2 PTAT PTAT VSS VSS sg13_lv_nmos w=30u l=1u ng=6" in text
+    assert "XMD2 PTAT PTAT VSS VSS sg13_lv_nmos w=40u l=2u ng=8" in text
     print("ratio = 2 and one R2 unit accepted", flush=True)
 
 
@@ -235,10 +239,14 @@ def test_bench_at_tt(pdk_root, tmp_path):
     print(", ".join(f"{name} = {value:.4g}" for name, value in found.items()), flush=True)
 
     # a second simulation: a plain operating point with the amplifier's source nodes
-    op = operating_point(data, {"out1": "i(Vo1)", "degl": "v(xdut.degl)", "degr": "v(xdut.degr)"},
-                         tmp_path / "op")
+    op = operating_point(data, {"out1": "i(Vo1)", "degl": "v(xdut.degl)", "degr": "v(xdut.degr)",
+                                "left": "v(xdut.left)", "right": "v(xdut.right)"}, tmp_path / "op")
     assert found["ibias_ua"] == pytest.approx(op["out1"] * 1e6, rel=1e-3)
     assert found["ibias2_ua"] == pytest.approx(found["ibias_ua"], rel=0.002)
+    offset = (op["left"] - op["right"]) * 1e3
+    print(f"offset: bench {found['amp_offset_mv']:.4f} mV, operating point {offset:.4f} mV", flush=True)
+    assert found["amp_offset_mv"] == pytest.approx(offset, abs=1e-3)
+    assert found["amp_offset_abs_mv"] == pytest.approx(abs(offset), abs=1e-3)
 
     # the cell's own current: both core branches carry IBIAS (the same mirror), the
     # amplifier's halves what their degeneration resistors carry, and the start-up
@@ -293,6 +301,24 @@ def test_bench_band_edge(pdk_root, tmp_path, drift, settles):
         with pytest.raises(sim.SimError):
             sim.read_figures(sim.run(deck, tmp_path / "drift"), FIGURES)
         print(f"drift {drift:.1%}: the run fails", flush=True)
+
+
+@pytest.mark.parametrize("offset_mv", [0.49, -0.51])
+def test_bench_offset_on_either_side_of_the_row(pdk_root, tmp_path, offset_mv):
+    # just inside and just past the 0.5 mV of row bias_offset_sys, with either sign
+    found = sim.read_figures(sim.run(bench_deck(stand_in(50, offset_mv=offset_mv)), tmp_path / "offset"), FIGURES)
+    print(f"offset {offset_mv} mV: printed {found['amp_offset_mv']:.4f} mV, "
+          f"magnitude {found['amp_offset_abs_mv']:.4f} mV", flush=True)
+    assert found["amp_offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+    assert found["amp_offset_abs_mv"] == pytest.approx(abs(offset_mv), abs=1e-6)
+
+
+def test_bench_without_branch_nodes(pdk_root, tmp_path):
+    # a cell without LEFT and RIGHT leaves the offset unread, and the run must fail
+    cell = "\n".join(line for line in stand_in(50).splitlines() if not line.startswith(("VL ", "VR ")))
+    with pytest.raises(sim.SimError):
+        sim.read_figures(sim.run(bench_deck(cell), tmp_path / "nodes"), FIGURES)
+    print("a cell without LEFT and RIGHT fails the bench", flush=True)
 
 
 def test_bench_dead_cell(pdk_root, tmp_path):
