@@ -69,17 +69,19 @@ signoff/primitives.toml.
 
 | pair | half (fingers x W/L) | Pelgrom sigma | sigma, 30 samples, extracted | sigma limit | systematic, extracted | systematic limit |
 |---|---|---|---|---|---|---|
-| pair_bias | 4 x 1.5/1.0 um | 2.26 mV | 2.53 mV | 3.3 mV | 2.4 uV | 330 uV |
-| pair_cmfb | 8 x 2.5/1.0 um | 1.23 mV | 1.00 mV | 4.3 mV | 1.2 uV | 430 uV |
-| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.93 mV | 1.2 mV | 4.9 uV | 120 uV |
+| pair_bias | 8 x 5.0/2.0 um | 0.62 mV | 0.63 mV | 0.86 mV | 1.9 uV | 86 uV |
+| pair_cmfb | 8 x 2.5/1.0 um | 1.23 mV | 1.22 mV | 4.3 mV | 1.2 uV | 430 uV |
+| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.79 mV | 1.2 mV | 4.9 uV | 120 uV |
 
 The Pelgrom column uses A_VT = 3.9 mV um and A_beta = 0.5 % um from the kit's
 sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
-signoff/primitives.toml` on 2 cores (above). The systematic figure is the largest of the
-three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo of the schematics
-(seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the Pelgrom figure.
-That run gives 1.20 mV, a ratio of 1.37, which lies inside the 99.9 % spread of a
-30-sample estimate.
+signoff/primitives.toml` at commit 8b66ed3, the first run with pair_bias at 8 fingers of
+5.0/2.0 um. The three pairs share one deck, so the larger pair_bias drew other random
+values for pair_cmfb and pair_ota too (1.00 and 0.93 mV before). The systematic figure is
+the largest of the three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo
+of the schematics (seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the
+Pelgrom figure. That run gives 0.78 mV, a ratio of 0.89 (1.20 mV before the pair_bias
+change).
 
 ## Scaling engine
 
@@ -161,7 +163,7 @@ rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spic
 |---|---|---|
 | benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the power-down current with the inputs at 0.575 VDD and at 0 V, the least saturation margin with the outputs 0.22 V from VOCM (the run fails if either output misses it by more than 5 mV), and the wake-up time from the sleep state to a common mode within 10 mV of VOCM, with the stated load and without it |
 | benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it; a loop gain whose DC sign differs from the expected one fails the run |
-| benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, and its start-up after a VDD ramp and after a PD pulse |
+| benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, its start-up after a VDD ramp and after a PD pulse, and the offset that the error amplifier leaves between the core branches (LEFT - RIGHT) |
 
 Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabench.py and
 benches.py) and run `make benches`, never the decks. The saturation margins read the
