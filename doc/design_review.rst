@@ -548,3 +548,57 @@ The severity follows the grading of the tables above.
        hot corners of ipd_hot are printed; the bench is not run at the cold corners.
      - ``test_power_down_current_against_an_operating_point`` in tests/test_supply.py
        holds the tt figures within 2 % of an operating point with PD high.
+
+Findings on the bias cell's offset
+----------------------------------
+
+These came up when the bias cell's error amplifier was measured against its share of the
+bias current's error (issue 16). The severity follows the grading of the tables above.
+
+.. list-table:: Findings on the bias cell's offset
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BC1 The pair_bias bound assumed the wrong slope
+     - The derivation beside pair_bias's offset rows took the offset to appear across
+       about 0.2 V, that is 0.5 % of IBIAS per mV. A source in series with MA1's gate
+       in a copy of the netlist measured 1.34 % per mV at tt and 1.55 % per mV at
+       ff_hot, because the offset adds to the PTAT drop across R2, so the 3.3 mV bound
+       allowed a 3-sigma error of about 15 %.
+     - medium
+     - The derivation uses the measured slope of the resized cell (1.39 % per mV at
+       ff_hot) and gives the pair 1.2 % of the 1.67 % sigma budget. The bounds are
+       0.86 mV for the sigma and 86 uV for the systematic offset.
+     - Rows bias_offset_sigma and bias_offset_sys of signoff/primitives.toml.
+       ``signoff run signoff/primitives.toml`` ends SIGNOFF PASS with 0.63 mV over 30
+       samples and 1.9 uV on the extracted pair.
+   * - BC2 IBIAS spreads 3.4 % over mismatch
+     - Over 30 samples sigma/mean of IBIAS was 3.43 % at tt and 3.87 % at ff_hot. The
+       pair gave 2.45 % of it at tt, and the load, the core diodes and the core mirror
+       about 0.8 to 1.0 % each. No row held the spread.
+     - medium
+     - Diode ratio 16, pair_bias at 8 fingers of 5.0/2.0 um, a larger load, mirrors at
+       L = 4 um and larger diodes. Row bias_current_spread holds sigma/mean within
+       1.67 % at tt and ff_hot.
+     - Row bias_current_spread reads 1.24 % at tt and 1.53 % at ff_hot (``signoff sim
+       signoff/notch.toml bias --schematic``). The planted fault bias_amp_quarter
+       (tests/faults/bias_amp_quarter.patch) raises it to 2.02 and 2.64 %, and the
+       faults check must catch it.
+   * - BC3 The amplifier leaves up to 2 mV of offset
+     - Without mismatch LEFT - RIGHT reached -2.07 mV at ff_hot and 1.93 mV at ss_cold.
+       The injector MU4 leaked into GATE at ff_hot (1.6 mV of it), and the pair's
+       drain-induced barrier lowering in weak inversion turned the difference between
+       GATE and MIRROR into offset at the other corners.
+     - medium
+     - A cascode on each pair half with its gate on MIRROR, a load sized so that
+       GATE and MIRROR lie close, and two stacked injectors of 0.5/1.0 um. The bias
+       bench prints the offset, and row bias_amp_offset holds it within 0.5 mV.
+     - Row bias_amp_offset reads at most 0.26 mV (ff_hot) at the seven corners.
+       ``test_bench_offset_on_either_side_of_the_row`` and
+       ``test_bench_without_branch_nodes`` in tests/test_bias.py check the printed
+       figure on a stand-in cell.
