@@ -577,7 +577,7 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        bench at all seven corners.
      - The table of the first OTA in doc/ota.md, Noise: 67.52 dB at ff_hot on a 4.21 MHz
        edge. Row dr_design holds 68 dB at every corner; the design of issue 16 reads
-       68.74 dB at ff_hot (``signoff sim signoff/notch.toml noise --schematic``).
+       68.71 dB at ff_hot (``signoff sim signoff/notch.toml noise --schematic``).
    * - ON1 ngspice's total of an OSDI device is not the sum of its sources
      - In the noise summary of the first OTA at ss_hot, the per-device totals of the kit's
        PSP and r3_cmc devices add up to 1.62 times the output noise, while their sources
@@ -600,7 +600,7 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        product stays close to one, so it is open for the class-AB revision and the search.
      - The loops bench's sign check at all seven corners (OA1's CM loop gain 57 to 69 dB,
        ``signoff sim``). The margin of the product itself is not measured by any bench;
-       it is named in doc/ota.md, Noise, and target:ota_noise_third stays open.
+       it is named in doc/ota.md, Noise, and miss:ota_noise_third stays listed.
    * - ON3 The wider input pair moves OA1's DM crossover to 444 MHz
      - With the input pair at 16 fingers a side, OA1's DM loop gain at ss_cold crossed at
        444 MHz with 43.5 degrees of margin, because gm1 times the nulling resistor lifts

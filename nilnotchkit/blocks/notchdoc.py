@@ -51,6 +51,7 @@ CORNER_COLUMNS = (
     Column("noise.dr_db", "DR (dB)", ".2f"),
     Column("thd.thd_db thd.thd_3mhz_db", "THD 1 / 3 MHz (dB)", ".1f"),
     Column("thd.thd_cm_low_db thd.thd_cm_high_db", "THD 1 MHz, CM -50 / +50 mV (dB)", ".1f"),
+    Column("thd.thd_1p2_db thd.thd_1p4_db", "THD 1 MHz, 1.2 / 1.4 x full scale (dB)", ".1f"),
     Column("enable.t_settle_us enable.t_settle_unloaded_us", "enable, loaded / unloaded (us)", ".3f"),
     Column("enable.t_settle_sleep_us enable.t_settle_sleep_unloaded_us", "from sleep (us)", ".3f"),
     Column("enable.t_settle_ramp_us enable.t_settle_ramp_unloaded_us", "after a ramp (us)", ".3f"),

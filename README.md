@@ -70,18 +70,16 @@ signoff/primitives.toml.
 | pair | half (fingers x W/L) | Pelgrom sigma | sigma, 30 samples, extracted | sigma limit | systematic, extracted | systematic limit |
 |---|---|---|---|---|---|---|
 | pair_bias | 8 x 5.0/2.0 um | 0.62 mV | 0.63 mV | 0.86 mV | 1.9 uV | 86 uV |
-| pair_cmfb | 8 x 2.5/1.0 um | 1.23 mV | 1.22 mV | 4.3 mV | 1.2 uV | 430 uV |
-| pair_ota | 8 x 5.0/1.0 um | 0.87 mV | 0.79 mV | 1.2 mV | 4.9 uV | 120 uV |
+| pair_cmfb | 16 x 2.5/1.0 um | 0.87 mV | 0.79 mV | 4.3 mV | 0.6 uV | 430 uV |
+| pair_ota | 16 x 5.0/1.0 um | 0.62 mV | 0.68 mV | 1.2 mV | 2.5 uV | 120 uV |
 
 The Pelgrom column uses A_VT = 3.9 mV um and A_beta = 0.5 % um from the kit's
 sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
-signoff/primitives.toml` at commit 8b66ed3, the first run with pair_bias at 8 fingers of
-5.0/2.0 um. The three pairs share one deck, so the larger pair_bias drew other random
-values for pair_cmfb and pair_ota too (1.00 and 0.93 mV before). The systematic figure is
-the largest of the three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo
+signoff/primitives.toml` after the merge of issue 16, with pair_bias at 8 fingers of
+5.0/2.0 um and pair_cmfb and pair_ota at 16 fingers a side. The systematic figure is the
+largest of the three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo
 of the schematics (seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the
-Pelgrom figure. That run gives 0.78 mV, a ratio of 0.89 (1.20 mV before the pair_bias
-change).
+Pelgrom figure. That run gives 0.73 mV, a ratio of 1.19.
 
 ## Scaling engine
 

@@ -1,5 +1,5 @@
 <!-- The tables of this page are written by `make doc` (nilnotchkit.blocks.otadoc) from
-`signoff sim signoff/notch.toml ota loops bias --schematic` at the seven corners
+`signoff sim signoff/notch.toml ota loops bias noise --schematic` at the seven corners
 and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
 # OTA and bias
 
@@ -186,8 +186,9 @@ the largest elements at every corner, and about two thirds of their noise was fl
 | rlow_chigh_cold | 71.54 | 3.57 | 35.8 / 11.6 | 21.8 | 52.6 | 0.90 | OA1.M3 12.4, OA1.M4 12.4, R2N 8.5 |
 
 The OTA of this page gives the figures below. DR is at least 68.7 dB at every corner, and
-the OTAs add 0.42 to 0.70 of the resistors' noise power, not the third that the budget
-asks for, so that target stays open in signoff/pending (target:ota_noise_third).
+the OTAs add 0.43 to 0.71 of the resistors' noise power, not the third that the budget
+asks for. The stretch row ota_noise_third prints that ratio, and the miss stays listed in
+signoff/pending (miss:ota_noise_third).
 
 <!-- otadoc: noise -->
 <!-- otadoc: end -->
