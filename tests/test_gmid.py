@@ -328,7 +328,7 @@ def test_gm_of_another_length(sweep_copy, first, second):
 
 def test_gm_just_past_its_tolerance(sweep_copy):
     change_column(sweep_copy, "gm_4", lambda row, x: x * (1 + 1.05 * gmid.GM_REL_TOL))
-    with pytest.raises(sim.SimError, match="L = 1.0 um: gm/Id differs"):
+    with pytest.raises(sim.SimError, match="L = 0.75 um: gm/Id differs"):
         gmid.read_sweep(sweep_copy)
 
 

@@ -66,7 +66,16 @@ def test_output_reads():
     assert printed["loops", "tt"].more == 26
 
 
+def test_mismatch_ranges_are_passed_over():
+    line = "ota tt mismatch: idd_ua=630.1..644.2(sigma 3.1), dc_gain_db=54.2..54.5(sigma 0.07)\n"
+    printed = otadoc.parse_output(OUTPUT.replace("ota ss_hot:", line + "ota ss_hot:"), ("ota", "loops"), CORNERS)
+    assert printed["ota", "tt"].values["idd_ua"] == 637.17
+
+
 @pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("ota tt:", "bias tt mismatch: idd_ua=1..2(sigma 0.1)\nota tt:"), "not asked for"),
+    (lambda text: text.replace("ota tt:", "ota ff_hot mismatch: idd_ua=1..2(sigma 0.1)\nota tt:"), "not asked for"),
+    (lambda text: text.replace("ota tt:", "ota tt mismatch:\nota tt:"), "not a figure line"),
     (lambda text: text.replace("ota ss_hot: gain_at_1k=51.783, dc_gain_db=51.783, idd_ua=617.97\n", ""),
      "no figures for ota ss_hot"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("loops")),
@@ -326,6 +335,8 @@ largest_2_pct = 10.641
 largest 2: R2P 10.641 %
 largest_3_pct = 8.2
 largest 3: OA1.M3 8.200 %
+largest_4_pct = 8.2
+largest 4: OA1.M4 8.200 %
 """
 LARGEST_FIGURES = {("noise", "tt", "largest_1_pct"): 10.641, ("noise", "tt", "largest_2_pct"): 10.641,
                    ("noise", "tt", "largest_3_pct"): 8.2}

@@ -155,6 +155,8 @@ def display(path):
 
 LINE = re.compile(r"([a-z]\w*) (\w+): (.+)")
 MORE = re.compile(r"(.*\S) and (\d+) more")
+# a row with samples adds a line of ranges over them, which the tables do not use
+MISMATCH = re.compile(r"([a-z]\w*) (\w+) mismatch: \S.*")
 ITEM = re.compile(r"([A-Za-z_]\w*)=([^\s,=]+)")
 
 
@@ -188,6 +190,11 @@ def parse_output(text, benches, corner_names, where="signoff output"):
             continue
         if line.startswith("Not a sign-off."):
             finished = True
+            continue
+        spread = MISMATCH.fullmatch(line)
+        if spread:
+            if spread.group(1) not in benches or spread.group(2) not in corner_names:
+                raise DocError(f"{place}: mismatch line of {spread.group(1)} {spread.group(2)}, which was not asked for")
             continue
         bench, corner, values, count = parse_line(line, place)
         if bench not in benches:
@@ -253,6 +260,8 @@ def largest_devices(spec, corner, figures, count=LARGEST_SHOWN):
         if not match:
             raise DocError(f"{display(path)}:{number}: garbled line {line.strip()!r}")
         rank, name, text = int(match.group(1)), match.group(2), match.group(3)
+        if rank > count:
+            continue
         share = {}
         sim.add_figure(share, name, text, f"{display(path)}:{number}", DocError)
         if rank in found:

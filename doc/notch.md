@@ -96,15 +96,15 @@ Four choices in the benches go beyond what the plan's bench table states:
 Figures of the notch benches on the schematic from `signoff sim signoff/notch.toml supply
 enable noise thd notch --schematic --samples 0` (run folder build/runs/doc/notch/corners).
 
-| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.305 | 10.00 | -0.060 | 37.5 | 9.57 | 3.519 | 0.29 | 69.77 | -67.6 / -70.2 | -67.8 / -67.5 | 0.495 / 0.493 | 0.514 / 0.511 | 0.521 / 0.543 |
-| ss_hot | 1.291 | 10.20 | -0.082 | 36.2 | 7.82 | 2.863 | 0.32 | 68.26 | -60.4 / -71.7 | -60.5 / -60.3 | 0.773 / 0.771 | 0.655 / 0.651 | 0.707 / 0.726 |
-| ss_cold | 1.177 | 9.35 | -0.052 | 39.1 | 8.04 | 2.959 | 0.21 | 71.52 | -67.4 / -77.2 | -67.5 / -67.2 | 0.594 / 0.573 | 0.613 / 0.597 | 0.505 / 0.658 |
-| ff_hot | 1.418 | 10.58 | -0.076 | 35.2 | 11.49 | 4.215 | 0.44 | 67.52 | -66.8 / -64.1 | -67.0 / -66.7 | 0.538 / 0.537 | 0.533 / 0.529 | 0.497 / 0.488 |
-| ff_cold | 1.340 | 9.86 | -0.047 | 38.3 | 11.80 | 4.348 | 0.27 | 70.91 | -72.7 / -69.7 | -72.9 / -72.5 | 0.392 / 0.390 | 0.408 / 0.407 | 0.380 / 0.398 |
-| rhigh_clow_hot | 1.207 | 9.35 | -0.082 | 35.7 | 9.52 | 3.487 | 0.36 | 67.62 | -60.6 / -63.2 | -60.7 / -60.5 | 0.648 / 0.651 | 0.548 / 0.542 | 0.598 / 0.602 |
-| rlow_chigh_cold | 1.423 | 10.72 | -0.047 | 38.8 | 9.69 | 3.568 | 0.24 | 71.54 | -72.1 / -74.6 | -72.3 / -71.9 | 0.479 / 0.476 | 0.498 / 0.495 | 0.484 / 0.513 |
+| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.326 | 9.94 | -0.059 | 38.6 | 9.65 | 3.545 | 0.20 | 71.00 | -68.7 / -71.4 | -68.8 / -68.5 | -64.7 / -60.7 | 0.543 / 0.647 | 0.556 / 0.550 | 0.465 / 0.594 |
+| ss_hot | 1.350 | 10.48 | -0.082 | 37.4 | 7.89 | 2.888 | 0.21 | 69.77 | -61.4 / -72.6 | -61.5 / -61.3 | -55.9 / -49.6 | 0.728 / 0.867 | 0.741 / 0.851 | 0.779 / 0.808 |
+| ss_cold | 1.178 | 8.91 | -0.050 | 40.6 | 8.11 | 2.979 | 0.13 | 72.79 | -68.1 / -77.4 | -68.3 / -68.0 | -63.9 / -59.3 | 0.642 / 0.619 | 0.656 / 0.629 | 0.563 / 0.713 |
+| ff_hot | 1.388 | 10.30 | -0.076 | 35.7 | 11.59 | 4.251 | 0.36 | 68.71 | -67.5 / -64.9 | -67.7 / -67.3 | -63.6 / -59.9 | 0.603 / 0.603 | 0.608 / 0.604 | 0.549 / 0.535 |
+| ff_cold | 1.325 | 9.53 | -0.044 | 39.4 | 11.88 | 4.377 | 0.20 | 71.92 | -73.5 / -70.5 | -73.7 / -73.3 | -69.7 / -66.3 | 0.422 / 0.421 | 0.434 / 0.433 | 0.337 / 0.443 |
+| rhigh_clow_hot | 1.230 | 9.41 | -0.083 | 36.5 | 9.61 | 3.518 | 0.27 | 68.91 | -61.5 / -64.3 | -61.7 / -61.4 | -56.4 / -50.8 | 0.731 / 0.737 | 0.732 / 0.734 | 0.676 / 0.675 |
+| rlow_chigh_cold | 1.408 | 10.27 | -0.045 | 40.1 | 9.76 | 3.591 | 0.17 | 72.74 | -72.8 / -75.3 | -73.0 / -72.6 | -69.1 / -65.6 | 0.507 / 0.505 | 0.522 / 0.519 | 0.427 / 0.554 |
 
 <!-- notchdoc: end -->
 
@@ -117,10 +117,10 @@ build/runs/doc/notch/powerdown); the first column is the greatest of the other t
 
 | corner | PD high, worst (uA) | from power-up (uA) | after an enable (uA) | inputs held at the enabled VOCM (uA) |
 |---|---|---|---|---|
-| tt | 0.035 | 0.031 | 0.031 | 0.035 |
-| ss_hot | 0.55 | 0.50 | 0.50 | 0.55 |
-| ff_hot | 4.4 | 4.0 | 4.0 | 4.4 |
-| rhigh_clow_hot | 1.5 | 1.4 | 1.4 | 1.5 |
+| tt | 0.072 | 0.068 | 0.068 | 0.072 |
+| ss_hot | 1.0 | 0.96 | 0.96 | 1.0 |
+| ff_hot | 6.5 | 6.2 | 6.2 | 6.5 |
+| rhigh_clow_hot | 2.6 | 2.4 | 2.4 | 2.6 |
 
 <!-- notchdoc: end -->
 
@@ -132,7 +132,7 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 
 | samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
 |---|---|---|---|---|
-| 30 | 37.11 | 37.46 | 37.77 | 0.166 |
+| 30 | 38.29 | 38.56 | 38.77 | 0.102 |
 
 <!-- notchdoc: end -->
 
@@ -161,12 +161,12 @@ gates nothing.
 
 ![Output noise density at three corners](notch_noise.svg)
 
-The OTAs' signal-path transistors give 44 to 58 % of the integrated output noise over the
-seven corners, OA1 alone 33 to 43 %, as the share block of the noise bench prints it in
-the corner run above (oa1_share_pct and oa2_share_pct in each corner's run.log); the rest
-is R1 to R4, the CMFB devices and the OTAs' other devices. Below about 100 kHz the density
-falls as 1/sqrt(f), so flicker noise takes much of the band from 1 kHz. The worst dynamic
-range is at ff_hot, in the corner table above.
+The two OTAs give 30 to 42 % of the integrated output noise over the seven corners, OA1
+alone 21 to 29 %, and R1 to R4 the rest, as the noise bench's share script prints it in the
+corner run above (post.log of each corner's noise run). doc/ota.md, Noise, has the split at
+each corner and its largest elements. Below about 100 kHz the density falls as 1/sqrt(f),
+so flicker noise still takes part of the band from 1 kHz. The worst dynamic range is at
+ff_hot, in the corner table above.
 
 ## Checks by hand
 

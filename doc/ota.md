@@ -89,7 +89,7 @@ are the tightest devices.
 
 The devices were sized from the lookup tables in design/gmid/, which
 `python -m nilnotchkit.blocks.gmid` sweeps from the kit's models (W = 10 um, |Vds| = 0.6 V,
-L from 0.13 to 2 um, at tt 27 C and at ss and ff, -40 C and 125 C). The table below puts
+L from 0.13 to 4 um, at tt 27 C and at ss and ff, -40 C and 125 C). The table below puts
 each drawn device's current density at tt into the table (gmid.gm_id_at_density, which
 interpolates gm/Id linearly in ln(Id/W) over the rows above the gm/Id peak, the inverse
 of gmid.lookup) and compares the gm/Id that the table gives with the operating point of
@@ -102,22 +102,23 @@ design/gmid/sg13_lv_pmos_tt_27.tsv.
 
 | device | role | W/L (um) | Id (uA) | Id/W (uA/um) | gm/Id, table | gm/Id, operating point |
 |---|---|---|---|---|---|---|
-| MT | tail | 40/2 | 98.8 | 2.47 | 10.6 | 10.4 |
-| M1 | input pair | 40/1 | 49.4 | 1.23 | 17.1 | 16.9 |
-| M3 | first-stage load | 32/0.5 | 49.4 | 1.54 | 12.3 | 12.4 |
-| M5P | driver | 128/0.5 | 239.3 | 1.87 | 11.4 | 11.5 |
-| M7P | sink | 88/2 | 239.3 | 2.72 | 10.2 | 10.1 |
-| MCT | CMFB tail | 20/2 | 48.8 | 2.44 | 10.6 | 10.5 |
-| MC1 | CMFB pair | 20/1 | 24.6 | 1.23 | 17.1 | 16.8 |
-| MC3 | CMFB diode | 16/0.5 | 24.6 | 1.54 | 12.3 | 12.4 |
+| MT | tail | 72/4 | 105.9 | 1.47 | 9.9 | 9.8 |
+| M1 | input pair | 80/1 | 52.9 | 0.66 | 20.6 | 20.3 |
+| M3 | first-stage load | 48/0.75 | 52.9 | 1.10 | 12.1 | 12.2 |
+| M5P | driver | 128/0.5 | 239.2 | 1.87 | 11.4 | 11.5 |
+| M7P | sink | 88/2 | 239.2 | 2.72 | 10.2 | 10.1 |
+| MCT | CMFB tail | 36/4 | 52.4 | 1.46 | 10.0 | 9.8 |
+| MC1 | CMFB pair | 40/1 | 26.4 | 0.66 | 20.6 | 20.2 |
+| MC3 | CMFB diode | 24/0.75 | 26.4 | 1.10 | 12.1 | 12.2 |
 
 <!-- otadoc: end -->
 
-The input pair sits in moderate inversion for noise and gain, and the current sources at
-gm/Id of about 10 with L = 2 um for output resistance, because the NMOS gm/gds of the kit
-is only about 33 at L = 1 um. The sinks carry 239 uA per side at tt, 1.32 times the class-A
-floor of twice OA2's peak load current of 90.5 uA. Their mirror ratio is 22 fingers to one,
-and the 9 % above 220 uA is the sinks' higher Vds.
+The input pair sits near weak inversion (gm/Id of about 20) for noise and gain, and the
+current sources at gm/Id of about 10 with L = 2 um for output resistance, because the NMOS
+gm/gds of the kit is only about 33 at L = 1 um. The two tails are drawn at L = 4 um for the
+first stage's common-mode rejection (see Noise below). The sinks carry 239 uA per side at
+tt, 1.32 times the class-A floor of twice OA2's peak load current of 90.5 uA. Their mirror
+ratio is 22 fingers to one, and the 9 % above 220 uA is the sinks' higher Vds.
 
 ## Figures at each corner
 
@@ -129,17 +130,17 @@ the stated load, and measures each loop by Tian's probe.
 
 <!-- otadoc: corners -->
 Figures of the ota and loops benches from `signoff sim signoff/notch.toml ota loops bias
---schematic` (run folder build/runs/doc/corners).
+noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 54.4 | 111 | 637 | 1.9 | 110 | 0.021 | 0.061 / 0.058 | 90.9 / 109.5 | 66.9 / 71.9 |
-| ss_hot | 51.8 | 66 | 618 | 3.1 | 15 | 0.32 | 0.079 / 0.074 | 94.0 / 107.7 | 67.8 / 71.8 |
-| ss_cold | 54.5 | 170 | 613 | 2.5 | 34 | 0.00014 | 0.100 / 0.100 | 90.9 / 90.9 | 71.9 / 77.0 |
-| ff_hot | 53.8 | 75 | 655 | 2.6 | 125 | 2.4 | 0.051 / 0.051 | 86.2 / 100.9 | 62.1 / 66.5 |
-| ff_cold | 56.5 | 164 | 663 | 1.5 | 187 | 0.0042 | 0.066 / 0.047 | 84.8 / 105.1 | 64.4 / 70.3 |
-| rhigh_clow_hot | 51.9 | 78 | 627 | 2.6 | 21 | 0.85 | 0.066 / 0.061 | 88.9 / 105.0 | 63.4 / 68.0 |
-| rlow_chigh_cold | 56.4 | 150 | 651 | 1.6 | 187 | 0.0010 | 0.057 / 0.055 | 92.4 / 111.6 | 69.8 / 75.0 |
+| tt | 54.6 | 103 | 648 | 1.3 | 110 | 0.028 | 0.131 / 0.124 | 76.0 / 91.8 | 60.2 / 64.6 |
+| ss_hot | 51.7 | 68 | 627 | 1.9 | 20 | 0.41 | 0.154 / 0.143 | 79.9 / 91.9 | 62.6 / 66.0 |
+| ss_cold | 55.0 | 146 | 639 | 2.2 | 37 | 0.00020 | 0.149 / 0.147 | 79.5 / 96.8 | 64.6 / 69.1 |
+| ff_hot | 53.9 | 78 | 653 | 1.7 | 125 | 2.5 | 0.116 / 0.104 | 73.6 / 86.2 | 56.0 / 60.0 |
+| ff_cold | 57.1 | 147 | 673 | 0.9 | 188 | 0.0049 | 0.111 / 0.105 | 70.9 / 89.3 | 56.8 / 61.9 |
+| rhigh_clow_hot | 51.9 | 78 | 631 | 1.6 | 22 | 1.0 | 0.137 / 0.127 | 75.4 / 88.9 | 58.1 / 62.0 |
+| rlow_chigh_cold | 56.9 | 132 | 668 | 1.2 | 188 | 0.0013 | 0.126 / 0.117 | 76.9 / 93.9 | 62.2 / 66.7 |
 
 <!-- otadoc: end -->
 
@@ -191,6 +192,20 @@ asks for. The stretch row ota_noise_third prints that ratio, and the miss stays 
 signoff/pending (miss:ota_noise_third).
 
 <!-- otadoc: noise -->
+Figures of the notch's noise bench and its share script from the same run, `signoff sim
+signoff/notch.toml ota loops bias noise --schematic` (run folder build/runs/doc/corners),
+with the largest elements from each corner's post.log.
+
+| corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 71.00 | 3.55 | 24.3 / 10.2 | 9.7 | 65.5 | 0.53 | R2P 10.6, R2N 10.6, OA1.M3 7.4 |
+| ss_hot | 69.77 | 2.89 | 28.8 / 11.8 | 12.3 | 59.4 | 0.68 | R2N 9.6, R2P 9.6, OA1.M3 9.1 |
+| ss_cold | 72.79 | 2.98 | 22.5 / 8.5 | 10.6 | 69.0 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
+| ff_hot | 68.71 | 4.25 | 28.2 / 13.5 | 8.7 | 58.4 | 0.71 | R2N 9.3, R2P 9.3, OA1.M3 8.8 |
+| ff_cold | 71.92 | 4.38 | 20.9 / 9.1 | 7.6 | 69.9 | 0.43 | R2N 11.4, R2P 11.4, R3P 6.7 |
+| rhigh_clow_hot | 68.91 | 3.52 | 27.6 / 12.5 | 9.7 | 60.0 | 0.67 | R2P 9.7, R2N 9.7, OA1.M4 8.7 |
+| rlow_chigh_cold | 72.74 | 3.59 | 22.3 / 8.9 | 9.7 | 68.8 | 0.45 | R2P 11.2, R2N 11.2, OA1.M3 6.7 |
+
 <!-- otadoc: end -->
 
 Four sizings were run at the seven corners with the ota, loops and noise benches
@@ -355,17 +370,17 @@ sets the sigma bound of pair_bias's own offset row in signoff/primitives.toml.
 
 <!-- otadoc: bias -->
 Figures of the bias bench from the same run, `signoff sim signoff/notch.toml ota loops
-bias --schematic` (run folder build/runs/doc/corners).
+bias noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | IBIAS (uA) | ratio to tt | own current (uA) | PD current (uA) | start (us) | restart (us) |
 |---|---|---|---|---|---|---|
-| tt | 10.00 | 1.000 | 24.5 | 0.0040 | 0.017 | 0.105 |
-| ss_hot | 10.20 | 1.021 | 25.2 | 0.059 | 0.000 | 0.217 |
-| ss_cold | 9.35 | 0.936 | 21.4 | 0.000019 | 0.030 | 0.127 |
-| ff_hot | 10.59 | 1.059 | 28.7 | 0.56 | 0.186 | 0.180 |
-| ff_cold | 9.86 | 0.986 | 24.6 | 0.00071 | 0.012 | 0.117 |
-| rhigh_clow_hot | 9.35 | 0.935 | 23.9 | 0.18 | 0.135 | 0.205 |
-| rlow_chigh_cold | 10.72 | 1.073 | 25.8 | 0.00015 | 0.015 | 0.113 |
+| tt | 9.94 | 1.000 | 31.1 | 0.030 | 0.000 | 0.264 |
+| ss_hot | 10.48 | 1.054 | 33.5 | 0.38 | 0.000 | 0.281 |
+| ss_cold | 8.91 | 0.897 | 25.0 | 0.00014 | 0.099 | 0.390 |
+| ff_hot | 10.31 | 1.037 | 37.1 | 2.2 | 0.170 | 0.232 |
+| ff_cold | 9.54 | 0.959 | 29.9 | 0.0038 | 0.000 | 0.243 |
+| rhigh_clow_hot | 9.41 | 0.946 | 31.5 | 0.93 | 0.105 | 0.277 |
+| rlow_chigh_cold | 10.27 | 1.033 | 30.9 | 0.00085 | 0.000 | 0.258 |
 
 <!-- otadoc: end -->
 
