@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -62,7 +63,16 @@ def load_pcells(name=KIT):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     os.environ.setdefault("PYTHONPYCACHEPREFIX", os.path.join(os.environ.get("TMPDIR", "/tmp"), "nilnotchkit-pycache"))
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+
+    # register the library in a temp folder of its own, because the kit's loader writes
+    # each preprocessed PCell module to the temp folder as NAME_pre.py and deletes it
+    # after the import, so builds running side by side delete each other's modules
+    with tempfile.TemporaryDirectory(prefix="nilnotchkit-pcells-") as folder:
+        shared, tempfile.tempdir = tempfile.tempdir, folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name(PCELL_LIBRARY)
     if library is None:
