@@ -64,6 +64,8 @@ def test_signal_path_devices_exist(text):
     (lambda d: d["ota"].__setitem__("tail", {"w_um": 40.0, "l_um": 0.1, "ng": 10}), "0.13"),
     (lambda d: d["ota"].__setitem__("miller_units", 0), "miller_units"),
     (lambda d: d["ota"].__setitem__("miller_units", 2.5), "miller_units"),
+    (lambda d: d["ota"].__setitem__("input", {"w_um": 40.0, "l_um": 1.0, "ng": 8}), "differs from pair_ota"),
+    (lambda d: d["ota"].__setitem__("cmfb_input", {"w_um": 40.0, "l_um": 2.0, "ng": 16}), "differs from pair_cmfb"),
 ])
 def test_writer_refuses_a_bad_point(design, change, words):
     import copy

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from nilnotchkit.blocks import point, spice
 from nilnotchkit.blocks.spice import NMOS, PMOS
-from nilnotchkit.primitives import params
 
 PORTS = "VDD VSS PD IBIAS1 IBIAS2"
 PRIMITIVES = point.PRIMITIVES
@@ -17,14 +16,7 @@ COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units")
 
 def pair_size(path=PRIMITIVES):
     """pair_bias as a device size: every finger of one half."""
-    try:
-        pairs, _ = params.load(path)
-    except params.ParameterError as error:
-        raise point.PointError(str(error)) from error
-    for pair in pairs:
-        if pair.name == PAIR_PRIMITIVE:
-            return pair.finger_w * pair.fingers_per_half, pair.l, pair.fingers_per_half
-    raise point.PointError(f"{path} has no {PAIR_PRIMITIVE} diffpair")
+    return point.pair_size(PAIR_PRIMITIVE, path)
 
 
 def read(design, pair):
@@ -37,8 +29,7 @@ def read(design, pair):
     counts["ratio"] = point.count(entry, "ratio", "bias", least=2)
 
     # the error amplifier's input pair is drawn as the pair_bias primitive
-    if any(abs(a - b) > 1e-9 for a, b in zip(sizes["pair"], pair)):
-        raise point.PointError(f"[bias] pair = {sizes['pair']} differs from {PAIR_PRIMITIVE} {pair}")
+    point.same_size(sizes["pair"], pair, "bias", "pair", PAIR_PRIMITIVE)
     return sizes, counts
 
 

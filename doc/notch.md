@@ -141,11 +141,12 @@ and noise benches over the 236 further corners of the full product of process, r
 and capacitor corners, supply and temperature (nilnotchkit.blocks.corners). Neither runs
 in CI. One run of each with JOBS=6, on the schematics of this page's netlists, gave:
 
-- `make mc`: depth 36.83 to 38.00 dB over 300 samples at tt, sigma 0.203 dB, the least
-  at sample 110 (6 min 37 s);
-- `make corners`: over all 243 corners, depth at least 34.92 dB (ff, res and cap bcs,
-  125 C, 1.08 V), dr at least 67.47 dB (ss, res and cap bcs, 125 C, 1.08 V), f_notch
-  from 7.80 to 11.80 MHz and passband at most 0.436 dB (ff_hot) (9 min 27 s).
+- `make mc`: depth 38.29 to 38.81 dB over 300 samples at tt, mean 38.57 dB, sigma
+  0.097 dB, the least at sample 17 (9 min 19 s);
+- `make corners`: over all 243 corners, depth at least 35.42 dB (ff, res and cap bcs,
+  125 C, 1.08 V), dr at least 68.70 dB (the same corner), f_notch from 7.87 to 11.90 MHz,
+  passband at most 0.359 dB (ff_hot), and the OTAs at 0.41 to 0.75 of the resistors'
+  noise power (10 min 27 s).
 
 These figures are copied here from the runs' output, which is not committed.
 
