@@ -119,10 +119,10 @@ catch.
        designed peak, with CA as designed and halved. ``test_swing_shares_against_hand``
        and ``test_swing_shares_of_the_design_review`` in tests/test_scaling.py hold the
        shares against a hand calculation and the figures of this finding. Step 4, THD
-       bench (benches/thd.sp): row thd_peak reads at most -63.2 dB at rhigh_clow_hot on
-       the schematic (``signoff run signoff/notch.toml`` of issue 9). tests/faults/ca_halved_thd.patch is planted by signoff's
-       faults check: entry ca_halved_thd on thd_peak is caught at -41.9 dB (ss_hot),
-       and entry ca_halved_thd_1mhz on thd is the expected miss (-58.6 dB at ss_hot
+       bench (benches/thd.sp): row thd_peak reads at most -64.3 dB at rhigh_clow_hot on
+       the schematic (``signoff run signoff/notch.toml`` of issue 16). tests/faults/ca_halved_thd.patch is planted by signoff's
+       faults check: entry ca_halved_thd on thd_peak is caught at -43.5 dB (ss_hot),
+       and entry ca_halved_thd_1mhz on thd is the expected miss (-59.9 dB at ss_hot
        against -50 dB), listed in signoff/pending as
        ``notch:faults:ca_halved_thd_1mhz``.
    * - DR7 Power-down leaves the bias start-up running
@@ -555,7 +555,7 @@ Third round of the design review, and the OTA's noise revision
 The third round of the design review read the plan after the Budgets gained the measured
 noise split, the class-AB output stage and the bias amplifier's slope. Its finding DR20 is
 taken up with the OTA's noise revision (issue 16); DR17, DR18, DR19 and DR21 belong to the
-class-AB stage and the search, which are not built yet. The items ON1 to ON6 came up while
+class-AB stage and the search, which are not built yet. The items ON1 to ON7 came up while
 the OTA was resized for noise. The severity follows the grading of the tables above.
 
 .. list-table:: DR20 and the findings of the OTA's noise revision
@@ -632,6 +632,17 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        point on CMO.
      - ``test_cm_margin_against_a_dc_break`` in tests/test_ota.py: 66.9 against 65.2
        degrees, held within 5 degrees.
+   * - ON7 The thd bench's operating point needs ngspice's transient fallback
+     - In the clean-clone CI of issue 16, the thd bench at tt (six copies of the notch)
+       and the notch bench's sample 23 found their operating point only after gmin and
+       source stepping failed, by ngspice's transient op, and signoff notes that a node
+       may float or be unsettled. The first OTA and bias cell converged by gmin stepping
+       in the same bench at tt.
+     - low
+     - None yet. Each such run still meets its rows, and a dead bias cell voids the thd
+       run through its fundamental check. Which of the two cells' changes makes the
+       stepping fail has not been run down.
+     - Open: named in the closing note of issue 16; no test holds it.
 
 Findings on the bias cell's offset
 ----------------------------------

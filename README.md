@@ -186,8 +186,8 @@ VOCM, and biases INP and INN from a copy of VOCM.
 | benches/supply.sp | the supply current with PD low, and each OTA's bias current through a replica of its bias diode |
 | benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
 | benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it |
-| benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, the dynamic range against 0.08 V^2, and each OTA's share of the noise (schematic only) |
-| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM |
+| benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, and the dynamic range against 0.08 V^2; its share script (nilnotchkit.blocks.noiseshare) prints each OTA's and each resistor's share, the OTAs' flicker part and the largest elements (schematic only) |
+| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM, and at 1 MHz at 1.2 and 1.4 times full scale (printed only) |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
 
 Two targets run longer studies, outside CI: `make mc` runs 300 mismatch samples of the notch
@@ -209,12 +209,12 @@ Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 599 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the benches' stand-ins and failing cases | 2 min 11 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 52 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), and the notch bench over 30 samples | 10 min 12 s |
-| `signoff run signoff/notch.toml`, faults | 4 planted faults: the supply bench twice and the THD bench twice, at seven corners each | 6 min 13 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 16 min 26 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 20 min 21 s |
+| `make test` | 638 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases | 3 min 9 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 16 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 17 min 10 s |
+| `signoff run signoff/notch.toml`, faults | 5 planted faults: the supply bench twice, the THD bench twice and the bias bench over its samples | 12 min 7 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 29 min 18 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 34 min 35 s |
 
 The spec step's time by bench, in the same run: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
@@ -222,12 +222,12 @@ halved for the two cores.
 
 | bench | runs | minutes on 2 cores |
 |---|---|---|
-| enable | 7 corners | 3.1 |
-| thd | 7 corners | 2.8 |
-| notch | 7 corners and 30 samples | 2.3 |
-| ota | 7 corners | 0.6 |
-| loops | 7 corners | 0.5 |
-| noise | 7 corners | 0.3 |
-| powerdown | 4 corners | 0.3 |
+| thd | 7 corners | 7.3 |
+| enable | 7 corners | 4.0 |
+| notch | 7 corners and 30 samples | 2.6 |
+| bias | 7 corners and 30 samples at 2 of them | 0.8 |
+| ota | 7 corners | 0.7 |
+| loops | 7 corners | 0.6 |
+| powerdown | 4 corners | 0.6 |
+| noise | 7 corners, with its share script | 0.4 |
 | supply | 7 corners | 0.1 |
-| bias | 7 corners | 0.1 |
