@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds benches study doc signoff signoff-primitives signoff-notch mc corners test clean
+.PHONY: all env gds benches study doc compare signoff signoff-primitives signoff-notch mc corners test clean
 
 all: signoff
 
@@ -38,6 +38,11 @@ doc: gds
 	$(RUN) -m nilnotchkit.cli noise --doc doc/noise.md
 	$(RUN) -m nilnotchkit.cli ota-doc
 	$(RUN) -m nilnotchkit.cli notch-doc
+
+# outside CI: every notch bench on both output stages of the OTA at the seven corners,
+# each on a copy of the design point in build/variants, and the comparison in doc/ota.md
+compare: gds
+	$(RUN) -m nilnotchkit.cli compare --jobs $(JOBS)
 
 signoff: signoff-primitives signoff-notch
 

@@ -9,8 +9,17 @@
 * every time counts from there. The settled values are each copy's PD-low operating
 * point, and a copy settles at the later of its last exits from 1 % of the final
 * differential output and from 10 mV of the final common mode (DR8). The run is voided
-* when an end lies outside a band, when a time is not positive, or when an operating
-* point's output is more than 1 % off its input times the 10 Hz gain (DR17).
+* when an end lies outside a band, when a time is not positive, when an operating
+* point's output is more than 1 % off its input times the 10 Hz gain at zero input,
+* which the notch bench measures (DR17), or when the supply current at the end of the
+* transient is more than 5 % off the operating point's, so that an output stage
+* still recovering from its enable cannot pass (DR19).
+*
+* Every start holds the class-AB coupling capacitors as power-down leaves them: the
+* hold switches close in power-down and through a VDD ramp, so a capacitor that starts
+* discharged at 0 us is charged to its sleep value within nanoseconds, long before the
+* PD edge. The ota bench's wake copies start at the edge itself, with the capacitors
+* charged and discharged.
 
 * default supply for a run by hand; signoff's own vdd comes later and wins
 .param vdd = 1.2
@@ -38,10 +47,12 @@ Vinp_pd_unloaded inp_pd_unloaded copy_pd_unloaded dc 0.2 ac 0.5
 Vinn_pd_unloaded inn_pd_unloaded copy_pd_unloaded dc -0.2 ac 0.5 180
 Xpd_unloaded vdd 0 pd inp_pd_unloaded inn_pd_unloaded outp_pd_unloaded outn_pd_unloaded vocm_pd_unloaded notch
 
-* sleep copies: the input scales with VOCM, so both inputs sit at 0 V while PD is high
+* sleep copies: the input scales with VOCM, so both inputs sit at 0 V while PD is high,
+* and with v(fs), which the control block sets to 0 for the gain at zero input
+Vfs fs 0 dc 1
 Ecopy_sleep copy_sleep 0 vocm_sleep 0 1
-Bdp_sleep dp_sleep copy_sleep v = 0.2 * v(vocm_sleep) / (0.575 * {vdd})
-Bdn_sleep dn_sleep copy_sleep v = -0.2 * v(vocm_sleep) / (0.575 * {vdd})
+Bdp_sleep dp_sleep copy_sleep v = 0.2 * v(fs) * v(vocm_sleep) / (0.575 * {vdd})
+Bdn_sleep dn_sleep copy_sleep v = -0.2 * v(fs) * v(vocm_sleep) / (0.575 * {vdd})
 Vinp_sleep inp_sleep dp_sleep dc 0 ac 0.5
 Vinn_sleep inn_sleep dn_sleep dc 0 ac 0.5 180
 Rlp_sleep outp_sleep copy_sleep 5k
@@ -51,8 +62,8 @@ Cln_sleep outn_sleep copy_sleep 2p
 Xsleep vdd 0 pd inp_sleep inn_sleep outp_sleep outn_sleep vocm_sleep notch
 
 Ecopy_sleep_unloaded copy_sleep_unloaded 0 vocm_sleep_unloaded 0 1
-Bdp_sleep_unloaded dp_sleep_unloaded copy_sleep_unloaded v = 0.2 * v(vocm_sleep_unloaded) / (0.575 * {vdd})
-Bdn_sleep_unloaded dn_sleep_unloaded copy_sleep_unloaded v = -0.2 * v(vocm_sleep_unloaded) / (0.575 * {vdd})
+Bdp_sleep_unloaded dp_sleep_unloaded copy_sleep_unloaded v = 0.2 * v(fs) * v(vocm_sleep_unloaded) / (0.575 * {vdd})
+Bdn_sleep_unloaded dn_sleep_unloaded copy_sleep_unloaded v = -0.2 * v(fs) * v(vocm_sleep_unloaded) / (0.575 * {vdd})
 Vinp_sleep_unloaded inp_sleep_unloaded dp_sleep_unloaded dc 0 ac 0.5
 Vinn_sleep_unloaded inn_sleep_unloaded dn_sleep_unloaded dc 0 ac 0.5 180
 Xsleep_unloaded vdd 0 pd inp_sleep_unloaded inn_sleep_unloaded outp_sleep_unloaded outn_sleep_unloaded vocm_sleep_unloaded notch
@@ -96,7 +107,21 @@ foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
   print dm_$case cm_$case
 end
 
-* hold each settled output to its input times the 10 Hz gain
+* the supply currents of the PD-low operating point: Vdd feeds the pd and sleep
+* copies, Vramp the ramp copies
+let idd_op_ma = -i(vdd) * 1e3
+let iramp_op_ma = -i(vramp) * 1e3
+
+* the 10 Hz gain of each copy with its input at zero, as the notch bench measures it
+alter vinp_pd dc = 0
+alter vinn_pd dc = 0
+alter vinp_pd_unloaded dc = 0
+alter vinn_pd_unloaded dc = 0
+alter vinp_ramp dc = 0
+alter vinn_ramp dc = 0
+alter vinp_ramp_unloaded dc = 0
+alter vinn_ramp_unloaded dc = 0
+alter vfs dc = 0
 ac lin 1 10 10
 foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
   let dc_gain_$case = real((v(outp_$case) - v(outn_$case)) / (v(inp_$case) - v(inn_$case)))
@@ -107,6 +132,15 @@ foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
     quit 1
   end
 end
+alter vinp_pd dc = 0.2
+alter vinn_pd dc = -0.2
+alter vinp_pd_unloaded dc = 0.2
+alter vinn_pd_unloaded dc = -0.2
+alter vinp_ramp dc = 0.2
+alter vinn_ramp dc = -0.2
+alter vinp_ramp_unloaded dc = 0.2
+alter vinn_ramp_unloaded dc = -0.2
+alter vfs dc = 1
 
 * last exits from both bands, counted from 1 us
 tran 10n 4u
@@ -134,6 +168,19 @@ foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
     echo "error: the settling time of $case is not positive"
     quit 1
   end
+end
+
+* the supply currents at the end against the operating point's
+meas tran idd_end find i(vdd) at=4u
+meas tran iramp_end find i(vramp) at=4u
+let idd_end_ma = -idd_end * 1e3
+let iramp_end_ma = -iramp_end * 1e3
+let idd_op_ma = op1.idd_op_ma
+let iramp_op_ma = op1.iramp_op_ma
+print idd_op_ma idd_end_ma iramp_op_ma iramp_end_ma
+if abs(idd_end_ma - idd_op_ma) > 0.05 * idd_op_ma | abs(iramp_end_ma - iramp_op_ma) > 0.05 * iramp_op_ma
+  echo "error: a supply current at the end is more than 5 % off the operating point's"
+  quit 1
 end
 
 let t_settle_us = settle_pd

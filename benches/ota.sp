@@ -42,7 +42,9 @@ Vddpz vddpz 0 dc {vdd}
 Xpz vddpz 0 vddpz ibpz 0 0 pzp pzn vocm pzcmo pzcmo ota
 
 * wake-up from sleep in OA2's network, with the stated load and without it (DR15):
-* outputs and inputs start at 0 V and the first stage at VDD
+* outputs and inputs start at 0 V and the first stage at VDD. The wl and wu copies
+* start with each class-AB coupling capacitor as sleep leaves it, charged to VDD, and
+* the wd and wn copies with it discharged (DR19).
 Vddw vddw 0 dc {vdd}
 Ewref wref 0 vocm 0 1
 Ibwl vddw ibwl dc 10u
@@ -69,7 +71,64 @@ R4wun wun wuip 10004.2
 CBwup wup wuin 5.03398e-12
 CBwun wun wuip 5.03398e-12
 Xwu vddw 0 pd ibwu wuip wuin wup wun vocm wucmo wucmo ota
-.ic v(wlp)=0 v(wln)=0 v(wlip)=0 v(wlin)=0 v(wup)=0 v(wun)=0 v(wuip)=0 v(wuin)=0 v(xwl.d1)={vdd} v(xwl.d2)={vdd} v(xwu.d1)={vdd} v(xwu.d2)={vdd}
+Ibwd vddw ibwd dc 10u
+R3wdp vocm wdin 8003.34
+R3wdn vocm wdip 8003.34
+C1wdp vocm wdin 5.03398e-13
+C1wdn vocm wdip 5.03398e-13
+R4wdp wdp wdin 10004.2
+R4wdn wdn wdip 10004.2
+CBwdp wdp wdin 5.03398e-12
+CBwdn wdn wdip 5.03398e-12
+Xwd vddw 0 pd ibwd wdip wdin wdp wdn vocm wdcmo wdcmo ota
+RLwdp wdp wref 5k
+CLwdp wdp wref 2p
+RLwdn wdn wref 5k
+CLwdn wdn wref 2p
+Ibwn vddw ibwn dc 10u
+R3wnp vocm wnin 8003.34
+R3wnn vocm wnip 8003.34
+C1wnp vocm wnin 5.03398e-13
+C1wnn vocm wnip 5.03398e-13
+R4wnp wnp wnin 10004.2
+R4wnn wnn wnip 10004.2
+CBwnp wnp wnin 5.03398e-12
+CBwnn wnn wnip 5.03398e-12
+Xwn vddw 0 pd ibwn wnip wnin wnp wnn vocm wncmo wncmo ota
+.ic v(wlp)=0 v(wln)=0 v(wlip)=0 v(wlin)=0 v(xwl.d1)={vdd} v(xwl.d2)={vdd}
++ v(xwl.ht)={vdd}
+.ic v(wup)=0 v(wun)=0 v(wuip)=0 v(wuin)=0 v(xwu.d1)={vdd} v(xwu.d2)={vdd}
++ v(xwu.ht)={vdd}
+.ic v(wdp)=0 v(wdn)=0 v(wdip)=0 v(wdin)=0 v(xwd.d1)={vdd} v(xwd.d2)={vdd}
++ v(xwd.ht)={vdd} v(xwd.sgp)={vdd} v(xwd.sgn)={vdd} v(xwd.xckp_1.1)={vdd} v(xwd.xckp_2.1)={vdd} v(xwd.xckp_3.1)={vdd}
++ v(xwd.xckp_4.1)={vdd} v(xwd.xckp_5.1)={vdd} v(xwd.xckp_6.1)={vdd} v(xwd.xckp_7.1)={vdd} v(xwd.xckp_8.1)={vdd} v(xwd.xckp_9.1)={vdd}
++ v(xwd.xckp_10.1)={vdd} v(xwd.xckp_11.1)={vdd} v(xwd.xckp_12.1)={vdd} v(xwd.xckp_13.1)={vdd} v(xwd.xckp_14.1)={vdd} v(xwd.xckp_15.1)={vdd}
++ v(xwd.xckp_16.1)={vdd} v(xwd.xckp_17.1)={vdd} v(xwd.xckp_18.1)={vdd} v(xwd.xckp_19.1)={vdd} v(xwd.xckp_20.1)={vdd} v(xwd.xckp_21.1)={vdd}
++ v(xwd.xckp_22.1)={vdd} v(xwd.xckp_23.1)={vdd} v(xwd.xckp_24.1)={vdd} v(xwd.xckp_25.1)={vdd} v(xwd.xckp_26.1)={vdd} v(xwd.xckp_27.1)={vdd}
++ v(xwd.xckp_28.1)={vdd} v(xwd.xckp_29.1)={vdd} v(xwd.xckp_30.1)={vdd} v(xwd.xckp_31.1)={vdd} v(xwd.xckp_32.1)={vdd} v(xwd.xckp_33.1)={vdd}
++ v(xwd.xckp_34.1)={vdd} v(xwd.xckp_35.1)={vdd} v(xwd.xckp_36.1)={vdd} v(xwd.xckp_37.1)={vdd} v(xwd.xckp_38.1)={vdd} v(xwd.xckp_39.1)={vdd}
++ v(xwd.xckp_40.1)={vdd} v(xwd.xckn_1.1)={vdd} v(xwd.xckn_2.1)={vdd} v(xwd.xckn_3.1)={vdd} v(xwd.xckn_4.1)={vdd} v(xwd.xckn_5.1)={vdd}
++ v(xwd.xckn_6.1)={vdd} v(xwd.xckn_7.1)={vdd} v(xwd.xckn_8.1)={vdd} v(xwd.xckn_9.1)={vdd} v(xwd.xckn_10.1)={vdd} v(xwd.xckn_11.1)={vdd}
++ v(xwd.xckn_12.1)={vdd} v(xwd.xckn_13.1)={vdd} v(xwd.xckn_14.1)={vdd} v(xwd.xckn_15.1)={vdd} v(xwd.xckn_16.1)={vdd} v(xwd.xckn_17.1)={vdd}
++ v(xwd.xckn_18.1)={vdd} v(xwd.xckn_19.1)={vdd} v(xwd.xckn_20.1)={vdd} v(xwd.xckn_21.1)={vdd} v(xwd.xckn_22.1)={vdd} v(xwd.xckn_23.1)={vdd}
++ v(xwd.xckn_24.1)={vdd} v(xwd.xckn_25.1)={vdd} v(xwd.xckn_26.1)={vdd} v(xwd.xckn_27.1)={vdd} v(xwd.xckn_28.1)={vdd} v(xwd.xckn_29.1)={vdd}
++ v(xwd.xckn_30.1)={vdd} v(xwd.xckn_31.1)={vdd} v(xwd.xckn_32.1)={vdd} v(xwd.xckn_33.1)={vdd} v(xwd.xckn_34.1)={vdd} v(xwd.xckn_35.1)={vdd}
++ v(xwd.xckn_36.1)={vdd} v(xwd.xckn_37.1)={vdd} v(xwd.xckn_38.1)={vdd} v(xwd.xckn_39.1)={vdd} v(xwd.xckn_40.1)={vdd}
+.ic v(wnp)=0 v(wnn)=0 v(wnip)=0 v(wnin)=0 v(xwn.d1)={vdd} v(xwn.d2)={vdd}
++ v(xwn.ht)={vdd} v(xwn.sgp)={vdd} v(xwn.sgn)={vdd} v(xwn.xckp_1.1)={vdd} v(xwn.xckp_2.1)={vdd} v(xwn.xckp_3.1)={vdd}
++ v(xwn.xckp_4.1)={vdd} v(xwn.xckp_5.1)={vdd} v(xwn.xckp_6.1)={vdd} v(xwn.xckp_7.1)={vdd} v(xwn.xckp_8.1)={vdd} v(xwn.xckp_9.1)={vdd}
++ v(xwn.xckp_10.1)={vdd} v(xwn.xckp_11.1)={vdd} v(xwn.xckp_12.1)={vdd} v(xwn.xckp_13.1)={vdd} v(xwn.xckp_14.1)={vdd} v(xwn.xckp_15.1)={vdd}
++ v(xwn.xckp_16.1)={vdd} v(xwn.xckp_17.1)={vdd} v(xwn.xckp_18.1)={vdd} v(xwn.xckp_19.1)={vdd} v(xwn.xckp_20.1)={vdd} v(xwn.xckp_21.1)={vdd}
++ v(xwn.xckp_22.1)={vdd} v(xwn.xckp_23.1)={vdd} v(xwn.xckp_24.1)={vdd} v(xwn.xckp_25.1)={vdd} v(xwn.xckp_26.1)={vdd} v(xwn.xckp_27.1)={vdd}
++ v(xwn.xckp_28.1)={vdd} v(xwn.xckp_29.1)={vdd} v(xwn.xckp_30.1)={vdd} v(xwn.xckp_31.1)={vdd} v(xwn.xckp_32.1)={vdd} v(xwn.xckp_33.1)={vdd}
++ v(xwn.xckp_34.1)={vdd} v(xwn.xckp_35.1)={vdd} v(xwn.xckp_36.1)={vdd} v(xwn.xckp_37.1)={vdd} v(xwn.xckp_38.1)={vdd} v(xwn.xckp_39.1)={vdd}
++ v(xwn.xckp_40.1)={vdd} v(xwn.xckn_1.1)={vdd} v(xwn.xckn_2.1)={vdd} v(xwn.xckn_3.1)={vdd} v(xwn.xckn_4.1)={vdd} v(xwn.xckn_5.1)={vdd}
++ v(xwn.xckn_6.1)={vdd} v(xwn.xckn_7.1)={vdd} v(xwn.xckn_8.1)={vdd} v(xwn.xckn_9.1)={vdd} v(xwn.xckn_10.1)={vdd} v(xwn.xckn_11.1)={vdd}
++ v(xwn.xckn_12.1)={vdd} v(xwn.xckn_13.1)={vdd} v(xwn.xckn_14.1)={vdd} v(xwn.xckn_15.1)={vdd} v(xwn.xckn_16.1)={vdd} v(xwn.xckn_17.1)={vdd}
++ v(xwn.xckn_18.1)={vdd} v(xwn.xckn_19.1)={vdd} v(xwn.xckn_20.1)={vdd} v(xwn.xckn_21.1)={vdd} v(xwn.xckn_22.1)={vdd} v(xwn.xckn_23.1)={vdd}
++ v(xwn.xckn_24.1)={vdd} v(xwn.xckn_25.1)={vdd} v(xwn.xckn_26.1)={vdd} v(xwn.xckn_27.1)={vdd} v(xwn.xckn_28.1)={vdd} v(xwn.xckn_29.1)={vdd}
++ v(xwn.xckn_30.1)={vdd} v(xwn.xckn_31.1)={vdd} v(xwn.xckn_32.1)={vdd} v(xwn.xckn_33.1)={vdd} v(xwn.xckn_34.1)={vdd} v(xwn.xckn_35.1)={vdd}
++ v(xwn.xckn_36.1)={vdd} v(xwn.xckn_37.1)={vdd} v(xwn.xckn_38.1)={vdd} v(xwn.xckn_39.1)={vdd} v(xwn.xckn_40.1)={vdd}
 
 .control
 * open-loop gain and unity-gain frequency
@@ -148,23 +207,46 @@ print sat_margin_min_mv
 * wake-up: the last crossing of a 10 mV band around VOCM, which the common mode
 * must end inside
 tran 1n 3u uic
-let cm_loaded = (v(wlp) + v(wln)) / 2
-let cm_unloaded = (v(wup) + v(wun)) / 2
-let band_loaded = abs(cm_loaded - v(vocm))
-let band_unloaded = abs(cm_unloaded - v(vocm))
-meas tran band_loaded_end find band_loaded at=3u
-meas tran band_unloaded_end find band_unloaded at=3u
-let wake_cm_error_mv = band_loaded_end * 1e3
-let wake_cm_unloaded_error_mv = band_unloaded_end * 1e3
-print wake_cm_error_mv wake_cm_unloaded_error_mv
-if band_loaded_end >= 0.01 | band_unloaded_end >= 0.01
-  echo "error: a woken common mode ends outside its 10 mV band around VOCM"
+let band_wl = abs((v(wlp) + v(wln)) / 2 - v(vocm))
+meas tran band_wl_end find band_wl at=3u
+let wake_cm_error_wl_mv = band_wl_end * 1e3
+print wake_cm_error_wl_mv
+if band_wl_end >= 0.01
+  echo "error: the woken common mode of wl ends outside its 10 mV band around VOCM"
   quit 1
 end
-meas tran t_wake_s when band_loaded=0.01 cross=last
-meas tran t_wake_unloaded_s when band_unloaded=0.01 cross=last
-let t_wake_us = t_wake_s * 1e6
-let t_wake_unloaded_us = t_wake_unloaded_s * 1e6
-print t_wake_us t_wake_unloaded_us
+meas tran t_wl_s when band_wl=0.01 cross=last
+let t_wake_us = t_wl_s * 1e6
+let band_wu = abs((v(wup) + v(wun)) / 2 - v(vocm))
+meas tran band_wu_end find band_wu at=3u
+let wake_cm_error_wu_mv = band_wu_end * 1e3
+print wake_cm_error_wu_mv
+if band_wu_end >= 0.01
+  echo "error: the woken common mode of wu ends outside its 10 mV band around VOCM"
+  quit 1
+end
+meas tran t_wu_s when band_wu=0.01 cross=last
+let t_wake_unloaded_us = t_wu_s * 1e6
+let band_wd = abs((v(wdp) + v(wdn)) / 2 - v(vocm))
+meas tran band_wd_end find band_wd at=3u
+let wake_cm_error_wd_mv = band_wd_end * 1e3
+print wake_cm_error_wd_mv
+if band_wd_end >= 0.01
+  echo "error: the woken common mode of wd ends outside its 10 mV band around VOCM"
+  quit 1
+end
+meas tran t_wd_s when band_wd=0.01 cross=last
+let t_wake_discharged_us = t_wd_s * 1e6
+let band_wn = abs((v(wnp) + v(wnn)) / 2 - v(vocm))
+meas tran band_wn_end find band_wn at=3u
+let wake_cm_error_wn_mv = band_wn_end * 1e3
+print wake_cm_error_wn_mv
+if band_wn_end >= 0.01
+  echo "error: the woken common mode of wn ends outside its 10 mV band around VOCM"
+  quit 1
+end
+meas tran t_wn_s when band_wn=0.01 cross=last
+let t_wake_discharged_unloaded_us = t_wn_s * 1e6
+print t_wake_us t_wake_unloaded_us t_wake_discharged_us t_wake_discharged_unloaded_us
 .endc
 .end

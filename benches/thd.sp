@@ -1,10 +1,11 @@
 * thd bench: harmonic distortion of cell notch at full scale
 *
-* Six copies of the block share the supply and PD, and each has its own copy of
+* Seven copies of the block share the supply and PD, and each has its own copy of
 * VOCM, load and input: a full-scale sine (0.4 V differential peak) at 1 MHz (case
 * f1), the same at 3 MHz (f3), and 1 MHz with the input common mode 50 mV below (lo)
-* and above (hi) VOCM, and 1 MHz at 1.2 and 1.4 times full scale (x12, x14), which
-* are printed to show the margin above full scale and gate nothing. The transient
+* and above (hi) VOCM, 1 MHz at 1.2 and 1.4 times full scale (x12, x14) and 3 MHz at
+* 1.2 times full scale (x32), which are printed to show the margin above full scale
+* and gate nothing. The transient
 * starts from the PD-low operating point. THD is
 * the root sum of harmonics 2 to 9 over the fundamental of v(outp) - v(outn), in dB,
 * from a DFT over exactly 1 us after the settling time. A fundamental below 0.1 V
@@ -79,6 +80,16 @@ Rln_x14 outn_x14 copy_x14 5k
 Cln_x14 outn_x14 copy_x14 2p
 Xdut_x14 vdd 0 pd inp_x14 inn_x14 outp_x14 outn_x14 vocm_x14 notch
 
+* case x32: 3 MHz at 1.2 times full scale
+Ecopy_x32 copy_x32 0 vocm_x32 0 1
+Vinp_x32 inp_x32 copy_x32 dc 0 sin(0 0.24 3meg)
+Vinn_x32 inn_x32 copy_x32 dc 0 sin(0 -0.24 3meg)
+Rlp_x32 outp_x32 copy_x32 5k
+Clp_x32 outp_x32 copy_x32 2p
+Rln_x32 outn_x32 copy_x32 5k
+Cln_x32 outn_x32 copy_x32 2p
+Xdut_x32 vdd 0 pd inp_x32 inn_x32 outp_x32 outn_x32 vocm_x32 notch
+
 .control
 * run past the settling time on a fixed step
 * The Q = 1 pole pair decays with about 130 ns at the slowest corner (ss_hot), so
@@ -98,7 +109,8 @@ let out_lo = v(outp_lo) - v(outn_lo)
 let out_hi = v(outp_hi) - v(outn_hi)
 let out_x12 = v(outp_x12) - v(outn_x12)
 let out_x14 = v(outp_x14) - v(outn_x14)
-linearize out_f1 out_f3 out_lo out_hi out_x12 out_x14
+let out_x32 = v(outp_x32) - v(outn_x32)
+linearize out_f1 out_f3 out_lo out_hi out_x12 out_x14 out_x32
 let points = length(time) - 1
 let t = time[0, points - 1]
 
@@ -109,7 +121,8 @@ let tone_lo = 1e6
 let tone_hi = 1e6
 let tone_x12 = 1e6
 let tone_x14 = 1e6
-foreach case f1 f3 lo hi x12 x14
+let tone_x32 = 3e6
+foreach case f1 f3 lo hi x12 x14 x32
   let whole = out_$case
   let wave = whole[0, points - 1]
   let omega = 2 * pi * tone_$case
@@ -148,7 +161,8 @@ let h1_cm_low_v = h1_lo
 let h1_cm_high_v = h1_hi
 let thd_1p2_db = thd_x12
 let thd_1p4_db = thd_x14
-print thd_db thd_3mhz_db thd_cm_low_db thd_cm_high_db thd_1p2_db thd_1p4_db
+let thd_3mhz_1p2_db = thd_x32
+print thd_db thd_3mhz_db thd_cm_low_db thd_cm_high_db thd_1p2_db thd_1p4_db thd_3mhz_1p2_db
 print h1_v h1_3mhz_v h1_cm_low_v h1_cm_high_v
 .endc
 .end

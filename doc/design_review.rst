@@ -119,11 +119,13 @@ catch.
        designed peak, with CA as designed and halved. ``test_swing_shares_against_hand``
        and ``test_swing_shares_of_the_design_review`` in tests/test_scaling.py hold the
        shares against a hand calculation and the figures of this finding. Step 4, THD
-       bench (benches/thd.sp): row thd_peak reads at most -64.3 dB at rhigh_clow_hot on
-       the schematic (``signoff run signoff/notch.toml`` of issue 16). tests/faults/ca_halved_thd.patch is planted by signoff's
-       faults check: entry ca_halved_thd on thd_peak is caught at -43.5 dB (ss_hot),
-       and entry ca_halved_thd_1mhz on thd is the expected miss (-59.9 dB at ss_hot
-       against -50 dB), listed in signoff/pending as
+       bench (benches/thd.sp): with the class-AB output stage, row thd_peak reads at most
+       -67.1 dB at ff_hot on the schematic (class_ab run of ``make compare``).
+       tests/faults/ca_halved_thd.patch is planted by signoff's faults check: entry
+       ca_halved_thd on thd_peak is caught at -48.9 dB (ss_hot, ``signoff sim
+       signoff/notch.toml thd --schematic`` on a patched copy), 1.1 dB past its bound
+       where class A gave -43.5 dB, and entry ca_halved_thd_1mhz on thd is the expected
+       miss (-65.6 dB at ss_hot against -50 dB), listed in signoff/pending as
        ``notch:faults:ca_halved_thd_1mhz``.
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its
@@ -555,7 +557,8 @@ Third round of the design review, and the OTA's noise revision
 The third round of the design review read the plan after the Budgets gained the measured
 noise split, the class-AB output stage and the bias amplifier's slope. Its finding DR20 is
 taken up with the OTA's noise revision (issue 16); DR17, DR18, DR19 and DR21 belong to the
-class-AB stage and the search, which are not built yet. The items ON1 to ON7 came up while
+class-AB stage and the search. DR17 and DR19 are taken up with the class-AB output stage
+in the section of that name below; DR18 and DR21 wait for the search. The items ON1 to ON7 came up while
 the OTA was resized for noise. The severity follows the grading of the tables above.
 
 .. list-table:: DR20 and the findings of the OTA's noise revision
@@ -697,3 +700,91 @@ bias current's error (issue 16). The severity follows the grading of the tables 
        ``test_bench_offset_on_either_side_of_the_row`` and
        ``test_bench_without_branch_nodes`` in tests/test_bias.py check the printed
        figure on a stand-in cell.
+
+Class-AB output stage
+---------------------
+
+DR17 and DR19 of the third round belong to the class-AB output stage, which the design
+point now names. The items CA1 to CA4 came up while it was built and measured beside the
+class-A stage. The severity follows the grading of the tables above.
+
+.. list-table:: DR17, DR19 and the findings of the class-AB output stage
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR17 A class-AB sink carries no DC, so a full-scale DC input clips unseen
+     - With the class-AB sinks cut to a quarter (about 27 uA each), OA2's PD-low output
+       at the enable bench's full-scale DC input reads -0.320 V against -0.393 V from
+       the input times the 10 Hz gain at zero input, and the settling measure takes
+       the clipped value as final.
+     - high
+     - Each class-AB sink idles at least 1.25 times its full-scale DC current at every
+       corner (sink 42/2 um, 10.5 times the IBIAS diode). The enable run takes each
+       copy's 10 Hz gain with its input at zero, as the notch bench does, and fails
+       when a PD-low output is more than 1 % off the input times that gain.
+     - ``test_quarter_sinks_void_the_dc_gain_check`` in tests/test_enable.py (the patch
+       tests/cases/classab_sink_quarter.patch); ``test_settled_output_against_the_dc_gain``
+       on a stand-in. The idle against the full-scale DC current at each corner is the
+       supply table of doc/ota.md, Output stage (``make compare``).
+   * - DR19 The coupling capacitors sleep charged, and a discharged start passes
+     - Without the hold switches, the ota bench's unloaded wake from the sleep state
+       takes 1.90 us at tt against the 1 us of row ota_wake_unloaded, while the same
+       start with the capacitors discharged takes 0.11 us.
+     - high
+     - A transmission gate across each bias rppd (RK) holds the sink gate at the IBIAS
+       diode in power-down, through a VDD ramp and for about 0.9 us after the PD edge,
+       timed by a capacitor (CH) that a small mirror of IBIAS discharges. The ota bench
+       starts two copies with the capacitors charged as sleep leaves them and two with
+       them discharged (rows ota_wake_discharged and ota_wake_discharged_unloaded). The
+       enable bench ends with the supply current within 5 % of the PD-low operating
+       point's.
+     - ``test_coupling_capacitor_left_charged_fails_a_wake_row`` in tests/test_ota.py (the
+       patch tests/cases/classab_no_hold.patch);
+       ``test_end_current_against_the_operating_point`` in tests/test_enable.py.
+   * - CA1 Under uic a cap_cmim takes its charge from an inner node
+     - The kit's cap_cmim puts 55 mOhm between its PLUS pin and the capacitor, and
+       under uic the inner node starts at 0 V whatever the pin's .ic says. The ota
+       bench's discharged wake copies first read the same times as the charged ones to
+       seven digits.
+     - high
+     - The discharged copies set the inner node of every coupling capacitor unit, by its
+       schematic instance name, as well as the sink gates. An extracted netlist renames
+       those nodes, so the extracted bench of Step 4 needs another form of the start.
+     - ``test_sleep_state_sets_the_coupling_capacitors`` in tests/test_ota.py; the
+       discharged copies read 0.075 us against the charged ones' 0.36 us at tt with the
+       hold switches (class_ab run of ``make compare``), and 0.11 against 1.90 us
+       without them.
+   * - CA2 A slow HOLD edge lets go of the sink gates too early
+     - In the first hold circuit, HOLD fell with the timer capacitor's slow ramp, so the
+       switches opened while OA2's first stage was still settling; the sink gate was
+       left 27 mV low and the sinks cut off until RK and CK recovered. t_enable read
+       1.93 us at tt against 2 us.
+     - high
+     - Two inverters square the timer's edge, and CH is 20 cap_cmim units, which holds
+       the gates for about 0.9 us at tt. t_enable reads 0.86 us at tt.
+     - Rows t_enable, t_enable_sleep and t_enable_ramp with and without the load at the
+       seven corners (doc/ota.md, Output stage, from ``make compare``).
+   * - CA3 The sinks' idle fell short of 1.25 times the full-scale DC current at ss_cold
+     - With the sinks at 40/2 um the idle in the notch at ss_cold, where IBIAS is lowest
+       (8.91 uA), came to 1.23 times the full-scale DC current of 76.8 uA.
+     - medium
+     - The sinks are drawn at 42/2 um. Row bias_current's lower bound, derived from the
+       sinks' idle, is 8.7 uA.
+     - The supply table of doc/ota.md, Output stage, and row bias_current at the seven
+       corners (``make compare``).
+   * - CA4 Without its coupling capacitor the stage is class A at half the floor
+     - With CK left out, each sink idles at its mirror current, below twice OA2's peak
+       load current, and at ss_hot THD at 1 MHz reads -49.3 dB, and -48.6 dB with the
+       input common mode 50 mV high, against the -50 dB of rows thd and thd_cm_high.
+       No ota, loops or enable row at tt shows it, and the THD rows miss by less than
+       1.5 dB.
+     - medium
+     - None needed in the design; the case is kept so that the THD rows stay the ones
+       that hold the coupling.
+     - ``test_coupling_capacitor_left_out_fails_the_thd_row`` in tests/test_ota.py (the
+       patch tests/cases/classab_no_couple.patch).

@@ -62,6 +62,12 @@ def main(argv=None):
     notch_page.add_argument("--runs", type=Path, default=Path("build/runs/doc/notch"), help="folder for the runs")
     notch_page.add_argument("--jobs", type=int, help="cores for signoff sim (default: all)")
     notch_page.add_argument("--kit", default=KIT)
+    compare = commands.add_parser("compare", help="run every notch bench on both OTA output stages and write "
+                                                  "their comparison into doc/ota.md")
+    compare.add_argument("--page", type=Path, default=Path("doc/ota.md"), help="the page to rewrite")
+    compare.add_argument("--folder", type=Path, default=Path("build/variants"), help="folder for the copies and runs")
+    compare.add_argument("--jobs", type=int, help="cores for each signoff sim (default: all)")
+    compare.add_argument("--kit", default=KIT)
     product = commands.add_parser("corners", help="write the configuration of the full corner product")
     product.add_argument("--out", type=Path, default=Path("build/corners.toml"), help="the configuration to write")
     product.add_argument("--kit", default=KIT)
@@ -103,6 +109,9 @@ def main(argv=None):
             from nilnotchkit.blocks import corners
             path, count = corners.write(args.out)
             print(f"wrote {path}: {count} corners beside the specification's")
+        elif args.command == "compare":
+            from nilnotchkit.blocks import variants
+            print(f"wrote {variants.write_doc(args.page, args.folder, args.jobs)}")
         elif args.command == "ota-doc":
             from nilnotchkit.blocks import otadoc
             print(f"wrote {otadoc.write_doc(args.page, args.runs, args.jobs)}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from nilnotchkit import sim
-from nilnotchkit.blocks import benches, bias, ota, point
+from nilnotchkit.blocks import benches, bias, notch, ota, point
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "enable.sp"
@@ -202,6 +202,42 @@ def test_settled_output_against_the_dc_gain(pdk_root, tmp_path, ratio, passes):
     print(f"settled output {ratio:.4f} x input x gain: {'kept' if passes else 'voided'}", flush=True)
 
 
+# ---- the supply current at the end against the operating point's (DR19) --------
+
+@pytest.mark.parametrize("idd_ratio, iramp_ratio, passes", [
+    (1.049, 1.0, True), (1.051, 1.0, False), (0.951, 1.0, True), (0.949, 1.0, False),
+    (1.0, 1.049, True), (1.0, 1.051, False), (1.0, 0.951, True), (1.0, 0.949, False),
+])
+def test_end_current_against_the_operating_point(pdk_root, tmp_path, idd_ratio, iramp_ratio, passes):
+    lines = deck_lines()
+    first = next(i for i, line in enumerate(lines) if line.startswith("if abs(idd_end_ma"))
+    block = lines[first:lines.index("end", first) + 1]
+    values = {"idd_op_ma": 3.2, "idd_end_ma": 3.2 * idd_ratio, "iramp_op_ma": 1.6, "iramp_end_ma": 1.6 * iramp_ratio}
+    run = lambda: run_case(tmp_path, [], values, None, block, ["idd_end_ma"])
+    if passes:
+        run()
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run()
+        assert "more than 5 % off the operating point's" in (tmp_path / "run.log").read_text()
+    print(f"end currents {idd_ratio:.3f} / {iramp_ratio:.3f} of the operating point's: "
+          f"{'kept' if passes else 'voided'}", flush=True)
+
+
+def test_zero_input_gain_restores_every_input():
+    # each source set to 0 for the 10 Hz gain is set back before the transient
+    lines = deck_lines()
+    zeroed = {line.split()[1] for line in lines if line.startswith("alter ") and line.endswith("dc = 0")}
+    restored = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("alter ") and not line.endswith("dc = 0")}
+    assert zeroed == set(restored) == {"vinp_pd", "vinn_pd", "vinp_pd_unloaded", "vinn_pd_unloaded", "vinp_ramp",
+                                       "vinn_ramp", "vinp_ramp_unloaded", "vinn_ramp_unloaded", "vfs"}
+    for name, value in restored.items():
+        source = next(line for line in lines if line.lower().startswith(name + " "))
+        assert f"dc {value} " in source + " ", (name, source)
+    assert lines.index(deck_line("ac ")) < min(i for i, line in enumerate(lines) if line.startswith("alter ") and
+                                                 not line.endswith("dc = 0")) < lines.index(deck_line("tran "))
+
+
 # ---- the figures as read from a log ----------------------------------------------
 
 def test_missing_and_garbled_figures_fail(tmp_path):
@@ -236,3 +272,23 @@ def test_dead_bias_voids_the_run(pdk_root, tmp_path, patched_module):
     voided = [line for line in (tmp_path / "run" / "run.log").read_text().splitlines() if line.startswith("error: ")]
     print(f"voided: {voided}", flush=True)
     assert voided
+
+
+# ---- class-AB sinks below their full-scale DC current (DR17) ---------------------
+
+def test_quarter_sinks_void_the_dc_gain_check(pdk_root, tmp_path, patched_copy):
+    copy = patched_copy(tmp_path / "copy", "classab_sink_quarter.patch", ["design/notch.toml"])
+    design = point.load(copy / "design" / "notch.toml")
+    design["ota"]["output_stage"] = "class_ab"
+    sizes, _ = ota.read(design)
+    assert sizes["sink"] == (10.5, 2.0, 2)
+    cells = "\n".join([bias.netlist(design), ota.netlist(design), notch.netlist(design, benches.drawn(ROOT).counts)])
+    # the deck through its DC-gain check; the transient after it is left out
+    lines = deck_lines()
+    body = "\n".join(lines[1:lines.index("* last exits from both bands, counted from 1 us")] + [".endc", ".end"])
+    print("running the enable deck's DC-gain check at tt with class-AB sinks idling at about 27 uA", flush=True)
+    with pytest.raises(sim.SimError, match="exited with 1"):
+        sim.run(sim.corner_header("* enable test run") + cells + "\n" + body + "\n", tmp_path / "run")
+    text = (tmp_path / "run" / "run.log").read_text()
+    print("\n".join(line for line in text.splitlines() if line.startswith(("dm_pd ", "dc_gain_pd ", "error: "))), flush=True)
+    assert "error: the settled output of pd is more than 1 % off its input times the DC gain" in text

@@ -57,9 +57,80 @@ def test_signal_path_devices_exist(text):
         assert re.search(rf"^X{device} \S+ \S+ \S+ \S+ {model} ", text, re.M), device
 
 
+def variant(design, name):
+    import copy
+    other = copy.deepcopy(design)
+    other["ota"]["output_stage"] = name
+    return other
+
+
+def instance(text, name):
+    found = [line for line in text.splitlines() if line.startswith(f"X{name} ")]
+    assert len(found) == 1, name
+    return found[0].split()
+
+
+def test_class_a_sinks_mirror_ibias(design):
+    text = ota.netlist(variant(design, "class_a"))
+    sink = design["ota"]["class_a"]["sink"]
+    for name, out in (("M7P", "OUTP"), ("M7N", "OUTN")):
+        assert instance(text, name)[1:5] == [out, "IBIAS", "VSS", "VSS"]
+        assert f"w={sink['w_um']:g}u l={sink['l_um']:g}u ng={sink['ng']}" in " ".join(instance(text, name))
+    assert "class-a output" in text
+    for absent in ("XCKP_", "XRKP_", "XMKNP", "XMHD", "SGP"):
+        assert absent not in text
+
+
+def test_class_ab_sinks_follow_their_drivers(design):
+    text = ota.netlist(variant(design, "class_ab"))
+    own = design["ota"]["class_ab"]
+    lines = text.splitlines()
+    assert "class-ab output" in text
+    for side, out, drive in (("P", "OUTP", "D1"), ("N", "OUTN", "D2")):
+        assert instance(text, f"M7{side}")[1:5] == [out, f"SG{side}", "VSS", "VSS"]
+        assert instance(text, f"M5{side}")[1:3] == [out, drive]
+        couple = [line.split() for line in lines if line.startswith(f"XCK{side}_")]
+        assert len(couple) == own["couple_units"]
+        assert all(words[1:4] == [f"SG{side}", drive, "cap_cmim"] for words in couple)
+        # RK is one serpentine rppd of sink_bias_units segments from IBIAS to the sink gate
+        assert instance(text, f"RK{side}")[1:5] == ["IBIAS", f"SG{side}", "VSS", "rppd"]
+        assert f"b={own['sink_bias_units'] - 1}" in instance(text, f"RK{side}")
+        # the hold switch, both halves, across RK
+        assert instance(text, f"MKN{side}")[1:5] == ["IBIAS", "HOLD", f"SG{side}", "VSS"]
+        assert instance(text, f"MKP{side}")[1:5] == ["IBIAS", "HOLDB", f"SG{side}", "VDD"]
+    # the timer: HT pulled up in power-down, CH to VDD, a mirror sink, two inverters
+    assert instance(text, "MHU")[1:5] == ["HT", "PDB", "VDD", "VDD"]
+    assert instance(text, "MHD")[1:5] == ["HT", "IBIAS", "VSS", "VSS"]
+    assert sum(line.startswith("XCH_") for line in lines) == own["hold_cap_units"]
+    assert instance(text, "MHTP")[1:3] == ["HOLDB", "HT"] and instance(text, "MHTN")[1:3] == ["HOLDB", "HT"]
+    assert instance(text, "MHIP")[1:3] == ["HOLD", "HOLDB"] and instance(text, "MHIN")[1:3] == ["HOLD", "HOLDB"]
+
+
+def test_sleep_state_sets_the_coupling_capacitors(design):
+    copies = {"wl": False, "wd": True}
+    assert "sg" not in otabench.sleep_state(variant(design, "class_a"), copies)
+    assert ".ht" not in otabench.sleep_state(variant(design, "class_a"), copies)
+    text = otabench.sleep_state(variant(design, "class_ab"), copies)
+    words = text.replace("+ ", "").replace(".ic ", "").split()
+    units = design["ota"]["class_ab"]["couple_units"]
+    assert "v(xwl.ht)={vdd}" in words and "v(xwd.ht)={vdd}" in words
+    assert not [word for word in words if word.startswith(("v(xwl.sg", "v(xwl.xck"))]
+    inner = [word for word in words if word.startswith("v(xwd.xck")]
+    assert len(inner) == 2 * units
+    assert f"v(xwd.xckp_{units}.1)={{vdd}}" in inner and f"v(xwd.xckn_1.1)={{vdd}}" in inner
+    assert text.count(".ic ") == 2
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda d: d.pop("ota"), "no \\[ota\\] table"),
-    (lambda d: d["ota"].pop("sink"), "sink"),
+    (lambda d: d["ota"][d["ota"]["output_stage"]].pop("sink"), "sink"),
+    (lambda d: d["ota"].__setitem__("output_stage", "class_c"), "'class_c' is not one of class_a, class_ab"),
+    (lambda d: d["ota"].pop("output_stage"), "None is not one of"),
+    (lambda d: d["ota"].pop(d["ota"]["output_stage"]), "no \\[ota\\.class_ab?\\] table"),
+    (lambda d: d["ota"].update(output_stage="class_ab", class_ab={**d["ota"]["class_ab"], "couple_units": 0}),
+     "couple_units"),
+    (lambda d: d["ota"].update(output_stage="class_ab", class_ab={**d["ota"]["class_ab"], "hold_n": None}),
+     "hold_n"),
     (lambda d: d["ota"].__setitem__("tail", {"w_um": "forty", "l_um": 2.0, "ng": 10}), "w_um"),
     (lambda d: d["ota"].__setitem__("tail", {"w_um": 40.0, "l_um": 0.1, "ng": 10}), "0.13"),
     (lambda d: d["ota"].__setitem__("miller_units", 0), "miller_units"),
@@ -155,18 +226,25 @@ def test_swing_check_at_its_edge(pdk_root, tmp_path, p_out, n_out, passes):
     print(f"outputs {p_out:+.4f} / {n_out:+.4f} V: {'kept' if passes else 'voided'}", flush=True)
 
 
-@pytest.mark.parametrize("loaded, unloaded, passes", [
-    (0.0099, 0.0099, True), (0.0101, 0.002, False), (0.002, 0.0101, False),
-])
-def test_wake_band_at_its_edge(pdk_root, tmp_path, loaded, unloaded, passes):
-    block = control_block("if band_loaded_end")
-    values = {"band_loaded_end": loaded, "band_unloaded_end": unloaded}
+@pytest.mark.parametrize("prefix", [copy[0] for copy in otabench.WAKE_COPIES])
+@pytest.mark.parametrize("end, passes", [(0.0099, True), (0.0101, False)])
+def test_wake_band_at_its_edge(pdk_root, tmp_path, prefix, end, passes):
+    block = control_block(f"if band_{prefix}_end")
+    values = {f"band_{prefix}_end": end}
     if passes:
-        run_snippet(tmp_path, values, block, ["band_loaded_end"])
+        run_snippet(tmp_path, values, block, [f"band_{prefix}_end"])
     else:
         with pytest.raises(sim.SimError, match="exited with 1"):
-            run_snippet(tmp_path, values, block, ["band_loaded_end"])
-    print(f"wake bands {loaded * 1e3:.1f} / {unloaded * 1e3:.1f} mV: {'kept' if passes else 'voided'}", flush=True)
+            run_snippet(tmp_path, values, block, [f"band_{prefix}_end"])
+        assert f"the woken common mode of {prefix} ends outside" in (tmp_path / "run.log").read_text()
+    print(f"wake band of {prefix} at {end * 1e3:.1f} mV: {'kept' if passes else 'voided'}", flush=True)
+
+
+def test_every_wake_copy_has_its_figure():
+    printed = [line for line in (ROOT / "benches" / "ota.sp").read_text().splitlines() if line.startswith("print t_wake")]
+    assert printed == ["print " + " ".join(copy[1] for copy in otabench.WAKE_COPIES)]
+    for prefix, figure, _, _ in otabench.WAKE_COPIES:
+        assert control_block(f"let {figure} = ", f"let {figure} = t_{prefix}_s * 1e6")
 
 
 @pytest.mark.parametrize("first, second", [(0.021, 0.016), (0.016, 0.021)])
@@ -180,7 +258,8 @@ def test_larger_power_down_current_in_both_orders(pdk_root, tmp_path, first, sec
 # ---- cases that must fail rows --------------------------------------------------
 
 def row_bound(name, key):
-    rows = tomllib.loads((ROOT / "signoff" / "notch.toml").read_text())["spec"]
+    rows = [row for part in ("notch.toml", "notch.limits.toml")
+            for row in tomllib.loads((ROOT / "signoff" / part).read_text())["spec"]]
     return next(row[key] for row in rows if row["name"] == name)
 
 
@@ -223,9 +302,44 @@ def test_landed_power_down_switches_fail_ipd(pdk_root, tmp_path, patched_module)
     assert found["ipd_ua"] > row_bound("ota_ipd", "max")
 
 
+def test_coupling_capacitor_left_charged_fails_a_wake_row(pdk_root, tmp_path, patched_module):
+    # without the hold switches, each CK meets the PD edge charged as sleep leaves it
+    unheld = patched_module(tmp_path, "classab_no_hold.patch", "nilnotchkit/blocks/ota.py", "ota_unheld")
+    design = variant(point.load(ROOT / "design" / "notch.toml"), "class_ab")
+    text = unheld.netlist(design)
+    assert "XMKNP" not in text and "XCKP_1 SGP D1 " in text
+    print("running the ota bench at tt on class AB without its hold switches", flush=True)
+    figures = [copy[1] for copy in otabench.WAKE_COPIES]
+    found = sim.read_figures(bench_on(tmp_path, design, text), figures)
+    print("wake: " + ", ".join(f"{name} {found[name]:.3f} us" for name in figures), flush=True)
+    rows = {"t_wake_us": "ota_wake", "t_wake_unloaded_us": "ota_wake_unloaded"}
+    assert any(found[figure] > row_bound(row, "max") for figure, row in rows.items())
+
+
+def test_coupling_capacitor_left_out_fails_the_thd_row(pdk_root, tmp_path, patched_module):
+    # without CK each sink is a plain mirror at its idle, about half of twice OA2's peak
+    # load current, so the hot 1.08 V corner's distortion rises past the thd row
+    from nilnotchkit.blocks import benches, bias, notch
+    uncoupled = patched_module(tmp_path, "classab_no_couple.patch", "nilnotchkit/blocks/ota.py", "ota_uncoupled")
+    design = variant(point.load(ROOT / "design" / "notch.toml"), "class_ab")
+    text = uncoupled.netlist(design)
+    assert "XCKP_" not in text and "XM7P OUTP SGP VSS VSS" in text
+    cells = "\n".join([bias.netlist(design), text, notch.netlist(design, benches.drawn(ROOT).counts)])
+    header = sim.corner_header("* thd test run", process="ss", res="wcs", cap="wcs", temp=125, vdd=1.08)
+    body = "\n".join((ROOT / "benches" / "thd.sp").read_text().splitlines()[1:])
+    print("running the thd bench at ss_hot on class AB without its coupling capacitors", flush=True)
+    found = sim.read_figures(sim.run(header + cells + "\n" + body + "\n", tmp_path / "run"),
+                             ["thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"])
+    print("THD at ss_hot: " + ", ".join(f"{name} {value:.1f} dB" for name, value in found.items()), flush=True)
+    rows = {"thd_db": "thd", "thd_3mhz_db": "thd_peak", "thd_cm_low_db": "thd_cm_low", "thd_cm_high_db": "thd_cm_high"}
+    missed = [row for figure, row in rows.items() if found[figure] > row_bound(row, "max")]
+    print(f"rows missed: {', '.join(missed) or 'none'}", flush=True)
+    assert missed
+
+
 # ---- hand checks at tt ---------------------------------------------------------
 
-OPERATING = ["xm1", "xm3", "xm5p", "xm7p", "xmt"]
+OPERATING = ["xm1", "xm3", "xm5p", "xm7p", "xmt", "xmb0"]
 
 
 @pytest.fixture(scope="module")
@@ -233,14 +347,15 @@ def tt_run(design, tmp_path_factory):
     probes = []
     for device in OPERATING:
         model = "nsg13_lv_pmos" if device in ("xm3", "xm5p") else "nsg13_lv_nmos"
-        probes.append(f"print @n.xol.{device}.{model}[gm] @n.xol.{device}.{model}[gds] @n.xol.{device}.{model}[ids]")
+        probes.append(f"print @n.xol.{device}.{model}[gm] @n.xol.{device}.{model}[gds] @n.xol.{device}.{model}[ids] "
+                      f"@n.xol.{device}.{model}[vds]")
     deck = bench_deck(design, ota.netlist(design)).replace(
         "let idd_ua = -i(Vddol) * 1e6", "let idd_ua = -i(Vddol) * 1e6\n" + "\n".join(probes), 1)
     print("running the ota bench at tt with operating-point probes", flush=True)
     log = sim.run(deck, tmp_path_factory.mktemp("ota_tt"))
     text = log.read_text()
     values = {f"{m[1]}.{m[2]}": float(m[3]) for m in re.finditer(r"^@n\.xol\.(\w+)\.\w+\[(\w+)\] = (\S+)", text, re.M)}
-    figures = sim.read_figures(log, ["dc_gain_db", "gbw_mhz", "idd_ua"])
+    figures = sim.read_figures(log, ["dc_gain_db", "gbw_mhz", "idd_ua", "sink_ua"])
     return values, figures
 
 
@@ -266,7 +381,9 @@ def test_unity_gain_frequency_against_gm_over_cc(design, tt_run):
 
 def test_supply_current_against_the_mirror_ratios(design, tt_run):
     values, figures = tt_run
-    entry = design["ota"]
+    sizes, _ = ota.read(design)
+    entry = {key: {"w_um": w, "l_um": l} for key, (w, l, _) in sizes.items()}
+    entry["ibias_ua"] = design["ota"]["ibias_ua"]
     diode = entry["bias_diode"]
     ratio = lambda key: (entry[key]["w_um"] / entry[key]["l_um"]) / (diode["w_um"] / diode["l_um"])
 
@@ -279,6 +396,25 @@ def test_supply_current_against_the_mirror_ratios(design, tt_run):
           f"the L = {entry['tail']['l_um']:g} um tail at {long_factor:.3f} times its W/L ratio", flush=True)
     assert 0.95 < long_factor < 1.25
     assert 0.92 < figures["idd_ua"] / hand_ua < 1.08
+
+
+def test_sink_idle_against_its_mirror_ratio(design, tt_run):
+    # the class-AB hand check: RK holds the sink's gate at the IBIAS diode, so the sink
+    # idles at IBIAS times the W/L ratio, as a class-A sink does
+    values, figures = tt_run
+    sizes, _ = ota.read(design)
+    (sink_w, sink_l, _), (diode_w, diode_l, _) = sizes["sink"], sizes["bias_diode"]
+    hand_ua = design["ota"]["ibias_ua"] * (sink_w / sink_l) / (diode_w / diode_l)
+    bench_ua = abs(values["xm7p.ids"]) * 1e6
+    # the sink sits at the output's Vds and the diode at its own Vgs; the sink's
+    # output conductance carries the difference
+    step_v = abs(values["xm7p.vds"]) - abs(values["xmb0.vds"])
+    early_ua = hand_ua + abs(values["xm7p.gds"]) * step_v * 1e6
+    print(f"{ota.stage(design)[0]} sink idle: bench {bench_ua:.1f} uA, IBIAS times W/L {hand_ua:.1f} uA, "
+          f"and {early_ua:.1f} uA with the sink's gds over its {step_v * 1e3:.0f} mV higher Vds", flush=True)
+    assert figures["sink_ua"] == pytest.approx(bench_ua, rel=1e-4)
+    assert 0.9 < bench_ua / hand_ua < 1.1
+    assert 0.97 < bench_ua / early_ua < 1.03
 
 
 # ---- the CM loop by a second method at tt ------------------------------------
@@ -328,3 +464,96 @@ def test_cm_margin_against_a_dc_break(design, tmp_path):
     # a swapped sense reads 180 - x and a doubled crossover moves the margin far more
     assert abs(tian["cm_pm_oa1_deg"] - broken["break_pm_deg"]) < 5.0
     assert 0.8 < tian["cm_fc_oa1_mhz"] / broken["break_fc_mhz"] < 1.25
+
+
+# ---- the output stage's peak current against the load's demand, at tt --------------
+
+def test_peak_output_current_against_the_load_demand(pdk_root, design, tmp_path):
+    # the engine's phasor sum of OA2's network and the stated load at full scale, against
+    # the current that OA2 delivers in the notch, through a 0 V source at each output
+    from nilnotchkit.blocks import benches, bias, notch
+    from nilnotchkit.scaling import report
+    demand = report.summary()
+    freq, hand_ua = demand["f_i_peak_oa2_hz"], demand["i_peak_oa2_ua"]
+    text = notch.netlist(design, benches.drawn(ROOT).counts)
+    line = "Xoa2 VDD VSS PD IB2 S2P S2N OUTP OUTN VREF CM2 CM2 ota"
+    assert text.count(line) == 1
+    text = text.replace(line, "Xoa2 VDD VSS PD IB2 S2P S2N OAP OAN VREF CM2 CM2 ota\nVmp OAP OUTP 0\nVmn OAN OUTN 0")
+    deck = "\n".join([
+        sim.corner_header("* peak output current"), bias.netlist(design), ota.netlist(design), text,
+        "Vdd vdd 0 dc {vdd}", "Vpd pd 0 dc 0", "Ecopy copy 0 vocm 0 1",
+        f"Vinp inp copy dc 0 sin(0 0.2 {freq:g})", f"Vinn inn copy dc 0 sin(0 -0.2 {freq:g})",
+        "Rlp outp copy 5k", "Clp outp copy 2p", "Rln outn copy 5k", "Cln outn copy 2p",
+        "Xdut vdd 0 pd inp inn outp outn vocm notch",
+        ".control",
+        "tran 2n 3.5u 1.5u 2n",
+        "meas tran ip_max max i(v.xdut.vmp)", "meas tran ip_min min i(v.xdut.vmp)",
+        "meas tran in_max max i(v.xdut.vmn)", "meas tran in_min min i(v.xdut.vmn)",
+        "let peak_p_ua = (ip_max - ip_min) / 2 * 1e6", "let peak_n_ua = (in_max - in_min) / 2 * 1e6",
+        "print peak_p_ua peak_n_ua", ".endc", ".end", ""])
+    print(f"running the notch at tt on a full-scale {freq / 1e6:.3f} MHz sine, OA2's output currents probed", flush=True)
+    found = sim.read_figures(sim.run(deck, tmp_path / "run"), ["peak_p_ua", "peak_n_ua"])
+    print(f"{ota.stage(design)[0]} OA2 peak output current: {found['peak_p_ua']:.1f} / {found['peak_n_ua']:.1f} uA a side, "
+          f"load's demand {hand_ua:.1f} uA at {freq / 1e6:.3f} MHz", flush=True)
+    for side in ("peak_p_ua", "peak_n_ua"):
+        assert 0.9 < found[side] / hand_ua < 1.1
+
+
+def test_sink_current_in_the_notch_at_a_full_scale_dc_input(pdk_root, design, tt_run, tmp_path):
+    # the class-AB sink carries no more at DC than its idle (DR17); it carries a little
+    # less, at the lower Vds. The sinking side's net current, sink minus driver, grows by
+    # the full-scale DC current that variants.full_scale_dc_ua counts, and by 0.2 V over
+    # the 103 kOhm CM sense resistor (2 uA). The idle in the notch is the ota bench's,
+    # scaled to the bias cell's IBIAS.
+    from nilnotchkit.blocks import benches, bias, notch, variants
+    values, _ = tt_run
+    drawn = benches.drawn(ROOT)
+    probes = {"sink": "xm7p.nsg13_lv_nmos", "driver": "xm5p.nsg13_lv_pmos", "diode": "xmb0.nsg13_lv_nmos"}
+    prints = " ".join(f"@n.xdut.xoa2.{name}[ids]" for name in probes.values())
+    deck = "\n".join([
+        sim.corner_header("* OA2's output stage at a full-scale DC input"), bias.netlist(design), ota.netlist(design),
+        notch.netlist(design, drawn.counts),
+        "Vdd vdd 0 dc {vdd}", "Vpd pd 0 dc 0", "Ecopy copy 0 vocm 0 1",
+        "Vinp inp copy dc 0", "Vinn inn copy dc 0",
+        "Rlp outp copy 5k", "Clp outp copy 2p", "Rln outn copy 5k", "Cln outn copy 2p",
+        "Xdut vdd 0 pd inp inn outp outn vocm notch",
+        ".control", "op", f"print {prints}", "print v(outp)-v(outn)",
+        "alter vinp dc = 0.2", "alter vinn dc = -0.2", "op", f"print {prints}", "print v(outp)-v(outn)",
+        ".endc", ".end", ""])
+    print("running two operating points of the notch at tt, inputs at 0 and at +-0.2 V", flush=True)
+    log = sim.run(deck, tmp_path / "run").read_text()
+    found = {}
+    for name, device in probes.items():
+        numbers = [float(line.split("=")[1]) for line in log.splitlines()
+                   if line.startswith(f"@n.xdut.xoa2.{device}[ids] =")]
+        assert len(numbers) == 2, name
+        found[name] = [abs(number) * 1e6 for number in numbers]
+    outputs = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("v(outp)-v(outn) =")]
+    assert len(outputs) == 2 and abs(outputs[0]) < 0.01 and outputs[1] < -0.39
+    demand = variants.full_scale_dc_ua(drawn.typical)
+    scaled = variants.notch_idle_ua(abs(values["xm7p.ids"]) * 1e6, design["ota"]["ibias_ua"], found["diode"][0])
+    net = [sink - driver for sink, driver in zip(found["sink"], found["driver"])]
+    print(f"{ota.stage(design)[0]} OA2 at 0 / full-scale DC input: sink {found['sink'][0]:.1f} / {found['sink'][1]:.1f} uA, "
+          f"driver {found['driver'][0]:.1f} / {found['driver'][1]:.1f} uA; net sinking current grows by "
+          f"{net[1] - net[0]:.1f} uA against {demand:.1f} uA by hand; sink idle {found['sink'][0]:.1f} uA against "
+          f"the ota bench's scaled {scaled:.1f} uA (IBIAS {found['diode'][0]:.2f} uA)", flush=True)
+    assert 0.9 * found["sink"][0] < found["sink"][1] < 1.01 * found["sink"][0]
+    assert net[1] - net[0] == pytest.approx(demand, rel=0.05)
+    assert found["sink"][0] == pytest.approx(scaled, rel=0.02)
+
+
+def test_serpentine_against_its_segments_in_series(pdk_root, tmp_path):
+    # RK is drawn as one kit rppd with bends; its value against the same count of
+    # segments in series, at tt, from one operating point
+    from nilnotchkit.blocks import spice
+    unit = point.units()["rppd_long_unit"]
+    units = 50
+    lines = spice.serpentine("RA", "a", "0", "0", units, unit) + spice.resistor("RB", "b", "0", "0", units, unit)
+    assert lines[0] == f"XRA a 0 0 rppd w={spice.um(unit[0])} l={spice.um(unit[1])} b={units - 1}"
+    deck = "\n".join([sim.corner_header("* serpentine"), "Va a 0 dc 1", "Vb b 0 dc 1", *lines,
+                      ".control", "op", "let ratio = i(vb) / i(va)", "let ra_kohm = -1 / i(va) / 1e3",
+                      "print ratio ra_kohm", ".endc", ".end", ""])
+    found = sim.read_figures(sim.run(deck, tmp_path), ["ratio", "ra_kohm"])
+    print(f"serpentine of {units} segments: {found['ra_kohm']:.1f} kOhm, {found['ratio']:.4f} times the "
+          f"segments in series", flush=True)
+    assert 1.0 <= found["ratio"] < 1.1

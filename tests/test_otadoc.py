@@ -298,6 +298,18 @@ def test_run_is_the_command_that_the_page_names(tmp_path, monkeypatch, benches, 
     assert otadoc.COMMAND == "signoff sim signoff/notch.toml ota loops bias noise --schematic"
 
 
+def test_run_in_a_copy_imports_this_checkout(tmp_path, monkeypatch):
+    seen = {}
+    def run(command, **options):
+        seen.update(options)
+        return otadoc.subprocess.CompletedProcess(command, 0, OUTPUT, "")
+    monkeypatch.setattr(otadoc.subprocess, "run", run)
+    (tmp_path / "copy").mkdir()
+    otadoc.run_signoff(tmp_path / "copy" / "runs", 3, root=tmp_path / "copy", timeout=7)
+    assert seen["cwd"] == tmp_path / "copy" and seen["timeout"] == 7
+    assert seen["env"]["PYTHONPATH"] == str(otadoc.ROOT)
+
+
 @pytest.mark.parametrize("run, words", [
     (fake_run(1, OUTPUT, "Traceback: boom\n"), "exited with 1"),
     (fake_run(2, "", "SIGNOFF ERROR: no bench loops\n"), "SIGNOFF ERROR"),

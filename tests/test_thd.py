@@ -80,8 +80,9 @@ def test_cubic_term(pdk_root, tmp_path):
 
 def test_cases_above_full_scale_against_the_cubic_term(pdk_root, tmp_path):
     log = polynomial(tmp_path, cubic=CUBIC)
-    found = sim.read_figures(log, ["thd_db", "thd_1p2_db", "thd_1p4_db"])
-    for name, scale in (("thd_db", 1.0), ("thd_1p2_db", 1.2), ("thd_1p4_db", 1.4)):
+    found = sim.read_figures(log, ["thd_db", "thd_1p2_db", "thd_1p4_db", "thd_3mhz_1p2_db"])
+    # the stand-in is flat in frequency, so the 3 MHz case at 1.2 x reads as the 1 MHz one
+    for name, scale in (("thd_db", 1.0), ("thd_1p2_db", 1.2), ("thd_1p4_db", 1.4), ("thd_3mhz_1p2_db", 1.2)):
         _, thd_db = hand_polynomial(1.0, 0.0, CUBIC, amplitude=scale * FULL_SCALE)
         print(f"{scale:g} x full scale: hand THD {thd_db:.3f} dB, bench {found[name]:.3f} dB", flush=True)
         assert found[name] == pytest.approx(thd_db, abs=0.2), name

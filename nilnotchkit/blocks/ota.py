@@ -15,30 +15,95 @@ SIGNAL_PATH = {
     "MCT": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS, "MC4": PMOS,
 }
 
-DEVICES = ("bias_diode", "tail", "input", "load", "driver", "sink",
+DEVICES = ("bias_diode", "tail", "input", "load", "driver",
            "cmfb_tail", "cmfb_input", "cmfb_load",
            "wake_sense", "wake_load", "wake_sink", "switch_n", "switch_p")
 LONG_RESISTORS = ("rsense_units",)
 RESISTORS = ("rzero_units", "rdegen_units")
 CAPACITORS = ("miller_units", "sense_cap_units")
 
+# the two output stages and what each one's own table holds
+STAGES = {
+    "class_a": {"devices": ("sink",), "counts": ()},
+    "class_ab": {"devices": ("sink", "hold_n", "hold_p", "hold_sink", "hold_pullup",
+                             "timer_inverter_n", "timer_inverter_p", "hold_inverter_n", "hold_inverter_p"),
+                 "counts": ("couple_units", "sink_bias_units", "hold_cap_units")},
+}
+
 # devices drawn as diffpair primitives
 PAIRS = {"input": "pair_ota", "cmfb_input": "pair_cmfb"}
 
 
-def read(design, pairs=None):
-    """The [ota] table, every size checked, the pairs against their primitives."""
+def stage(design):
+    """The output stage that the design point names, and its own table."""
     entry = point.table(design, "ota")
+    name = entry.get("output_stage")
+    if name not in STAGES:
+        raise point.PointError(f"[ota] output_stage = {name!r} is not one of {', '.join(STAGES)}")
+    own = entry.get(name)
+    if not isinstance(own, dict):
+        raise point.PointError(f"the design point has no [ota.{name}] table")
+    return name, own
+
+
+def read(design, pairs=None):
+    """The [ota] table and its output stage's, every size checked, the pairs against their primitives."""
+    entry = point.table(design, "ota")
+    name, own = stage(design)
+    where = f"ota.{name}"
     sizes = {key: point.device(entry, key, "ota") for key in DEVICES}
+    sizes.update({key: point.device(own, key, where) for key in STAGES[name]["devices"]})
     pairs = pairs or {key: point.pair_size(name) for key, name in PAIRS.items()}
-    for key, name in PAIRS.items():
-        point.same_size(sizes[key], pairs[key], "ota", key, name)
+    for key, pair in PAIRS.items():
+        point.same_size(sizes[key], pairs[key], "ota", key, pair)
     counts = {key: point.count(entry, key, "ota") for key in LONG_RESISTORS + RESISTORS + CAPACITORS}
+    counts.update({key: point.count(own, key, where) for key in STAGES[name]["counts"]})
     return sizes, counts
+
+
+def output_stage(name, counts, m, long_unit, cap):
+    """The sinks of the second stage: mirrors of IBIAS, or class-AB sinks coupled to the drivers."""
+    if name == "class_a":
+        return [
+            m("M7P", "OUTP", "IBIAS", "VSS", "VSS", "sink"),
+            m("M7N", "OUTN", "IBIAS", "VSS", "VSS", "sink"),
+        ]
+    lines = [
+        "* Each sink's gate follows its driver's gate through CK, and RK holds its DC at",
+        "* the IBIAS diode, so the sink idles at its mirror ratio and pulls its peak on demand",
+        m("M7P", "OUTP", "SGP", "VSS", "VSS", "sink"),
+        m("M7N", "OUTN", "SGN", "VSS", "VSS", "sink"),
+        *spice.capacitor("CKP", "SGP", "D1", counts["couple_units"], cap),
+        *spice.capacitor("CKN", "SGN", "D2", counts["couple_units"], cap),
+        *spice.serpentine("RKP", "IBIAS", "SGP", "VSS", counts["sink_bias_units"], long_unit),
+        *spice.serpentine("RKN", "IBIAS", "SGN", "VSS", counts["sink_bias_units"], long_unit),
+        "",
+        "* A switch across each RK holds the sink gate at IBIAS while HOLD is high: in",
+        "* power-down and for a fixed time after the PD edge or a VDD ramp, so that CK",
+        "* takes its quiescent charge at once instead of through RK (DR19)",
+        m("MKNP", "IBIAS", "HOLD", "SGP", "VSS", "hold_n"),
+        m("MKPP", "IBIAS", "HOLDB", "SGP", "VDD", "hold_p"),
+        m("MKNN", "IBIAS", "HOLD", "SGN", "VSS", "hold_n"),
+        m("MKPN", "IBIAS", "HOLDB", "SGN", "VDD", "hold_p"),
+        "",
+        "* The timer node HT sits at VDD in power-down and follows VDD through CH on a ramp.",
+        "* A small mirror of IBIAS then discharges CH, and two inverters square the edge:",
+        "* with a slow HOLD edge the switches let go of the sink gates before the first",
+        "* stage has settled (design review CA2)",
+        m("MHU", "HT", "PDB", "VDD", "VDD", "hold_pullup"),
+        *spice.capacitor("CH", "HT", "VDD", counts["hold_cap_units"], cap),
+        m("MHD", "HT", "IBIAS", "VSS", "VSS", "hold_sink"),
+        m("MHTP", "HOLDB", "HT", "VDD", "VDD", "timer_inverter_p"),
+        m("MHTN", "HOLDB", "HT", "VSS", "VSS", "timer_inverter_n"),
+        m("MHIP", "HOLD", "HOLDB", "VDD", "VDD", "hold_inverter_p"),
+        m("MHIN", "HOLD", "HOLDB", "VSS", "VSS", "hold_inverter_n"),
+    ]
+    return lines
 
 
 def netlist(design, unit_sizes=None, pairs=None):
     sizes, counts = read(design, pairs)
+    name, _ = stage(design)
     unit_sizes = unit_sizes or point.units()
     wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
     m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
@@ -57,11 +122,10 @@ def netlist(design, unit_sizes=None, pairs=None):
         m("M3", "D1", "CMC", "VDD", "VDD", "load"),
         m("M4", "D2", "CMC", "VDD", "VDD", "load"),
         "",
-        "* second stage",
+        f"* second stage, {name.replace('_', '-')} output",
         m("M5P", "OUTP", "D1", "VDD", "VDD", "driver"),
         m("M5N", "OUTN", "D2", "VDD", "VDD", "driver"),
-        m("M7P", "OUTP", "IBIAS", "VSS", "VSS", "sink"),
-        m("M7N", "OUTN", "IBIAS", "VSS", "VSS", "sink"),
+        *output_stage(name, counts, m, long_unit, cap),
         "",
         "* Miller compensation with nulling resistors",
         *spice.resistor("RZP", "OUTP", "ZP", "VSS", counts["rzero_units"], wide),

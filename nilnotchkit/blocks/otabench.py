@@ -57,11 +57,13 @@ Vddpz vddpz 0 dc {{vdd}}
 Xpz vddpz 0 vddpz ibpz 0 0 pzp pzn vocm pzcmo pzcmo ota
 
 * wake-up from sleep in OA2's network, with the stated load and without it (DR15):
-* outputs and inputs start at 0 V and the first stage at VDD
+* outputs and inputs start at 0 V and the first stage at VDD. The wl and wu copies
+* start with each class-AB coupling capacitor as sleep leaves it, charged to VDD, and
+* the wd and wn copies with it discharged (DR19).
 Vddw vddw 0 dc {{vdd}}
 Ewref wref 0 vocm 0 1
 {wake}
-.ic {ics}
+{ics}
 
 .control
 * open-loop gain and unity-gain frequency
@@ -113,24 +115,8 @@ print sat_margin_min_mv
 * wake-up: the last crossing of a {band_mv} mV band around VOCM, which the common mode
 * must end inside
 tran 1n {wake_us}u uic
-let cm_loaded = (v(wlp) + v(wln)) / 2
-let cm_unloaded = (v(wup) + v(wun)) / 2
-let band_loaded = abs(cm_loaded - v(vocm))
-let band_unloaded = abs(cm_unloaded - v(vocm))
-meas tran band_loaded_end find band_loaded at={wake_us}u
-meas tran band_unloaded_end find band_unloaded at={wake_us}u
-let wake_cm_error_mv = band_loaded_end * 1e3
-let wake_cm_unloaded_error_mv = band_unloaded_end * 1e3
-print wake_cm_error_mv wake_cm_unloaded_error_mv
-if band_loaded_end >= {band} | band_unloaded_end >= {band}
-  echo "error: a woken common mode ends outside its {band_mv} mV band around VOCM"
-  quit 1
-end
-meas tran t_wake_s when band_loaded={band} cross=last
-meas tran t_wake_unloaded_s when band_unloaded={band} cross=last
-let t_wake_us = t_wake_s * 1e6
-let t_wake_unloaded_us = t_wake_unloaded_s * 1e6
-print t_wake_us t_wake_unloaded_us
+{wake_measures}
+print t_wake_us t_wake_unloaded_us t_wake_discharged_us t_wake_discharged_unloaded_us
 .endc
 .end
 """
@@ -170,15 +156,69 @@ def margins():
     return "\n".join(lines)
 
 
+# each wake copy: its prefix, its figure's name, whether it is loaded and whether its
+# coupling capacitors start discharged
+WAKE_COPIES = (("wl", "t_wake_us", True, False), ("wu", "t_wake_unloaded_us", False, False),
+               ("wd", "t_wake_discharged_us", True, True),
+               ("wn", "t_wake_discharged_unloaded_us", False, True))
+
+
+def wake_measures():
+    """The end of each copy's common mode inside its band, and its last crossing."""
+    lines = []
+    for prefix, figure, _, _ in WAKE_COPIES:
+        band = f"band_{prefix}"
+        lines += [
+            f"let {band} = abs((v({prefix}p) + v({prefix}n)) / 2 - v(vocm))",
+            f"meas tran {band}_end find {band} at={WAKE_US:g}u",
+            f"let wake_cm_error_{prefix}_mv = {band}_end * 1e3",
+            f"print wake_cm_error_{prefix}_mv",
+            f"if {band}_end >= {WAKE_BAND_V:g}",
+            f'  echo "error: the woken common mode of {prefix} ends outside its {WAKE_BAND_V * 1e3:g} mV band around VOCM"',
+            "  quit 1",
+            "end",
+            f"meas tran t_{prefix}_s when {band}={WAKE_BAND_V:g} cross=last",
+            f"let {figure} = t_{prefix}_s * 1e6",
+        ]
+    return "\n".join(lines)
+
+
+def sleep_state(design, copies):
+    """The .ic of each wake copy: the sleep state, with CK charged or discharged.
+
+    copies maps a copy's prefix to True where its coupling capacitors start discharged.
+    Nodes without an .ic start at 0 V under uic. The kit's cap_cmim puts 55 mOhm between
+    its PLUS pin and an inner node, and under uic the capacitor's charge is set by that
+    node, not by the pin: CK's PLUS pin is the sink gate, so each unit's inner node
+    starts at 0 V (charged to VDD against the driver gate) unless its copy sets it to VDD.
+    """
+    stage, own = ota.stage(design)
+    lines = []
+    for prefix, discharged in copies.items():
+        ics = [f"v({prefix}{node})=0" for node in ("p", "n", "ip", "in")]
+        ics += [f"v(x{prefix}.d{k})={{vdd}}" for k in (1, 2)]
+        if stage == "class_ab":
+            ics.append(f"v(x{prefix}.ht)={{vdd}}")
+            if discharged:
+                ics += [f"v(x{prefix}.sg{side})={{vdd}}" for side in ("p", "n")]
+                units = point.count(own, "couple_units", f"ota.{stage}")
+                ics += [f"v(x{prefix}.xck{side}_{k}.1)={{vdd}}" for side in ("p", "n") for k in range(1, units + 1)]
+        rows = [" ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
+        lines += [".ic " + rows[0], *("+ " + row for row in rows[1:])]
+    return "\n".join(lines)
+
+
 def deck(design, net):
     entry = point.table(design, "ota")
     ibias = point.number(entry, "ibias_ua", "ota")
     ratio = point.number(point.table(design, "vocm"), "ratio", "vocm", high=1.0)
-    wake = _wake("wl", net, True, f"{ibias:g}") + _wake("wu", net, False, f"{ibias:g}")
-    ics = " ".join(f"v({prefix}{node})=0" for prefix in ("wl", "wu") for node in ("p", "n", "ip", "in"))
-    ics += " " + " ".join(f"v(x{prefix}.d{k})={{vdd}}" for prefix in ("wl", "wu") for k in (1, 2))
+    copies = {prefix: discharged for prefix, _, _, discharged in WAKE_COPIES}
+    wake = []
+    for prefix, _, loaded, _ in WAKE_COPIES:
+        wake += _wake(prefix, net, loaded, f"{ibias:g}")
+    ics = sleep_state(design, copies)
     text = TEMPLATE.format(ratio=f"{ratio:g}", ibias=f"{ibias:g}", swing=f"{SWING_V:g}",
-                           wake="\n".join(wake), ics=ics,
+                           wake="\n".join(wake), ics=ics, wake_measures=wake_measures(),
                            margins=margins(), wake_us=f"{WAKE_US:g}",
                            swing_tol=f"{SWING_TOLERANCE_V:g}", swing_tol_mv=f"{SWING_TOLERANCE_V * 1e3:g}",
                            band=f"{WAKE_BAND_V:g}", band_mv=f"{WAKE_BAND_V * 1e3:g}")

@@ -40,7 +40,8 @@ SUPPLY_REL_TOL = 1e-3
 HEADER = f"""\
 <!-- The tables of this page are written by `make doc` (nilnotchkit.blocks.otadoc) from
 `{COMMAND}` at the seven corners
-and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
+and one ngspice operating point of the ota bench at tt, and those of Output stage by
+`make compare` (nilnotchkit.blocks.variants). The prose is hand-written. -->
 """
 TAG = "otadoc"
 BLOCKS = ("gmid", "corners", "bias", "noise")
@@ -287,18 +288,22 @@ def noise_table(figures, spec, corner_names):
     return "\n".join(table)
 
 
-def run_signoff(folder, jobs, benches=BENCHES, options=()):
-    """Run command(benches, options) on jobs cores into folder and return its standard output."""
+def run_signoff(folder, jobs, benches=BENCHES, options=(), root=ROOT, timeout=TIMEOUT_S):
+    """Run command(benches, options) in root on jobs cores into folder; its standard output.
+
+    root may be a copy of the project's inputs, whose post scripts import nilnotchkit
+    from this checkout.
+    """
     folder = Path(folder)
     run = command(benches, options) + ["-j", str(jobs), "--out", str(folder)]
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    print(f"running {' '.join(run)}", flush=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT))
+    print(f"running {' '.join(run)} in {display(root)}", flush=True)
     try:
-        result = subprocess.run(run, cwd=ROOT, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(run, cwd=root, env=env, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise DocError("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DocError(f"{' '.join(run)} did not finish within {TIMEOUT_S} s") from None
+        raise DocError(f"{' '.join(run)} did not finish within {timeout} s") from None
 
     # keep the output beside the folder, which signoff empties first
     log = folder.with_suffix(".out")

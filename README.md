@@ -150,8 +150,12 @@ figures come from `make doc`, and doc/noise.md has them all, with the plot.
 ## OTA and bias
 
 The OTA is a fully differential two-stage Miller OTA with an NMOS input pair, a CMFB that
-sets the first-stage loads, a wake-up detector for the sleep state and PD. doc/ota.md
-describes it, with its sizing by gm/Id and its figures at each corner.
+sets the first-stage loads, a wake-up detector for the sleep state and PD. Its output stage
+is class_a (each sink a mirror of IBIAS) or class_ab (each sink's gate coupled to its
+driver's by a capacitor, with its DC held at the IBIAS diode), as `output_stage` in
+design/notch.toml names; the same writer draws both, and the design point names class_ab.
+doc/ota.md describes it, with its sizing by gm/Id, its figures at each corner and the two
+output stages side by side.
 `python -m nilnotchkit.blocks.gmid` sweeps sg13_lv_nmos and sg13_lv_pmos from the kit's
 models and writes the lookup tables in design/gmid/. The design point design/notch.toml
 holds every size, bias current, Miller capacitor and nulling resistor, in whole cap_cmim and
@@ -159,7 +163,7 @@ rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spic
 
 | bench | cell | prints |
 |---|---|---|
-| benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the power-down current with the inputs at 0.575 VDD and at 0 V, the least saturation margin with the outputs 0.22 V from VOCM (the run fails if either output misses it by more than 5 mV), and the wake-up time from the sleep state to a common mode within 10 mV of VOCM, with the stated load and without it |
+| benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the power-down current with the inputs at 0.575 VDD and at 0 V, the least saturation margin with the outputs 0.22 V from VOCM (the run fails if either output misses it by more than 5 mV), and the wake-up time from the sleep state to a common mode within 10 mV of VOCM, with the stated load and without it, each with the class-AB coupling capacitors charged as sleep leaves them and discharged |
 | benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it; a loop gain whose DC sign differs from the expected one fails the run |
 | benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, its start-up after a VDD ramp and after a PD pulse, and the offset that the error amplifier leaves between the core branches (LEFT - RIGHT) |
 
@@ -185,17 +189,20 @@ VOCM, and biases INP and INN from a copy of VOCM.
 |---|---|
 | benches/supply.sp | the supply current with PD low, and each OTA's bias current through a replica of its bias diode |
 | benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
-| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it |
+| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when a PD-low operating point is more than 1 % off its input times the 10 Hz gain at zero input (DR17), or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
 | benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, and the dynamic range against 0.08 V^2; its share script (nilnotchkit.blocks.noiseshare) prints each OTA's and each resistor's share, the OTAs' flicker part and the largest elements (schematic only) |
-| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM, and at 1 MHz at 1.2 and 1.4 times full scale (printed only) |
+| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM, and at 1 MHz at 1.2 and 1.4 times full scale and 3 MHz at 1.2 times full scale (printed only) |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
 
-Two targets run longer studies, outside CI: `make mc` runs 300 mismatch samples of the notch
+Three targets run longer studies, outside CI: `make compare` copies the design point into
+build/variants once for each output stage of the OTA (class_a and class_ab), writes each
+copy's netlists and generated decks, runs every notch bench there at the seven corners, and
+writes the comparison tables of doc/ota.md, Output stage; `make mc` runs 300 mismatch samples of the notch
 bench at tt (`signoff sim ... notch --samples 300`), and `make corners` writes
 build/corners.toml, which includes signoff/notch.toml and adds the 236 corners of the full
 product of mos tt/ff/ss, res and cap typ/bcs/wcs, -40/27/125 C and 1.08/1.20/1.32 V beyond
 the seven, and runs the notch and noise benches over them. Both take `JOBS=N` (default: all
-cores) and write into build/runs.
+cores) and write into build/runs, or build/variants for `make compare`.
 
 ## Open items
 

@@ -68,9 +68,9 @@ decks in benches/, the same ones that signoff will run on the extracted notch.
 |---|---|---|
 | supply | idd_ma, ibias_ua | supply current with PD low; the bias current through a replica of each OTA's bias diode, held at the IBIAS net's voltage, so that no device probe is needed (DR8) |
 | powerdown | ipd_ua | three copies with PD high: from power-up, after a full enable, and after an enable with the inputs held at the enabled VOCM by their own driver (DR7); the current is averaged from 8 to 10 us and ipd_ua is the largest of the three |
-| enable | t_settle_us and five more | six copies: from the PD-high state, from every node at 0 V (sleep), and after a VDD ramp with PD low, each with the load and without it (DR15); a copy settles at the later of its last exits from 1 % of the final differential output and from 10 mV of the final common mode |
+| enable | t_settle_us and five more | six copies: from the PD-high state, from every node at 0 V (sleep), and after a VDD ramp with PD low, each with the load and without it (DR15); a copy settles at the later of its last exits from 1 % of the final differential output and from 10 mV of the final common mode; the run fails when a PD-low output is more than 1 % off its input times the 10 Hz gain at zero input (DR17) or the supply current at the end more than 5 % off the operating point's (DR19) |
 | noise | dr_db | output noise of OUTP - OUTN integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, against the full-scale 0.08 V^2 |
-| thd | thd_db, thd_3mhz_db, thd_cm_low_db, thd_cm_high_db | a full-scale sine (0.4 V differential peak) at 1 MHz, at 3 MHz (DR6), and at 1 MHz with the input common mode 50 mV below and above VOCM; harmonics 2 to 9 from a DFT over exactly 1 us after 1.5 us of settling; thd_1p2_db and thd_1p4_db, at 1.2 and 1.4 times full scale, are printed and gate nothing |
+| thd | thd_db, thd_3mhz_db, thd_cm_low_db, thd_cm_high_db | a full-scale sine (0.4 V differential peak) at 1 MHz, at 3 MHz (DR6), and at 1 MHz with the input common mode 50 mV below and above VOCM; harmonics 2 to 9 from a DFT over exactly 1 us after 1.5 us of settling; thd_1p2_db and thd_1p4_db, at 1.2 and 1.4 times full scale, and thd_3mhz_1p2_db, at 3 MHz and 1.2 times full scale, are printed and gate nothing |
 | notch | dc_gain_db, depth_db, f_notch_mhz, edge_mhz, passband_err_db | AC sweep from 10 Hz to 100 MHz; depth below the DC gain at the least point of 5 to 20 MHz, refined by a linear sweep around it (DR1); passband error against the required H(s) scaled to the measured f_notch, from 10 Hz to the -3 dB edge |
 
 Four choices in the benches go beyond what the plan's bench table states:
@@ -98,13 +98,13 @@ enable noise thd notch --schematic --samples 0` (run folder build/runs/doc/notch
 
 | corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.326 | 9.94 | -0.059 | 38.6 | 9.65 | 3.545 | 0.20 | 71.00 | -68.7 / -71.4 | -68.8 / -68.5 | -64.7 / -60.7 | 0.543 / 0.647 | 0.556 / 0.550 | 0.465 / 0.594 |
-| ss_hot | 1.350 | 10.48 | -0.082 | 37.4 | 7.89 | 2.888 | 0.21 | 69.77 | -61.4 / -72.6 | -61.5 / -61.3 | -55.9 / -49.6 | 0.728 / 0.867 | 0.741 / 0.851 | 0.779 / 0.808 |
-| ss_cold | 1.178 | 8.91 | -0.050 | 40.6 | 8.11 | 2.979 | 0.13 | 72.79 | -68.1 / -77.4 | -68.3 / -68.0 | -63.9 / -59.3 | 0.642 / 0.619 | 0.656 / 0.629 | 0.563 / 0.713 |
-| ff_hot | 1.388 | 10.30 | -0.076 | 35.7 | 11.59 | 4.251 | 0.36 | 68.71 | -67.5 / -64.9 | -67.7 / -67.3 | -63.6 / -59.9 | 0.603 / 0.603 | 0.608 / 0.604 | 0.549 / 0.535 |
-| ff_cold | 1.325 | 9.53 | -0.044 | 39.4 | 11.88 | 4.377 | 0.20 | 71.92 | -73.5 / -70.5 | -73.7 / -73.3 | -69.7 / -66.3 | 0.422 / 0.421 | 0.434 / 0.433 | 0.337 / 0.443 |
-| rhigh_clow_hot | 1.230 | 9.41 | -0.083 | 36.5 | 9.61 | 3.518 | 0.27 | 68.91 | -61.5 / -64.3 | -61.7 / -61.4 | -56.4 / -50.8 | 0.731 / 0.737 | 0.732 / 0.734 | 0.676 / 0.675 |
-| rlow_chigh_cold | 1.408 | 10.27 | -0.045 | 40.1 | 9.76 | 3.591 | 0.17 | 72.74 | -72.8 / -75.3 | -73.0 / -72.6 | -69.1 / -65.6 | 0.507 / 0.505 | 0.522 / 0.519 | 0.427 / 0.554 |
+| tt | 0.834 | 9.94 | -0.071 | 38.2 | 9.68 | 3.559 | 0.24 | 70.94 | -73.2 / -77.4 | -73.4 / -73.1 | -69.6 / -66.3 | 0.859 / 0.894 | 0.979 / 0.889 | 0.492 / 0.505 |
+| ss_hot | 0.849 | 10.48 | -0.099 | 36.9 | 7.93 | 2.902 | 0.26 | 69.69 | -67.0 / -78.3 | -67.1 / -66.9 | -62.3 / -56.9 | 1.255 / 1.130 | 1.258 / 1.129 | 0.712 / 0.662 |
+| ss_cold | 0.747 | 8.91 | -0.057 | 40.4 | 8.13 | 2.989 | 0.16 | 72.74 | -74.1 / -86.1 | -74.2 / -74.0 | -70.3 / -66.6 | 0.976 / 0.914 | 0.983 / 0.912 | 0.496 / 0.646 |
+| ff_hot | 0.870 | 10.30 | -0.100 | 35.0 | 11.65 | 4.271 | 0.41 | 68.62 | -68.7 / -67.1 | -69.0 / -68.4 | -65.1 / -61.8 | 0.781 / 0.798 | 0.781 / 0.798 | 0.404 / 0.390 |
+| ff_cold | 0.833 | 9.53 | -0.053 | 39.0 | 11.91 | 4.391 | 0.24 | 71.87 | -78.0 / -77.0 | -78.2 / -77.7 | -74.5 / -71.5 | 0.685 / 0.687 | 0.694 / 0.687 | 0.361 / 0.381 |
+| rhigh_clow_hot | 0.772 | 9.41 | -0.103 | 35.9 | 9.65 | 3.535 | 0.32 | 68.81 | -65.5 / -68.3 | -65.6 / -65.3 | -61.2 / -56.4 | 0.960 / 0.965 | 0.960 / 0.965 | 0.463 / 0.525 |
+| rlow_chigh_cold | 0.889 | 10.27 | -0.053 | 39.8 | 9.78 | 3.602 | 0.20 | 72.70 | -78.3 / -84.1 | -78.5 / -78.1 | -74.9 / -71.8 | 0.815 / 0.835 | 0.945 / 0.835 | 0.362 / 0.491 |
 
 <!-- notchdoc: end -->
 
@@ -117,10 +117,10 @@ build/runs/doc/notch/powerdown); the first column is the greatest of the other t
 
 | corner | PD high, worst (uA) | from power-up (uA) | after an enable (uA) | inputs held at the enabled VOCM (uA) |
 |---|---|---|---|---|
-| tt | 0.072 | 0.068 | 0.068 | 0.072 |
-| ss_hot | 1.0 | 0.96 | 0.96 | 1.0 |
+| tt | 0.074 | 0.069 | 0.069 | 0.074 |
+| ss_hot | 1.0 | 0.97 | 0.97 | 1.0 |
 | ff_hot | 6.5 | 6.2 | 6.2 | 6.5 |
-| rhigh_clow_hot | 2.6 | 2.4 | 2.4 | 2.6 |
+| rhigh_clow_hot | 2.6 | 2.5 | 2.5 | 2.6 |
 
 <!-- notchdoc: end -->
 
@@ -132,7 +132,7 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 
 | samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
 |---|---|---|---|---|
-| 30 | 38.29 | 38.56 | 38.77 | 0.102 |
+| 30 | 37.85 | 38.16 | 38.37 | 0.104 |
 
 <!-- notchdoc: end -->
 
@@ -188,8 +188,9 @@ known, in the tests:
 - supply and powerdown: idd against the sum of the currents of every PMOS on VDD, IBIAS
   against the bias diode's own current at tt, and the power-down current against an operating point
   with PD high (tests/test_supply.py).
-- enable: each band at its edge and the later exit in both orders, on stand-ins
-  (tests/test_enable.py).
+- enable: each band at its edge, the later exit in both orders, and the end current
+  5 % either side of the operating point's, on stand-ins (tests/test_enable.py), and the
+  class-AB sinks cut to a quarter, which the DC-gain check voids.
 
 A dead bias cell (tests/cases/supply_dead_bias.patch, tests/cases/enable_dead_bias.patch)
 voids the supply and enable runs instead of passing them.

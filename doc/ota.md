@@ -1,11 +1,13 @@
 <!-- The tables of this page are written by `make doc` (nilnotchkit.blocks.otadoc) from
 `signoff sim signoff/notch.toml ota loops bias noise --schematic` at the seven corners
-and one ngspice operating point of the ota bench at tt. The prose is hand-written. -->
+and one ngspice operating point of the ota bench at tt, and those of Output stage by
+`make compare` (nilnotchkit.blocks.variants). The prose is hand-written. -->
 # OTA and bias
 
 The cell `ota` is the fully differential two-stage Miller OTA that the notch uses twice,
 as OA1 and OA2. Its first stage is an NMOS pair (the primitive pair_ota, 16 fingers of
-5/1 um a side) with PMOS current loads sized for flicker noise, and its second stage is a PMOS common-source driver on each side with an NMOS sink.
+5/1 um a side) with PMOS current loads sized for flicker noise, and its second stage is a PMOS common-source driver on each side with an NMOS sink, class AB in the design point
+(Output stage, below).
 Each side is compensated by a Miller capacitor in series with a nulling resistor. Every
 NMOS current source mirrors a one-finger diode at the IBIAS pin, into which the bias cell
 drives 10 uA. The netlist build/netlists/ota.spice is written from design/notch.toml by
@@ -103,22 +105,22 @@ design/gmid/sg13_lv_pmos_tt_27.tsv.
 | device | role | W/L (um) | Id (uA) | Id/W (uA/um) | gm/Id, table | gm/Id, operating point |
 |---|---|---|---|---|---|---|
 | MT | tail | 72/4 | 105.9 | 1.47 | 9.9 | 9.8 |
-| M1 | input pair | 80/1 | 52.9 | 0.66 | 20.6 | 20.3 |
-| M3 | first-stage load | 48/0.75 | 52.9 | 1.10 | 12.1 | 12.2 |
-| M5P | driver | 128/0.5 | 239.2 | 1.87 | 11.4 | 11.5 |
-| M7P | sink | 88/2 | 239.2 | 2.72 | 10.2 | 10.1 |
+| M1 | input pair | 80/1 | 53.0 | 0.66 | 20.6 | 20.3 |
+| M3 | first-stage load | 48/0.75 | 53.0 | 1.10 | 12.1 | 12.1 |
+| M5P | driver | 128/0.5 | 115.2 | 0.90 | 15.0 | 15.1 |
+| M7P | sink | 42/2 | 115.2 | 2.74 | 10.1 | 10.0 |
 | MCT | CMFB tail | 36/4 | 52.4 | 1.46 | 10.0 | 9.8 |
-| MC1 | CMFB pair | 40/1 | 26.4 | 0.66 | 20.6 | 20.2 |
-| MC3 | CMFB diode | 24/0.75 | 26.4 | 1.10 | 12.1 | 12.2 |
+| MC1 | CMFB pair | 40/1 | 26.6 | 0.67 | 20.5 | 20.2 |
+| MC3 | CMFB diode | 24/0.75 | 26.6 | 1.11 | 12.1 | 12.1 |
 
 <!-- otadoc: end -->
 
 The input pair sits near weak inversion (gm/Id of about 20) for noise and gain, and the
 current sources at gm/Id of about 10 with L = 2 um for output resistance, because the NMOS
 gm/gds of the kit is only about 33 at L = 1 um. The two tails are drawn at L = 4 um for the
-first stage's common-mode rejection (see Noise below). The sinks carry 239 uA per side at
-tt, 1.32 times the class-A floor of twice OA2's peak load current of 90.5 uA. Their mirror
-ratio is 22 fingers to one, and the 9 % above 220 uA is the sinks' higher Vds.
+first stage's common-mode rejection (see Noise below). The class-AB sinks idle at 115 uA per side at
+tt, 1.43 times OA2's full-scale DC current of 80 uA (Output stage, below). Their mirror
+ratio is 10.5 by W/L, and the 9.7 % above 105 uA is the sinks' higher Vds.
 
 ## Figures at each corner
 
@@ -134,19 +136,20 @@ noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 54.6 | 103 | 648 | 1.3 | 110 | 0.028 | 0.131 / 0.124 | 76.0 / 91.8 | 60.2 / 64.6 |
-| ss_hot | 51.7 | 68 | 627 | 1.9 | 20 | 0.41 | 0.154 / 0.143 | 79.9 / 91.9 | 62.6 / 66.0 |
-| ss_cold | 55.0 | 146 | 639 | 2.2 | 37 | 0.00020 | 0.149 / 0.147 | 79.5 / 96.8 | 64.6 / 69.1 |
-| ff_hot | 53.9 | 78 | 653 | 1.7 | 125 | 2.5 | 0.116 / 0.104 | 73.6 / 86.2 | 56.0 / 60.0 |
-| ff_cold | 57.1 | 147 | 673 | 0.9 | 188 | 0.0049 | 0.111 / 0.105 | 70.9 / 89.3 | 56.8 / 61.9 |
-| rhigh_clow_hot | 51.9 | 78 | 631 | 1.6 | 22 | 1.0 | 0.137 / 0.127 | 75.4 / 88.9 | 58.1 / 62.0 |
-| rlow_chigh_cold | 56.9 | 132 | 668 | 1.2 | 188 | 0.0013 | 0.126 / 0.117 | 76.9 / 93.9 | 62.2 / 66.7 |
+| tt | 56.4 | 97 | 400 | 2.5 | 136 | 0.029 | 0.362 / 0.385 | 67.5 / 82.8 | 59.3 / 64.1 |
+| ss_hot | 53.6 | 64 | 387 | 3.6 | 39 | 0.41 | 0.419 / 0.362 | 72.1 / 83.7 | 61.6 / 65.3 |
+| ss_cold | 57.0 | 136 | 398 | 3.2 | 37 | 0.00024 | 0.461 / 0.492 | 69.7 / 85.0 | 63.9 / 68.9 |
+| ff_hot | 55.2 | 72 | 401 | 3.6 | 117 | 2.6 | 0.247 / 0.240 | 66.0 / 77.7 | 55.1 / 59.4 |
+| ff_cold | 58.9 | 135 | 415 | 2.1 | 212 | 0.0067 | 0.307 / 0.342 | 61.9 / 79.1 | 55.8 / 61.6 |
+| rhigh_clow_hot | 53.7 | 72 | 389 | 3.4 | 49 | 1.0 | 0.300 / 0.299 | 67.1 / 79.8 | 57.0 / 61.3 |
+| rlow_chigh_cold | 58.7 | 126 | 415 | 2.2 | 212 | 0.0017 | 0.410 / 0.444 | 68.3 / 84.8 | 61.5 / 66.5 |
 
 <!-- otadoc: end -->
 
 Every schematic item of rows ota_gain, cmfb_pm, dm_pm, dm_pm_unloaded, sat_margin,
-ota_cm_error, ota_wake and ota_wake_unloaded is met at all seven corners, and ota_ipd at
-tt. The layout items wait for
+ota_cm_error, ota_wake, ota_wake_unloaded, ota_wake_discharged and
+ota_wake_discharged_unloaded is met at all seven corners, and ota_ipd at tt. The wake
+columns above start with the class-AB coupling capacitors charged as sleep leaves them. The layout items wait for
 Step 4 and are listed in signoff/pending.
 
 The first common-mode loop of this design drove PMOS sources beside the drivers from a
@@ -154,6 +157,174 @@ high-gain CMFB amplifier. Its margin was 20 degrees at tt, because the drivers' 
 loop makes the output common mode a low impedance above a few MHz, so the CMFB acted on a
 stage without gain. Moving the CMFB onto the first-stage loads and adding the wake-up
 detector gave the margins above.
+
+## Output stage
+
+The second stage has two forms, which the same writer draws from design/notch.toml:
+`output_stage = "class_a"` makes each sink a mirror of the IBIAS diode (88/2 um, 22 fingers
+to one), and `"class_ab"` couples each sink's gate to its driver's gate. The design point
+names class_ab.
+
+In the class-AB stage, each sink (42/2 um, 10 fingers) has its gate SGP (SGN) on a coupling
+capacitor CK of 40 cap_cmim units to the driver's gate D1 (D2), and RK, one narrow rppd of
+50 segments drawn with 49 bends (526 kOhm at tt), from the IBIAS diode holds the gate's DC. The capacitor carries
+no DC, so the sink idles at its mirror ratio, 10.5 times IBIAS by W/L, and above about
+0.16 MHz (RK times CK is about 1 us) it swings with the driver in the opposite sense, so that the
+side that sinks pulls more than its idle. Other class-AB schemes were set aside for the 1.08
+V window: a translinear loop or a floating class-AB control stacks a second Vgs beside the
+driver's and takes headroom that ss_cold does not leave, and an adaptive bias adds a DC path.
+The coupled gate costs area and one hazard, the capacitor's charge in sleep (DR19).
+
+At DC the sink carries only its idle, so at the enable row's full-scale DC input the
+sinking side of OA2 takes the load's 40 uA and 20 uA each into R2 and R4 from its driver's
+current (DR17). Each sink idles at least 1.25 times that current at every corner; the
+supply table below gives both. In the notch at tt, the sink on the sinking side drops from
+114.6 to 108.9 uA at the lower Vds and the driver from 115.2 to 28.1 uA, and the net
+sinking current grows by 81.5 uA against the 80.0 uA of the hand sum
+(`test_sink_current_in_the_notch_at_a_full_scale_dc_input` in tests/test_ota.py). The
+enable run takes each copy's 10 Hz gain with its input at zero and fails when a PD-low
+output is more than 1 % off the input times that gain; with the sinks cut to a quarter
+(about 27 uA) it fails (`test_quarter_sinks_void_the_dc_gain_check` in tests/test_enable.py).
+
+Power-down holds the driver gates at VDD and the IBIAS diode at VSS, so each CK sleeps
+charged to about VDD, and a VDD ramp with PD low leaves the same. At the PD edge that
+charge would push the sink gate below VSS and hold the sink off for about RK times CK. A
+transmission gate (MKN, MKP) across each RK therefore holds the sink gate at the IBIAS
+diode while HOLD is high: in power-down, through a ramp, and for about 0.9 us at tt after
+the PD edge or the end of a ramp. The timer node HT is pulled to VDD in power-down (MHU)
+and follows VDD through CH (20 cap_cmim units) on a ramp; a 0.5/4 um mirror of IBIAS (MHD)
+then discharges CH, and two inverters square the edge into HOLDB and HOLD. The switches
+draw no current once HOLD falls, and the timer none once HT is at VSS.
+
+Three attempts led to this stage, each run with `signoff sim signoff/notch.toml ota loops
+enable --schematic --corner tt` or over the corners:
+
+1. Sinks at 40/2 um, with a HOLD edge that no inverters squared: t_enable read 1.93 us at
+   tt against 2 us. The gates let go of the sink gates while OA2's first stage
+   was still settling, left them 27 mV low, and the sinks stayed cut off until RK and CK
+   recovered (design review CA2).
+2. The same with two inverters squaring the edge and CH at 20 units: t_enable 0.86 us at
+   tt and at most 1.24 us (ss_hot) over the corners. The supply, enable, thd, noise and
+   notch rows were met at the seven corners, and the ota and loops rows at the corners that
+   ran before the run was stopped for the third attempt; but the sinks' idle in the notch
+   at ss_cold, where IBIAS is lowest (8.91 uA), came to 1.23 times the full-scale
+   DC current (design review CA3).
+3. Sinks at 42/2 um: the runs below. Every row that class A meets is met, and the notch
+   draws 0.747 to 0.889 mA over the corners against class A's 1.178 to 1.408 mA.
+
+The ota bench starts two wake copies with the capacitors charged as sleep leaves them and
+two with them discharged. The kit's cap_cmim hides its capacitor behind 55 mOhm from its
+PLUS pin, and under uic the inner node, not the pin, sets the charge, so the discharged
+copies set the inner node of every CK unit (design review CA1). The enable bench needs no
+such copies: its starts pass through power-down or a ramp, where the hold gates give CK its
+sleep charge within nanoseconds, whatever charge it began with. It ends each run with the
+supply current within 5 % of the PD-low operating point's: 3.332 against 3.328 mA for its
+four copies on Vdd at tt, and at most 0.54 % apart (rlow_chigh_cold) over the corners, in
+the class_ab run of `make compare`.
+
+Cases kept in tests/test_ota.py on class AB: without the hold gates the unloaded wake
+takes 1.90 us at tt against row ota_wake_unloaded's 1 us; without CK the sinks are class A
+at their idle and THD at ss_hot reads -49.3 dB at 1 MHz and -48.6 dB with the input common
+mode 50 mV high, past rows thd and thd_cm_high by less than 1.5 dB.
+
+Hand checks on class AB at tt (tests/test_ota.py): the sink idles at 115.2 uA in the ota
+bench against 105.0 uA from IBIAS times W/L, 9.7 % above (the test holds 10 %), and 113.1
+uA once the sink's gds carries its 306 mV higher Vds (held within 3 %). OA2's peak output
+current in the notch for a full-scale sine at 2.155 MHz, through a 0 V source at each
+output, is 92.5 uA a side against the load's demand of 90.5 uA from the scaling engine
+(held within 10 %).
+
+The design target for the notch was at most 0.75 mA at the worst corner (nilnotchkit
+architecture, Budgets). Class AB reaches 0.889 mA at rlow_chigh_cold and 0.834 mA at tt, so
+the target is not met. The stretch row idd_target of signoff/notch.toml prints the supply
+bench's figure against it, and signoff/pending lists the miss (miss:idd_target); the row
+was added after the runs of the tables below, so they leave it out, and its figures are
+those of row idd. At tt each OTA draws 400 uA: 106 uA in the first stage's tail, 2 x 115
+uA in the sinks, 53 uA in the CMFB and its 10 uA IBIAS. The sinks' idle is set by OA2's
+full-scale DC current, and OA1's sinks, which take about 20 uA at full scale, idle at the
+same 115 uA because one cell serves both OTAs. The search of Step 2, part (c) takes up the
+biases.
+
+<!-- variants: rows -->
+Each row's worst figure over the seven corners (and the samples of its mismatch rows) on
+the schematic, from `signoff sim signoff/notch.toml supply powerdown enable noise thd
+notch ota bias loops --schematic` on each stage's copy of the design point (class_a in
+build/variants/class_a/runs, class_ab in build/variants/class_ab/runs); the design point
+names class_ab.
+
+| row | limit | unit | class_a | class_ab |
+|---|---|---|---|---|
+| idd | at most 2 | mA | 1.408 at rlow_chigh_cold | 0.8886 at rlow_chigh_cold |
+| ipd | at most 1 | uA | 0.07247 at tt | 0.07358 at tt |
+| t_enable | at most 2 | us | 0.7315 at rhigh_clow_hot | 1.255 at ss_hot |
+| dr | at least 66 | dB | 68.71 at ff_hot | 68.62 at ff_hot |
+| thd | at most -50 | dB | -61.4 at ss_hot | -65.46 at rhigh_clow_hot |
+| depth | at least 25 | dB | 35.67 at ff_hot | 34.97 at ff_hot |
+| depth_mc | at least 25 | dB | 38.29 at tt sample 17 | 37.85 at tt sample 17 |
+| f_notch | at least 7.5, at most 12.5 | MHz | 7.894 at ss_hot | 7.925 at ss_hot |
+| ipd_hot | no limit | uA | 1.019 at ss_hot | 1.025 at ss_hot |
+| ota_gain | at least 50 | dB | 51.71 at ss_hot | 53.6 at ss_hot |
+| cmfb_pm | at least 50 | deg | 56 at ff_hot | 55.08 at ff_hot |
+| thd_peak | at most -50 | dB | -64.26 at rhigh_clow_hot | -67.1 at ff_hot |
+| idd_budget | at most 2 | mA | 1.408 at rlow_chigh_cold | 0.8886 at rlow_chigh_cold |
+| t_enable_sleep | at most 2 | us | 0.7406 at ss_hot | 1.258 at ss_hot |
+| t_enable_ramp | at most 2 | us | 0.7788 at ss_hot | 0.7119 at ss_hot |
+| t_enable_unloaded | at most 2 | us | 0.8674 at ss_hot | 1.13 at ss_hot |
+| t_enable_sleep_unloaded | at most 2 | us | 0.8507 at ss_hot | 1.129 at ss_hot |
+| t_enable_ramp_unloaded | at most 2 | us | 0.808 at ss_hot | 0.6621 at ss_hot |
+| dm_pm | at least 50 | deg | 70.88 at ff_cold | 61.9 at ff_cold |
+| dm_pm_unloaded | at least 50 | deg | 86.15 at ff_hot | 77.68 at ff_hot |
+| sat_margin | at least 0 | mV | 20.31 at ss_hot | 37.35 at ss_cold |
+| ota_cm_error | at most 10 | mV | 2.184 at ss_cold | 3.607 at ff_hot |
+| ota_ipd | at most 0.1 | uA | 0.02799 at tt | 0.02854 at tt |
+| ota_wake | at most 1 | us | 0.1538 at ss_hot | 0.4612 at ss_cold |
+| ota_wake_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.4919 at ss_cold |
+| ota_wake_discharged | at most 1 | us | 0.1538 at ss_hot | 0.08788 at ss_hot |
+| ota_wake_discharged_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.08695 at ss_cold |
+| bias_current | at least 8.7, at most 12 | uA | 8.915 at ss_cold | 8.915 at ss_cold |
+| bias_start | at most 0.5 | us | 0.17 at ff_hot | 0.17 at ff_hot |
+| bias_restart | at most 0.5 | us | 0.3898 at ss_cold | 0.3898 at ss_cold |
+| bias_ipd | at most 0.1 | uA | 0.03047 at tt | 0.03047 at tt |
+| bias_ipd_enabled | at most 0.1 | uA | 0.03051 at tt | 0.03051 at tt |
+| bias_current_spread | at most 0.0167 | sigma/mean | 0.01535 at ff_hot, sigma/mean of 30 samples | 0.01535 at ff_hot, sigma/mean of 30 samples |
+| bias_amp_offset | at most 0.5 | mV | 0.263 at ff_hot | 0.263 at ff_hot |
+| passband | at most 1 | dB | 0.3593 at ff_hot | 0.4139 at ff_hot |
+| thd_cm_low | at most -50 | dB | -61.48 at ss_hot | -65.62 at rhigh_clow_hot |
+| thd_cm_high | at most -50 | dB | -61.3 at ss_hot | -65.3 at rhigh_clow_hot |
+| dr_design | at least 68 | dB | 68.71 at ff_hot | 68.62 at ff_hot |
+| ota_noise_third | at most 0.333 | ratio | 0.7128 at ff_hot, missed | 0.716 at ff_hot, missed |
+
+<!-- variants: end -->
+
+<!-- variants: supply -->
+The whole notch's supply current at each corner from the supply bench of the same runs;
+the ota bench's sink idle scaled from its 10 uA IBIAS source to the bias cell's current at
+that corner; and the DC current that one OA2 output sinks at full scale, 0.2 V over the 5
+kOhm load and the corner's R2 and R4.
+
+| corner | notch supply, class_a / class_ab (mA) | sink idle in the notch, class_a / class_ab (uA) | full-scale DC current (uA) | idle over it, class_a / class_ab |
+|---|---|---|---|---|
+| tt | 1.326 / 0.834 | 237.9 / 114.6 | 80.0 | 2.97 / 1.43 |
+| ss_hot | 1.350 / 0.849 | 242.7 / 116.9 | 76.1 | 3.19 / 1.54 |
+| ss_cold | 1.178 / 0.747 | 207.7 / 100.4 | 76.8 | 2.71 / 1.31 |
+| ff_hot | 1.388 / 0.870 | 250.5 / 120.5 | 83.6 | 3.00 / 1.44 |
+| ff_cold | 1.325 / 0.833 | 237.3 / 114.4 | 84.3 | 2.82 / 1.36 |
+| rhigh_clow_hot | 1.230 / 0.772 | 220.4 / 106.1 | 76.1 | 2.90 / 1.39 |
+| rlow_chigh_cold | 1.408 / 0.889 | 251.8 / 121.6 | 84.3 | 2.99 / 1.44 |
+
+<!-- variants: end -->
+
+<!-- variants: thd -->
+THD at full scale and at 1.2 times full scale at the three slow 1.08 V corners, from the
+same runs.
+
+| corner | 1 MHz, class_a / class_ab (dB) | 3 MHz, class_a / class_ab (dB) | 1 MHz, 1.2 x FS, class_a / class_ab (dB) | 3 MHz, 1.2 x FS, class_a / class_ab (dB) |
+|---|---|---|---|---|
+| ss_cold | -68.1 / -74.1 | -77.4 / -86.1 | -63.9 / -70.3 | -73.6 / -82.3 |
+| ss_hot | -61.4 / -67.0 | -72.6 / -78.3 | -55.9 / -62.3 | -68.4 / -74.4 |
+| rhigh_clow_hot | -61.5 / -65.5 | -64.3 / -68.3 | -56.4 / -61.2 | -59.2 / -63.9 |
+
+<!-- variants: end -->
 
 ## Noise
 
@@ -198,13 +369,13 @@ with the largest elements from each corner's post.log.
 
 | corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 71.00 | 3.55 | 24.3 / 10.2 | 9.7 | 65.5 | 0.53 | R2P 10.6, R2N 10.6, OA1.M3 7.4 |
-| ss_hot | 69.77 | 2.89 | 28.8 / 11.8 | 12.3 | 59.4 | 0.68 | R2N 9.6, R2P 9.6, OA1.M3 9.1 |
-| ss_cold | 72.79 | 2.98 | 22.5 / 8.5 | 10.6 | 69.0 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
-| ff_hot | 68.71 | 4.25 | 28.2 / 13.5 | 8.7 | 58.4 | 0.71 | R2N 9.3, R2P 9.3, OA1.M3 8.8 |
-| ff_cold | 71.92 | 4.38 | 20.9 / 9.1 | 7.6 | 69.9 | 0.43 | R2N 11.4, R2P 11.4, R3P 6.7 |
-| rhigh_clow_hot | 68.91 | 3.52 | 27.6 / 12.5 | 9.7 | 60.0 | 0.67 | R2P 9.7, R2N 9.7, OA1.M4 8.7 |
-| rlow_chigh_cold | 72.74 | 3.59 | 22.3 / 8.9 | 9.7 | 68.8 | 0.45 | R2P 11.2, R2N 11.2, OA1.M3 6.7 |
+| tt | 70.94 | 3.56 | 24.3 / 10.3 | 9.5 | 65.4 | 0.53 | R2P 10.6, R2N 10.6, OA1.M4 7.4 |
+| ss_hot | 69.69 | 2.90 | 28.7 / 12.0 | 12.0 | 59.3 | 0.69 | R2N 9.6, R2P 9.6, OA1.M3 9.1 |
+| ss_cold | 72.74 | 2.99 | 22.4 / 8.5 | 10.5 | 69.0 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
+| ff_hot | 68.62 | 4.27 | 28.1 / 13.6 | 8.5 | 58.3 | 0.72 | R2P 9.3, R2N 9.3, OA1.M3 8.7 |
+| ff_cold | 71.87 | 4.39 | 20.9 / 9.1 | 7.4 | 70.0 | 0.43 | R2N 11.4, R2P 11.4, R3P 6.7 |
+| rhigh_clow_hot | 68.81 | 3.53 | 27.5 / 12.6 | 9.4 | 59.9 | 0.67 | R2N 9.6, R2P 9.6, OA1.M4 8.6 |
+| rlow_chigh_cold | 72.70 | 3.60 | 22.2 / 8.9 | 9.5 | 68.9 | 0.45 | R2N 11.2, R2P 11.2, OA1.M3 6.6 |
 
 <!-- otadoc: end -->
 
@@ -243,11 +414,12 @@ the tails; the class-AB revision and the search take that up (Step 2, parts (b2)
 
 ## Checks by hand
 
-tests/test_ota.py runs the ota bench at tt with operating-point probes. The DC gain agrees
+tests/test_ota.py runs the ota bench at tt with operating-point probes; the figures here are
+of the class-AB design point, from `make test` on this revision. The DC gain agrees
 with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.01 dB (the test holds
-0.5 dB), the open-loop unity-gain frequency of 103.5 MHz is 0.91 times gm1/(2 pi Cc) (the test
+0.5 dB), the open-loop unity-gain frequency of 96.7 MHz is 0.85 times gm1/(2 pi Cc) (the test
 holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
-supply current of 647.8 uA lies 6.4 % above the mirror ratios' 608.8 uA (the test holds 8 %).
+supply current of 399.9 uA lies 5.5 % above the mirror ratios' 378.9 uA (the test holds 8 %).
 The L = 4 um tails carry 1.176 times their W/L ratio from the L = 2 um diode, a factor that
 the test reads off the tail's own current and applies to both tails.
 tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
