@@ -120,12 +120,12 @@ catch.
        and ``test_swing_shares_of_the_design_review`` in tests/test_scaling.py hold the
        shares against a hand calculation and the figures of this finding. Step 4, THD
        bench (benches/thd.sp): with the class-AB output stage, row thd_peak reads at most
-       -67.1 dB at ff_hot on the schematic (class_ab run of ``make compare``).
+       -67.0 dB at ff_hot on the schematic (class_ab run of ``make compare``).
        tests/faults/ca_halved_thd.patch is planted by signoff's faults check: entry
-       ca_halved_thd on thd_peak is caught at -48.9 dB (ss_hot, ``signoff sim
-       signoff/notch.toml thd --schematic`` on a patched copy), 1.1 dB past its bound
-       where class A gave -43.5 dB, and entry ca_halved_thd_1mhz on thd is the expected
-       miss (-65.6 dB at ss_hot against -50 dB), listed in signoff/pending as
+       ca_halved_thd on thd_peak is caught at -48.9 dB (ss_hot, the faults check of the
+       clean-clone CI of 0d65878), 1.1 dB past its bound where class A gave -43.5 dB,
+       and entry ca_halved_thd_1mhz on thd is the expected miss (-65.5 dB at ss_hot
+       against -50 dB), listed in signoff/pending as
        ``notch:faults:ca_halved_thd_1mhz``.
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its

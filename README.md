@@ -212,16 +212,17 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1`:
+Measured by one run of `.ci/run` on a clean clone of 0d65878, held to 2 cores with `taskset -c 0,1`
+(for its first 20 minutes, `make doc` ran on the other six cores):
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 638 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases | 3 min 9 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 16 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 17 min 10 s |
-| `signoff run signoff/notch.toml`, faults | 5 planted faults: the supply bench twice, the THD bench twice and the bias bench over its samples | 12 min 7 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 29 min 18 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 34 min 35 s |
+| `make test` | 687 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, among them the thd bench at ss_hot on class AB without its coupling capacitors | 13 min 34 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 24 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 22 min 59 s |
+| `signoff run signoff/notch.toml`, faults | 5 planted faults: the supply bench twice, the THD bench twice and the bias bench over its samples | 17 min 19 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 40 min 18 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 56 min 49 s |
 
 The spec step's time by bench, in the same run: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
@@ -229,12 +230,12 @@ halved for the two cores.
 
 | bench | runs | minutes on 2 cores |
 |---|---|---|
-| thd | 7 corners | 7.3 |
-| enable | 7 corners | 4.0 |
-| notch | 7 corners and 30 samples | 2.6 |
-| bias | 7 corners and 30 samples at 2 of them | 0.8 |
-| ota | 7 corners | 0.7 |
-| loops | 7 corners | 0.6 |
-| powerdown | 4 corners | 0.6 |
+| thd | 7 corners | 8.0 |
+| enable | 7 corners | 5.5 |
+| notch | 7 corners and 30 samples | 3.9 |
+| ota | 7 corners | 2.2 |
+| loops | 7 corners | 1.2 |
+| bias | 7 corners and 30 samples at 2 of them | 1.0 |
+| powerdown | 4 corners | 0.5 |
 | noise | 7 corners, with its share script | 0.4 |
-| supply | 7 corners | 0.1 |
+| supply | 7 corners | 0.2 |

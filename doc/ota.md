@@ -136,13 +136,13 @@ noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 56.4 | 97 | 400 | 2.5 | 136 | 0.029 | 0.362 / 0.385 | 67.5 / 82.8 | 59.3 / 64.1 |
-| ss_hot | 53.6 | 64 | 387 | 3.6 | 39 | 0.41 | 0.419 / 0.362 | 72.1 / 83.7 | 61.6 / 65.3 |
-| ss_cold | 57.0 | 136 | 398 | 3.2 | 37 | 0.00024 | 0.461 / 0.492 | 69.7 / 85.0 | 63.9 / 68.9 |
-| ff_hot | 55.2 | 72 | 401 | 3.6 | 117 | 2.6 | 0.247 / 0.240 | 66.0 / 77.7 | 55.1 / 59.4 |
-| ff_cold | 58.9 | 135 | 415 | 2.1 | 212 | 0.0067 | 0.307 / 0.342 | 61.9 / 79.1 | 55.8 / 61.6 |
-| rhigh_clow_hot | 53.7 | 72 | 389 | 3.4 | 49 | 1.0 | 0.300 / 0.299 | 67.1 / 79.8 | 57.0 / 61.3 |
-| rlow_chigh_cold | 58.7 | 126 | 415 | 2.2 | 212 | 0.0017 | 0.410 / 0.444 | 68.3 / 84.8 | 61.5 / 66.5 |
+| tt | 56.4 | 96 | 400 | 2.5 | 136 | 0.029 | 0.362 / 0.385 | 67.0 / 82.2 | 59.3 / 64.1 |
+| ss_hot | 53.6 | 64 | 387 | 3.6 | 39 | 0.41 | 0.419 / 0.362 | 71.7 / 83.3 | 61.7 / 65.3 |
+| ss_cold | 57.0 | 135 | 398 | 3.2 | 37 | 0.00024 | 0.461 / 0.492 | 69.1 / 84.3 | 63.9 / 68.9 |
+| ff_hot | 55.2 | 72 | 401 | 3.6 | 117 | 2.6 | 0.247 / 0.241 | 65.6 / 77.3 | 55.1 / 59.4 |
+| ff_cold | 58.9 | 134 | 415 | 2.1 | 212 | 0.0067 | 0.307 / 0.342 | 61.4 / 78.5 | 55.8 / 61.6 |
+| rhigh_clow_hot | 53.7 | 72 | 389 | 3.4 | 50 | 1.0 | 0.300 / 0.299 | 66.6 / 79.3 | 57.0 / 61.3 |
+| rlow_chigh_cold | 58.7 | 125 | 415 | 2.2 | 212 | 0.0017 | 0.410 / 0.444 | 67.8 / 84.1 | 61.5 / 66.5 |
 
 <!-- otadoc: end -->
 
@@ -209,8 +209,16 @@ enable --schematic --corner tt` or over the corners:
    ran before the run was stopped for the third attempt; but the sinks' idle in the notch
    at ss_cold, where IBIAS is lowest (8.91 uA), came to 1.23 times the full-scale
    DC current (design review CA3).
-3. Sinks at 42/2 um: the runs below. Every row that class A meets is met, and the notch
-   draws 0.747 to 0.889 mA over the corners against class A's 1.178 to 1.408 mA.
+3. Sinks at 42/2 um, RK as 50 segments in series: every row that class A meets was met,
+   and the notch drew 0.747 to 0.889 mA over the corners against class A's 1.178 to
+   1.408 mA.
+
+RK was then redrawn as one rppd of 50 segments with 49 bends, which the kit's model counts
+at 1.022 times the segments in series (`test_serpentine_against_its_segments_in_series`),
+because the 100 rppd devices of each OTA's two strings made the class-AB benches slow: at
+ss_hot, enable, ota and loops ran 31, 39 and 47 % faster (`signoff sim signoff/notch.toml
+enable thd ota loops --schematic --corner ss_hot` before and after), and CI has 60 minutes
+on 2 cores. The tables below are of that drawing.
 
 The ota bench starts two wake copies with the capacitors charged as sleep leaves them and
 two with them discharged. The kit's cap_cmim hides its capacitor behind 55 mOhm from its
@@ -218,9 +226,9 @@ PLUS pin, and under uic the inner node, not the pin, sets the charge, so the dis
 copies set the inner node of every CK unit (design review CA1). The enable bench needs no
 such copies: its starts pass through power-down or a ramp, where the hold gates give CK its
 sleep charge within nanoseconds, whatever charge it began with. It ends each run with the
-supply current within 5 % of the PD-low operating point's: 3.332 against 3.328 mA for its
-four copies on Vdd at tt, and at most 0.54 % apart (rlow_chigh_cold) over the corners, in
-the class_ab run of `make compare`.
+supply current within 5 % of the PD-low operating point's: 3.336 against 3.328 mA for its
+four copies on Vdd at tt, and at most 0.89 % apart (ss_cold) over the corners, in the
+class_ab run of `make compare`.
 
 Cases kept in tests/test_ota.py on class AB: without the hold gates the unloaded wake
 takes 1.90 us at tt against row ota_wake_unloaded's 1 us; without CK the sinks are class A
@@ -237,9 +245,7 @@ output, is 92.5 uA a side against the load's demand of 90.5 uA from the scaling 
 The design target for the notch was at most 0.75 mA at the worst corner (nilnotchkit
 architecture, Budgets). Class AB reaches 0.889 mA at rlow_chigh_cold and 0.834 mA at tt, so
 the target is not met. The stretch row idd_target of signoff/notch.toml prints the supply
-bench's figure against it, and signoff/pending lists the miss (miss:idd_target); the row
-was added after the runs of the tables below, so they leave it out, and its figures are
-those of row idd. At tt each OTA draws 400 uA: 106 uA in the first stage's tail, 2 x 115
+bench's figure against it, and signoff/pending lists the miss (miss:idd_target). At tt each OTA draws 400 uA: 106 uA in the first stage's tail, 2 x 115
 uA in the sinks, 53 uA in the CMFB and its 10 uA IBIAS. The sinks' idle is set by OA2's
 full-scale DC current, and OA1's sinks, which take about 20 uA at full scale, idle at the
 same 115 uA because one cell serves both OTAs. The search of Step 2, part (c) takes up the
@@ -258,29 +264,29 @@ names class_ab.
 | ipd | at most 1 | uA | 0.07247 at tt | 0.07358 at tt |
 | t_enable | at most 2 | us | 0.7315 at rhigh_clow_hot | 1.255 at ss_hot |
 | dr | at least 66 | dB | 68.71 at ff_hot | 68.62 at ff_hot |
-| thd | at most -50 | dB | -61.4 at ss_hot | -65.46 at rhigh_clow_hot |
-| depth | at least 25 | dB | 35.67 at ff_hot | 34.97 at ff_hot |
-| depth_mc | at least 25 | dB | 38.29 at tt sample 17 | 37.85 at tt sample 17 |
-| f_notch | at least 7.5, at most 12.5 | MHz | 7.894 at ss_hot | 7.925 at ss_hot |
+| thd | at most -50 | dB | -61.4 at ss_hot | -65.38 at rhigh_clow_hot |
+| depth | at least 25 | dB | 35.67 at ff_hot | 34.96 at ff_hot |
+| depth_mc | at least 25 | dB | 38.29 at tt sample 17 | 37.82 at tt sample 17 |
+| f_notch | at least 7.5, at most 12.5 | MHz | 7.894 at ss_hot | 7.927 at ss_hot |
 | ipd_hot | no limit | uA | 1.019 at ss_hot | 1.025 at ss_hot |
 | ota_gain | at least 50 | dB | 51.71 at ss_hot | 53.6 at ss_hot |
-| cmfb_pm | at least 50 | deg | 56 at ff_hot | 55.08 at ff_hot |
-| thd_peak | at most -50 | dB | -64.26 at rhigh_clow_hot | -67.1 at ff_hot |
+| cmfb_pm | at least 50 | deg | 56 at ff_hot | 55.11 at ff_hot |
+| thd_peak | at most -50 | dB | -64.26 at rhigh_clow_hot | -66.98 at ff_hot |
 | idd_budget | at most 2 | mA | 1.408 at rlow_chigh_cold | 0.8886 at rlow_chigh_cold |
-| t_enable_sleep | at most 2 | us | 0.7406 at ss_hot | 1.258 at ss_hot |
+| t_enable_sleep | at most 2 | us | 0.7406 at ss_hot | 1.257 at ss_hot |
 | t_enable_ramp | at most 2 | us | 0.7788 at ss_hot | 0.7119 at ss_hot |
 | t_enable_unloaded | at most 2 | us | 0.8674 at ss_hot | 1.13 at ss_hot |
 | t_enable_sleep_unloaded | at most 2 | us | 0.8507 at ss_hot | 1.129 at ss_hot |
-| t_enable_ramp_unloaded | at most 2 | us | 0.808 at ss_hot | 0.6621 at ss_hot |
-| dm_pm | at least 50 | deg | 70.88 at ff_cold | 61.9 at ff_cold |
-| dm_pm_unloaded | at least 50 | deg | 86.15 at ff_hot | 77.68 at ff_hot |
+| t_enable_ramp_unloaded | at most 2 | us | 0.808 at ss_hot | 0.6622 at ss_hot |
+| dm_pm | at least 50 | deg | 70.88 at ff_cold | 61.35 at ff_cold |
+| dm_pm_unloaded | at least 50 | deg | 86.15 at ff_hot | 77.27 at ff_hot |
 | sat_margin | at least 0 | mV | 20.31 at ss_hot | 37.35 at ss_cold |
 | ota_cm_error | at most 10 | mV | 2.184 at ss_cold | 3.607 at ff_hot |
 | ota_ipd | at most 0.1 | uA | 0.02799 at tt | 0.02854 at tt |
-| ota_wake | at most 1 | us | 0.1538 at ss_hot | 0.4612 at ss_cold |
-| ota_wake_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.4919 at ss_cold |
-| ota_wake_discharged | at most 1 | us | 0.1538 at ss_hot | 0.08788 at ss_hot |
-| ota_wake_discharged_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.08695 at ss_cold |
+| ota_wake | at most 1 | us | 0.1538 at ss_hot | 0.4611 at ss_cold |
+| ota_wake_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.4918 at ss_cold |
+| ota_wake_discharged | at most 1 | us | 0.1538 at ss_hot | 0.08803 at ss_hot |
+| ota_wake_discharged_unloaded | at most 1 | us | 0.1475 at ss_cold | 0.087 at ss_hot |
 | bias_current | at least 8.7, at most 12 | uA | 8.915 at ss_cold | 8.915 at ss_cold |
 | bias_start | at most 0.5 | us | 0.17 at ff_hot | 0.17 at ff_hot |
 | bias_restart | at most 0.5 | us | 0.3898 at ss_cold | 0.3898 at ss_cold |
@@ -288,11 +294,12 @@ names class_ab.
 | bias_ipd_enabled | at most 0.1 | uA | 0.03051 at tt | 0.03051 at tt |
 | bias_current_spread | at most 0.0167 | sigma/mean | 0.01535 at ff_hot, sigma/mean of 30 samples | 0.01535 at ff_hot, sigma/mean of 30 samples |
 | bias_amp_offset | at most 0.5 | mV | 0.263 at ff_hot | 0.263 at ff_hot |
-| passband | at most 1 | dB | 0.3593 at ff_hot | 0.4139 at ff_hot |
-| thd_cm_low | at most -50 | dB | -61.48 at ss_hot | -65.62 at rhigh_clow_hot |
-| thd_cm_high | at most -50 | dB | -61.3 at ss_hot | -65.3 at rhigh_clow_hot |
+| passband | at most 1 | dB | 0.3593 at ff_hot | 0.415 at ff_hot |
+| thd_cm_low | at most -50 | dB | -61.48 at ss_hot | -65.54 at rhigh_clow_hot |
+| thd_cm_high | at most -50 | dB | -61.3 at ss_hot | -65.21 at rhigh_clow_hot |
 | dr_design | at least 68 | dB | 68.71 at ff_hot | 68.62 at ff_hot |
-| ota_noise_third | at most 0.333 | ratio | 0.7128 at ff_hot, missed | 0.716 at ff_hot, missed |
+| ota_noise_third | at most 0.333 | ratio | 0.7128 at ff_hot, missed | 0.7159 at ff_hot, missed |
+| idd_target | at most 0.75 | mA | 1.408 at rlow_chigh_cold, missed | 0.8886 at rlow_chigh_cold, missed |
 
 <!-- variants: end -->
 
@@ -320,9 +327,9 @@ same runs.
 
 | corner | 1 MHz, class_a / class_ab (dB) | 3 MHz, class_a / class_ab (dB) | 1 MHz, 1.2 x FS, class_a / class_ab (dB) | 3 MHz, 1.2 x FS, class_a / class_ab (dB) |
 |---|---|---|---|---|
-| ss_cold | -68.1 / -74.1 | -77.4 / -86.1 | -63.9 / -70.3 | -73.6 / -82.3 |
-| ss_hot | -61.4 / -67.0 | -72.6 / -78.3 | -55.9 / -62.3 | -68.4 / -74.4 |
-| rhigh_clow_hot | -61.5 / -65.5 | -64.3 / -68.3 | -56.4 / -61.2 | -59.2 / -63.9 |
+| ss_cold | -68.1 / -74.0 | -77.4 / -85.9 | -63.9 / -70.2 | -73.6 / -82.2 |
+| ss_hot | -61.4 / -66.9 | -72.6 / -78.2 | -55.9 / -62.2 | -68.4 / -74.3 |
+| rhigh_clow_hot | -61.5 / -65.4 | -64.3 / -68.2 | -56.4 / -61.1 | -59.2 / -63.8 |
 
 <!-- variants: end -->
 
@@ -369,13 +376,13 @@ with the largest elements from each corner's post.log.
 
 | corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 70.94 | 3.56 | 24.3 / 10.3 | 9.5 | 65.4 | 0.53 | R2P 10.6, R2N 10.6, OA1.M4 7.4 |
-| ss_hot | 69.69 | 2.90 | 28.7 / 12.0 | 12.0 | 59.3 | 0.69 | R2N 9.6, R2P 9.6, OA1.M3 9.1 |
-| ss_cold | 72.74 | 2.99 | 22.4 / 8.5 | 10.5 | 69.0 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
-| ff_hot | 68.62 | 4.27 | 28.1 / 13.6 | 8.5 | 58.3 | 0.72 | R2P 9.3, R2N 9.3, OA1.M3 8.7 |
-| ff_cold | 71.87 | 4.39 | 20.9 / 9.1 | 7.4 | 70.0 | 0.43 | R2N 11.4, R2P 11.4, R3P 6.7 |
-| rhigh_clow_hot | 68.81 | 3.53 | 27.5 / 12.6 | 9.4 | 59.9 | 0.67 | R2N 9.6, R2P 9.6, OA1.M4 8.6 |
-| rlow_chigh_cold | 72.70 | 3.60 | 22.2 / 8.9 | 9.5 | 68.9 | 0.45 | R2N 11.2, R2P 11.2, OA1.M3 6.6 |
+| tt | 70.94 | 3.56 | 24.3 / 10.3 | 9.5 | 65.4 | 0.53 | R2N 10.6, R2P 10.6, OA1.M3 7.4 |
+| ss_hot | 69.69 | 2.90 | 28.7 / 12.0 | 12.0 | 59.3 | 0.69 | R2P 9.6, R2N 9.6, OA1.M3 9.1 |
+| ss_cold | 72.74 | 2.99 | 22.4 / 8.5 | 10.4 | 69.1 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
+| ff_hot | 68.62 | 4.27 | 28.1 / 13.6 | 8.5 | 58.3 | 0.72 | R2N 9.3, R2P 9.3, OA1.M3 8.7 |
+| ff_cold | 71.87 | 4.39 | 20.9 / 9.1 | 7.4 | 70.0 | 0.43 | R2P 11.4, R2N 11.4, R3P 6.7 |
+| rhigh_clow_hot | 68.81 | 3.54 | 27.5 / 12.6 | 9.4 | 59.9 | 0.67 | R2P 9.6, R2N 9.6, OA1.M3 8.6 |
+| rlow_chigh_cold | 72.70 | 3.60 | 22.2 / 8.9 | 9.5 | 68.9 | 0.45 | R2P 11.2, R2N 11.2, OA1.M3 6.6 |
 
 <!-- otadoc: end -->
 
@@ -417,7 +424,7 @@ the tails; the class-AB revision and the search take that up (Step 2, parts (b2)
 tests/test_ota.py runs the ota bench at tt with operating-point probes; the figures here are
 of the class-AB design point, from `make test` on this revision. The DC gain agrees
 with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.01 dB (the test holds
-0.5 dB), the open-loop unity-gain frequency of 96.7 MHz is 0.85 times gm1/(2 pi Cc) (the test
+0.5 dB), the open-loop unity-gain frequency of 96.3 MHz is 0.85 times gm1/(2 pi Cc) (the test
 holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
 supply current of 399.9 uA lies 5.5 % above the mirror ratios' 378.9 uA (the test holds 8 %).
 The L = 4 um tails carry 1.176 times their W/L ratio from the L = 2 um diode, a factor that
