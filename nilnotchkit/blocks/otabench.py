@@ -221,7 +221,7 @@ def deck(design, net):
                            wake="\n".join(wake), ics=ics, wake_measures=wake_measures(),
                            margins=margins(), wake_us=f"{WAKE_US:g}",
                            swing_tol=f"{SWING_TOLERANCE_V:g}", swing_tol_mv=f"{SWING_TOLERANCE_V * 1e3:g}",
-                           band=f"{WAKE_BAND_V:g}", band_mv=f"{WAKE_BAND_V * 1e3:g}")
+                           band_mv=f"{WAKE_BAND_V * 1e3:g}")
     return text
 
 

@@ -58,9 +58,9 @@ def prepare(stage, folder=FOLDER, root=ROOT):
     return place
 
 
-def run(place, jobs, benches=BENCHES):
-    """signoff sim of every bench at the seven corners in place; its standard output."""
-    output, _ = otadoc.run_signoff(Path(place) / "runs", jobs, benches, root=Path(place), timeout=TIMEOUT_S)
+def run(place, jobs, names=BENCHES):
+    """signoff sim of the named benches at the seven corners in place; its standard output."""
+    output, _ = otadoc.run_signoff(Path(place) / "runs", jobs, names, root=Path(place), timeout=TIMEOUT_S)
     return output
 
 
