@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds benches study doc compare signoff signoff-primitives signoff-notch mc corners test clean
+.PHONY: all env gds benches study optimise doc compare signoff signoff-primitives signoff-notch mc corners test clean
 
 all: signoff
 
@@ -43,6 +43,13 @@ doc: gds
 # each on a copy of the design point in build/variants, and the comparison in doc/ota.md
 compare: gds
 	$(RUN) -m nilnotchkit.cli compare --jobs $(JOBS)
+
+# outside CI: the Optuna study of y1, y2 and the OTA's bias currents (Step 2, part (c)),
+# from scratch; it writes design/notch.toml from design/hand.toml, build/optimise/study.json
+# and doc/optimise.md
+optimise: env
+	$(RUN) -m nilnotchkit.optimise --jobs $(JOBS)
+	$(RUN) -m nilnotchkit.optimise report
 
 signoff: signoff-primitives signoff-notch
 

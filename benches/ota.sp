@@ -48,52 +48,52 @@ Xpz vddpz 0 vddpz ibpz 0 0 pzp pzn vocm pzcmo pzcmo ota
 Vddw vddw 0 dc {vdd}
 Ewref wref 0 vocm 0 1
 Ibwl vddw ibwl dc 10u
-R3wlp vocm wlin 8003.34
-R3wln vocm wlip 8003.34
-C1wlp vocm wlin 5.03398e-13
-C1wln vocm wlip 5.03398e-13
-R4wlp wlp wlin 10004.2
-R4wln wln wlip 10004.2
-CBwlp wlp wlin 5.03398e-12
-CBwln wln wlip 5.03398e-12
+R3wlp vocm wlin 10504.4
+R3wln vocm wlip 10504.4
+C1wlp vocm wlin 3.52379e-13
+C1wln vocm wlip 3.52379e-13
+R4wlp wlp wlin 13505.6
+R4wln wln wlip 13505.6
+CBwlp wlp wlin 3.77549e-12
+CBwln wln wlip 3.77549e-12
 Xwl vddw 0 pd ibwl wlip wlin wlp wln vocm wlcmo wlcmo ota
 RLwlp wlp wref 5k
 CLwlp wlp wref 2p
 RLwln wln wref 5k
 CLwln wln wref 2p
 Ibwu vddw ibwu dc 10u
-R3wup vocm wuin 8003.34
-R3wun vocm wuip 8003.34
-C1wup vocm wuin 5.03398e-13
-C1wun vocm wuip 5.03398e-13
-R4wup wup wuin 10004.2
-R4wun wun wuip 10004.2
-CBwup wup wuin 5.03398e-12
-CBwun wun wuip 5.03398e-12
+R3wup vocm wuin 10504.4
+R3wun vocm wuip 10504.4
+C1wup vocm wuin 3.52379e-13
+C1wun vocm wuip 3.52379e-13
+R4wup wup wuin 13505.6
+R4wun wun wuip 13505.6
+CBwup wup wuin 3.77549e-12
+CBwun wun wuip 3.77549e-12
 Xwu vddw 0 pd ibwu wuip wuin wup wun vocm wucmo wucmo ota
 Ibwd vddw ibwd dc 10u
-R3wdp vocm wdin 8003.34
-R3wdn vocm wdip 8003.34
-C1wdp vocm wdin 5.03398e-13
-C1wdn vocm wdip 5.03398e-13
-R4wdp wdp wdin 10004.2
-R4wdn wdn wdip 10004.2
-CBwdp wdp wdin 5.03398e-12
-CBwdn wdn wdip 5.03398e-12
+R3wdp vocm wdin 10504.4
+R3wdn vocm wdip 10504.4
+C1wdp vocm wdin 3.52379e-13
+C1wdn vocm wdip 3.52379e-13
+R4wdp wdp wdin 13505.6
+R4wdn wdn wdip 13505.6
+CBwdp wdp wdin 3.77549e-12
+CBwdn wdn wdip 3.77549e-12
 Xwd vddw 0 pd ibwd wdip wdin wdp wdn vocm wdcmo wdcmo ota
 RLwdp wdp wref 5k
 CLwdp wdp wref 2p
 RLwdn wdn wref 5k
 CLwdn wdn wref 2p
 Ibwn vddw ibwn dc 10u
-R3wnp vocm wnin 8003.34
-R3wnn vocm wnip 8003.34
-C1wnp vocm wnin 5.03398e-13
-C1wnn vocm wnip 5.03398e-13
-R4wnp wnp wnin 10004.2
-R4wnn wnn wnip 10004.2
-CBwnp wnp wnin 5.03398e-12
-CBwnn wnn wnip 5.03398e-12
+R3wnp vocm wnin 10504.4
+R3wnn vocm wnip 10504.4
+C1wnp vocm wnin 3.52379e-13
+C1wnn vocm wnip 3.52379e-13
+R4wnp wnp wnin 13505.6
+R4wnn wnn wnip 13505.6
+CBwnp wnp wnin 3.77549e-12
+CBwnn wnn wnip 3.77549e-12
 Xwn vddw 0 pd ibwn wnip wnin wnp wnn vocm wncmo wncmo ota
 .ic v(wlp)=0 v(wln)=0 v(wlip)=0 v(wlin)=0 v(xwl.d1)={vdd} v(xwl.d2)={vdd}
 + v(xwl.ht)={vdd}

@@ -126,7 +126,8 @@ catch.
        clean-clone CI of 0d65878), 1.1 dB past its bound where class A gave -43.5 dB,
        and entry ca_halved_thd_1mhz on thd is the expected miss (-65.5 dB at ss_hot
        against -50 dB), listed in signoff/pending as
-       ``notch:faults:ca_halved_thd_1mhz``.
+       ``notch:faults:ca_halved_thd_1mhz``. On the study's design point thd_peak no
+       longer catches it (OS7, below), and entry ca_halved_passband does.
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its
        start-up circuit detects. It then injects into a node that PD clamps, and a
@@ -733,8 +734,9 @@ class-A stage. The severity follows the grading of the tables above.
        supply table of doc/ota.md, Output stage (``make compare``).
    * - DR19 The coupling capacitors sleep charged, and a discharged start passes
      - Without the hold switches, the ota bench's unloaded wake from the sleep state
-       takes 1.90 us at tt against the 1 us of row ota_wake_unloaded, while the same
-       start with the capacitors discharged takes 0.11 us.
+       takes 1.90 us at tt (2.01 us on the study's design point) against the 1 us of row
+       ota_wake_unloaded, while the same start with the capacitors discharged takes
+       0.11 us.
      - high
      - A transmission gate across each bias rppd (RK) holds the sink gate at the IBIAS
        diode in power-down, through a VDD ramp and for about 0.9 us after the PD edge,
@@ -779,12 +781,196 @@ class-A stage. The severity follows the grading of the tables above.
        corners (``make compare``).
    * - CA4 Without its coupling capacitor the stage is class A at half the floor
      - With CK left out, each sink idles at its mirror current, below twice OA2's peak
-       load current, and at ss_hot THD at 1 MHz reads -49.3 dB, and -48.6 dB with the
-       input common mode 50 mV high, against the -50 dB of rows thd and thd_cm_high.
-       No ota, loops or enable row at tt shows it, and the THD rows miss by less than
-       1.5 dB.
+       load current. On the study's design point at ss_hot (1.08 V) THD at 1 MHz
+       reads -50.1 dB, and -49.4 dB with the input common mode 50 mV high, against the
+       -50 dB of rows thd and thd_cm_high. No ota, loops or enable row at tt shows it,
+       and only row thd_cm_high misses, by 0.6 dB.
      - medium
      - None needed in the design; the case is kept so that the THD rows stay the ones
        that hold the coupling.
      - ``test_coupling_capacitor_left_out_fails_the_thd_row`` in tests/test_ota.py (the
        patch tests/cases/classab_no_couple.patch).
+
+The search of Step 2, part (c)
+------------------------------
+
+The Optuna study of issue 18 (nilnotchkit/optimise.py, ``make optimise``) takes up the
+findings of the first and third rounds that belong to the search. Its figures come from
+the study of ``make optimise JOBS=8`` on this machine, whose record doc/optimise.md is
+written from: 40 trials in 76 minutes, 11 of them meeting every constraint, 4 failed
+runs, and kept trial 32 at 0.8637 mA at the worst corner against the hand-sized point's
+0.8886 mA. signoff sim of every notch, ota, loops and bias bench on the kept point, the
+runs of ``make doc`` in build/runs/doc, is the second simulation of the study's figures:
+it gives the same numbers to the printed digits, among them idd 0.8637298 mA at
+rlow_chigh_cold, DR 68.31344 dB at ff_hot, passband 0.6770462 dB at rhigh_clow_hot,
+cmfb_pm 50.5858 degrees at ff_cold, and THD -66.2649 (thd) and -66.1109 dB (thd_cm_high)
+at rhigh_clow_hot from the study's cut thd deck against -66.26485 and -66.11092 dB from
+the whole one. Every binding row's schematic item is met at the seven corners there. The
+items OS1 to OS7 came up while the study was built and run. The severity
+follows the grading of the tables above.
+
+.. list-table:: The search's findings
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR2 The optimiser holds only small-signal rows
+     - A search that holds DR and depth alone drives the second stages to their lower
+       bound, and the kept point distorts.
+     - high
+     - Every trial holds THD at 1 MHz, 3 MHz and at 1 MHz with the input common mode
+       50 mV either side of VOCM (at most -53 dB), the DM and CM phase margins with the
+       load and without it (at least 50 degrees), and the output stage's idle rule.
+     - ``test_each_constraint_just_past_its_bound`` in tests/test_optimise.py, a case
+       either side of each bound. In the study, 25 trials miss a constraint; the kept
+       trial's THD reads -66.1 dB at worst, its least phase margin 50.6 degrees (CM, at
+       ff_cold).
+   * - DR5 The kept point sits on the DR boundary of another netlist
+     - Continuous y1 and y2 on a schematic lose some tenths of a dB once drawn in whole
+       units and laid out.
+     - high
+     - Each trial writes its design point and draws whole rppd and cap_cmim units with
+       the writers of ``make gds``, and holds DR at 67.5 dB and depth at 30 dB. The
+       extracted re-run of the kept point waits for the layouts (``views:extracted``).
+     - ``test_the_point_s_impedance_factors_reach_the_drawn_values`` in
+       tests/test_loops.py; ``test_a_trial_point_changes_only_what_the_knobs_set`` in
+       tests/test_optimise.py. The kept trial reads DR 68.31 dB and depth 35.5 dB at
+       ff_hot.
+   * - DR9 A failed candidate stops or fools the optimiser
+     - A run that does not converge, or a loop with the wrong sign, still gives figures
+       that could be read as a cheap point.
+     - medium
+     - A trial with a failed run is told to Optuna as failed with its reason, counted
+       and listed in doc/optimise.md, and never scored or kept. The notch bench voids a
+       DC gain that does not invert, the loops bench a loop gain of the wrong DC sign,
+       and every trial holds the DC gain within 1 dB of 20 log10(R2/R1) of its drawn
+       values.
+     - ``test_a_failed_run_is_told_as_failed_and_never_kept`` and
+       ``test_a_missing_or_garbled_figure_is_an_error`` in tests/test_optimise.py. In the
+       study, 4 trials failed, each in the loops run at ff_hot, where OA2's CM loop gain
+       read the wrong DC sign; all four have sinks of 5 or 6 fingers.
+   * - DR10 The search and the full benches do not fit CI
+     - 40 trials of about 38 runs each take 76 minutes on 8 cores, outside CI's budget.
+     - high
+     - ``make optimise`` runs outside CI; design/notch.toml names the study in its first
+       lines and closes with the kept trial's figures at tt. CI runs the committed
+       point's loops, notch, noise, supply and sink decks at tt once in a fresh process
+       and compares every figure within 0.01 %.
+     - ``test_the_committed_point_at_tt_gives_the_study_s_figures`` and
+       ``test_the_committed_point_is_the_hand_point_with_the_kept_values`` in
+       tests/test_optimise.py; the study's minutes are in doc/optimise.md.
+   * - DR11 A low-current design hides the mirror fault
+     - The mirror fault adds three times the sinks' idle, which a low design point can
+       keep under 2 mA.
+     - medium
+     - Row idd_budget is 1.25 times the kept point's worst corner, 1.080 mA. The study
+       runs the fault (each sink four times as wide, as tests/faults/ota_mirror_4x.patch
+       plants it) on the kept point's supply bench and prints what it adds.
+     - doc/optimise.md: the fault adds 1.21 to 1.45 mA, to 1.94 to 2.32 mA; past 2 mA at
+       six corners (ss_cold reads 1.935 mA) and past 1.080 mA at all seven. The faults
+       ota_mirror_4x and ota_mirror_4x_budget of ``signoff run``.
+   * - DR16 THD is held only at ss_cold
+     - The hot 1.08 V corners have the narrower window.
+     - medium
+     - Every trial holds the THD constraints at ss_cold, ss_hot and rhigh_clow_hot.
+     - ``test_thd_is_held_only_at_the_three_slow_corners`` in tests/test_optimise.py.
+   * - DR18 The class-A floor rejects every class-AB trial
+     - Twice the peak load current lifts a class-AB idle back to class-A values.
+     - high
+     - The idle rule reads the stage that the design point names: class AB, the least of
+       the four sinks' idle at each corner at least 1.25 times the full-scale DC current
+       of OA2 (0.2 V over the load and the corner's R2 and R4); class A, twice the peak
+       load current.
+     - ``test_the_idle_rule_just_past_its_bound`` in tests/test_optimise.py. The kept
+       trial's least share is 1.40 at ss_cold.
+   * - DR20 The noise budget mixes two bands
+     - A DR figure on a fixed band misses the ff corners by about 1 dB.
+     - medium
+     - The study's DR is the noise bench's, integrated to each corner's own -3 dB edge.
+     - doc/optimise.md, DR at one point by hand: the kept trial's 68.31 dB at ff_hot
+       against 68.34 dB from the engine's resistor-only noise of the kept values and the
+       OTAs' noise of the hand-sized trial.
+   * - DR21 The search does not hold row passband
+     - A cut first-stage tail keeps depth and DC gain but loses the passband.
+     - medium
+     - Every trial holds the passband at most 0.7 dB at every corner.
+     - ``test_each_constraint_just_past_its_bound`` (passband). Passband is the
+       constraint that the most trials miss (19 of 36 complete trials), and the kept
+       trial reads 0.677 dB at rhigh_clow_hot.
+   * - OS1 The CMFB loads did not follow the CMFB tail
+     - A CMFB tail searched alone leaves the CMFB load diodes at the hand-sized width,
+       so the first-stage loads carry another current density than the diodes, and
+       the output common mode moves off VOCM.
+     - medium
+     - The CMFB load diode is drawn at the first-stage load times cmfb_tail / tail, in
+       about 4 um fingers, so the mirror stays balanced.
+     - ``test_a_trial_point_changes_only_what_the_knobs_set`` in tests/test_optimise.py
+       (18.46 um for 5 of 13 fingers). The kept point's row ota_cm_error at seven corners
+       (``make doc``).
+   * - OS2 Two workers of a shared study with one seed draw the same trials
+     - TPE draws its start-up trials from the seed alone, so two processes that join one
+       study with the same seed ask the same points.
+     - low
+     - Each worker of a shared study takes its own ``--seed``; the journal study of
+       ``make optimise`` runs in one process, which asks in batches.
+     - ``test_two_workers_share_one_study_through_postgresql`` (seeds 11 and 12).
+   * - OS3 The thd bench's spare cases cost the study three sevenths of its THD time
+     - The thd bench runs seven copies of the block; the constraints read four.
+     - low
+     - The study runs the bench without the copies at 1.2 and 1.4 times full scale, cut
+       by nilnotchkit.optimise.thd_cases, which refuses a deck whose spare cases it
+       cannot find.
+     - ``test_the_thd_deck_loses_only_its_spare_cases``; at ss_hot on the hand-sized
+       point the cut deck's four figures equal the whole deck's within 0.0001 dB.
+   * - OS5 A test's ss_hot deck ran at 1.2 V
+     - The CA4 case put the corner's ``.param vdd=1.08`` before the thd bench, whose own
+       default ``.param vdd = 1.2`` came after it, and ngspice takes the last: the case
+       ran ss_hot's models and temperature at 1.2 V, and its figures (-49.3 and -48.6 dB
+       on the hand-sized point) were not ss_hot's.
+     - medium
+     - The case builds its deck with nilnotchkit.optimise.deck, which puts the corner's
+       supply last, as signoff does, and asserts it. The study's decks are built the
+       same way.
+     - ``test_coupling_capacitor_left_out_fails_the_thd_row`` and
+       ``test_a_bench_deck_takes_the_corner_s_supply_last`` in tests/test_optimise.py.
+   * - OS6 y1 moves CA alone near 1, and C1 is drawn 6.65 % short
+     - R1 and R2 are drawn in an even count of 500 Ohm units (two halves), a step of
+       1 kOhm or 10 % at 10 kOhm. At y1 = 1.05 both stay at 20 units, 5.04 % above the
+       engine's 9.524 kOhm, while CA follows y1 to 134 units; at y2 = 0.75, C1 is 7 units
+       of about 50 fF, 6.65 % below the engine's 0.3775 pF. The DC gain stays exact, but
+       the response moves: the kept trial's passband reads 0.677 dB at rhigh_clow_hot
+       against 0.415 dB on the hand-sized point.
+     - medium
+     - None in the design yet: every trial is judged on its drawn values, so the
+       constraints hold them (DR5). A finer unit for R1, R2 and C1, or a grid of y1 and y2
+       that follows the units, belongs to the primitives of Step 3 (the rppd segment
+       array, ``cells:resarray``) and a later study.
+     - The element table of doc/notch.md (``make doc``); ``test_the_point_s_impedance_factors_reach_the_drawn_values``
+       in tests/test_loops.py holds each count within one unit of the engine's.
+   * - OS7 On the study's design point, row thd_peak no longer catches a halved CA
+     - The study's y2 of 0.75 raises R4 and lowers OA2's load, so with CA halved the
+       3 MHz THD reads -50.56 dB at ss_hot, its worst corner, 0.56 dB inside the -50 dB of
+       row thd_peak (-48.9 dB on the hand-sized point), and the 1 MHz rows read -66.2 dB.
+       The fault entries ca_halved_thd and ca_halved_thd_1mhz are not caught.
+     - medium
+     - The design is not made to distort more. The fault gains an entry on row passband,
+       ca_halved_passband: with CA halved f0 and Q rise by the square root of two and
+       the response lies 3.2 to 3.6 dB from the required H(s) against the row's 1 dB.
+       Both THD entries stay, listed as misses in signoff/pending
+       (``notch:faults:ca_halved_thd``, ``notch:faults:ca_halved_thd_1mhz``).
+     - Runs of the notch and thd benches at the seven corners on a copy with
+       tests/faults/ca_halved_thd.patch applied, with the study's decks
+       (nilnotchkit.optimise.deck), while this was built; the faults check of
+       ``signoff run signoff/notch.toml`` in CI.
+   * - OS4 The kept point sits on two bounds
+     - The kept trial reads passband 0.677 dB against 0.7 and a CM phase margin of
+       50.6 degrees against 50 on the schematic; the layout's parasitics may take
+       either past its row.
+     - medium
+     - None yet: the margins are the study's, and the extracted re-run of the kept
+       point waits for the layouts, as DR5 asks.
+     - Open with ``views:extracted`` in signoff/pending.

@@ -274,7 +274,7 @@ def add_biquad(nodal, first, second, values, counts, loaded):
 
 
 def hand_network(first, second, loaded, swap=False, cm_swap=False):
-    drawn = passives.drawn(engine.design(1.0, 1.0)[0])
+    drawn = benches.drawn(ROOT)
     nodal = Nodal()
     add_stand_in(nodal, 1, first, swap, cm_swap)
     add_stand_in(nodal, 2, second, swap, cm_swap)
@@ -394,7 +394,7 @@ def test_generator_says_what_wrote_it(deck_text):
 
 
 def test_counts_and_units_come_from_the_engine(deck_text):
-    drawn = passives.drawn(engine.design(1.0, 1.0)[0])
+    drawn = benches.drawn(ROOT)
     units = passives.load_units()
     rppd = ("w=" + spice.um(units.rppd_w_um), "l=" + spice.um(units.rppd_l_um))
     cmim = ("w=" + spice.um(units.cmim_w_um), "l=" + spice.um(units.cmim_l_um))
@@ -483,13 +483,28 @@ def project_copy(tmp_path, point_text):
     return tmp_path
 
 
-GOOD_POINT = "[ota]\nibias_ua = 10.0\n\n[vocm]\nratio = 0.575\n"
+GOOD_POINT = "[notch]\ny1 = 1.0\ny2 = 1.0\n\n[ota]\nibias_ua = 10.0\n\n[vocm]\nratio = 0.575\n"
+OTA_VOCM = "[ota]\nibias_ua = 10.0\n[vocm]\nratio = 0.575\n"
 
 
 def test_a_good_point_writes(tmp_path):
     out = benches.write(project_copy(tmp_path, GOOD_POINT))
     assert "Evocm vocm 0 vdd 0 0.575" in out.read_text()
     assert "Ibias1 vdd oa1_ibias dc 10u" in out.read_text()
+
+
+def test_the_point_s_impedance_factors_reach_the_drawn_values(tmp_path):
+    # y1 = 1.5 multiplies every admittance at OA1's input: R1 and R2 take 2/3 of their
+    # units and CA 1.5 times its own, and OA2's elements stay as they are
+    plain = benches.drawn(project_copy(tmp_path / "plain", GOOD_POINT)).counts
+    scaled_root = project_copy(tmp_path / "scaled", GOOD_POINT.replace("y1 = 1.0", "y1 = 1.5"))
+    scaled = benches.drawn(scaled_root).counts
+    assert "engine.design(1.5, 1)" in benches.deck(scaled_root)
+    for name in ("R1", "R2"):
+        assert abs(scaled[name] - plain[name] / 1.5) <= 1
+    assert abs(scaled["CA"] - 1.5 * plain["CA"]) <= 1
+    for name in ("R3", "R4", "CB", "C1"):
+        assert scaled[name] == plain[name]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -503,6 +518,11 @@ def test_a_good_point_writes(tmp_path):
     ("[ota]\nibias_ua = -1.0\n[vocm]\nratio = 0.575\n", "ibias_ua"),
     ("[ota]\nibias_ua = true\n[vocm]\nratio = 0.575\n", "ibias_ua"),
     ("[ota\nibias_ua = 10\n", "can't be read"),
+    (OTA_VOCM, r"\[notch\]"),
+    ("[notch]\ny1 = 1.0\n" + OTA_VOCM, "y2"),
+    ("[notch]\ny1 = 0.2\ny2 = 1.0\n" + OTA_VOCM, "y1 = 0.2 lies outside 0.25 to 4"),
+    ("[notch]\ny1 = 1.0\ny2 = 4.5\n" + OTA_VOCM, "y2 = 4.5 lies outside 0.25 to 4"),
+    ("[notch]\ny1 = 'one'\ny2 = 1.0\n" + OTA_VOCM, "y1"),
 ])
 def test_refuses_a_bad_point(tmp_path, text, words):
     root = project_copy(tmp_path, text)

@@ -157,8 +157,8 @@ def test_missing_and_garbled_point_files(tmp_path):
 # ---- the bench deck ----------------------------------------------------------
 
 def test_bench_deck_is_written_by_its_generator(design, tmp_path):
-    net, _ = engine.design(1.0, 1.0)
-    drawn = passives.drawn(net)
+    from nilnotchkit.blocks import benches
+    drawn = benches.drawn(ROOT)
     built = otabench.write(ROOT, tmp_path / "ota.sp")
     assert built.read_text() == (ROOT / "benches" / "ota.sp").read_text()
     assert "written by nilnotchkit.blocks.otabench" in built.read_text().splitlines()[2]
@@ -265,8 +265,8 @@ def row_bound(name, key):
 
 def bench_deck(design, cells):
     """The ota bench at tt on the given cells, without its title line."""
-    net, _ = engine.design(1.0, 1.0)
-    body = otabench.deck(design, passives.drawn(net).typical)
+    from nilnotchkit.blocks import benches
+    body = otabench.deck(design, benches.drawn(ROOT).typical)
     return sim.corner_header("* ota test run") + cells + "\n".join(body.splitlines()[1:])
 
 
@@ -277,7 +277,7 @@ def bench_on(tmp_path, design, cells):
 def test_small_cmfb_load_fails_cm_error_and_swing(pdk_root, tmp_path, patched_copy):
     copy = patched_copy(tmp_path, "cmfb_load_small.patch", ["design/notch.toml"])
     design = point.load(copy / "design" / "notch.toml")
-    assert design["ota"]["cmfb_load"]["w_um"] == 9.0
+    assert design["ota"]["cmfb_load"]["w_um"] == 7.0
     print("running the ota bench at tt with the CMFB loads cut", flush=True)
     with pytest.raises(sim.SimError, match="exited with 1"):
         bench_on(tmp_path, design, ota.netlist(design))
@@ -325,10 +325,14 @@ def test_coupling_capacitor_left_out_fails_the_thd_row(pdk_root, tmp_path, patch
     text = uncoupled.netlist(design)
     assert "XCKP_" not in text and "XM7P OUTP SGP VSS VSS" in text
     cells = "\n".join([bias.netlist(design), text, notch.netlist(design, benches.drawn(ROOT).counts)])
-    header = sim.corner_header("* thd test run", process="ss", res="wcs", cap="wcs", temp=125, vdd=1.08)
-    body = "\n".join((ROOT / "benches" / "thd.sp").read_text().splitlines()[1:])
+    # the corner's supply goes last, after the bench's default of 1.2 V, as signoff puts it,
+    # and the bench runs without the spare cases that no row reads, as the study runs it
+    from nilnotchkit import optimise
+    body = optimise.thd_cases((ROOT / "benches" / "thd.sp").read_text())
+    text = optimise.deck(body, cells, optimise.corners()["ss_hot"])
+    assert text.rstrip().split("\n")[-2:] == [".param vdd=1.08", ".end"]
     print("running the thd bench at ss_hot on class AB without its coupling capacitors", flush=True)
-    found = sim.read_figures(sim.run(header + cells + "\n" + body + "\n", tmp_path / "run"),
+    found = sim.read_figures(sim.run(text, tmp_path / "run"),
                              ["thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"])
     print("THD at ss_hot: " + ", ".join(f"{name} {value:.1f} dB" for name, value in found.items()), flush=True)
     rows = {"thd_db": "thd", "thd_3mhz_db": "thd_peak", "thd_cm_low_db": "thd_cm_low", "thd_cm_high_db": "thd_cm_high"}
@@ -473,7 +477,8 @@ def test_peak_output_current_against_the_load_demand(pdk_root, design, tmp_path)
     # the current that OA2 delivers in the notch, through a 0 V source at each output
     from nilnotchkit.blocks import benches, bias, notch
     from nilnotchkit.scaling import report
-    demand = report.summary()
+    # the engine's values at the design point's y1 and y2, which the drawn units follow
+    demand = report.summary(*benches.factors(design))
     freq, hand_ua = demand["f_i_peak_oa2_hz"], demand["i_peak_oa2_ua"]
     text = notch.netlist(design, benches.drawn(ROOT).counts)
     line = "Xoa2 VDD VSS PD IB2 S2P S2N OUTP OUTN VREF CM2 CM2 ota"

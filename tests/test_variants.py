@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nilnotchkit.blocks import benches, variants
+from nilnotchkit.blocks import benches, point, variants
 from nilnotchkit.scaling.network import Network
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,9 +105,18 @@ def test_full_scale_dc_current_by_hand():
     assert variants.full_scale_dc_ua(net) == pytest.approx(80.0, rel=1e-12)
     doubled = Network(R1=10e3, R2=20e3, R3=8e3, R4=20e3, CA=1e-12, CB=1e-12, C1=1e-13)
     assert variants.full_scale_dc_ua(doubled) == pytest.approx(60.0, rel=1e-12)
-    typical = variants.full_scale_dc_ua(benches.drawn(ROOT).typical)
-    print(f"full-scale DC current at tt from the drawn units: {typical:.2f} uA", flush=True)
-    assert typical == pytest.approx(80.0, rel=0.01)
+    # the design point's y1 and y2 scale R2 and R4 from 10 kOhm by 1/y1 and 1/y2, and
+    # each is drawn in whole rppd units (R2 in an even count, for its two halves)
+    y1, y2 = benches.factors(point.load(ROOT / "design" / "notch.toml"))
+    ideal = 0.2 * (1 / 5e3 + y1 / 10e3 + y2 / 10e3) * 1e6
+    drawn = benches.drawn(ROOT)
+    hand = 0.2 * (1 / 5e3 + 1 / (drawn.counts["R2"] * drawn.r_unit) + 1 / (drawn.counts["R4"] * drawn.r_unit)) * 1e6
+    typical = variants.full_scale_dc_ua(drawn.typical)
+    print(f"full-scale DC current at tt from the drawn units: {typical:.2f} uA; by hand {hand:.2f} uA from "
+          f"{drawn.counts['R2']} and {drawn.counts['R4']} units of {drawn.r_unit:.1f} Ohm, {ideal:.2f} uA "
+          f"from y1 = {y1:g} and y2 = {y2:g} before the units are drawn", flush=True)
+    assert typical == pytest.approx(hand, rel=1e-3)
+    assert typical == pytest.approx(ideal, rel=0.03)
 
 
 def test_idle_scales_with_the_bias_current():

@@ -32,10 +32,24 @@ def design_values(root):
     return drawn(root).counts, units, ibias_ua, ratio
 
 
+def factors(design):
+    """The impedance factors y1 and y2 that the design point's [notch] table names."""
+    entry = point.table(design, "notch")
+    values = []
+    for name in ("y1", "y2"):
+        value = point.number(entry, name, "notch")
+        try:
+            values.append(engine.check_factor(name, value))
+        except engine.ScalingError as error:
+            raise point.PointError(f"[notch] {error}") from error
+    return tuple(values)
+
+
 def drawn(root):
-    """The engine's design at y1 = y2 = 1 in whole units of the primitives."""
+    """The engine's design at the design point's y1 and y2 in whole units of the primitives."""
     root = Path(root)
-    net, _ = engine.design(1.0, 1.0)
+    y1, y2 = factors(point.load(root / "design" / "notch.toml"))
+    net, _ = engine.design(y1, y2)
     return passives.drawn(net, units_path=root / "design" / "primitives.toml",
                           limits_path=root / "signoff" / "notch.limits.toml")
 
@@ -200,11 +214,13 @@ def figure_names():
 
 def deck(root=ROOT):
     counts, units, ibias_ua, ratio = design_values(root)
+    y1, y2 = factors(point.load(Path(root) / "design" / "notch.toml"))
     lines = [
         "* loops: DM and CM loop gain of ota by Tian's probe in the biquad network",
         "* Written by nilnotchkit.blocks.benches from the design point design/notch.toml",
         "* ([ota] ibias_ua, [vocm] ratio) and the whole units that the scaling engine gives",
-        "* for engine.design(1.0, 1.0) with the unit sizes of design/primitives.toml.",
+        f"* for engine.design({y1:g}, {y2:g}), the design point's [notch] y1 and y2, with the",
+        "* unit sizes of design/primitives.toml.",
         "*",
         "* Element counts per side: " + ", ".join(f"{name} {counts[name]}" for name in counts),
         f"* VOCM = {ratio:g} x VDD, IBIAS = {ibias_ua:g} uA into each OTA",

@@ -78,8 +78,8 @@ def check_netlists(design):
 
 
 def element_rows():
-    """Whole units against the engine's values at y1 = y2 = 1."""
-    net, _ = engine.design(1.0, 1.0)
+    """Whole units against the engine's values at the design point's y1 and y2."""
+    net, _ = engine.design(*benches.factors(point.load()))
     drawn = benches.drawn(ROOT)
     rows = []
     for name in network.RESISTORS + network.CAPACITORS:
@@ -234,10 +234,12 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
                            f"bench run {figures['noise', name, 'dr_db']} dB")
     plot_noise(page.with_name("notch_noise.svg"), densities)
 
+    y1, y2 = benches.factors(point.load())
     run = f"`{COMMAND}` (run folder {display(folder)})"
     captions = {
         "elements": ("Element values of one half: whole rppd and cap_cmim units at tt against the "
-                     "scaling engine's values at y1 = y2 = 1 (nilnotchkit.blocks.benches.drawn)."),
+                     f"scaling engine's values at y1 = {y1:g} and y2 = {y2:g}, the design point's "
+                     "[notch] factors (nilnotchkit.blocks.benches.drawn)."),
         "corners": f"Figures of the notch benches on the schematic from {run}.",
         "powerdown": (f"Power-down current from VDD at the corners of the ipd and ipd_hot rows from "
                       f"`{POWERDOWN_COMMAND}` (run folder {display(pd_folder)}); the first column is the "

@@ -11,7 +11,8 @@ schematic netlist is written by a separate writer from the same parameter set in
 design/primitives.toml. The scaling engine turns the required H(s) into the notch's element
 values and works out their resistor noise. The notch, the OTA and the bias cell exist as
 schematics, written from the design point design/notch.toml and the engine's whole unit
-counts; none of the three has a layout yet.
+counts; none of the three has a layout yet. The design point is the one that the Optuna
+study of `make optimise` kept, from the hand-sized point design/hand.toml.
 
 ## Set-up and use
 
@@ -44,6 +45,8 @@ matplotlib's version.
 | KLayout's Python module (klayout.db) | drawing, from the environment that `make` installs |
 | ngspice | the benches, the project's own Monte Carlo in the tests, and the scaling engine's study netlists |
 | lcapy, with SymPy, SciPy and matplotlib (from PyPI, installed by `make`) | the noise equations and the closed-loop transfer functions, their integrals, and the noise plot |
+| Optuna, with psycopg2 (from PyPI, installed by `make`) | the study of the design point, `make optimise`, in a journal file or a PostgreSQL database |
+| PostgreSQL (Debian's postgresql, installed by .ci/run) | the test of a study shared by two worker processes, which starts its own server |
 | Magic and Netgen | called by `signoff` for extraction and LVS |
 
 No other kit is accepted. A kit name other than ihp-sg13g2, a missing PDK_ROOT or a missing
@@ -194,7 +197,7 @@ VOCM, and biases INP and INN from a copy of VOCM.
 | benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM, and at 1 MHz at 1.2 and 1.4 times full scale and 3 MHz at 1.2 times full scale (printed only) |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
 
-Three targets run longer studies, outside CI: `make compare` copies the design point into
+Three targets run longer studies, outside CI, besides `make optimise` (below): `make compare` copies the design point into
 build/variants once for each output stage of the OTA (class_a and class_ab), writes each
 copy's netlists and generated decks, runs every notch bench there at the seven corners, and
 writes the comparison tables of doc/ota.md, Output stage; `make mc` runs 300 mismatch samples of the notch
@@ -203,6 +206,49 @@ build/corners.toml, which includes signoff/notch.toml and adds the 236 corners o
 product of mos tt/ff/ss, res and cap typ/bcs/wcs, -40/27/125 C and 1.08/1.20/1.32 V beyond
 the seven, and runs the notch and noise benches over them. Both take `JOBS=N` (default: all
 cores) and write into build/runs, or build/variants for `make compare`.
+
+## Design point and its study
+
+design/hand.toml is the hand-sized design point. `make optimise` (outside CI) runs the
+Optuna study of Step 2, part (c), nilnotchkit/optimise.py, from an empty journal: TPE with
+a fixed seed searches y1, y2 and the whole fingers of the OTA's first-stage tail, CMFB tail
+and output-stage sinks, for the least supply current at the worst of the seven corners.
+Each trial draws its netlists in its own folder under build/optimise with the writers of
+`make gds` and runs the notch, noise, loops, supply and thd benches (the thd bench without
+its three spare cases) and an operating point of the sinks with the project's batch ngspice,
+one thread a run, `JOBS` runs at once. It must hold, at the corners each one names:
+
+| constraint | bound | corners |
+|---|---|---|
+| DR, to each corner's own -3 dB edge | at least 67.5 dB | all seven |
+| windowed depth | at least 30 dB | all seven |
+| DC gain | within 1 dB of 20 log10(R2/R1), and inverting | all seven |
+| passband | at most 0.7 dB | all seven |
+| THD at 1 MHz, 3 MHz, and 1 MHz with the input CM 50 mV either side of VOCM | at most -53 dB | ss_cold, ss_hot, rhigh_clow_hot |
+| DM and CM phase margins, with the load and without it | at least 50 degrees | all seven |
+| f_notch | within 25 % of 10 MHz | all seven |
+| output-stage idle | class AB: each sink at least 1.25 times OA2's full-scale DC current; class A: twice the peak load current | all seven |
+
+A trial whose run fails is told to Optuna as failed, with its reason, and never scored.
+Trials are asked in batches of 8 and told in ask order, so `JOBS` does not change the
+study. The kept trial is run again in fresh ngspice processes and must give every figure
+again; the study then writes design/notch.toml (design/hand.toml with the kept values, the
+study's name in its first lines and its figures at tt at the end), build/optimise/study.json,
+and, with `python -m nilnotchkit.optimise report`, doc/optimise.md and its plot. The journal
+is build/optimise/study.journal; `--storage URL` takes an Optuna RDB URL instead, and
+`python -m nilnotchkit.optimise join --storage URL --worker NAME --seed N` adds a worker's
+trials to a shared study (each worker with its own seed). The tests start a PostgreSQL
+server and run two such workers, with a stand-in evaluator, on one study. CI runs the
+committed point's benches once at tt in a fresh process and compares every figure with the
+study's (tests/test_optimise.py).
+
+The study of `make optimise JOBS=8` on this machine ran 40 trials in 76 minutes and kept trial
+32: y1 = 1.05, y2 = 0.75, the first-stage tail and the sinks as hand-sized (18 and 10 fingers)
+and the CMFB tail at 7 fingers of 9. The worst-corner supply current falls from 0.8886 mA
+(hand-sized) to 0.8637 mA, both at rlow_chigh_cold, and row idd_budget is 1.25 times that,
+1.080 mA (DR11). doc/optimise.md has the search space, the constraints, every trial, the
+plot of the trials' history, the kept point against the hand-sized one and the DR of one
+point by hand.
 
 ## Open items
 

@@ -38,17 +38,18 @@ more than a few percent.
 
 <!-- notchdoc: elements -->
 Element values of one half: whole rppd and cap_cmim units at tt against the scaling
-engine's values at y1 = y2 = 1 (nilnotchkit.blocks.benches.drawn).
+engine's values at y1 = 1.05 and y2 = 0.75, the design point's [notch] factors
+(nilnotchkit.blocks.benches.drawn).
 
 | element | units a side | drawn at tt | engine | difference |
 |---|---|---|---|---|
-| R1 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
-| R2 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
-| R3 | 16 | 8.003 kOhm | 7.821 kOhm | +2.33 % |
-| R4 | 20 | 10.004 kOhm | 10.000 kOhm | +0.04 % |
-| CA | 128 | 6.4435 pF | 6.4351 pF | +0.13 % |
-| CB | 100 | 5.0340 pF | 5.0329 pF | +0.02 % |
-| C1 | 10 | 0.5034 pF | 0.5033 pF | +0.02 % |
+| R1 | 20 | 10.004 kOhm | 9.524 kOhm | +5.04 % |
+| R2 | 20 | 10.004 kOhm | 9.524 kOhm | +5.04 % |
+| R3 | 21 | 10.504 kOhm | 10.428 kOhm | +0.73 % |
+| R4 | 27 | 13.506 kOhm | 13.333 kOhm | +1.29 % |
+| CA | 134 | 6.7455 pF | 6.7569 pF | -0.17 % |
+| CB | 75 | 3.7755 pF | 3.7747 pF | +0.02 % |
+| C1 | 7 | 0.3524 pF | 0.3775 pF | -6.65 % |
 
 <!-- notchdoc: end -->
 
@@ -98,13 +99,13 @@ enable noise thd notch --schematic --samples 0` (run folder build/runs/doc/notch
 
 | corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.834 | 9.94 | -0.071 | 38.2 | 9.68 | 3.559 | 0.24 | 70.94 | -73.1 / -77.3 | -73.3 / -73.0 | -69.6 / -66.2 | 0.853 / 0.890 | 0.975 / 0.885 | 0.492 / 0.505 |
-| ss_hot | 0.849 | 10.48 | -0.099 | 36.9 | 7.93 | 2.902 | 0.26 | 69.69 | -66.9 / -78.2 | -67.0 / -66.8 | -62.2 / -56.8 | 1.255 / 1.130 | 1.257 / 1.129 | 0.712 / 0.662 |
-| ss_cold | 0.747 | 8.91 | -0.057 | 40.4 | 8.13 | 2.989 | 0.16 | 72.74 | -74.0 / -85.9 | -74.2 / -73.9 | -70.2 / -66.5 | 0.802 / 0.934 | 1.012 / 0.933 | 0.496 / 0.646 |
-| ff_hot | 0.870 | 10.30 | -0.100 | 35.0 | 11.65 | 4.271 | 0.42 | 68.62 | -68.6 / -67.0 | -68.9 / -68.3 | -65.0 / -61.7 | 0.781 / 0.798 | 0.780 / 0.798 | 0.404 / 0.390 |
-| ff_cold | 0.833 | 9.53 | -0.053 | 39.0 | 11.92 | 4.391 | 0.24 | 71.87 | -77.9 / -76.8 | -78.1 / -77.6 | -74.4 / -71.4 | 0.687 / 0.688 | 0.696 / 0.688 | 0.361 / 0.381 |
-| rhigh_clow_hot | 0.772 | 9.41 | -0.103 | 35.9 | 9.66 | 3.535 | 0.32 | 68.81 | -65.4 / -68.2 | -65.5 / -65.2 | -61.1 / -56.4 | 0.960 / 0.965 | 0.960 / 0.966 | 0.463 / 0.525 |
-| rlow_chigh_cold | 0.889 | 10.27 | -0.053 | 39.8 | 9.78 | 3.602 | 0.20 | 72.70 | -78.2 / -83.9 | -78.4 / -78.0 | -74.8 / -71.7 | 0.814 / 0.835 | 0.945 / 0.835 | 0.455 / 0.491 |
+| tt | 0.811 | 9.94 | -0.057 | 38.6 | 9.90 | 3.526 | 0.56 | 70.61 | -74.0 / -79.2 | -74.2 / -73.9 | -70.4 / -67.1 | 0.992 / 0.858 | 1.004 / 0.859 | 0.496 / 0.511 |
+| ss_hot | 0.826 | 10.48 | -0.080 | 37.3 | 8.11 | 2.876 | 0.64 | 69.38 | -67.8 / -80.1 | -67.9 / -67.7 | -63.0 / -57.5 | 1.256 / 1.110 | 1.258 / 1.111 | 0.709 / 0.667 |
+| ss_cold | 0.726 | 8.91 | -0.047 | 40.8 | 8.30 | 2.961 | 0.57 | 72.40 | -74.8 / -88.0 | -74.9 / -74.6 | -71.0 / -67.2 | 0.989 / 0.906 | 0.982 / 0.904 | 0.500 / 0.653 |
+| ff_hot | 0.847 | 10.30 | -0.080 | 35.5 | 11.94 | 4.234 | 0.65 | 68.31 | -69.8 / -68.8 | -70.1 / -69.5 | -66.2 / -63.0 | 0.881 / 0.778 | 0.881 / 0.779 | 0.406 / 0.394 |
+| ff_cold | 0.810 | 9.53 | -0.043 | 39.5 | 12.18 | 4.350 | 0.51 | 71.52 | -78.8 / -78.4 | -79.0 / -78.6 | -75.4 / -72.3 | 0.796 / 0.681 | 0.819 / 0.682 | 0.366 / 0.386 |
+| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.4 | 9.89 | 3.504 | 0.68 | 68.50 | -66.3 / -69.8 | -66.4 / -66.1 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.563 / 0.529 |
+| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.2 | 10.00 | 3.568 | 0.55 | 72.35 | -79.2 / -86.1 | -79.3 / -79.0 | -75.7 / -72.6 | 0.961 / 0.835 | 0.987 / 0.836 | 0.462 / 0.497 |
 
 <!-- notchdoc: end -->
 
@@ -117,10 +118,10 @@ build/runs/doc/notch/powerdown); the first column is the greatest of the other t
 
 | corner | PD high, worst (uA) | from power-up (uA) | after an enable (uA) | inputs held at the enabled VOCM (uA) |
 |---|---|---|---|---|
-| tt | 0.074 | 0.069 | 0.069 | 0.074 |
-| ss_hot | 1.0 | 0.97 | 0.97 | 1.0 |
-| ff_hot | 6.5 | 6.2 | 6.2 | 6.5 |
-| rhigh_clow_hot | 2.6 | 2.5 | 2.5 | 2.6 |
+| tt | 0.072 | 0.068 | 0.068 | 0.072 |
+| ss_hot | 1.0 | 0.94 | 0.94 | 1.0 |
+| ff_hot | 6.4 | 6.1 | 6.1 | 6.4 |
+| rhigh_clow_hot | 2.5 | 2.4 | 2.4 | 2.5 |
 
 <!-- notchdoc: end -->
 
@@ -132,14 +133,15 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 
 | samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
 |---|---|---|---|---|
-| 30 | 37.82 | 38.15 | 38.39 | 0.112 |
+| 30 | 38.30 | 38.62 | 38.84 | 0.110 |
 
 <!-- notchdoc: end -->
 
 `make mc` runs 300 samples of the notch bench at tt, and `make corners` runs the notch
 and noise benches over the 236 further corners of the full product of process, resistor
 and capacitor corners, supply and temperature (nilnotchkit.blocks.corners). Neither runs
-in CI. One run of each with JOBS=6, on the schematics of this page's netlists, gave:
+in CI. One run of each with JOBS=6, on the schematics of the hand-sized point's netlists
+(design/hand.toml, before the study of doc/optimise.md), gave:
 
 - `make mc`: depth 38.29 to 38.81 dB over 300 samples at tt, mean 38.57 dB, sigma
   0.097 dB, the least at sample 17 (9 min 19 s);
@@ -154,16 +156,17 @@ These figures are copied here from the runs' output, which is not committed.
 
 ![|H| at three corners against the required H(s)](notch.svg)
 
-The notch sits below 10 MHz at every corner, because the OTAs' finite gain-bandwidth
-lowers it by about 3 % at tt against the notch of the drawn elements alone (the case
+The OTAs' finite gain-bandwidth lowers the notch by about 2 % at tt against the notch of
+the drawn elements alone, 9.90 against 10.07 MHz (the case
 test_notch_frequency_against_the_drawn_zeros in tests/test_notch.py), and the resistor
-and capacitor corners move it further. The f_notch row (7.5 to 12.5 MHz) is printed and
-gates nothing.
+and capacitor corners move it from 8.11 MHz at ss_hot to 12.18 MHz at ff_cold, in the
+corner table above. The f_notch row (7.5 to 12.5 MHz) is printed and gates nothing; the
+study of doc/optimise.md holds it as a constraint.
 
 ![Output noise density at three corners](notch_noise.svg)
 
-The two OTAs give 30 to 42 % of the integrated output noise over the seven corners, OA1
-alone 21 to 29 %, and R1 to R4 the rest, as the noise bench's share script prints it in the
+The two OTAs give 28 to 39 % of the integrated output noise over the seven corners, OA1
+alone 19 to 27 %, and R1 to R4 the rest, as the noise bench's share script prints it in the
 corner run above (post.log of each corner's noise run). doc/ota.md, Noise, has the split at
 each corner and its largest elements. Below about 100 kHz the density falls as 1/sqrt(f),
 so flicker noise still takes part of the band from 1 kHz. The worst dynamic range is at

@@ -109,17 +109,18 @@ design/gmid/sg13_lv_pmos_tt_27.tsv.
 | M3 | first-stage load | 48/0.75 | 53.0 | 1.10 | 12.1 | 12.1 |
 | M5P | driver | 128/0.5 | 115.2 | 0.90 | 15.0 | 15.1 |
 | M7P | sink | 42/2 | 115.2 | 2.74 | 10.1 | 10.0 |
-| MCT | CMFB tail | 36/4 | 52.4 | 1.46 | 10.0 | 9.8 |
-| MC1 | CMFB pair | 40/1 | 26.6 | 0.67 | 20.5 | 20.2 |
-| MC3 | CMFB diode | 24/0.75 | 26.6 | 1.11 | 12.1 | 12.1 |
+| MCT | CMFB tail | 28/4 | 40.9 | 1.46 | 9.9 | 9.8 |
+| MC1 | CMFB pair | 40/1 | 20.8 | 0.52 | 21.9 | 21.5 |
+| MC3 | CMFB diode | 18.67/0.75 | 20.8 | 1.11 | 12.0 | 12.1 |
 
 <!-- otadoc: end -->
 
 The input pair sits near weak inversion (gm/Id of about 20) for noise and gain, and the
 current sources at gm/Id of about 10 with L = 2 um for output resistance, because the NMOS
 gm/gds of the kit is only about 33 at L = 1 um. The two tails are drawn at L = 4 um for the
-first stage's common-mode rejection (see Noise below). The class-AB sinks idle at 115 uA per side at
-tt, 1.43 times OA2's full-scale DC current of 80 uA (Output stage, below). Their mirror
+first stage's common-mode rejection (see Noise below). The class-AB sinks idle at 115 uA per
+side at tt, 1.54 times OA2's full-scale DC current of 74.8 uA at the design point's y1 and
+y2 (80 uA at y1 = y2 = 1; Output stage, below). Their mirror
 ratio is 10.5 by W/L, and the 9.7 % above 105 uA is the sinks' higher Vds.
 
 ## Figures at each corner
@@ -136,13 +137,13 @@ noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 56.4 | 96 | 400 | 2.5 | 136 | 0.029 | 0.362 / 0.385 | 67.0 / 82.2 | 59.3 / 64.1 |
-| ss_hot | 53.6 | 64 | 387 | 3.6 | 39 | 0.41 | 0.419 / 0.362 | 71.7 / 83.3 | 61.7 / 65.3 |
-| ss_cold | 57.0 | 135 | 398 | 3.2 | 37 | 0.00024 | 0.461 / 0.492 | 69.1 / 84.3 | 63.9 / 68.9 |
-| ff_hot | 55.2 | 72 | 401 | 3.6 | 117 | 2.6 | 0.247 / 0.241 | 65.6 / 77.3 | 55.1 / 59.4 |
-| ff_cold | 58.9 | 134 | 415 | 2.1 | 212 | 0.0067 | 0.307 / 0.342 | 61.4 / 78.5 | 55.8 / 61.6 |
-| rhigh_clow_hot | 53.7 | 72 | 389 | 3.4 | 50 | 1.0 | 0.300 / 0.299 | 66.6 / 79.3 | 57.0 / 61.3 |
-| rlow_chigh_cold | 58.7 | 125 | 415 | 2.2 | 212 | 0.0017 | 0.410 / 0.444 | 67.8 / 84.1 | 61.5 / 66.5 |
+| tt | 56.4 | 96 | 388 | 2.2 | 137 | 0.027 | 0.352 / 0.388 | 67.9 / 84.2 | 54.8 / 60.0 |
+| ss_hot | 53.6 | 64 | 376 | 2.7 | 50 | 0.39 | 0.397 / 0.399 | 72.5 / 84.9 | 57.9 / 61.8 |
+| ss_cold | 57.0 | 134 | 387 | 2.4 | 52 | 0.00023 | 0.452 / 0.451 | 70.2 / 87.2 | 59.6 / 65.1 |
+| ff_hot | 55.2 | 72 | 390 | 3.5 | 117 | 2.4 | 0.236 / 0.282 | 66.3 / 78.7 | 50.6 / 55.1 |
+| ff_cold | 58.9 | 134 | 403 | 1.9 | 212 | 0.0065 | 0.326 / 0.343 | 62.3 / 80.9 | 50.6 / 56.9 |
+| rhigh_clow_hot | 53.7 | 72 | 378 | 2.9 | 50 | 0.96 | 0.287 / 0.335 | 67.4 / 80.9 | 52.8 / 57.3 |
+| rlow_chigh_cold | 58.7 | 125 | 403 | 1.9 | 212 | 0.0017 | 0.402 / 0.447 | 68.8 / 86.5 | 56.8 / 62.3 |
 
 <!-- otadoc: end -->
 
@@ -231,16 +232,19 @@ four copies on Vdd at tt, and at most 0.89 % apart (ss_cold) over the corners, i
 class_ab run of `make compare`.
 
 Cases kept in tests/test_ota.py on class AB: without the hold gates the unloaded wake
-takes 1.90 us at tt against row ota_wake_unloaded's 1 us; without CK the sinks are class A
-at their idle and THD at ss_hot reads -49.3 dB at 1 MHz and -48.6 dB with the input common
-mode 50 mV high, past rows thd and thd_cm_high by less than 1.5 dB.
+takes 2.01 us at tt on the study's design point (1.90 us on the hand-sized point) against
+row ota_wake_unloaded's 1 us; without CK the sinks are class A
+at their idle, and on the study's design point THD at ss_hot reads -50.1 dB at 1 MHz and
+-49.4 dB with the input common mode 50 mV high, past row thd_cm_high by 0.6 dB (the test's
+first form ran this corner at 1.2 V; design review OS5).
 
 Hand checks on class AB at tt (tests/test_ota.py): the sink idles at 115.2 uA in the ota
 bench against 105.0 uA from IBIAS times W/L, 9.7 % above (the test holds 10 %), and 113.1
 uA once the sink's gds carries its 306 mV higher Vds (held within 3 %). OA2's peak output
-current in the notch for a full-scale sine at 2.155 MHz, through a 0 V source at each
-output, is 92.5 uA a side against the load's demand of 90.5 uA from the scaling engine
-(held within 10 %).
+current in the notch for a full-scale sine, through a 0 V source at each output, is 92.5 uA
+a side against the load's demand of 90.5 uA at 2.155 MHz from the scaling engine on the
+hand-sized point, and 86.2 against 85.4 uA at 2.131 MHz on the study's design point, whose
+y2 of 0.75 raises R4 (held within 10 %).
 
 The design target for the notch was at most 0.75 mA at the worst corner (nilnotchkit
 architecture, Budgets). Class AB reaches 0.889 mA at rlow_chigh_cold and 0.834 mA at tt, so
@@ -248,8 +252,12 @@ the target is not met. The stretch row idd_target of signoff/notch.toml prints t
 bench's figure against it, and signoff/pending lists the miss (miss:idd_target). At tt each OTA draws 400 uA: 106 uA in the first stage's tail, 2 x 115
 uA in the sinks, 53 uA in the CMFB and its 10 uA IBIAS. The sinks' idle is set by OA2's
 full-scale DC current, and OA1's sinks, which take about 20 uA at full scale, idle at the
-same 115 uA because one cell serves both OTAs. The search of Step 2, part (c) takes up the
-biases.
+same 115 uA because one cell serves both OTAs. These figures and the comparison tables
+above are of the hand-sized point, design/hand.toml. The Optuna study of Step 2, part (c)
+(doc/optimise.md) then searched y1, y2 and the three bias currents and kept 0.864 mA at
+rlow_chigh_cold: the CMFB tail at 7 fingers of 9 and y2 at 0.75, with the tail and the
+sinks as they were. The tables that `make doc` writes (Figures at each corner, Noise, Bias)
+are of that point.
 
 <!-- variants: rows -->
 Each row's worst figure over the seven corners (and the samples of its mismatch rows) on
@@ -364,9 +372,9 @@ the largest elements at every corner, and about two thirds of their noise was fl
 | rhigh_clow_hot | 67.62 | 3.49 | 40.2 / 14.9 | 21.3 | 44.9 | 1.23 | OA1.M3 14.4, OA1.M4 14.4, R2N 7.2 |
 | rlow_chigh_cold | 71.54 | 3.57 | 35.8 / 11.6 | 21.8 | 52.6 | 0.90 | OA1.M3 12.4, OA1.M4 12.4, R2N 8.5 |
 
-The OTA of this page gives the figures below. DR is at least 68.7 dB at every corner, and
-the OTAs add 0.43 to 0.71 of the resistors' noise power, not the third that the budget
-asks for. The stretch row ota_noise_third prints that ratio, and the miss stays listed in
+The OTA of this page, at the study's design point, gives the figures below. DR is at
+least 68.3 dB at every corner, and the OTAs add 0.39 to 0.64 of the resistors' noise power
+(0.43 to 0.71 on the hand-sized point), not the third that the budget asks for. The stretch row ota_noise_third prints that ratio, and the miss stays listed in
 signoff/pending (miss:ota_noise_third).
 
 <!-- otadoc: noise -->
@@ -376,13 +384,13 @@ with the largest elements from each corner's post.log.
 
 | corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 70.94 | 3.56 | 24.3 / 10.3 | 9.5 | 65.4 | 0.53 | R2N 10.6, R2P 10.6, OA1.M3 7.4 |
-| ss_hot | 69.69 | 2.90 | 28.7 / 12.0 | 12.0 | 59.3 | 0.69 | R2P 9.6, R2N 9.6, OA1.M3 9.1 |
-| ss_cold | 72.74 | 2.99 | 22.4 / 8.5 | 10.4 | 69.1 | 0.45 | R2P 11.3, R2N 11.3, OA1.M3 6.8 |
-| ff_hot | 68.62 | 4.27 | 28.1 / 13.6 | 8.5 | 58.3 | 0.72 | R2N 9.3, R2P 9.3, OA1.M3 8.7 |
-| ff_cold | 71.87 | 4.39 | 20.9 / 9.1 | 7.4 | 70.0 | 0.43 | R2P 11.4, R2N 11.4, R3P 6.7 |
-| rhigh_clow_hot | 68.81 | 3.54 | 27.5 / 12.6 | 9.4 | 59.9 | 0.67 | R2P 9.6, R2N 9.6, OA1.M3 8.6 |
-| rlow_chigh_cold | 72.70 | 3.60 | 22.2 / 8.9 | 9.5 | 68.9 | 0.45 | R2P 11.2, R2N 11.2, OA1.M3 6.6 |
+| tt | 70.61 | 3.53 | 22.4 / 9.8 | 8.8 | 67.8 | 0.48 | R2N 9.7, R2P 9.7, R3P 8.1 |
+| ss_hot | 69.38 | 2.88 | 26.8 / 11.4 | 11.2 | 61.8 | 0.62 | R2N 8.8, R2P 8.8, OA1.M3 8.5 |
+| ss_cold | 72.40 | 2.96 | 20.7 / 8.1 | 9.7 | 71.2 | 0.40 | R2N 10.3, R2P 10.3, R3N 8.4 |
+| ff_hot | 68.31 | 4.23 | 26.1 / 13.0 | 7.9 | 60.8 | 0.64 | R2P 8.5, R2N 8.5, OA1.M3 8.1 |
+| ff_cold | 71.52 | 4.35 | 19.2 / 8.7 | 6.9 | 72.1 | 0.39 | R2P 10.3, R2N 10.3, R3P 8.6 |
+| rhigh_clow_hot | 68.50 | 3.50 | 25.6 / 12.0 | 8.8 | 62.4 | 0.60 | R2P 8.8, R2N 8.8, OA1.M3 8.0 |
+| rlow_chigh_cold | 72.35 | 3.57 | 20.5 / 8.5 | 8.8 | 71.0 | 0.41 | R2P 10.2, R2N 10.2, R3P 8.4 |
 
 <!-- otadoc: end -->
 
@@ -426,15 +434,15 @@ of the class-AB design point, from `make test` on this revision. The DC gain agr
 with gm1/(gds1 + gds3) times gm5/(gds5 + gds7 + 1/Rsense) within 0.01 dB (the test holds
 0.5 dB), the open-loop unity-gain frequency of 96.3 MHz is 0.85 times gm1/(2 pi Cc) (the test
 holds 0.7 to 1.3, the ratio being the nulling resistor's zero and the 2 pF load), and the
-supply current of 399.9 uA lies 5.5 % above the mirror ratios' 378.9 uA (the test holds 8 %).
-The L = 4 um tails carry 1.176 times their W/L ratio from the L = 2 um diode, a factor that
+supply current of 388.4 uA lies 5.8 % above the mirror ratios' 367.1 uA (the test holds 8 %).
+The L = 4 um tails carry 1.177 times their W/L ratio from the L = 2 um diode, a factor that
 the test reads off the tail's own current and applies to both tails.
 tests/test_loops.py compares the loops bench's Tian figures on a behavioural stand-in OTA
 with a nodal calculation of the same network, within 0.06 degrees and 0.12 % of the
 crossover. On this OTA at tt, tests/test_ota.py breaks OA1's CM loop a second way, closed
 at DC through 1 GH between CMO and CMC and driven at CMC through 1 F, with a capacitor at
 CMO equal to the loads' gate capacitance at the operating point (489 fF), which the break
-takes away. That gives 66.9 degrees at 20.36 MHz against Tian's 65.2 degrees at 20.10 MHz
+takes away. That gives 63.0 degrees at 22.01 MHz against Tian's 60.9 degrees at 21.63 MHz
 (the test holds 5 degrees and 0.8 to 1.25 in the crossover). The DM loops have no second
 method on this OTA.
 
