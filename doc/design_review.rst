@@ -127,7 +127,7 @@ catch.
        and entry ca_halved_thd_1mhz on thd is the expected miss (-65.5 dB at ss_hot
        against -50 dB), listed in signoff/pending as
        ``notch:faults:ca_halved_thd_1mhz``. On the study's design point thd_peak no
-       longer catches it (OS7, below), and entry ca_halved_passband does.
+       longer catches it, nor does the passband entry that OS7 (below) adds.
    * - DR7 Power-down leaves the bias start-up running
      - PD high forces the bias generator off, which is the zero-current state that its
        start-up circuit detects. It then injects into a node that PD clamps, and a
@@ -959,13 +959,17 @@ follows the grading of the tables above.
      - medium
      - The design is not made to distort more. The fault gains an entry on row passband,
        ca_halved_passband: with CA halved f0 and Q rise by the square root of two and
-       the response lies 3.2 to 3.6 dB from the required H(s) against the row's 1 dB.
-       Both THD entries stay, listed as misses in signoff/pending
-       (``notch:faults:ca_halved_thd``, ``notch:faults:ca_halved_thd_1mhz``).
-     - Runs of the notch and thd benches at the seven corners on a copy with
+       the response lies 3.2 to 3.6 dB from the required H(s) against the row's 1 dB at
+       six corners. At ff_hot the notch leaves the window and the bench voids the run
+       (DR1), which signoff counts as an error and not as a fail, so that entry is not
+       caught either. All three entries stay, listed as misses in signoff/pending
+       (``notch:faults:ca_halved_thd``, ``notch:faults:ca_halved_thd_1mhz``,
+       ``notch:faults:ca_halved_passband``), and a test stands in for the passband entry.
+     - ``test_halved_ca_fails_the_passband_row`` in tests/test_notch.py (3.39 dB at tt).
+       Runs of the notch and thd benches at the seven corners on a copy with
        tests/faults/ca_halved_thd.patch applied, with the study's decks
-       (nilnotchkit.optimise.deck), while this was built; the faults check of
-       ``signoff run signoff/notch.toml`` in CI.
+       (nilnotchkit.optimise.deck); the faults check of the clean-clone CI of 07294a9
+       (``signoff run signoff/notch.toml``), where all three entries failed.
    * - OS4 The kept point sits on two bounds
      - The kept trial reads passband 0.677 dB against 0.7 and a CM phase margin of
        50.6 degrees against 50 on the schematic; the layout's parasitics may take

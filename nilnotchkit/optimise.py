@@ -18,6 +18,7 @@ then writes design/notch.toml from the hand-sized point with the kept trial's va
 
 import json
 import math
+import os
 import re
 import shutil
 import time
@@ -682,7 +683,7 @@ def at_tt(figures):
     return dict(sorted(found.items()))
 
 
-def record(study, chosen, seconds, fault, fault_idd, hand_number=0):
+def record(study, chosen, seconds, fault, fault_idd, jobs, hand_number=0):
     """The study as a plain dict, for build/optimise/study.json and doc/optimise.md."""
     trials = []
     for trial in study.get_trials(deepcopy=False):
@@ -693,7 +694,8 @@ def record(study, chosen, seconds, fault, fault_idd, hand_number=0):
             "constraints": trial.constraints,
             "figures": trial.user_attrs.get("figures"),
         })
-    return {"study": STUDY, "seconds": seconds, "kept": chosen.number, "hand": hand_number,
+    return {"study": STUDY, "seconds": seconds, "jobs": jobs, "cores": os.cpu_count(),
+            "kept": chosen.number, "hand": hand_number,
             "fault_added_ma": fault, "fault_idd_ma": fault_idd, "trials": trials}
 
 
@@ -724,7 +726,7 @@ def main_study(trials=TRIALS, seed=SEED, batch=BATCH, jobs=1, storage=None, fold
     fault, fault_idd = fault_current(text, folder / "fault", jobs, names)
     header = header_lines(seed, trials, batch, chosen.number, optuna.__version__)
     Path(point_path).write_text(point_text(hand_text, values, header, at_tt(again["figures"])))
-    data = record(study, chosen, time.monotonic() - started, fault, fault_idd)
+    data = record(study, chosen, time.monotonic() - started, fault, fault_idd, jobs)
     (folder / "study.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     log(f"wrote {point_path} and {folder / 'study.json'}")
     return data

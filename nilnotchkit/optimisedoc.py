@@ -42,7 +42,7 @@ def load(path=RECORD):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} can't be read: {error}") from None
-    for key in ("trials", "kept", "hand", "seconds", "fault_added_ma", "fault_idd_ma"):
+    for key in ("trials", "kept", "hand", "seconds", "jobs", "cores", "fault_added_ma", "fault_idd_ma"):
         if key not in data:
             raise ReportError(f"{path} has no {key}")
     return data
@@ -179,7 +179,8 @@ def render(data, names, dr_check):
         "",
         "## The run",
         "",
-        fill(f"`make optimise JOBS=8` on this machine (8 cores, 8 ngspice runs at once), from an empty "
+        fill(f"`make optimise JOBS={data['jobs']}` on this machine ({data['cores']} cores, {data['jobs']} ngspice "
+             "runs at once), from an empty "
              f"journal: {len(data['trials'])} trials in {minutes:.1f} minutes, asked in batches of "
              f"{optimise.BATCH} and told in ask order, Optuna's TPESampler with seed {optimise.SEED} and "
              f"{optimise.STARTUP} start-up trials. {feasible} trials meet every constraint, "

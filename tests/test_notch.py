@@ -271,6 +271,27 @@ def test_r2_crossed_notch_fails_the_depth_measure(pdk_root, tmp_path, design, co
     assert re.search(r"lies on the window's edge|less than 6 dB below a window edge", log)
 
 
+def test_halved_ca_fails_the_passband_row(pdk_root, tmp_path, design, counts, patched_module):
+    # the stand-in for fault entry ca_halved_passband, whose ff_hot run voids (design
+    # review OS7): with CA halved, f0 and Q rise by the square root of two and the
+    # response leaves the required H(s) by more than row passband's 1 dB at tt
+    import tomllib
+    halved = patched_module(tmp_path, "../faults/ca_halved_thd.patch", "nilnotchkit/blocks/notch.py", "notch_ca_halved")
+    for part in ("design/notch.toml", "design/primitives.toml"):
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / part).write_text((ROOT / part).read_text())
+    text = halved.write(tmp_path, counts).read_text()
+    assert text != notch.netlist(design, counts)
+    bound = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "notch.toml").read_text())["spec"]
+                 if row["name"] == "passband")
+    print("running the notch bench at tt with the CA units halved", flush=True)
+    found = run(tmp_path, cells(text, design))
+    print(f"passband error {found['passband_err_db']:.2f} dB against {bound:g} dB; f_notch "
+          f"{found['f_notch_mhz']:.2f} MHz", flush=True)
+    assert found["passband_err_db"] > bound
+    assert found["f_notch_mhz"] > 12.0
+
+
 def test_notch_frequency_against_the_drawn_zeros(pdk_root, tmp_path, design, counts, text):
     # the zeros of -(G1 G3 + s^2 C1 CA): f = sqrt(G1 G3 / (C1 CA)) / 2 pi, whole units at
     # tt; the OTAs' finite gain-bandwidth lowers the measured notch about 3 %
