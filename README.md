@@ -248,7 +248,9 @@ and the CMFB tail at 7 fingers of 9. The worst-corner supply current falls from 
 (hand-sized) to 0.8637 mA, both at rlow_chigh_cold, and row idd_budget is 1.25 times that,
 1.080 mA (DR11). doc/optimise.md has the search space, the constraints, every trial, the
 plot of the trials' history, the kept point against the hand-sized one and the DR of one
-point by hand.
+point by hand. A second `make optimise JOBS=6` from scratch, on a clean clone of 07294a9,
+ran the same 40 trials with the same figures and wrote a design/notch.toml identical to the
+committed one, byte for byte (82.8 minutes for the study).
 
 ## Open items
 
@@ -258,17 +260,21 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone of 0d65878, held to 2 cores with `taskset -c 0,1`
-(for its first 20 minutes, `make doc` ran on the other six cores):
+Measured by one run of `.ci/run` on a clean clone of 44d55fd, held to 2 cores with `taskset -c 0,1`
+(for its first 18 minutes, a second `make optimise JOBS=6` ran on the other six cores):
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 687 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, among them the thd bench at ss_hot on class AB without its coupling capacitors | 13 min 34 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 24 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 22 min 59 s |
-| `signoff run signoff/notch.toml`, faults | 5 planted faults: the supply bench twice, the THD bench twice and the bias bench over its samples | 17 min 19 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 40 min 18 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy and matplotlib | 56 min 49 s |
+| `make test` | 728 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 14 min 11 s |
+| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 27 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 25 min 59 s |
+| `signoff run signoff/notch.toml`, faults | 6 planted faults: the supply bench twice, the THD bench twice, the notch bench once and the bias bench over its samples | 19 min 35 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 45 min 35 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 62 min 46 s |
+
+This is over the 60 minutes that CI may take on 2 cores, and signoff/pending lists it
+(miss:ci_time). The machine was slower than for the run of 0d65878 (56 min 49 s): the bias
+bench, whose circuit did not change, took 1.3 minutes against 1.0.
 
 The spec step's time by bench, in the same run: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
@@ -276,12 +282,12 @@ halved for the two cores.
 
 | bench | runs | minutes on 2 cores |
 |---|---|---|
-| thd | 7 corners | 8.0 |
-| enable | 7 corners | 5.5 |
-| notch | 7 corners and 30 samples | 3.9 |
-| ota | 7 corners | 2.2 |
-| loops | 7 corners | 1.2 |
-| bias | 7 corners and 30 samples at 2 of them | 1.0 |
+| thd | 7 corners | 8.6 |
+| enable | 7 corners | 5.9 |
+| notch | 7 corners and 30 samples | 4.3 |
+| ota | 7 corners | 2.7 |
+| loops | 7 corners | 1.5 |
+| bias | 7 corners and 30 samples at 2 of them | 1.3 |
 | powerdown | 4 corners | 0.5 |
-| noise | 7 corners, with its share script | 0.4 |
-| supply | 7 corners | 0.2 |
+| noise | 7 corners, with its share script | 0.6 |
+| supply | 7 corners | 0.1 |
