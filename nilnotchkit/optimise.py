@@ -454,6 +454,16 @@ def need(figures, bench, name, names):
     return {corner: found[corner] for corner in names}
 
 
+def pooled(figures, bench, names):
+    """Every figure that the bench's run reads, at each named corner: {'corner figure': value}."""
+    run = next(run for run in RUNS if run.bench == bench)
+    found = {}
+    for name in run.figures:
+        for corner, value in need(figures, bench, name, names).items():
+            found[f"{corner} {name}"] = value
+    return found
+
+
 def checks(figures, stage, names):
     """Every constraint of the study on a candidate's figures at the named corners."""
     if stage not in IDLE_SHARE:
@@ -477,18 +487,10 @@ def checks(figures, stage, names):
     found.append(Check("passband", f"at most {PASSBAND_MAX_DB:g} dB", value, corner, value - PASSBAND_MAX_DB))
 
     if thd_names:
-        worst = {}
-        for name in ("thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"):
-            for corner, value in need(figures, "thd", name, thd_names).items():
-                worst[f"{corner} {name}"] = value
-        where, value = greatest(worst)
+        where, value = greatest(pooled(figures, "thd", thd_names))
         found.append(Check("thd", f"at most {THD_MAX_DB:g} dB", value, where, value - THD_MAX_DB))
 
-    margins = {}
-    for name in ("dm_pm_deg", "dm_pm_unloaded_deg", "cm_pm_deg", "cm_pm_unloaded_deg"):
-        for corner, value in need(figures, "loops", name, names).items():
-            margins[f"{corner} {name}"] = value
-    where, value = least(margins)
+    where, value = least(pooled(figures, "loops", names))
     found.append(Check("phase_margin", f"at least {PM_MIN_DEG:g} deg", value, where, PM_MIN_DEG - value))
 
     offsets = {corner: abs(value / NOTCH_HZ_MHZ - 1)

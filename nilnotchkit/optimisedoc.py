@@ -2,11 +2,11 @@
 
 import json
 import math
-import textwrap
 from pathlib import Path
 
 from nilnotchkit import optimise, plots
-from nilnotchkit.blocks import benches, point
+from nilnotchkit.blocks import ota, point
+from nilnotchkit.blocks.otadoc import caption as fill, markdown as table
 from nilnotchkit.scaling import engine, noise, passives
 
 ROOT = optimise.ROOT
@@ -55,15 +55,11 @@ def trial(data, number):
     raise ReportError(f"the study has no trial {number}")
 
 
-def rescore(entry, names):
+def rescore(entry, stage, names):
     """The checks of a complete trial from its figures, as the study made them."""
     if entry["state"] != "COMPLETE" or not entry.get("figures"):
         raise ReportError(f"trial {entry['number']} is {entry['state']}, with no figures")
-    return {check.name: check for check in optimise.checks(entry["figures"], stage_of(entry), names)}
-
-
-def stage_of(entry):
-    return point.load(optimise.HAND)["ota"]["output_stage"]
+    return {check.name: check for check in optimise.checks(entry["figures"], stage, names)}
 
 
 # ---- DR at one point by hand ---------------------------------------------------------
@@ -99,22 +95,11 @@ def dr_by_hand(resistors_kept, resistors_hand, dr_hand_db):
 
 # ---- the page ----------------------------------------------------------------------------
 
-WIDTH = 90
-
-
 def words(values):
     """1, 2 or 3: a list as a sentence gives it."""
     texts = [str(value) for value in values]
     return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " or " + texts[-1]
 
-
-def fill(text):
-    return textwrap.fill(text, WIDTH, break_long_words=False, break_on_hyphens=False)
-
-
-def table(headings, rows):
-    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
-    return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows])
 
 
 def value_text(knob, value):
@@ -153,7 +138,8 @@ def plot(data, kept, path=PLOT):
 
 def render(data, names, dr_check):
     kept, hand = trial(data, data["kept"]), trial(data, data["hand"])
-    kept_checks, hand_checks = rescore(kept, names), rescore(hand, names)
+    stage, _ = ota.stage(point.load(optimise.HAND))
+    kept_checks, hand_checks = rescore(kept, stage, names), rescore(hand, stage, names)
     states = {}
     for entry in data["trials"]:
         states[entry["state"]] = states.get(entry["state"], 0) + 1
@@ -161,7 +147,6 @@ def render(data, names, dr_check):
                    and all(value <= 0 for value in entry["constraints"].values()))
     failed = [entry for entry in data["trials"] if entry["state"] != "COMPLETE"]
     minutes = data["seconds"] / 60
-    stage = stage_of(kept)
 
     sinks = sorted({int(entry["params"]["sink"]) for entry in failed})
     lines = [
