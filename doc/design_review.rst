@@ -978,3 +978,100 @@ follows the grading of the tables above.
      - None yet: the margins are the study's, and the extracted re-run of the kept
        point waits for the layouts, as DR5 asks.
      - Open with ``views:extracted`` in signoff/pending.
+
+The mirrors and the n-well ring of Step 3
+-----------------------------------------
+
+Issue 19 drew the interdigitated mirrors and the n-well guard ring (design/primitives.toml,
+nilnotchkit/primitives/mirror.py). The sets are the blocks' mirrors in whole units of one
+finger size, and the bench (benches/mirror_ratio.sp) runs them at the current densities
+and drain voltages of an operating point of the notch at tt (build/netlists/notch.spice of
+commit 80efbed, written in the deck). Building them turned up the items MR1 to MR7. The
+extracted figures are those of ``signoff run signoff/primitives.toml`` on the commit that
+drew the mirrors (README, Mirror ratio); the sensitivities are from ``signoff sim`` of the
+ota and loops benches on copies of design/notch.toml with one device widened, named in the
+comments of signoff/primitives.toml.
+
+.. list-table:: The mirrors' findings
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - MR1 The OTA's tails mirror a diode of another length
+     - The IBIAS diode MB0 is 4/2 um and the tails MT and MCT are drawn at L = 4 um, so
+       no interdigitated row holds them: at tt MT carries 105.3 uA and MCT 40.7 uA
+       against 89.5 and 34.8 uA by W/L (9 and 3.5 times the diode's 9.94 uA), 18 % more.
+       The sink (42/2 um in 10 fingers of 4.2 um) and the CMFB loads (18.67/0.75 um in 5
+       fingers of 3.73 um) are off the diode's and the loads' finger as well.
+     - medium
+     - The mirror sets draw each reference at its outputs' length and finger
+       (mirror_n_tail and mirror_n_cmfb at 4/4 um fingers) and whole ratios (10, 9, 3
+       and 3 against 10.5, 9, 3.5 and 2.57). The design point keeps its values until
+       the OTA's layout (issue 26) brings each mirror to whole units of one of these
+       sets, which moves the currents and is re-run then.
+     - ``test_design_file_holds_six_mirrors`` in tests/test_mirror.py; each set's role
+       in design/primitives.toml names what differs. The OTA's rows on the extracted
+       netlist (issue 26).
+   * - MR2 The sinks run 5 to 13 % over their drawn ratio
+     - At L = 2 um the sinks sit at VOCM (0.69 V at tt) against the diode's 0.39 V, and
+       DIBL lifts them 8.7 % at tt, 5.2 % at ss_hot and 13.1 % at ff_cold on the
+       schematic of mirror_n_sink.
+     - low
+     - None: the study simulated the same devices at the same voltages, so the sinks'
+       idle and idd figures hold it. The systematic rows hold the extracted cell to the
+       schematic's range.
+     - Rows mirror_sink_sys and mirror_sink_c_sys (5.05 to 12.83 % extracted).
+   * - MR3 The CMFB phase margin leaves no room for the bias error
+     - cmfb_pm, a stretch row that the study held as a constraint, reads 50.59 degrees
+       at ff_cold against 50, and 5 % more CMFB tail current takes 0.56 degrees of it. The mirror's own sigma bound takes the whole margin, and
+       IBIAS's 3-sigma error of 5 %, which moves every current of the OTA, has no share.
+     - medium
+     - None yet: the row is read on the schematic without mismatch. The OTA's extracted
+       re-run (issue 26) is where the margin is looked at again, with the bias error's
+       effect on cmfb_pm measured.
+     - Row mirror_cmfb_sigma (0.59 % against 1.65 %); cmfb_pm is printed by ``signoff
+       run signoff/notch.toml`` and gates nothing.
+   * - MR4 The bias amplifier's load is too small for its share
+     - MA3 and MA4 at 8/3 um give a ratio sigma of 0.58 % by Pelgrom and 0.49 % over 30
+       samples of the mirror bench, and a 1 % error of MA4 moves IBIAS by 1.50 % at
+       ff_hot, so the load takes 0.73 % of IBIAS against its 0.67 % share of pair_bias's
+       budget.
+     - medium
+     - mirror_p_amp is drawn at 16/6 um a side, the same W/L at four times the area
+       (0.22 % extracted). The bias cell takes it when it is laid out (issue 27), and
+       its rows are run again then.
+     - Row mirror_amp_sigma; the role of mirror_p_amp in design/primitives.toml.
+   * - MR5 The ota bench voids a run whose output common mode the row allows
+     - The saturation block holds each output within 5 mV of VOCM +- 0.22 V, so an
+       output common mode 5 to 10 mV off VOCM voids every ota figure, though row
+       ota_cm_error allows 10 mV. A copy of design/notch.toml with the tail 3 % wider
+       (cm_error 7.56 mV at tt) voids the ota bench.
+     - low
+     - None yet: a voided run is an error in signoff, not a pass, so nothing is hidden.
+       The check may hold the differential swing alone when the OTA is laid out (issue
+       26), where extraction can move the common mode.
+     - ``test_swing_check_at_its_edge`` in tests/test_ota.py holds the present check;
+       the case is a run of ``signoff sim signoff/notch.toml ota --schematic --corner
+       tt`` on that copy, not a test.
+   * - MR6 The tail against the loads moves the output common mode 1.8 mV a percent
+     - The tail 3 % wider or narrower moved ota.cm_error_mv at tt from +2.17 to +7.56
+       and -3.17 mV, and the loads 3 % wider to -2.06 mV; the CMFB's loop gain leaves
+       this much of the first stage's current balance at the output.
+     - low
+     - The tail and load mirrors' sigma bounds each take a tenth of the output
+       common-mode window at ss_cold (13 mV at 3 sigma), as pair_cmfb's offset does.
+     - Rows mirror_tail_sigma (0.42 % against 2.4 %) and mirror_load_sigma (0.81 %
+       against 3.1 %).
+   * - MR7 A narrow source bus spoils the mirror's ratio
+     - With the pairs' 0.4 um Metal3 source bus, mirror_n_sink read 4.31 % at ss_hot
+       after RC extraction against 5.20 % on the schematic: the bus drop to the S label
+       in the middle of the row is larger for the outer outputs than for the central
+       reference, and a common centroid does not cancel a drop that is even about it.
+     - medium
+     - The mirrors' source bus is 3 um wide (5.05 % at ss_hot extracted).
+     - Rows mirror_sink_sys and mirror_tail_sys in ``signoff run
+       signoff/primitives.toml``.

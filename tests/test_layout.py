@@ -58,11 +58,11 @@ def test_pair_ports_are_labelled(design, index):
     assert set(labels(canvas, draw.METAL1_TEXT)) == {"B"}
 
 
-@pytest.mark.parametrize("index", [0, 1, 2])
+@pytest.mark.parametrize("index", range(6))
 def test_ring_is_closed_around_its_device(design, index):
     ring = design[1][index]
     canvas = draw_ring_cell(ring)
-    assert set(labels(canvas, draw.METAL1_TEXT)) == {"D", "G", "S", "B"}
+    assert set(labels(canvas, draw.METAL1_TEXT)) == {"D", "G", "S", "B" if ring.kind == "psub" else "W"}
 
     # the ring's diffusion is the one piece with a hole, and the device sits in the hole
     pieces = [p for p in shapes(canvas, draw.ACTIV).each() if p.holes() > 0]

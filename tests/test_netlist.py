@@ -3,7 +3,7 @@
 import pytest
 
 from nilnotchkit.primitives.diffpair import DUMMY, pattern
-from nilnotchkit.primitives.netlist import MODEL, pair_netlist, ring_netlist
+from nilnotchkit.primitives.netlist import MODEL, MODELS, pair_netlist, ring_netlist
 
 
 def instances(text):
@@ -42,12 +42,15 @@ def test_pair_netlist(design, index):
         assert words[1:6] == ["B", "B", "B", "B", MODEL]
 
 
-@pytest.mark.parametrize("index", range(3))
+@pytest.mark.parametrize("index", range(6))
 def test_ring_netlist(design, index):
     ring = design[1][index]
-    lines = instances(ring_netlist(ring))
+    text = ring_netlist(ring)
+    lines = instances(text)
+    body, model = ("B", MODEL) if ring.kind == "psub" else ("W", MODELS["pmos"])
     assert len(lines) == 1
-    assert lines[0][1:6] == ["D", "G", "S", "B", MODEL]
+    assert f".subckt {ring.name} D G S {body}" in text.splitlines()
+    assert lines[0][1:6] == ["D", "G", "S", body, model]
     assert size(lines[0]) == pytest.approx((ring.device_w, ring.device_l, 1))
 
 

@@ -52,7 +52,9 @@ def ring(**changes):
 def test_design_file_loads(design):
     pairs, rings = design
     assert [p.name for p in pairs] == ["pair_bias", "pair_cmfb", "pair_ota"]
-    assert [r.name for r in rings] == ["ring_psub_s", "ring_psub_m", "ring_psub_l"]
+    assert [r.name for r in rings] == ["ring_psub_s", "ring_psub_m", "ring_psub_l",
+                                       "ring_nwell_s", "ring_nwell_m", "ring_nwell_l"]
+    assert [r.kind for r in rings] == ["psub"] * 3 + ["nwell"] * 3
 
 
 def test_base_entries_are_valid():

@@ -5,6 +5,7 @@ from pathlib import Path
 from nilnotchkit.primitives import netlist, params
 from nilnotchkit.primitives.diffpair import draw_pair
 from nilnotchkit.primitives.guardring import draw_ring_cell
+from nilnotchkit.primitives.mirror import draw_mirror
 
 
 def build(root, design=params.DESIGN):
@@ -13,6 +14,7 @@ def build(root, design=params.DESIGN):
     netlists = root / "build" / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
     pairs, rings = params.load(design)
+    mirrors = params.load_mirrors(design)
 
     # layouts and schematics come from the same parameters by separate writers
     for pair in pairs:
@@ -23,4 +25,8 @@ def build(root, design=params.DESIGN):
         print(f"drawing {ring.name}", flush=True)
         draw_ring_cell(ring).write(gds / f"{ring.name}.gds")
         (netlists / f"{ring.name}.spice").write_text(netlist.ring_netlist(ring))
-    return [p.name for p in pairs] + [r.name for r in rings]
+    for mirror in mirrors:
+        print(f"drawing {mirror.name}", flush=True)
+        draw_mirror(mirror).write(gds / f"{mirror.name}.gds")
+        (netlists / f"{mirror.name}.spice").write_text(netlist.mirror_netlist(mirror))
+    return [p.name for p in pairs] + [r.name for r in rings] + [m.name for m in mirrors]

@@ -2,7 +2,7 @@
 
 from nilnotchkit.primitives import draw
 from nilnotchkit.primitives.draw import BUS_WIDTH, Canvas, bus, stub, via1, via2
-from nilnotchkit.primitives.guardring import psub_ring
+from nilnotchkit.primitives.guardring import enclose_row
 
 UNIT_GAP = 0.5
 FOOT_DEPTH = 0.6
@@ -63,26 +63,8 @@ def draw_pair(pair):
     for y in (gate_bus["A"], gate_bus["B"], source_bus, drain_bus["A"], drain_bus["B"]):
         bus(canvas, y, first, last)
 
-    # dummies: every terminal on Metal1, tied to the ring below
-    dummies = [device for kind, device in units if kind == DUMMY]
-    tie_bottom = -FOOT_DEPTH
-    tie_top = tie_bottom + 0.25
-    for device in dummies:
-        for column in device.columns:
-            device.column_foot(column, FOOT_DEPTH)
-        canvas.box(draw.METAL1, device.columns[0] - 0.105, tie_bottom, device.columns[-1] + 0.105, tie_top)
-
-    # ring around everything drawn so far
-    content = canvas.bbox()
-    box = (content.left, content.bottom, content.right, content.top)
-    psub_ring(canvas, box, pair.ring_clearance, pair.ring_width)
-
-    # run each dummy's gate strap and foot strap out to the ring
-    ends = ((units[0][1], straps[0], box[0] - pair.ring_clearance),
-            (units[-1][1], straps[-1], box[2] + pair.ring_clearance))
-    for device, strap, edge in ends:
-        canvas.box(draw.METAL1, edge, strap[1], device.centre, strap[3])
-        canvas.box(draw.METAL1, edge, tie_bottom, device.centre, tie_top)
+    # dummies tied to a p-substrate ring, drawn around the row
+    enclose_row(canvas, units, straps, "psub", pair.ring_clearance, pair.ring_width, FOOT_DEPTH, DUMMY)
 
     # labels on the buses, at their middles
     middle = (first + last) / 2

@@ -11,6 +11,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 PSD = (14, 0)
+NWELL = (31, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -66,11 +67,18 @@ class Canvas:
 
     def nmos(self, w, l, ng, x, y):
         """Place an sg13_lv_nmos PCell with its Activ's lower left corner at (x, y)."""
+        return self.mos("nmos", w, l, ng, x, y)
+
+    def pmos(self, w, l, ng, x, y):
+        """Place an sg13_lv_pmos PCell, which draws its own pSD and n-well, the same way."""
+        return self.mos("pmos", w, l, ng, x, y)
+
+    def mos(self, kind, w, l, ng, x, y):
         library = kit.load_pcells()
         params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}
-        cell = self.layout.create_cell("nmos", library.name(), params)
+        cell = self.layout.create_cell(kind, library.name(), params)
         if cell is None:
-            raise RuntimeError(f"the kit's nmos PCell refused w={w} l={l} ng={ng}")
+            raise RuntimeError(f"the kit's {kind} PCell refused w={w} l={l} ng={ng}")
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return Device(self, cell, x, y, w, ng)
 
@@ -83,7 +91,7 @@ class Canvas:
 
 
 class Device:
-    """Where a placed nmos PCell has its diffusion columns and gate fingers."""
+    """Where a placed MOS PCell has its diffusion columns and gate fingers."""
 
     def __init__(self, canvas, cell, x, y, w, ng):
         layout = canvas.layout
@@ -104,7 +112,7 @@ class Device:
         self.poly_bottom = min(p.bbox().bottom for p in poly.each()) * dbu + y
         if len(self.columns) != ng + 1 or len(self.fingers) != ng:
             raise RuntimeError(
-                f"the nmos PCell drew {len(self.columns)} contact columns and {len(self.fingers)} "
+                f"the MOS PCell drew {len(self.columns)} contact columns and {len(self.fingers)} "
                 f"gates for ng={ng}: a finger width under 0.3 um off the 10 nm grid draws no contacts")
         self.canvas = canvas
 
@@ -176,6 +184,6 @@ def stub(canvas, x, y1, y2):
     canvas.box(METAL2, x - METAL2_WIDTH / 2, y1, x + METAL2_WIDTH / 2, y2)
 
 
-def bus(canvas, y, x1, x2):
+def bus(canvas, y, x1, x2, width=BUS_WIDTH):
     """A horizontal Metal3 line."""
-    canvas.box(METAL3, x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
+    canvas.box(METAL3, x1, y - width / 2, x2, y + width / 2)

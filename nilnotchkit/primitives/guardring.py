@@ -1,9 +1,14 @@
-"""P-substrate guard ring"""
+"""P-substrate and n-well guard rings"""
 
 import math
 
-from nilnotchkit.primitives import draw
+from nilnotchkit.primitives import draw, params
 from nilnotchkit.primitives.draw import CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE
+
+
+# n-well over the ntap ring's outer edge: the kit's ntap1 PCell draws 0.24 um, and the
+# pmos PCell 0.31 um over its Activ
+NWELL_OVER_ACTIV = 0.31
 
 
 def psub_ring(canvas, content, clearance, width, net="B"):
@@ -12,12 +17,37 @@ def psub_ring(canvas, content, clearance, width, net="B"):
     The ring's Activ starts clearance um outside content and is width um wide.
     Returns the outer edge of its pSD.
     """
+    left, bottom, right, top = _tap_ring(canvas, content, clearance, width, net)
+    pad = draw.PSD_OVER_ACTIV
+    outer = (left - width - pad, bottom - width - pad, right + width + pad, top + width + pad)
+    canvas.box(draw.PSD, outer[0], outer[1], outer[2], bottom + pad)
+    canvas.box(draw.PSD, outer[0], top - pad, outer[2], outer[3])
+    canvas.box(draw.PSD, outer[0], outer[1], left + pad, outer[3])
+    canvas.box(draw.PSD, right - pad, outer[1], outer[2], outer[3])
+    return outer
+
+
+def nwell_ring(canvas, content, clearance, width, net="W"):
+    """Draw a closed ntap ring around content in one n-well that covers the ring and
+    everything inside it.
+
+    The ntap is Activ outside pSD. Returns the outer edge of the n-well.
+    """
+    left, bottom, right, top = _tap_ring(canvas, content, clearance, width, net)
+    pad = NWELL_OVER_ACTIV
+    outer = (left - width - pad, bottom - width - pad, right + width + pad, top + width + pad)
+    canvas.box(draw.NWELL, *outer)
+    return outer
+
+
+def _tap_ring(canvas, content, clearance, width, net):
+    """The ring's Activ, Metal1, contacts and label; returns its inner edge."""
     left = content[0] - clearance
     bottom = content[1] - clearance
     right = content[2] + clearance
     top = content[3] + clearance
 
-    # diffusion, implant and metal, as four sides
+    # diffusion and metal, as four sides
     sides = [
         (left - width, top, right + width, top + width),
         (left - width, bottom - width, right + width, bottom),
@@ -27,12 +57,6 @@ def psub_ring(canvas, content, clearance, width, net="B"):
     for side in sides:
         canvas.box(draw.ACTIV, *side)
         canvas.box(draw.METAL1, *side)
-    pad = draw.PSD_OVER_ACTIV
-    outer = (left - width - pad, bottom - width - pad, right + width + pad, top + width + pad)
-    canvas.box(draw.PSD, outer[0], outer[1], outer[2], bottom + pad)
-    canvas.box(draw.PSD, outer[0], top - pad, outer[2], outer[3])
-    canvas.box(draw.PSD, outer[0], outer[1], left + pad, outer[3])
-    canvas.box(draw.PSD, right - pad, outer[1], outer[2], outer[3])
 
     # contacts in rows along each side, corners on the horizontal sides
     rows = max(1, math.floor((width - 2 * CONT_IN_ACTIV + CONT_SPACE) / (CONT_SIZE + CONT_SPACE)))
@@ -48,7 +72,7 @@ def psub_ring(canvas, content, clearance, width, net="B"):
                       right + offset, horizontal=False)
 
     canvas.label(draw.METAL1_TEXT, net, left - width / 2, (bottom + top) / 2)
-    return outer
+    return left, bottom, right, top
 
 
 def _contact_line(canvas, start, end, position, horizontal):
@@ -67,10 +91,40 @@ def _contact_line(canvas, start, end, position, horizontal):
             canvas.box(draw.CONT, position, a, position + CONT_SIZE, a + CONT_SIZE)
 
 
+RINGS = {"psub": (psub_ring, "B"), "nwell": (nwell_ring, "W")}
+
+
+def enclose_row(canvas, row, straps, kind, clearance, width, foot_depth, dummy="dummy"):
+    """Tie a row's dummy units to a ring of the kind, drawn around all that is drawn.
+
+    row is the units in order as (kind, device), with a dummy at each end, and straps
+    their gate straps. Each dummy's columns get a foot and a Metal1 tie below the row,
+    and its gate strap and tie run out to the ring at its end of the row.
+    """
+    tie_bottom = -foot_depth
+    tie_top = tie_bottom + 0.25
+    for key, device in row:
+        if key == dummy:
+            for column in device.columns:
+                device.column_foot(column, foot_depth)
+            canvas.box(draw.METAL1, device.columns[0] - 0.105, tie_bottom, device.columns[-1] + 0.105, tie_top)
+
+    content = canvas.bbox()
+    box = (content.left, content.bottom, content.right, content.top)
+    ring, net = RINGS[kind]
+    ring(canvas, box, clearance, width, net)
+
+    ends = ((row[0][1], straps[0], box[0] - clearance), (row[-1][1], straps[-1], box[2] + clearance))
+    for device, strap, edge in ends:
+        canvas.box(draw.METAL1, edge, strap[1], device.centre, strap[3])
+        canvas.box(draw.METAL1, edge, tie_bottom, device.centre, tie_top)
+
+
 def draw_ring_cell(ring):
-    """A ring around one small nmos, so that LVS has a device to match."""
+    """A ring around one small device of its kind (nmos in a p-substrate ring, pmos in
+    an n-well ring), so that LVS has a device to match."""
     canvas = draw.Canvas(ring.name)
-    device = canvas.nmos(ring.device_w, ring.device_l, 1, 0.0, 0.0)
+    device = canvas.mos(params.RING_KINDS[ring.kind], ring.device_w, ring.device_l, 1, 0.0, 0.0)
     strap = device.gate_strap()
     source, drain = device.columns
 
@@ -81,5 +135,7 @@ def draw_ring_cell(ring):
     canvas.label(draw.METAL1_TEXT, "G", (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2)
 
     content = canvas.bbox()
-    psub_ring(canvas, (content.left, content.bottom, content.right, content.top), ring.ring_clearance, ring.ring_width)
+    draw_ring, net = RINGS[ring.kind]
+    draw_ring(canvas, (content.left, content.bottom, content.right, content.top), ring.ring_clearance,
+              ring.ring_width, net)
     return canvas

@@ -1,4 +1,4 @@
-"""Pair offset: Pelgrom estimate and Monte Carlo"""
+"""Pair offset and mirror ratio: Pelgrom estimates and Monte Carlo"""
 
 import math
 import re
@@ -11,6 +11,7 @@ from nilnotchkit.primitives import netlist
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "pair_offset.sp"
+MIRROR_BENCH = ROOT / "benches" / "mirror_ratio.sp"
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 
 # Id/gm of the offset bench's pairs: an ngspice operating point at tt gives gm/Id of
@@ -18,8 +19,10 @@ MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 ID_OVER_GM_V = 0.05
 
 
-def pelgrom_parameters(name=kit.KIT):
-    """Read A_VT (V um) and A_beta (um) of sg13_lv_nmos from the kit's mismatch file."""
+def pelgrom_parameters(name=kit.KIT, device="nmos"):
+    """Read A_VT (V um) and A_beta (um) of sg13_lv_nmos or sg13_lv_pmos from the kit's mismatch file."""
+    if device not in ("nmos", "pmos"):
+        raise sim.SimError(f"device {device!r} is not nmos or pmos")
     path = kit.model_dir(name) / MISMATCH_FILE
     if not path.is_file():
         raise sim.SimError(f"the kit's mismatch file {path} is missing")
@@ -29,7 +32,7 @@ def pelgrom_parameters(name=kit.KIT):
         if match:
             values[match.group(1)] = float(match.group(2))
     try:
-        return values["sg13g2_lv_nmos_delvto_mm"], values["sg13g2_lv_nmos_factuo_mm"]
+        return values[f"sg13g2_lv_{device}_delvto_mm"], values[f"sg13g2_lv_{device}_factuo_mm"]
     except KeyError as error:
         raise sim.SimError(f"{path} has no {error.args[0]}") from None
 
@@ -96,3 +99,74 @@ def agrees(measured, predicted, low=0.6, high=1.45):
     if predicted <= 0 or measured <= 0:
         raise ValueError(f"sigmas must be positive: measured {measured}, predicted {predicted}")
     return low <= measured / predicted <= high
+
+
+def letter_area(mirror, letter):
+    """Gate area (um2) of one letter's units together: each unit is two fingers."""
+    return mirror.units(letter) * 2 * mirror.finger_w * mirror.l
+
+
+def ratio_sigma(mirror, letter, gm_over_id, name=kit.KIT):
+    """Pelgrom's sigma of an output's current ratio error against the reference, as a fraction.
+
+    The output's current follows the difference of its threshold from the reference
+    diode's, times gm/Id, and the difference of their current factors. Each side
+    averages over its units, so each contributes 1/sqrt of its whole area.
+    """
+    a_vt, a_beta = pelgrom_parameters(name, mirror.device)
+    inverse = 1 / letter_area(mirror, "A") + 1 / letter_area(mirror, letter)
+    return math.sqrt(inverse * ((gm_over_id * a_vt) ** 2 + a_beta ** 2))
+
+
+def bench_instance(mirror, path=MIRROR_BENCH):
+    """The name under which the mirror bench places a mirror."""
+    names = [line.split()[0] for line in _bench_lines(path)
+             if line.upper().startswith("X") and line.split()[-1] == mirror.name]
+    if len(names) != 1:
+        raise sim.SimError(f"the bench {path} places {mirror.name} {len(names)} times, not once")
+    return names[0].lower()
+
+
+def _bench_lines(path):
+    if not path.is_file():
+        raise sim.SimError(f"the bench {path} is missing")
+    return path.read_text().splitlines()
+
+
+def _mirror_deck(mirrors, seed, control, path=MIRROR_BENCH):
+    """The mirror bench's circuit with its own control block replaced, at tt."""
+    lines = _bench_lines(path)
+    if ".control" not in lines:
+        raise sim.SimError(f"the bench {path} has no .control block")
+    circuit = lines[1:lines.index(".control")]
+    header = [f"* mirror ratio, sample {seed}", sim.model_header("tt", mismatch=seed > 0, temp=27)]
+    if seed > 0:
+        header.append(f".option seed={seed}")
+    cells = [netlist.mirror_netlist(m) for m in mirrors]
+    return "\n".join(header + cells + circuit + control + [".end", ""])
+
+
+def gm_over_id(mirrors, mirror, folder, path=MIRROR_BENCH):
+    """gm/Id (1/V) of a mirror's first reference unit in the mirror bench at tt, without
+    mismatch; mirrors are all that the bench places."""
+    model = netlist.MODELS[mirror.device]
+    device = f"@n.{bench_instance(mirror, path)}.xa1.n{model}"
+    deck = _mirror_deck(mirrors, 0, [".control", "op", f"let gm_over_id = {device}[gm] / {device}[ids]",
+                                      "print gm_over_id", ".endc"], path)
+    log = sim.run(deck, Path(folder) / f"{mirror.name}_op")
+    return abs(sim.read_figures(log, ["gm_over_id"])["gm_over_id"])
+
+
+def mirror_monte_carlo(mirrors, figures, folder, samples=30, workers=2, path=MIRROR_BENCH):
+    """The named figures of the mirror bench on the schematics over fixed seeds 1..samples."""
+    lines = _bench_lines(path)
+    control = lines[lines.index(".control"):lines.index(".endc") + 1]
+    folder = Path(folder)
+
+    def one(seed):
+        log = sim.run(_mirror_deck(mirrors, seed, control, path), folder / f"seed{seed}")
+        return sim.read_figures(log, figures)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, range(1, samples + 1)))
+    return {name: [r[name] for r in results] for name in figures}

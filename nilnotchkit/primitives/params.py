@@ -45,6 +45,47 @@ class Ring:
     device_l: float
     ring_width: float
     ring_clearance: float
+    kind: str = "psub"
+
+
+# the kinds of ring, and the device that each one encloses
+RING_KINDS = {"psub": "nmos", "nwell": "pmos"}
+REFERENCE = "A"
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """An interdigitated current mirror of two-finger units in one row.
+
+    pattern gives the unit order along the row without the end dummies: A is the
+    reference and each other letter one output.
+    """
+    name: str
+    device: str
+    finger_w: float
+    l: float
+    pattern: str
+    ring_width: float
+    ring_clearance: float
+    role: str
+
+    @property
+    def letters(self):
+        return sorted(set(self.pattern))
+
+    @property
+    def outputs(self):
+        return [letter for letter in self.letters if letter != REFERENCE]
+
+    def units(self, letter):
+        return self.pattern.count(letter)
+
+    def ratio(self, letter):
+        return self.units(letter) // self.units(REFERENCE)
+
+    @property
+    def ring(self):
+        return "psub" if self.device == "nmos" else "nwell"
 
 
 def _number(entry, key, name):
@@ -125,32 +166,92 @@ def diffpair(entry):
     return pair
 
 
-def ring(entry):
-    name = _name(entry, "ring_psub")
+def ring(entry, kind="psub"):
+    if kind not in RING_KINDS:
+        raise ParameterError(f"ring kind {kind!r} is not one of {', '.join(RING_KINDS)}")
+    name = _name(entry, f"ring_{kind}")
     item = Ring(
         name=name,
         device_w=check_finger(_number(entry, "device_w_um", name), name, "device_w_um"),
         device_l=check_length(_number(entry, "device_l_um", name), name, "device_l_um"),
         ring_width=_number(entry, "ring_width_um", name),
         ring_clearance=_number(entry, "ring_clearance_um", name),
+        kind=kind,
     )
     check_ring(item.ring_width, item.ring_clearance, name)
     return item
 
 
-def load(path=DESIGN):
+def check_pattern(pattern, name):
+    """Refuse a unit order whose outputs are not whole multiples of the reference or
+    whose centroids are off the reference's."""
+    if not isinstance(pattern, str) or not pattern or not all("A" <= c <= "Z" for c in pattern):
+        raise ParameterError(f"{name}: pattern = {pattern!r} must be capital letters, A the reference")
+    if REFERENCE not in pattern:
+        raise ParameterError(f"{name}: pattern = {pattern!r} has no reference unit A")
+    letters = sorted(set(pattern))
+    if len(letters) < 2:
+        raise ParameterError(f"{name}: pattern = {pattern!r} has no output")
+    reference = pattern.count(REFERENCE)
+    centre = sum(i for i, c in enumerate(pattern) if c == REFERENCE) / reference
+    for letter in letters:
+        units = pattern.count(letter)
+        if units % reference:
+            raise ParameterError(
+                f"{name}: output {letter} has {units} units, not a whole multiple of the reference's {reference}")
+        # compare in whole numbers: sum(i) / units == centre
+        if sum(i for i, c in enumerate(pattern) if c == letter) * reference != \
+                sum(i for i, c in enumerate(pattern) if c == REFERENCE) * units:
+            where = sum(i for i, c in enumerate(pattern) if c == letter) / units
+            raise ParameterError(
+                f"{name}: output {letter}'s centroid sits at unit {where:g}, off the reference's {centre:g}")
+    return pattern
+
+
+def mirror(entry):
+    name = _name(entry, "mirror")
+    device = entry.get("device")
+    if device not in RING_KINDS.values():
+        raise ParameterError(f"{name}: device = {device!r} is not one of {', '.join(RING_KINDS.values())}")
+    item = Mirror(
+        name=name,
+        device=device,
+        finger_w=check_finger(_number(entry, "finger_w_um", name), name),
+        l=check_length(_number(entry, "l_um", name), name),
+        pattern=check_pattern(entry.get("pattern"), name),
+        ring_width=_number(entry, "ring_width_um", name),
+        ring_clearance=_number(entry, "ring_clearance_um", name),
+        role=str(entry.get("role", "")),
+    )
+    check_ring(item.ring_width, item.ring_clearance, name)
+    return item
+
+
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"the parameter file {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(f"{path} can't be read: {error}") from error
+
+
+def load(path=DESIGN):
+    """The pairs and the rings of both kinds, p-substrate rings first."""
+    data = _read(path)
     pairs = [diffpair(e) for e in data.get("diffpair", [])]
-    rings = [ring(e) for e in data.get("ring_psub", [])]
+    rings = [ring(e, kind) for kind in RING_KINDS for e in data.get(f"ring_{kind}", [])]
     if not pairs or not rings:
         raise ParameterError(f"{path} must hold [[diffpair]] and [[ring_psub]] entries")
-    names = [p.name for p in pairs] + [r.name for r in rings]
+    mirrors = [mirror(e) for e in data.get("mirror", [])]
+    names = [p.name for p in pairs] + [r.name for r in rings] + [m.name for m in mirrors]
     if len(set(names)) != len(names):
         raise ParameterError(f"{path} repeats a cell name: {names}")
     return pairs, rings
+
+
+def load_mirrors(path=DESIGN):
+    """The mirrors, each checked, their names distinct from every other cell's."""
+    load(path)
+    return [mirror(e) for e in _read(path).get("mirror", [])]

@@ -58,10 +58,15 @@ kit folder stops the build with a message that names what is missing.
 |---|---|---|
 | pair_bias, pair_cmfb, pair_ota | common-centroid nmos pair (ABBA two-finger units, a dummy unit at each end) inside a p-substrate ring | D1 D2 G1 G2 S B |
 | ring_psub_s, ring_psub_m, ring_psub_l | closed ptap ring around one small nmos | D G S B |
+| ring_nwell_s, ring_nwell_m, ring_nwell_l | closed ntap ring in one n-well around one small pmos | D G S W |
+| mirror_n_sink, mirror_n_tail, mirror_n_cmfb | interdigitated nmos mirror (two-finger units in the parameter set's pattern, a dummy unit at each end) inside a p-substrate ring | DA, a drain an output (DB, DC), G S B |
+| mirror_p_load, mirror_p_bias, mirror_p_amp | interdigitated pmos mirror, drawn the same way, inside an n-well ring | DA, a drain an output (DB to DD), G S W |
 
 The pairs' gates, drains and sources are routed identically for both halves: Metal2 stubs
 from every unit to Metal3 buses, gates above the row and drains and sources below it. Port
-labels sit on the buses, and B on the ring.
+labels sit on the buses, and B on the ring. The mirrors are routed the same way, with one
+gate bus, a 3 um source bus and a drain bus a letter; the dummies' terminals are tied to
+the ring (B, or W for the n-well).
 
 The offset bench (benches/pair_offset.sp) prints each pair's systematic input offset on the
 extracted netlist and its offset sigma over 30 fixed-seed mismatch samples. The limit of
@@ -83,6 +88,40 @@ signoff/primitives.toml` after the merge of issue 16, with pair_bias at 8 finger
 largest of the three corners. tests/test_pelgrom.py runs its own 30-sample Monte Carlo
 of the schematics (seeds 1 to 30) and holds pair_ota's sigma within 0.6 to 1.45 times the
 Pelgrom figure. That run gives 0.73 mV, a ratio of 1.19.
+
+### Mirror ratio
+
+The mirror bench (benches/mirror_ratio.sp) feeds each mirror's reference A, a diode, at
+the current density of its devices in the OTA or the bias cell, and holds each output at
+the drain voltage that it sees there. It prints each output's current over the
+reference's, against the drawn ratio, in percent; for mirror_p_load also output B against
+output C (the OTA's offset), and for mirror_p_bias each output against the core branch B.
+Each row's limit and its derivation from the notch's error budget are written beside it
+in signoff/primitives.toml, and each set's role, with what differs from design/notch.toml,
+beside it in design/primitives.toml.
+
+| mirror | pattern | unit (2 fingers) | ratio | figure | Pelgrom sigma | sigma, 30 samples, extracted | sigma limit | systematic, extracted | systematic limits |
+|---|---|---|---|---|---|---|---|---|---|
+| mirror_n_sink | BCBCBCBCBCACBCBCBCBCB | 8/2 um | 10, 10 | B against A | 1.07 % | 1.12 % | 3.0 % | 5.05 to 12.83 % | 4.9 to 13.42 % |
+| mirror_n_tail | BBBBBBBBBAABBBBBBBBB | 8/4 um | 9 | B against A | 0.51 % | 0.42 % | 2.4 % | -2.37 to 2.44 % | -2.5 to 2.87 % |
+| mirror_n_cmfb | BBABBABB | 8/4 um | 3 | B against A | 0.56 % | 0.59 % | 1.65 % | -2.84 to 2.05 % | -3.0 to 2.23 % |
+| mirror_p_load | BCBCBCAACBCBCB | 8/0.75 um | 3, 3 | B against A | 0.90 % | 0.81 % | 3.1 % | -0.55 to -0.23 % | -0.84 to 0.1 % |
+| | | | | B against C | 0.64 % | 0.71 % | 1.14 % | -0.004 to -0.003 % | -0.114 to 0.114 % |
+| mirror_p_bias | ABCDDCBA | 8/4 um | 1, 1, 1 | C against B | 0.31 % | 0.30 % | 0.71 % | -0.26 to -0.24 % | -0.33 to -0.17 % |
+| mirror_p_amp | ABBA | 8/6 um | 1 | B against A | 0.28 % | 0.22 % | 0.45 % | 0.03 to 0.20 % | -0.02 to 0.25 % |
+
+The Pelgrom column takes gm/Id from an operating point of the reference's first unit in
+the bench at tt (10.4 /V for mirror_n_sink, 12.2 /V for mirror_p_load) and A_VT and
+A_beta of sg13_lv_nmos (3.9 mV um, 0.5 % um) and sg13_lv_pmos (2.2 mV um, 0.33 % um) from
+the kit's sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
+signoff/primitives.toml` on the commit that drew the mirrors; the systematic figure spans
+the three corners. The systematic figure holds the schematic's own error at the block's
+drain voltage (the sinks' +5.2 to +13.1 % is the DIBL of L = 2 um between the diode's
+0.39 V and VOCM), which the study simulated too, so each systematic row holds the
+extracted cell to the schematic's range widened by a tenth of the sigma bound.
+tests/test_mirror.py runs its own 30-sample Monte Carlo of the schematics and holds
+mirror_n_sink's and mirror_p_load's sigma within 0.6 to 1.45 times the Pelgrom figure.
+That run gives 1.09 % (a ratio of 1.02) and 0.78 % (0.86).
 
 ## Scaling engine
 
