@@ -154,6 +154,7 @@ def gm_over_id(mirrors, mirror, folder, path=MIRROR_BENCH):
     deck = _mirror_deck(mirrors, 0, [".control", "op", f"let gm_over_id = {device}[gm] / {device}[ids]",
                                       "print gm_over_id", ".endc"], path)
     log = sim.run(deck, Path(folder) / f"{mirror.name}_op")
+    # a pmos prints its drain current negative
     return abs(sim.read_figures(log, ["gm_over_id"])["gm_over_id"])
 
 
