@@ -1075,3 +1075,35 @@ comments of signoff/primitives.toml.
      - The mirrors' source bus is 3 um wide (5.05 % at ss_hot extracted).
      - Rows mirror_sink_sys and mirror_tail_sys in ``signoff run
        signoff/primitives.toml``.
+
+Read ahead of the rppd and cap_cmim arrays
+------------------------------------------
+
+Issue 20 asks for row limits on the arrays' ratio errors (R3/R4, CA/CB, C1/CB) taken
+from the notch's depth. The network of nilnotchkit.scaling.network, with ideal OTAs, has
+Vout/Vin = -(G1 G3 + s^2 C1 CA) / (s^2 CA CB + s CA G4 + G2 G3): the numerator has no
+term in s, and neither R4 nor CB is in it. With ideal OTAs a ratio error therefore moves
+f_notch (R1 R3 C1 CA) and f0 and Q (R2 R3 CA CB and CB R4) but costs no depth; the depth
+that the notch bench reads (38.6 dB at tt for the kept trial, doc/optimise.md) comes
+from the OTAs and, in a mismatch run, from the differences between the two halves. This
+was read from the formula; no run was made for it.
+
+.. list-table:: Read ahead of the arrays
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - AR1 The arrays' ratio errors do not set the depth
+     - R3/R4 and CA/CB are not in the zeros of the ideal network, so a depth budget gives
+       them no bound, and a hand formula of depth against a ratio error at ideal OTAs
+       reads an infinite depth.
+     - medium
+     - None yet: when the arrays are drawn, their rows take their bounds from what the
+       ratios do move, the f_notch window (25 %), the passband (the kept point reads
+       0.677 dB against the study's 0.7) and the DC gain (R2/R1), and from the depth
+       that the real OTA leaves, by a run with the ratio error against one without.
+     - None yet (``cells:resarray``, ``cells:caparray`` in signoff/pending).

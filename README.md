@@ -114,7 +114,7 @@ The Pelgrom column takes gm/Id from an operating point of the reference's first 
 the bench at tt (10.4 /V for mirror_n_sink, 12.2 /V for mirror_p_load) and A_VT and
 A_beta of sg13_lv_nmos (3.9 mV um, 0.5 % um) and sg13_lv_pmos (2.2 mV um, 0.33 % um) from
 the kit's sg13g2_moslv_mismatch.lib. The extracted columns come from `signoff run
-signoff/primitives.toml` on the commit that drew the mirrors; the systematic figure spans
+signoff/primitives.toml` on af1bb36, the commit that drew the mirrors; the systematic figure spans
 the three corners. The systematic figure holds the schematic's own error at the block's
 drain voltage (the sinks' +5.2 to +13.1 % is the DIBL of L = 2 um between the diode's
 0.39 V and VOCM), which the study simulated too, so each systematic row holds the
@@ -314,6 +314,12 @@ Measured by one run of `.ci/run` on a clean clone of 44d55fd, held to 2 cores wi
 This is over the 60 minutes that CI may take on 2 cores, and signoff/pending lists it
 (miss:ci_time). The machine was slower than for the run of 0d65878 (56 min 49 s): the bias
 bench, whose circuit did not change, took 1.3 minutes against 1.0.
+
+af1bb36 adds the mirrors and the n-well rings. Its clean-clone run of `.ci/run`, not held
+to 2 cores (8 cores, nothing else running), ended with exit 0 in 42 min 28 s: `make test`
+791 tests in 11 min 59 s (the mirror tests take about 20 s of it), `signoff run
+signoff/primitives.toml` 15 cells in 1 min 1 s, and `signoff run signoff/notch.toml` in
+28 min 0 s. No run of it was held to 2 cores.
 
 The spec step's time by bench, in the same run: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
