@@ -1,13 +1,8 @@
 """Common-centroid nmos pair"""
 
 from nilnotchkit.primitives import draw
-from nilnotchkit.primitives.draw import BUS_WIDTH, Canvas, bus, stub, via1, via2
+from nilnotchkit.primitives.draw import BUS_PITCH, BUS_WIDTH, DUMMY, FOOT_DEPTH, Canvas, bus, place_row, stub, via1, via2
 from nilnotchkit.primitives.guardring import enclose_row
-
-UNIT_GAP = 0.5
-FOOT_DEPTH = 0.6
-BUS_PITCH = 0.7
-DUMMY = "dummy"
 
 
 def pattern(units_per_half):
@@ -17,17 +12,7 @@ def pattern(units_per_half):
 
 def draw_pair(pair):
     canvas = Canvas(pair.name)
-    width = 2 * pair.finger_w
-
-    # place the row of two-finger units
-    units = []
-    x = 0.0
-    for kind in pattern(pair.units_per_half):
-        device = canvas.nmos(width, pair.l, 2, x, 0.0)
-        units.append((kind, device))
-        x = draw.snap(device.right + UNIT_GAP)
-
-    straps = [device.gate_strap() for _, device in units]
+    units, straps = place_row(canvas, "nmos", pattern(pair.units_per_half), 2 * pair.finger_w, pair.l)
     strap_top = max(s[3] for s in straps)
     strap_middle = (straps[0][1] + straps[0][3]) / 2
 
@@ -64,7 +49,7 @@ def draw_pair(pair):
         bus(canvas, y, first, last)
 
     # dummies tied to a p-substrate ring, drawn around the row
-    enclose_row(canvas, units, straps, "psub", pair.ring_clearance, pair.ring_width, FOOT_DEPTH, DUMMY)
+    enclose_row(canvas, units, straps, "psub", pair.ring_clearance, pair.ring_width)
 
     # labels on the buses, at their middles
     middle = (first + last) / 2

@@ -37,6 +37,13 @@ STRAP_MIN_LENGTH = 0.40
 
 GRID = 0.005
 
+# a row of two-finger units: the gap between units, how far below the row the diffusion
+# columns' feet reach, the pitch of the buses, and the key of a dummy unit
+UNIT_GAP = 0.5
+FOOT_DEPTH = 0.6
+BUS_PITCH = 0.7
+DUMMY = "dummy"
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -69,11 +76,8 @@ class Canvas:
         """Place an sg13_lv_nmos PCell with its Activ's lower left corner at (x, y)."""
         return self.mos("nmos", w, l, ng, x, y)
 
-    def pmos(self, w, l, ng, x, y):
-        """Place an sg13_lv_pmos PCell, which draws its own pSD and n-well, the same way."""
-        return self.mos("pmos", w, l, ng, x, y)
-
     def mos(self, kind, w, l, ng, x, y):
+        """Place an nmos or pmos PCell the same way; the pmos draws its own pSD and n-well."""
         library = kit.load_pcells()
         params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}
         cell = self.layout.create_cell(kind, library.name(), params)
@@ -164,6 +168,18 @@ class Device:
         half = VIA_SIZE / 2 + VIA1_IN_METAL1
         self.canvas.box(METAL1, column - half, self.bottom + 0.01, column + half, self.bottom - depth)
         return column, self.bottom - depth + VIA_SIZE / 2 + VIA_ENDCAP
+
+
+def place_row(canvas, kind, keys, w, l):
+    """A row of two-finger units of kind (nmos or pmos) from x = 0, one a key, each w um
+    wide in all; returns the row as (key, device) and each unit's gate strap."""
+    row = []
+    x = 0.0
+    for key in keys:
+        device = canvas.mos(kind, w, l, 2, x, 0.0)
+        row.append((key, device))
+        x = snap(device.right + UNIT_GAP)
+    return row, [device.gate_strap() for _, device in row]
 
 
 def via1(canvas, x, y):

@@ -91,28 +91,27 @@ def _contact_line(canvas, start, end, position, horizontal):
             canvas.box(draw.CONT, position, a, position + CONT_SIZE, a + CONT_SIZE)
 
 
-RINGS = {"psub": (psub_ring, "B"), "nwell": (nwell_ring, "W")}
+RINGS = {"psub": psub_ring, "nwell": nwell_ring}
 
 
-def enclose_row(canvas, row, straps, kind, clearance, width, foot_depth, dummy="dummy"):
+def enclose_row(canvas, row, straps, kind, clearance, width):
     """Tie a row's dummy units to a ring of the kind, drawn around all that is drawn.
 
     row is the units in order as (kind, device), with a dummy at each end, and straps
     their gate straps. Each dummy's columns get a foot and a Metal1 tie below the row,
     and its gate strap and tie run out to the ring at its end of the row.
     """
-    tie_bottom = -foot_depth
+    tie_bottom = -draw.FOOT_DEPTH
     tie_top = tie_bottom + 0.25
     for key, device in row:
-        if key == dummy:
+        if key == draw.DUMMY:
             for column in device.columns:
-                device.column_foot(column, foot_depth)
+                device.column_foot(column, draw.FOOT_DEPTH)
             canvas.box(draw.METAL1, device.columns[0] - 0.105, tie_bottom, device.columns[-1] + 0.105, tie_top)
 
     content = canvas.bbox()
     box = (content.left, content.bottom, content.right, content.top)
-    ring, net = RINGS[kind]
-    ring(canvas, box, clearance, width, net)
+    RINGS[kind](canvas, box, clearance, width, params.RING_NETS[kind])
 
     ends = ((row[0][1], straps[0], box[0] - clearance), (row[-1][1], straps[-1], box[2] + clearance))
     for device, strap, edge in ends:
@@ -135,7 +134,6 @@ def draw_ring_cell(ring):
     canvas.label(draw.METAL1_TEXT, "G", (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2)
 
     content = canvas.bbox()
-    draw_ring, net = RINGS[ring.kind]
-    draw_ring(canvas, (content.left, content.bottom, content.right, content.top), ring.ring_clearance,
-              ring.ring_width, net)
+    RINGS[ring.kind](canvas, (content.left, content.bottom, content.right, content.top), ring.ring_clearance,
+                     ring.ring_width, params.RING_NETS[ring.kind])
     return canvas

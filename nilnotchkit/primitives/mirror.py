@@ -3,18 +3,14 @@
 import klayout.db as db
 
 from nilnotchkit.primitives import draw
-from nilnotchkit.primitives.draw import BUS_WIDTH, Canvas, bus, stub, via1, via2
+from nilnotchkit.primitives.draw import BUS_PITCH, BUS_WIDTH, DUMMY, FOOT_DEPTH, Canvas, bus, place_row, stub, via1, via2
 from nilnotchkit.primitives.guardring import enclose_row
 
-UNIT_GAP = 0.5
-FOOT_DEPTH = 0.6
-BUS_PITCH = 0.7
 # The source bus carries every unit's current to the S label in the middle of the row.
 # At the bus width of the pairs (0.4 um) its drop took about 1 % off mirror_n_sink's
 # outer outputs against the central reference after RC extraction (4.31 % at ss_hot
 # against 5.20 % on the schematic), so it is drawn wide.
 SOURCE_BUS_WIDTH = 3.0
-DUMMY = "dummy"
 
 
 def units(mirror):
@@ -34,14 +30,7 @@ def draw_mirror(mirror):
     the ring of its device's kind, and the dummies are tied to the ring.
     """
     canvas = Canvas(mirror.name)
-    width = 2 * mirror.finger_w
-
-    row = []
-    x = 0.0
-    for letter in units(mirror):
-        device = canvas.mos(mirror.device, width, mirror.l, 2, x, 0.0)
-        row.append((letter, device))
-        x = draw.snap(device.right + UNIT_GAP)
+    row, straps = place_row(canvas, mirror.device, units(mirror), 2 * mirror.finger_w, mirror.l)
 
     # one pSD over a pmos row, because the PCells' own pSD stop 0.14 um apart
     if mirror.device == "pmos":
@@ -49,7 +38,6 @@ def draw_mirror(mirror):
         dbu = canvas.layout.dbu
         canvas.box(draw.PSD, implant.left * dbu, implant.bottom * dbu, implant.right * dbu, implant.top * dbu)
 
-    straps = [device.gate_strap() for _, device in row]
     strap_top = max(s[3] for s in straps)
     strap_middle = (straps[0][1] + straps[0][3]) / 2
 
@@ -83,7 +71,7 @@ def draw_mirror(mirror):
     bus(canvas, source_bus, first, last, SOURCE_BUS_WIDTH)
 
     # dummies tied to the ring of the device's kind, drawn around the row
-    enclose_row(canvas, row, straps, mirror.ring, mirror.ring_clearance, mirror.ring_width, FOOT_DEPTH, DUMMY)
+    enclose_row(canvas, row, straps, mirror.ring, mirror.ring_clearance, mirror.ring_width)
 
     middle = (first + last) / 2
     canvas.label(draw.METAL3_TEXT, "G", middle, gate_bus)

@@ -69,19 +69,24 @@ def bench_body(path=BENCH):
     return "\n".join(lines[1:]) + "\n"
 
 
-def monte_carlo(pairs, folder, samples=30, workers=2):
-    """Offsets (mV) of each pair's schematic over fixed seeds 1..samples."""
+def _samples(deck, names, folder, samples, workers):
+    """The named figures of deck(seed) over fixed seeds 1..samples, each run in its own folder."""
     folder = Path(folder)
-    body = bench_body()
-    names = [f"{p.name}_vos_mv" for p in pairs]
 
     def one(seed):
-        log = sim.run(_deck(pairs, seed, body), folder / f"seed{seed}")
-        return sim.read_figures(log, names)
+        return sim.read_figures(sim.run(deck(seed), folder / f"seed{seed}"), names)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, range(1, samples + 1)))
-    return {p.name: [r[f"{p.name}_vos_mv"] for r in results] for p in pairs}
+    return {name: [r[name] for r in results] for name in names}
+
+
+def monte_carlo(pairs, folder, samples=30, workers=2):
+    """Offsets (mV) of each pair's schematic over fixed seeds 1..samples."""
+    body = bench_body()
+    found = _samples(lambda seed: _deck(pairs, seed, body), [f"{p.name}_vos_mv" for p in pairs],
+                     folder, samples, workers)
+    return {p.name: found[f"{p.name}_vos_mv"] for p in pairs}
 
 
 def sigma(values):
@@ -162,12 +167,4 @@ def mirror_monte_carlo(mirrors, figures, folder, samples=30, workers=2, path=MIR
     """The named figures of the mirror bench on the schematics over fixed seeds 1..samples."""
     lines = _bench_lines(path)
     control = lines[lines.index(".control"):lines.index(".endc") + 1]
-    folder = Path(folder)
-
-    def one(seed):
-        log = sim.run(_mirror_deck(mirrors, seed, control, path), folder / f"seed{seed}")
-        return sim.read_figures(log, figures)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(one, range(1, samples + 1)))
-    return {name: [r[name] for r in results] for name in figures}
+    return _samples(lambda seed: _mirror_deck(mirrors, seed, control, path), figures, folder, samples, workers)

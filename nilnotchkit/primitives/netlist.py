@@ -2,7 +2,7 @@
 
 from nilnotchkit.primitives import mirror as mirror_cell
 from nilnotchkit.primitives.diffpair import DUMMY, pattern
-from nilnotchkit.primitives.params import RING_KINDS
+from nilnotchkit.primitives.params import RING_KINDS, RING_NETS
 
 MODEL = "sg13_lv_nmos"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -33,8 +33,8 @@ def pair_netlist(pair):
 
 def ring_netlist(ring):
     device = RING_KINDS[ring.kind]
-    body = "B" if ring.kind == "psub" else "W"
-    where = "p-substrate" if ring.kind == "psub" else "n-well"
+    body = RING_NETS[ring.kind]
+    where = {"psub": "p-substrate", "nwell": "n-well"}[ring.kind]
     return "\n".join([
         f"* {ring.name}: {where} guard ring around one {device}",
         "* written from design/primitives.toml by nilnotchkit.primitives.netlist",
@@ -46,7 +46,7 @@ def ring_netlist(ring):
 
 
 def mirror_ports(mirror):
-    body = "B" if mirror.device == "nmos" else "W"
+    body = RING_NETS[mirror.ring]
     return [mirror_cell.drain_port(letter) for letter in mirror.letters] + ["G", "S", body]
 
 
@@ -65,7 +65,7 @@ def mirror_netlist(mirror):
     counts = {}
     for letter in mirror_cell.units(mirror):
         counts[letter] = counts.get(letter, 0) + 1
-        if letter == mirror_cell.DUMMY:
+        if letter == DUMMY:
             lines.append(f"XDUMMY{counts[letter]} {body} {body} {body} {body} {model} {size}")
         else:
             drain = mirror_cell.drain_port(letter)

@@ -48,8 +48,10 @@ class Ring:
     kind: str = "psub"
 
 
-# the kinds of ring, and the device that each one encloses
+# the kinds of ring, the device that each one encloses and the net of its taps, which
+# is the body of the cells inside it
 RING_KINDS = {"psub": "nmos", "nwell": "pmos"}
+RING_NETS = {"psub": "B", "nwell": "W"}
 REFERENCE = "A"
 
 
@@ -85,7 +87,7 @@ class Mirror:
 
     @property
     def ring(self):
-        return "psub" if self.device == "nmos" else "nwell"
+        return next(kind for kind, device in RING_KINDS.items() if device == self.device)
 
 
 def _number(entry, key, name):
@@ -192,19 +194,17 @@ def check_pattern(pattern, name):
     letters = sorted(set(pattern))
     if len(letters) < 2:
         raise ParameterError(f"{name}: pattern = {pattern!r} has no output")
-    reference = pattern.count(REFERENCE)
-    centre = sum(i for i, c in enumerate(pattern) if c == REFERENCE) / reference
+    counts = {letter: pattern.count(letter) for letter in letters}
+    sums = {letter: sum(i for i, c in enumerate(pattern) if c == letter) for letter in letters}
+    reference = counts[REFERENCE]
     for letter in letters:
-        units = pattern.count(letter)
-        if units % reference:
-            raise ParameterError(
-                f"{name}: output {letter} has {units} units, not a whole multiple of the reference's {reference}")
-        # compare in whole numbers: sum(i) / units == centre
-        if sum(i for i, c in enumerate(pattern) if c == letter) * reference != \
-                sum(i for i, c in enumerate(pattern) if c == REFERENCE) * units:
-            where = sum(i for i, c in enumerate(pattern) if c == letter) / units
-            raise ParameterError(
-                f"{name}: output {letter}'s centroid sits at unit {where:g}, off the reference's {centre:g}")
+        if counts[letter] % reference:
+            raise ParameterError(f"{name}: output {letter} has {counts[letter]} units, "
+                                 f"not a whole multiple of the reference's {reference}")
+        # the centroids sums / counts compared in whole numbers
+        if sums[letter] * reference != sums[REFERENCE] * counts[letter]:
+            raise ParameterError(f"{name}: output {letter}'s centroid sits at unit {sums[letter] / counts[letter]:g}, "
+                                 f"off the reference's {sums[REFERENCE] / reference:g}")
     return pattern
 
 
@@ -237,8 +237,8 @@ def _read(path):
         raise ParameterError(f"{path} can't be read: {error}") from error
 
 
-def load(path=DESIGN):
-    """The pairs and the rings of both kinds, p-substrate rings first."""
+def _load_all(path):
+    """The pairs, the rings of both kinds (p-substrate rings first) and the mirrors."""
     data = _read(path)
     pairs = [diffpair(e) for e in data.get("diffpair", [])]
     rings = [ring(e, kind) for kind in RING_KINDS for e in data.get(f"ring_{kind}", [])]
@@ -248,10 +248,15 @@ def load(path=DESIGN):
     names = [p.name for p in pairs] + [r.name for r in rings] + [m.name for m in mirrors]
     if len(set(names)) != len(names):
         raise ParameterError(f"{path} repeats a cell name: {names}")
+    return pairs, rings, mirrors
+
+
+def load(path=DESIGN):
+    """The pairs and the rings of both kinds, p-substrate rings first."""
+    pairs, rings, _ = _load_all(path)
     return pairs, rings
 
 
 def load_mirrors(path=DESIGN):
     """The mirrors, each checked, their names distinct from every other cell's."""
-    load(path)
-    return [mirror(e) for e in _read(path).get("mirror", [])]
+    return _load_all(path)[2]
