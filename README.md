@@ -299,29 +299,23 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone of 44d55fd, held to 2 cores with `taskset -c 0,1`
-(for its first 18 minutes, a second `make optimise JOBS=6` ran on the other six cores):
+Measured by one run of `.ci/run` on a clean clone of 46134a1, held to 2 cores with
+`taskset -c 0,1`, nothing else running on the machine:
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 728 tests, one 30-sample Monte Carlo of the pairs, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 14 min 11 s |
-| `signoff run signoff/primitives.toml` | 6 cells, the offset bench at 3 corners and 30 samples, 1 fault | 1 min 27 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 25 min 59 s |
-| `signoff run signoff/notch.toml`, faults | 6 planted faults: the supply bench twice, the THD bench twice, the notch bench once and the bias bench over its samples | 19 min 35 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 45 min 35 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 62 min 46 s |
+| `make test` | 791 tests, the 30-sample Monte Carlos of the pairs and the mirrors, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 41 s |
+| `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 48 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 23 min 58 s |
+| `signoff run signoff/notch.toml`, faults | 6 planted faults: the supply bench twice, the THD bench twice, the notch bench once and the bias bench over its samples | 18 min 25 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 42 min 24 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 53 min 9 s |
 
-This is over the 60 minutes that CI may take on 2 cores, and signoff/pending lists it
-(miss:ci_time). The machine was slower than for the run of 0d65878 (56 min 49 s): the bias
-bench, whose circuit did not change, took 1.3 minutes against 1.0.
+That is inside the 60 minutes that CI may take on 2 cores, by less than this machine's own
+spread: `make test` took 11 min 59 s in the unpinned run of af1bb36 the same day, and the
+run of 44d55fd (62 min 46 s, its first 18 minutes beside a `make optimise`) was over.
 
-af1bb36 adds the mirrors and the n-well rings. Its clean-clone run of `.ci/run`, not held
-to 2 cores (8 cores, nothing else running), ended with exit 0 in 42 min 28 s: `make test`
-791 tests in 11 min 59 s (the mirror tests take about 20 s of it), `signoff run
-signoff/primitives.toml` 15 cells in 1 min 1 s, and `signoff run signoff/notch.toml` in
-28 min 0 s. No run of it was held to 2 cores.
-
-The spec step's time by bench, in the same run: each run's time is taken from the times of
+The spec step's time by bench, in the run of 44d55fd: each run's time is taken from the times of
 its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
 halved for the two cores.
 
