@@ -59,8 +59,9 @@ signoff-primitives: gds
 signoff-notch: gds study
 	signoff run signoff/notch.toml
 
-# outside CI: 300 mismatch samples of the notch bench at tt, and the notch and noise
-# benches over the full corner product
+# outside CI: 300 mismatch samples of the notch bench at tt; the notch and noise benches
+# over the full corner product, and the thd decks above full scale at the seven corners,
+# each in its long form
 JOBS ?= $(shell nproc)
 
 mc: gds
@@ -68,10 +69,11 @@ mc: gds
 
 corners: gds
 	$(RUN) -m nilnotchkit.cli corners --out build/corners.toml
-	signoff sim build/corners.toml notch noise --schematic --samples 0 -j $(JOBS) --out build/runs/corners
+	signoff sim build/corners.toml notch noise --schematic --samples 0 -D bench_form=long -j $(JOBS) --out build/runs/corners
+	signoff sim signoff/notch_spare.toml thd_1p2 thd_1p4 thd_3mhz_1p2 --schematic -D bench_form=long -j $(JOBS) --out build/runs/corners_spare
 
 test: env
-	$(RUN) -m pytest -q
+	$(RUN) -m pytest -q -n auto
 
 clean:
 	rm -rf build spec

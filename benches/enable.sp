@@ -15,6 +15,12 @@
 * transient is more than 5 % off the operating point's, so that an output stage
 * still recovering from its enable cannot pass (DR19).
 *
+* The transient ends 2 us after the PD edge plus the 0.2 us span over which the end
+* checks read each band, at 3.2 us, in the short form, and at 6 us in the long form.
+* The shell variable bench_form, which signoff's [vars] entry bench_form sets in
+* .spiceinit, picks the form; any other value voids the run, and so does a window
+* that ends earlier than the 2 us limit and the span allow (DR31).
+*
 * Every start holds the class-AB coupling capacitors as power-down leaves them: the
 * hold switches close in power-down and through a VDD ramp, so a capacitor that starts
 * discharged at 0 us is charged to its sleep value within nanoseconds, long before the
@@ -98,6 +104,27 @@ Xramp_unloaded vramp 0 0 inp_ramp_unloaded inn_ramp_unloaded outp_ramp_unloaded 
 .option noinit noopiter
 
 .control
+* pick the form, and hold its window to the limit
+strcmp short_form "$bench_form" "short"
+strcmp long_form "$bench_form" "long"
+if $short_form = 0
+  let stop = 3.2e-6
+else
+  if $long_form = 0
+    let stop = 6e-6
+  else
+    echo "error: bench_form is '$bench_form', not short or long"
+    quit 1
+  end
+end
+let edge = 1e-6
+let span = 0.2e-6
+let span_start = stop - span
+if stop < edge + 2e-6 + span
+  echo "error: the window ends before 2 us after the PD edge plus the span of its end checks"
+  quit 1
+end
+
 * settled values, PD low; op is the first analysis, so its plot is op1
 op
 foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
@@ -143,16 +170,16 @@ alter vinn_ramp_unloaded dc = -0.2
 alter vfs dc = 1
 
 * last exits from both bands, counted from 1 us
-tran 10n 4u
+tran 10n $&stop
 foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
   let dm = v(outp_$case) - v(outn_$case)
   let cm = (v(outp_$case) + v(outn_$case)) / 2
   let dm_band = abs(dm - op1.dm_$case) - 0.01 * abs(op1.dm_$case)
   let cm_band = abs(cm - op1.cm_$case) - 0.01
-  meas tran dm_end_$case find dm_band at=4u
-  meas tran cm_end_$case find cm_band at=4u
+  meas tran dm_end_$case max dm_band from=$&span_start to=$&stop
+  meas tran cm_end_$case max cm_band from=$&span_start to=$&stop
   if dm_end_$case > 0 | cm_end_$case > 0
-    echo "error: the output of $case ends outside its band around the operating point"
+    echo "error: the output of $case lies outside its band around the operating point in the end span"
     quit 1
   end
 
@@ -171,8 +198,8 @@ foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
 end
 
 * the supply currents at the end against the operating point's
-meas tran idd_end find i(vdd) at=4u
-meas tran iramp_end find i(vramp) at=4u
+meas tran idd_end find i(vdd) at=$&stop
+meas tran iramp_end find i(vramp) at=$&stop
 let idd_end_ma = -idd_end * 1e3
 let iramp_end_ma = -iramp_end * 1e3
 let idd_op_ma = op1.idd_op_ma

@@ -8,6 +8,10 @@
 * with no -3 dB edge, whose measure fails. The passband error is the largest distance
 * in dB from |(0.1s^2 + 1)/(s^2 + s + 1)|, with s scaled so that its notch falls on
 * the measured f_notch, from 10 Hz to the measured -3 dB edge.
+*
+* The short form sweeps 50 points a decade and 101 around the least point, the long
+* form 100 and 201. The shell variable bench_form, which signoff's [vars] entry
+* bench_form sets in .spiceinit, picks the form; any other value voids the run.
 
 * default supply for a run by hand; signoff's own vdd comes later and wins
 .param vdd = 1.2
@@ -28,8 +32,24 @@ Cln outn copy 2p
 Xdut vdd 0 pd inp inn outp outn vocm notch
 
 .control
+* pick the form
+strcmp short_form "$bench_form" "short"
+strcmp long_form "$bench_form" "long"
+if $short_form = 0
+  let per_decade = 50
+  let fine_points = 101
+else
+  if $long_form = 0
+    let per_decade = 100
+    let fine_points = 201
+  else
+    echo "error: bench_form is '$bench_form', not short or long"
+    quit 1
+  end
+end
+
 * wide sweep
-ac dec 100 10 100meg
+ac dec $&per_decade 10 100meg
 let h = v(outp) - v(outn)
 let h_db = db(h)
 meas ac dc_gain_db find h_db at=10
@@ -80,7 +100,7 @@ end
 set sweep_low = "$&f_below"
 set sweep_high = "$&f_above"
 set wide_plot = "$curplot"
-ac lin 201 $sweep_low $sweep_high
+ac lin $&fine_points $sweep_low $sweep_high
 let hf_db = db(v(outp) - v(outn))
 let k = 0
 let notch_db = 1e9

@@ -194,6 +194,10 @@ ALL = "all"
 THD_CORNERS = ("ss_cold", "ss_hot", "rhigh_clow_hot")
 TT = ("tt",)
 
+# The study runs the slow decks' long forms, so that CI's check of the committed point
+# at tt reads the same notch sweep that the study read.
+FORM = "long"
+
 # the op of the notch with the supply bench's harness, printing each sink's drain current
 IDLE_DECK = """\
 * idle: each OTA's output-stage sinks at the PD-low operating point, written by nilnotchkit.optimise
@@ -230,7 +234,10 @@ class Run:
 
 
 RUNS = (
-    Run("thd", ("thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"), THD_CORNERS),
+    Run("thd", ("thd_db",), THD_CORNERS),
+    Run("thd_3mhz", ("thd_db",), THD_CORNERS),
+    Run("thd_cm_low", ("thd_db",), THD_CORNERS),
+    Run("thd_cm_high", ("thd_db",), THD_CORNERS),
     Run("loops", ("dm_pm_deg", "dm_pm_unloaded_deg", "cm_pm_deg", "cm_pm_unloaded_deg"), ALL),
     Run("notch", ("dc_gain_db", "depth_db", "f_notch_mhz", "passband_err_db"), ALL),
     Run("noise", ("dr_db",), ALL),
@@ -239,32 +246,8 @@ RUNS = (
 )
 
 
-# the thd bench's cases that print figures no constraint reads: 1.2 and 1.4 times full
-# scale at 1 MHz and 1.2 times at 3 MHz
-SPARE_CASES = ("x12", "x14", "x32")
-SPARE_FIGURES = ("thd_1p2_db", "thd_1p4_db", "thd_3mhz_1p2_db")
-
-
-def thd_cases(text):
-    """The thd bench without its spare cases: their copies of the block, their DFT and prints."""
-    spare = re.compile(r"_(" + "|".join(SPARE_CASES) + r")\b|^\* case (" + "|".join(SPARE_CASES) + r"):")
-    tokens = set(SPARE_CASES) | set(SPARE_FIGURES) | {f"out_{case}" for case in SPARE_CASES}
-    lines = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:1] in (["linearize"], ["print"]) or words[:2] == ["foreach", "case"]:
-            kept = [word for word in words if word not in tokens]
-            if len(kept) != len(words):
-                line = " ".join(kept)
-        elif spare.search(line):
-            continue
-        lines.append(line)
-    trimmed = "\n".join(lines)
-    body = "\n".join(line for line in lines if not line.startswith("*"))
-    left = [token for token in tokens if re.search(rf"\b{token}\b", body)]
-    if left or len(lines) == len(text.split("\n")):
-        raise OptimiseError(f"the thd bench's spare cases are not where the study looks for them: {sorted(left)}")
-    return trimmed
+# the thd decks that the THD constraint pools, one case a deck
+THD_BENCHES = ("thd", "thd_3mhz", "thd_cm_low", "thd_cm_high")
 
 
 def corners(path=LIMITS):
@@ -354,8 +337,6 @@ def jobs_of(candidates, folder, only=None, root=ROOT, names=None):
                 body, used = IDLE_DECK, chain
             else:
                 body, used = (Path(root) / "benches" / f"{run.bench}.sp").read_text(), chain
-                if run.bench == "thd":
-                    body = thd_cases(body)
             for name in names_at:
                 work.append((index, run, name, deck(body, used, all_corners[name]), place / "runs" / run.bench / name))
     return work, models
@@ -373,7 +354,7 @@ def evaluate(candidates, folder, jobs=1, only=None, root=ROOT, names=None):
     def one(item):
         index, run, name, text, place = item
         try:
-            found = sim.read_figures(sim.run(text, place), list(run.figures))
+            found = sim.read_figures(sim.run(text, place, form=FORM), list(run.figures))
         except sim.SimError as error:
             return index, run, name, None, str(error)
         return index, run, name, found, None
@@ -454,13 +435,14 @@ def need(figures, bench, name, names):
     return {corner: found[corner] for corner in names}
 
 
-def pooled(figures, bench, names):
-    """Every figure that the bench's run reads, at each named corner: {'corner figure': value}."""
-    run = next(run for run in RUNS if run.bench == bench)
+def pooled(figures, benches, names):
+    """Every figure that the benches' runs read, at each named corner: {'corner bench figure': value}."""
     found = {}
-    for name in run.figures:
-        for corner, value in need(figures, bench, name, names).items():
-            found[f"{corner} {name}"] = value
+    for bench in (benches,) if isinstance(benches, str) else benches:
+        run = next(run for run in RUNS if run.bench == bench)
+        for name in run.figures:
+            for corner, value in need(figures, bench, name, names).items():
+                found[f"{corner} {bench} {name}"] = value
     return found
 
 
@@ -487,7 +469,7 @@ def checks(figures, stage, names):
     found.append(Check("passband", f"at most {PASSBAND_MAX_DB:g} dB", value, corner, value - PASSBAND_MAX_DB))
 
     if thd_names:
-        where, value = greatest(pooled(figures, "thd", thd_names))
+        where, value = greatest(pooled(figures, THD_BENCHES, thd_names))
         found.append(Check("thd", f"at most {THD_MAX_DB:g} dB", value, where, value - THD_MAX_DB))
 
     where, value = least(pooled(figures, "loops", names))

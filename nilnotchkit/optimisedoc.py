@@ -21,7 +21,7 @@ SOURCES = {
     "depth": ("notch bench, depth_db", "seven"),
     "dc_gain": ("notch bench, dc_gain_db, against 20 log10(R2/R1) of the drawn values", "seven"),
     "passband": ("notch bench, passband_err_db", "seven"),
-    "thd": ("thd bench without its spare cases: thd_db, thd_3mhz_db, thd_cm_low_db, thd_cm_high_db",
+    "thd": ("thd_db of the thd, thd_3mhz, thd_cm_low and thd_cm_high decks, in their long forms",
             "ss_cold, ss_hot, rhigh_clow_hot"),
     "phase_margin": ("loops bench: dm_pm_deg, dm_pm_unloaded_deg, cm_pm_deg, cm_pm_unloaded_deg", "seven"),
     "f_notch": ("notch bench, f_notch_mhz", "seven"),

@@ -12,6 +12,9 @@ from nilnotchkit import kit
 
 TIMEOUT_S = 600
 
+# the slow decks' forms, as signoff's [vars] entry bench_form names them
+FORMS = ("short", "long")
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # ngspice drops a bad netlist line with only a warning and then runs on without it
 _ERROR = re.compile(r"^\s*(error|fatal)\b|not a valid .* line|\bignored!|simulation\(s\) aborted", re.IGNORECASE)
@@ -45,7 +48,9 @@ def corner_header(title="* test run", process="tt", res="typ", cap="typ", temp=2
     ])
 
 
-def spiceinit(name=kit.KIT):
+def spiceinit(name=kit.KIT, form="short"):
+    if form not in FORMS:
+        raise SimError(f"no deck has a form {form!r}; the forms are {', '.join(FORMS)}")
     folder = kit.kit_root(name) / "libs.tech" / "ngspice" / "osdi"
     paths = [folder / f for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     for path in paths:
@@ -54,14 +59,18 @@ def spiceinit(name=kit.KIT):
     # ngspice starts two OpenMP threads unless told otherwise, and the spare one spins,
     # which slows every run tenfold once parallel runs fill the cores
     # norefvalue keeps ngspice's progress counter off the lines that the error check reads
-    return "\n".join(["set num_threads=1", "set norefvalue"] + [f"osdi '{path}'" for path in paths] + [""])
+    lines = ["set num_threads=1", "set norefvalue", f"set bench_form={form}"]
+    return "\n".join(lines + [f"osdi '{path}'" for path in paths] + [""])
 
 
-def run(deck, folder, timeout=TIMEOUT_S):
-    """Run one deck in batch mode in its own folder and return the log's path."""
+def run(deck, folder, timeout=TIMEOUT_S, form="short"):
+    """Run one deck in batch mode in its own folder and return the log's path.
+
+    form is the short or long form of the slow decks, as signoff's bench_form sets it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(form=form))
     (folder / "run.sp").write_text(deck)
     log = folder / "run.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")

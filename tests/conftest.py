@@ -14,6 +14,17 @@ from nilnotchkit.primitives import params
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def worker_count(cores=None):
+    """One test worker for each core that this process may run on."""
+    cores = os.sched_getaffinity(0) if cores is None else cores
+    return max(1, len(cores))
+
+
+def pytest_xdist_auto_num_workers(config):
+    # `-n auto` would count the machine's cores, not the ones that taskset leaves
+    return worker_count()
+
+
 @pytest.fixture
 def pdk_root(monkeypatch):
     # a test that needs the kit fails without it, never skips

@@ -1,5 +1,6 @@
 """Enable bench tests"""
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -53,16 +54,23 @@ def body_block(body, start):
     return body[first:last + 1]
 
 
-def run_case(tmp_path, circuit, values, analysis, block, names, printed=True):
-    """Run deck lines for a stand-in case x: op values into op1, one analysis, the lines.
+def form_block():
+    """The deck's choice of form and its window check, from the top of its control block."""
+    lines = deck_lines()
+    first = lines.index(".control") + 1
+    return lines[first:lines.index("* settled values, PD low; op is the first analysis, so its plot is op1")]
+
+
+def run_case(tmp_path, circuit, values, analysis, block, names, printed=True, form="short"):
+    """Run deck lines for a stand-in case x: the form, op values into op1, one analysis, the lines.
 
     The names are read from the log, and printed after the lines unless they print them.
     """
-    deck = "\n".join(["* enable stand-in", "V1 a 0 1", "R1 a 0 1k", *circuit, ".control", "op",
+    deck = "\n".join(["* enable stand-in", "V1 a 0 1", "R1 a 0 1k", *circuit, ".control", *form_block(), "op",
                       *[f"let {name} = {value}" for name, value in values.items()],
                       *([analysis] if analysis else []), "set case = x", *block,
                       *[f"print {name}" for name in names if printed], ".endc", ".end", ""])
-    return sim.read_figures(sim.run(deck, tmp_path), names)
+    return sim.read_figures(sim.run(deck, tmp_path, form=form), names)
 
 
 def pwl(points):
@@ -75,10 +83,10 @@ def outputs(dm_points, cm_points):
             "Boutp outp_x 0 v = v(cm) + v(dm) / 2", "Boutn outn_x 0 v = v(cm) - v(dm) / 2"]
 
 
-def settle(tmp_path, dm_points, cm_points):
+def settle(tmp_path, dm_points, cm_points, form="short"):
     values = {"dm_x": DM_FINAL, "cm_x": CM_FINAL}
     found = run_case(tmp_path, outputs(dm_points, cm_points), values, deck_line("tran "),
-                     loop_body("tran "), ["settle_x"])
+                     loop_body("tran "), ["settle_x"], form=form)
     return found["settle_x"]
 
 
@@ -134,21 +142,70 @@ def test_cm_band_at_its_edge(pdk_root, tmp_path, height, leaves):
     assert found == pytest.approx(expected, abs=2e-3)
 
 
+END_ERROR = "error: the output of x lies outside its band around the operating point in the end span"
+
+
+@pytest.mark.parametrize("form, stop", [("short", 3.2), ("long", 6.0)])
 @pytest.mark.parametrize("dm_share, cm_off, passes", [
     (0.0099, 0.0, True), (0.0101, 0.0, False), (0.0, 0.0099, True), (0.0, 0.0101, False),
 ])
-def test_end_outside_a_band_voids(pdk_root, tmp_path, dm_share, cm_off, passes):
-    # both waves drift from their final values after 3 us and end there
+def test_end_outside_a_band_voids(pdk_root, tmp_path, form, stop, dm_share, cm_off, passes):
+    # both waves drift from their final values over the 0.1 us before the end span and stay there
     dm_end = DM_FINAL * (1 + dm_share)
-    dm = [(0, 0), (1.0, 0), (1.2, DM_FINAL), (3.0, DM_FINAL), (3.5, dm_end), (4, dm_end)]
-    cm = [(0, 0), (0.5, CM_FINAL), (3.0, CM_FINAL), (3.5, CM_FINAL + cm_off), (4, CM_FINAL + cm_off)]
+    drift = [stop - 0.3, stop - 0.2]
+    dm = [(0, 0), (1.0, 0), (1.2, DM_FINAL), (drift[0], DM_FINAL), (drift[1], dm_end), (7, dm_end)]
+    cm = [(0, 0), (0.5, CM_FINAL), (drift[0], CM_FINAL), (drift[1], CM_FINAL + cm_off), (7, CM_FINAL + cm_off)]
     if passes:
-        settle(tmp_path, dm, cm)
+        settle(tmp_path, dm, cm, form)
     else:
         with pytest.raises(sim.SimError, match="exited with 1"):
-            settle(tmp_path, dm, cm)
-        assert "error: the output of x ends outside its band" in (tmp_path / "run.log").read_text()
-    print(f"end off by {dm_share:.2%} DM, {cm_off * 1e3:.1f} mV CM: {'kept' if passes else 'voided'}", flush=True)
+            settle(tmp_path, dm, cm, form)
+        assert END_ERROR in (tmp_path / "run.log").read_text()
+    print(f"{form} form, end off by {dm_share:.2%} DM, {cm_off * 1e3:.1f} mV CM: {'kept' if passes else 'voided'}",
+          flush=True)
+
+
+@pytest.mark.parametrize("leaves_at, passes", [(3.05, False), (2.9, True)])
+def test_an_exit_inside_the_end_span_voids_though_the_end_is_in_band(pdk_root, tmp_path, leaves_at, passes):
+    # DM leaves its band by 2 % for 0.05 us and is back before the end at 3.2 us
+    off = DM_FINAL * 1.02
+    dm = [(0, 0), (1.0, 0), (1.2, DM_FINAL), (leaves_at, DM_FINAL), (leaves_at + 0.001, off),
+          (leaves_at + 0.05, off), (leaves_at + 0.051, DM_FINAL), (7, DM_FINAL)]
+    if passes:
+        settle(tmp_path, dm, CM_SETTLED)
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            settle(tmp_path, dm, CM_SETTLED)
+        assert END_ERROR in (tmp_path / "run.log").read_text()
+    print(f"DM out of band from {leaves_at} us for 0.05 us: {'kept' if passes else 'voided'}", flush=True)
+
+
+@pytest.mark.parametrize("stop, passes", [(3.2e-6, True), (3.19e-6, False), (2.5e-6, False)])
+def test_a_window_shorter_than_the_limit_and_the_span_voids(pdk_root, tmp_path, stop, passes):
+    block = [line.replace("let stop = 3.2e-6", f"let stop = {stop:g}") for line in form_block()]
+    assert block != form_block() or stop == 3.2e-6
+    deck = "\n".join(["* enable window", "V1 a 0 1", "R1 a 0 1k", ".control", *block, "op", "print stop",
+                      ".endc", ".end", ""])
+    if passes:
+        assert sim.read_figures(sim.run(deck, tmp_path), ["stop"])["stop"] == pytest.approx(stop)
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            sim.run(deck, tmp_path)
+        assert "the window ends before 2 us after the PD edge" in (tmp_path / "run.log").read_text()
+    print(f"window to {stop * 1e6:.2f} us: {'kept' if passes else 'voided'}", flush=True)
+
+
+def test_a_form_other_than_short_or_long_voids(pdk_root, tmp_path):
+    deck = "\n".join(["* enable form", "V1 a 0 1", "R1 a 0 1k", ".control", *form_block(), "op", "print stop",
+                      ".endc", ".end", ""])
+    assert sim.read_figures(sim.run(deck, tmp_path / "long", form="long"), ["stop"])["stop"] == pytest.approx(6e-6)
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "bad" / "run.sp").write_text(deck)
+    (tmp_path / "bad" / ".spiceinit").write_text(sim.spiceinit().replace("bench_form=short", "bench_form=medium"))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path / "bad", capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 1 and "not short or long" in result.stdout
+    print("bench_form medium voided", flush=True)
 
 
 def test_settled_before_the_start_voids(pdk_root, tmp_path):

@@ -114,26 +114,14 @@ def test_the_committed_point_is_the_hand_point_with_the_kept_values():
     assert committed == optimise.point_text(optimise.HAND.read_text(), values, header, figures)
 
 
-# ---- the study's thd deck --------------------------------------------------------------
+# ---- the study's thd decks ------------------------------------------------------------
 
-def test_the_thd_deck_loses_only_its_spare_cases():
-    full = (ROOT / "benches" / "thd.sp").read_text()
-    trimmed = optimise.thd_cases(full)
-    body = "\n".join(line for line in trimmed.split("\n") if not line.startswith("*"))
-    for token in ("x12", "x14", "x32", "thd_1p2_db", "thd_1p4_db", "thd_3mhz_1p2_db"):
-        assert token not in body
-    for case in ("f1", "f3", "lo", "hi"):
-        assert f"Xdut_{case} " in trimmed
-    assert "linearize out_f1 out_f3 out_lo out_hi" in trimmed
-    assert "foreach case f1 f3 lo hi" in trimmed
-    assert "print thd_db thd_3mhz_db thd_cm_low_db thd_cm_high_db" in trimmed
-    assert set(full.split("\n")) >= {line for line in trimmed.split("\n") if not line.startswith(
-        ("linearize", "foreach", "print thd"))}
-    # a deck that no longer holds the spare cases where the study looks is refused
-    with pytest.raises(OptimiseError, match="spare cases"):
-        optimise.thd_cases(trimmed)
-    with pytest.raises(OptimiseError, match="spare cases"):
-        optimise.thd_cases(full.replace("print h1_v ", "echo thd_1p2_db\nprint h1_v "))
+def test_the_study_runs_each_row_s_thd_deck_and_no_spare_one():
+    runs = [run.bench for run in optimise.RUNS if run.bench.startswith("thd")]
+    assert runs == list(optimise.THD_BENCHES) == ["thd", "thd_3mhz", "thd_cm_low", "thd_cm_high"]
+    for bench in runs:
+        assert (ROOT / "benches" / f"{bench}.sp").is_file()
+    assert optimise.FORM == "long"
 
 
 def test_a_bench_deck_takes_the_corner_s_supply_last():
@@ -168,7 +156,8 @@ def test_the_stand_in_point_meets_every_constraint():
     ("depth", "notch/ss_hot/depth_db", 29.99, 30.01),
     ("dc_gain", "notch/ss_hot/dc_gain_db", -1.01, 0.99),
     ("passband", "notch/ss_hot/passband_err_db", 0.701, 0.699),
-    ("thd", "thd/rhigh_clow_hot/thd_cm_high_db", -52.99, -53.01),
+    ("thd", "thd_cm_high/rhigh_clow_hot/thd_db", -52.99, -53.01),
+    ("thd", "thd/ss_cold/thd_db", -52.99, -53.01),
     ("phase_margin", "loops/ff_cold/cm_pm_unloaded_deg", 49.99, 50.01),
     ("f_notch", "notch/ff_cold/f_notch_mhz", 12.51, 12.49),
     ("f_notch", "notch/ss_hot/f_notch_mhz", 7.49, 7.51),
@@ -200,8 +189,9 @@ def test_the_idle_rule_just_past_its_bound():
 
 def test_thd_is_held_only_at_the_three_slow_corners():
     figures = met_figures()
-    figures["thd/ss_cold/thd_3mhz_db"] = -40.0
+    figures["thd_3mhz/ss_cold/thd_db"] = -40.0
     assert not checks_of(figures)["thd"].met
+    assert checks_of(figures)["thd"].where == "ss_cold thd_3mhz thd_db"
     found = optimise.checks(figures, "class_ab", ["tt", "ff_hot"])
     assert "thd" not in [check.name for check in found]
 

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from nilnotchkit.blocks import benches, bias, notch, ota, otabench
+from nilnotchkit.blocks import benches, bias, notch, ota, otabench, thdbench
 
 
 def netlists(root):
@@ -14,4 +14,5 @@ def decks(root, folder=None):
     """Write the generated benches into benches/, or into folder to compare them."""
     root = Path(root)
     folder = Path(folder) if folder else root / "benches"
-    return [otabench.write(root, folder / "ota.sp"), benches.write(root, folder / "loops.sp")]
+    written = [otabench.write(root, folder / "ota.sp"), benches.write(root, folder / "loops.sp")]
+    return written + thdbench.write(root, folder)

@@ -17,9 +17,12 @@ ROOT = Path(__file__).resolve().parents[2]
 PAGE = ROOT / "doc" / "notch.md"
 RUNS = ROOT / "build" / "runs" / "doc" / "notch"
 NETLISTS = ROOT / "build" / "netlists"
-BENCHES = ("supply", "enable", "noise", "thd", "notch")
+THD_BENCHES = ("thd", "thd_3mhz", "thd_cm_low", "thd_cm_high", "thd_1p2", "thd_1p4", "thd_3mhz_1p2")
+BENCHES = ("supply", "enable", "noise", *THD_BENCHES, "notch")
 NOMINAL = ("--samples", "0")
-COMMAND = " ".join(otadoc.command(BENCHES, NOMINAL))
+# the spare thd decks above full scale are benches of this configuration only
+SPARE_CONFIG = "signoff/notch_spare.toml"
+COMMAND = " ".join(otadoc.command(BENCHES, NOMINAL, SPARE_CONFIG))
 # the powerdown bench runs only at the corners of its rows, ipd and ipd_hot
 POWERDOWN_CORNERS = ("tt", "ss_hot", "ff_hot", "rhigh_clow_hot")
 POWERDOWN_COMMAND = " ".join(otadoc.command(("powerdown",), NOMINAL))
@@ -49,9 +52,9 @@ CORNER_COLUMNS = (
     Column("notch.edge_mhz", "-3 dB edge (MHz)", ".3f"),
     Column("notch.passband_err_db", "passband error (dB)", ".2f"),
     Column("noise.dr_db", "DR (dB)", ".2f"),
-    Column("thd.thd_db thd.thd_3mhz_db", "THD 1 / 3 MHz (dB)", ".1f"),
-    Column("thd.thd_cm_low_db thd.thd_cm_high_db", "THD 1 MHz, CM -50 / +50 mV (dB)", ".1f"),
-    Column("thd.thd_1p2_db thd.thd_1p4_db", "THD 1 MHz, 1.2 / 1.4 x full scale (dB)", ".1f"),
+    Column("thd.thd_db thd_3mhz.thd_db", "THD 1 / 3 MHz (dB)", ".1f"),
+    Column("thd_cm_low.thd_db thd_cm_high.thd_db", "THD 1 MHz, CM -50 / +50 mV (dB)", ".1f"),
+    Column("thd_1p2.thd_db thd_1p4.thd_db", "THD 1 MHz, 1.2 / 1.4 x full scale (dB)", ".1f"),
     Column("enable.t_settle_us enable.t_settle_unloaded_us", "enable, loaded / unloaded (us)", ".3f"),
     Column("enable.t_settle_sleep_us enable.t_settle_sleep_unloaded_us", "from sleep (us)", ".3f"),
     Column("enable.t_settle_ramp_us enable.t_settle_ramp_unloaded_us", "after a ramp (us)", ".3f"),
@@ -201,7 +204,7 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
 
     # run the notch benches at every corner
     folder = runs / "corners"
-    output, log = otadoc.run_signoff(folder, jobs, BENCHES, NOMINAL)
+    output, log = otadoc.run_signoff(folder, jobs, BENCHES, NOMINAL, config=SPARE_CONFIG)
     printed = otadoc.parse_output(output, BENCHES, names, display(log))
     wanted = [pair for column in CORNER_COLUMNS for pair in column.names()]
     figures = otadoc.logged_figures(printed, wanted, folder / "spec", display(log))

@@ -22,9 +22,9 @@ NETLISTS = ROOT / "build" / "netlists"
 BENCHES = ("ota", "loops", "bias", "noise")
 
 
-def command(benches=BENCHES, options=()):
+def command(benches=BENCHES, options=(), config=CONFIG):
     """The signoff sim command of a page's run, as run_signoff runs it and the page names it."""
-    return ["signoff", "sim", CONFIG, *benches, "--schematic", *options]
+    return ["signoff", "sim", config, *benches, "--schematic", *options]
 
 
 COMMAND = " ".join(command())
@@ -288,14 +288,14 @@ def noise_table(figures, spec, corner_names):
     return "\n".join(table)
 
 
-def run_signoff(folder, jobs, benches=BENCHES, options=(), root=ROOT, timeout=TIMEOUT_S):
+def run_signoff(folder, jobs, benches=BENCHES, options=(), root=ROOT, timeout=TIMEOUT_S, config=CONFIG):
     """Run command(benches, options) in root on jobs cores into folder; its standard output.
 
     root may be a copy of the project's inputs, whose post scripts import nilnotchkit
     from this checkout.
     """
     folder = Path(folder)
-    run = command(benches, options) + ["-j", str(jobs), "--out", str(folder)]
+    run = command(benches, options, config) + ["-j", str(jobs), "--out", str(folder)]
     env = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT))
     print(f"running {' '.join(run)} in {display(root)}", flush=True)
     try:

@@ -17,8 +17,10 @@ from nilnotchkit.blocks import benches, build, ota, otadoc, point
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "variants"
-BENCHES = ("supply", "powerdown", "enable", "noise", "thd", "notch", "ota", "bias", "loops")
-COPIED = ("design/notch.toml", "design/primitives.toml", "signoff/notch.toml", "signoff/notch.limits.toml")
+BENCHES = ("supply", "powerdown", "enable", "noise", "thd", "thd_3mhz", "thd_cm_low", "thd_cm_high", "thd_1p2",
+           "thd_3mhz_1p2", "notch", "ota", "bias", "loops")
+CONFIG = "signoff/notch_spare.toml"
+COPIED = ("design/notch.toml", "design/primitives.toml", "signoff/notch.toml", "signoff/notch.limits.toml", CONFIG)
 STAGE_LINE = re.compile(r'^output_stage = "(\w+)"$', re.M)
 TIMEOUT_S = 3600
 TAG = "variants"
@@ -60,7 +62,8 @@ def prepare(stage, folder=FOLDER, root=ROOT):
 
 def run(place, jobs, names=BENCHES):
     """signoff sim of the named benches at the seven corners in place; its standard output."""
-    output, _ = otadoc.run_signoff(Path(place) / "runs", jobs, names, root=Path(place), timeout=TIMEOUT_S)
+    output, _ = otadoc.run_signoff(Path(place) / "runs", jobs, names, root=Path(place), timeout=TIMEOUT_S,
+                                   config=CONFIG)
     return output
 
 
@@ -115,8 +118,9 @@ def notch_idle_ua(sink_ua, bench_ibias_ua, notch_ibias_ua):
 # ---- the tables ------------------------------------------------------------------
 
 THD_CORNERS = ("ss_cold", "ss_hot", "rhigh_clow_hot")
-THD_FIGURES = (("thd_db", "1 MHz"), ("thd_3mhz_db", "3 MHz"), ("thd_1p2_db", "1 MHz, 1.2 x FS"),
-               ("thd_3mhz_1p2_db", "3 MHz, 1.2 x FS"))
+# each thd deck's thd_db, by the bench that prints it
+THD_FIGURES = (("thd", "1 MHz"), ("thd_3mhz", "3 MHz"), ("thd_1p2", "1 MHz, 1.2 x FS"),
+               ("thd_3mhz_1p2", "3 MHz, 1.2 x FS"))
 
 
 def logged(place, bench, corner, names):
@@ -170,8 +174,9 @@ def thd_table(places):
     stages = list(places)
     lines = []
     for corner in THD_CORNERS:
-        found = {stage: logged(place, "thd", corner, [name for name, _ in THD_FIGURES]) for stage, place in places.items()}
-        lines.append([corner] + [" / ".join(f"{found[stage][name]:.1f}" for stage in stages) for name, _ in THD_FIGURES])
+        found = {stage: {bench: logged(place, bench, corner, ["thd_db"])["thd_db"] for bench, _ in THD_FIGURES}
+                 for stage, place in places.items()}
+        lines.append([corner] + [" / ".join(f"{found[stage][bench]:.1f}" for stage in stages) for bench, _ in THD_FIGURES])
     return otadoc.markdown(["corner"] + [f"{label}, {' / '.join(stages)} (dB)" for _, label in THD_FIGURES], lines)
 
 
@@ -189,7 +194,7 @@ def write_doc(page=otadoc.PAGE, folder=FOLDER, jobs=None, stages=tuple(ota.STAGE
     bench_ibias = point.number(point.table(design, "ota"), "ibias_ua", "ota")
     chosen, _ = ota.stage(design)
     runs = ", ".join(f"{stage} in {otadoc.display(place / 'runs')}" for stage, place in places.items())
-    command = f"`signoff sim signoff/notch.toml {' '.join(BENCHES)} --schematic`"
+    command = f"`signoff sim {CONFIG} {' '.join(BENCHES)} --schematic`"
     captions = {
         "rows": (f"Each row's worst figure over the seven corners (and the samples of its mismatch rows) on the "
                  f"schematic, from {command} on each stage's copy of the design point ({runs}); the design point "

@@ -37,8 +37,8 @@ def figures(values, names=NAMES):
             found[f"idle/{corner}/{name}"] = 11.5 * values["sink"] / spread
         found[f"model/{corner}/demand_ua"] = 40 + 20 * (values["y1"] + values["y2"])
         if corner in optimise.THD_CORNERS:
-            for name in ("thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"):
-                found[f"thd/{corner}/{name}"] = -50 - values["sink"]
+            for bench in optimise.THD_BENCHES:
+                found[f"{bench}/{corner}/thd_db"] = -50 - values["sink"]
     return found
 
 

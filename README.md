@@ -21,7 +21,7 @@ On a fresh machine, from the checkout:
 | command | what it does |
 |---|---|
 | `make` | creates the Python environment in .venv, draws every layout and writes every netlist, then runs `signoff run` on signoff/primitives.toml and signoff/notch.toml |
-| `make test` | creates the same environment and runs the tests |
+| `make test` | creates the same environment and runs the tests, one pytest-xdist worker for each core that the process may run on (its CPU affinity, so `taskset -c 0,1 make test` runs two) |
 
 `make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
 OTA, the bias cell and the notch into build/netlists without signing off. `make benches`
@@ -31,7 +31,7 @@ signoff compares them with the committed ones. `make doc` writes the scaling stu
 doc/scaling.md, the noise study, doc/noise.md with its plot doc/noise.svg, the tables of
 doc/ota.md from one `signoff sim` run of the ota, loops and bias benches at the seven
 corners (about 20 s on 8 cores), and the tables and plots of doc/notch.md from `signoff
-sim` runs of the six notch benches (below; about 5 minutes on 6 cores). `make study`
+sim` runs of the notch benches (below; about 5 minutes on 6 cores), with the thd decks above full scale from signoff/notch_spare.toml. `make study`
 writes the first two pages into build/doc, where `signoff run signoff/notch.toml` compares
 each page with the committed one. The plots are not compared, because their bytes follow
 matplotlib's version.
@@ -231,10 +231,34 @@ VOCM, and biases INP and INN from a copy of VOCM.
 |---|---|
 | benches/supply.sp | the supply current with PD low, and each OTA's bias current through a replica of its bias diode |
 | benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
-| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when a PD-low operating point is more than 1 % off its input times the 10 Hz gain at zero input (DR17), or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
+| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when a PD-low operating point is more than 1 % off its input times the 10 Hz gain at zero input (DR17), when an output leaves its band in the last 0.2 us of the window, or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
 | benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, and the dynamic range against 0.08 V^2; its share script (nilnotchkit.blocks.noiseshare) prints each OTA's and each resistor's share, the OTAs' flicker part and the largest elements (schematic only) |
-| benches/thd.sp | THD of harmonics 2 to 9 for a full-scale sine at 1 MHz, at 3 MHz, and at 1 MHz with the input common mode 50 mV either side of VOCM, and at 1 MHz at 1.2 and 1.4 times full scale and 3 MHz at 1.2 times full scale (printed only) |
+| benches/thd.sp, thd_3mhz.sp, thd_cm_low.sp, thd_cm_high.sp | THD of harmonics 2 to 9 and the fundamental of one notch for one tone and amplitude each: a full-scale sine at 1 MHz (row thd), at 3 MHz (thd_peak), and at 1 MHz with the input common mode 50 mV below and above VOCM (thd_cm_low, thd_cm_high); a fundamental below 0.1 V peak voids the run |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
+
+nilnotchkit.blocks.thdbench writes the thd decks (`make benches`), and also
+thd_1p2.sp, thd_1p4.sp and thd_3mhz_1p2.sp, 1 MHz at 1.2 and 1.4 times full scale and
+3 MHz at 1.2 times, which no row reads. signoff/notch_spare.toml adds those three to
+signoff/notch.toml for `make doc`, `make compare` and `make corners`.
+
+The thd, enable and notch decks are slow, and each has a short and a long form. The
+shell variable bench_form picks one; signoff/notch.toml sets it in .spiceinit from its
+[vars] entry bench_form, whose default `short` is what CI runs, and `make corners` passes
+`-D bench_form=long`. Any other value voids the run.
+
+| deck | short form | long form | short against long, at ss_hot |
+|---|---|---|---|
+| thd decks | 4 us of settling, three times the class-AB sink bias's R C at ss_hot (DR30), then one period | 8 us, then 8 periods | THD within 0.5 dB |
+| enable | the window ends at 3.2 us, 2 us after the PD edge plus the 0.2 us over which the end checks read each band (DR31) | 6 us | each settling time within 0.01 us |
+| notch | 50 points a decade, 101 around the least point | 100 and 201 | depth within 0.2 dB, passband error within 0.1 dB, f_notch within 0.02 MHz, DC gain within 0.01 dB |
+
+Each period of a thd deck holds a whole number of time steps of at most 2 ns, so that the
+DFT sees no leakage at 3 MHz. tests/test_forms.py runs both forms at ss_hot and holds
+them to these tolerances (nilnotchkit.blocks.forms); a copy that takes its one period with
+no settling (tests/cases/thd_no_settle.patch), an enable window that ends 1.5 us after the
+edge (enable_window_short.patch) and a sweep of 10 points a decade
+(notch_sweep_sparse.patch) must each fail. The study of `make optimise` runs the long
+forms.
 
 Three targets run longer studies, outside CI, besides `make optimise` (below): `make compare` copies the design point into
 build/variants once for each output stage of the OTA (class_a and class_ab), writes each
@@ -243,8 +267,9 @@ writes the comparison tables of doc/ota.md, Output stage; `make mc` runs 300 mis
 bench at tt (`signoff sim ... notch --samples 300`), and `make corners` writes
 build/corners.toml, which includes signoff/notch.toml and adds the 236 corners of the full
 product of mos tt/ff/ss, res and cap typ/bcs/wcs, -40/27/125 C and 1.08/1.20/1.32 V beyond
-the seven, and runs the notch and noise benches over them. Both take `JOBS=N` (default: all
-cores) and write into build/runs, or build/variants for `make compare`.
+the seven, and runs the notch and noise benches over them in their long forms, with the
+three thd decks above full scale at the seven corners. All three take `JOBS=N` (default:
+all cores) and write into build/runs, or build/variants for `make compare`.
 
 ## Design point and its study
 
@@ -253,9 +278,11 @@ Optuna study of Step 2, part (c), nilnotchkit/optimise.py, from an empty journal
 a fixed seed searches y1, y2 and the whole fingers of the OTA's first-stage tail, CMFB tail
 and output-stage sinks, for the least supply current at the worst of the seven corners.
 Each trial draws its netlists in its own folder under build/optimise with the writers of
-`make gds` and runs the notch, noise, loops, supply and thd benches (the thd bench without
-its three spare cases) and an operating point of the sinks with the project's batch ngspice,
-one thread a run, `JOBS` runs at once. It must hold, at the corners each one names:
+`make gds` and runs the notch, noise, loops and supply benches, the four thd decks that
+rows read, and an operating point of the sinks with the project's batch ngspice, one
+thread a run, `JOBS` runs at once, each deck in its long form. The study that wrote
+design/notch.toml ran at 07294a9 with the thd bench of that commit, which held all its
+cases in one deck (1.5 us of settling and a 1 us window). It must hold, at the corners each one names:
 
 | constraint | bound | corners |
 |---|---|---|
