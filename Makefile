@@ -73,7 +73,7 @@ corners: gds
 	signoff sim signoff/notch_spare.toml thd_1p2 thd_1p4 thd_3mhz_1p2 --schematic -D bench_form=long -j $(JOBS) --out build/runs/corners_spare
 
 test: env
-	$(RUN) -m pytest -q -n auto
+	$(RUN) -m pytest -q -n auto --dist worksteal
 
 clean:
 	rm -rf build spec

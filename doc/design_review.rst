@@ -962,9 +962,11 @@ follows the grading of the tables above.
        the response lies 3.2 to 3.6 dB from the required H(s) against the row's 1 dB at
        six corners. At ff_hot the notch leaves the window and the bench voids the run
        (DR1), which signoff counts as an error and not as a fail, so that entry is not
-       caught either. All three entries stay, listed as misses in signoff/pending
-       (``notch:faults:ca_halved_thd``, ``notch:faults:ca_halved_thd_1mhz``,
-       ``notch:faults:ca_halved_passband``), and a test stands in for the passband entry.
+       caught either. The entries were listed as misses in signoff/pending, and a test
+       stands in for the passband entry. The CI budget repair (DR22, below) keeps one
+       entry for each planted fault and a second only where DR6 or DR11 asks for it, so
+       ca_halved_passband is no longer run; ``notch:faults:ca_halved_thd`` and
+       ``notch:faults:ca_halved_thd_1mhz`` stay listed.
      - ``test_halved_ca_fails_the_passband_row`` in tests/test_notch.py (3.39 dB at tt).
        Runs of the notch and thd benches at the seven corners on a copy with
        tests/faults/ca_halved_thd.patch applied, with the study's decks
@@ -978,6 +980,86 @@ follows the grading of the tables above.
      - None yet: the margins are the study's, and the extracted re-run of the kept
        point waits for the layouts, as DR5 asks.
      - Open with ``views:extracted`` in signoff/pending.
+
+The CI budget before the layouts
+-------------------------------
+
+The fourth and fifth rounds of the design review read the plan's CI time table against
+the machine's own spread, before any block is laid out. Their findings DR22 and DR29 to
+DR31 are taken up here; DR27 and DR28 belong to the repair of the MIM units. A figure in
+this table names the run that made it.
+
+.. list-table:: The CI budget's findings
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR22 The CI time table does not hold once the notch is extracted
+     - The measured column summed to 38.7 minutes against a stated 34.6, six fault
+       entries were planned where the specification needs more, and each fault entry
+       that patches the design point reran the thd deck of seven notches at seven
+       corners (7.3 minutes on the schematic).
+     - high
+     - One notch, one tone and one amplitude a thd deck (nilnotchkit.blocks.thdbench),
+       so that a fault entry runs only the case its row reads. Short forms of the thd,
+       enable and notch decks, chosen by signoff's [vars] entry bench_form, whose
+       default CI runs. One fault entry for each planted fault, and a second only where
+       DR6 or DR11 asks for it. The extraction minutes of each planted copy are measured
+       with the OTA's layout.
+     - ``test_thd_short_form_against_the_long_form`` (thd and thd_3mhz),
+       ``test_enable_short_form_against_the_long_form``,
+       ``test_notch_short_form_against_the_long_form`` and the three planted cases
+       ``test_thd_with_no_settling_fails_the_comparison``,
+       ``test_enable_window_ending_too_early_fails_the_comparison``,
+       ``test_notch_sweep_too_sparse_fails_the_comparison`` in tests/test_forms.py. The
+       run times in the README. The extraction part stays open with ``blocks:ota`` and
+       ``views:extracted``.
+   * - DR29 A 10 % margin is smaller than the machine's own spread
+     - The same work took 53.2 minutes pinned on an idle machine and 62.8 on a busy one,
+       and ``make test`` 7.7 against 12.0 minutes, so a run planned at 54 minutes
+       reaches 64 to 67.
+     - high
+     - The pinned 2-core run with extraction is planned at 48 minutes, and the
+       schematic-only run at about 32. The tests run on every core that the process
+       may use, one pytest-xdist worker a core of its CPU affinity.
+     - tests/test_workers.py (one core gives one worker, two give two, by
+       ``taskset``). The clean-clone ``.ci/run`` held to 2 cores in the README's run
+       times.
+   * - DR30 The short form's tolerance can decide a THD fault catch
+     - A short form may read 0.5 dB from the long one, but was compared only on the
+       designed notch, and the halved CA drives the class-AB sinks far past their idle,
+       whose gate bias recovers through RK and CK in about 1.3 us at ss_hot, close to
+       the 1.5 us of settling.
+     - medium
+     - The short form settles 4 us, three times RK CK at ss_hot, and the long form 8 us.
+       A THD catch counts only where the long form on the patched copy lies past the
+       limit by more than twice the short form's tolerance, 1.0 dB. On the copy with CA
+       halved, the short form read within 0.05 dB of the long form at ss_hot and
+       rhigh_clow_hot at 1, 3 and 3.5 MHz, and 2 us of settling moved no figure by more
+       than 0.06 dB from 4 us (a probe run for this repair with a one-notch deck of its
+       own, not committed). The entry on thd_peak reads -50.5 dB, inside the limit on
+       both forms, so it is no catch and stays listed.
+     - ``test_thd_short_form_against_the_long_form`` at ss_hot: 0.01 dB apart at 1 MHz
+       and 0.23 dB at 3 MHz. The patched copy's run at its catching corner comes with
+       row thd_edge, the next repair.
+   * - DR31 An enable window shorter than the 2 us limit turns legal settling into errors
+     - A window ending about 1.1 us after the PD edge leaves the ss_hot copies, which
+       settle at 1.26 us, outside their band at its end, so the enable rows void.
+     - high
+     - The PD edge lies at 1 us at every corner, and the short form's window ends at
+       3.2 us, 2 us after it plus the 0.2 us over which the end checks now read each
+       band (a band left anywhere in that span voids the run, where the check read one
+       point before). The deck voids a window that ends earlier. The long form ends at
+       6 us.
+     - ``test_enable_short_form_against_the_long_form`` at ss_hot (every settling time
+       the same to 0.1 ns), ``test_a_window_shorter_than_the_limit_and_the_span_voids``
+       and ``test_an_exit_inside_the_end_span_voids_though_the_end_is_in_band`` in
+       tests/test_enable.py. The comparison on the extracted notch stays open with
+       ``views:extracted``.
 
 The mirrors and the n-well ring of Step 3
 -----------------------------------------

@@ -325,18 +325,17 @@ def test_coupling_capacitor_left_out_fails_the_thd_row(pdk_root, tmp_path, patch
     text = uncoupled.netlist(design)
     assert "XCKP_" not in text and "XM7P OUTP SGP VSS VSS" in text
     cells = "\n".join([bias.netlist(design), text, notch.netlist(design, benches.drawn(ROOT).counts)])
-    # the corner's supply goes last, after the bench's default of 1.2 V, as signoff puts it,
-    # and the bench runs without the spare cases that no row reads, as the study runs it
+    # the corner's supply goes last, after the bench's default of 1.2 V, as signoff puts it
     from nilnotchkit import optimise
-    body = optimise.thd_cases((ROOT / "benches" / "thd.sp").read_text())
-    text = optimise.deck(body, cells, optimise.corners()["ss_hot"])
-    assert text.rstrip().split("\n")[-2:] == [".param vdd=1.08", ".end"]
-    print("running the thd bench at ss_hot on class AB without its coupling capacitors", flush=True)
-    found = sim.read_figures(sim.run(text, tmp_path / "run"),
-                             ["thd_db", "thd_3mhz_db", "thd_cm_low_db", "thd_cm_high_db"])
-    print("THD at ss_hot: " + ", ".join(f"{name} {value:.1f} dB" for name, value in found.items()), flush=True)
-    rows = {"thd_db": "thd", "thd_3mhz_db": "thd_peak", "thd_cm_low_db": "thd_cm_low", "thd_cm_high_db": "thd_cm_high"}
-    missed = [row for figure, row in rows.items() if found[figure] > row_bound(row, "max")]
+    from nilnotchkit.blocks import thdbench
+    found = {}
+    for entry in thdbench.row_cases():
+        text = optimise.deck(thdbench.deck(entry), cells, optimise.corners()["ss_hot"])
+        assert text.rstrip().split("\n")[-2:] == [".param vdd=1.08", ".end"]
+        print(f"running {entry.name} at ss_hot on class AB without its coupling capacitors", flush=True)
+        found[entry.row] = thdbench.read(sim.run(text, tmp_path / entry.name))["thd_db"]
+    print("THD at ss_hot: " + ", ".join(f"{row} {value:.1f} dB" for row, value in found.items()), flush=True)
+    missed = [row for row, value in found.items() if value > row_bound(row, "max")]
     print(f"rows missed: {', '.join(missed) or 'none'}", flush=True)
     assert missed
 
