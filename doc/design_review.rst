@@ -985,9 +985,10 @@ The CI budget before the layouts
 -------------------------------
 
 The fourth and fifth rounds of the design review read the plan's CI time table against
-the machine's own spread, before any block is laid out. Their findings DR22 and DR29 to
-DR31 are taken up here; DR27 and DR28 belong to the repair of the MIM units. A figure in
-this table names the run that made it.
+the machine's own spread, and the THD rows against the fault of a halved CA, before any
+block is laid out. Their findings DR22, DR27 and DR29 to DR31 are taken up here; DR28
+belongs to the repair of the MIM units. A figure in this table names the run that made
+it.
 
 .. list-table:: The CI budget's findings
    :header-rows: 1
@@ -1018,6 +1019,22 @@ this table names the run that made it.
        ``test_notch_sweep_too_sparse_fails_the_comparison`` in tests/test_forms.py. The
        run times in the README. The extraction part stays open with ``blocks:ota`` and
        ``views:extracted``.
+   * - DR27 The swing-ratio rule picks a tone that the designed notch filters away
+     - Toward the notch the halved-over-designed output ratio grows without bound, so a
+       tone chosen by that ratio has a designed fundamental of 4 to 58 mV, below the thd
+       decks' 0.1 V floor, and both the designed notch's row and the fault's void.
+     - high
+     - Row thd_edge is set by the band, not by the fault: THD at most -50 dB for a
+       full-scale 3.5 MHz sine, the upper end at tt of the band that row dr integrates
+       (the notch bench reads its -3 dB edge at 3.53 MHz), in its own deck, thd_3p5mhz.
+       No amplitude above full scale is used. Fault entry ca_halved_thd names it; the
+       entries on thd_peak and thd stay as listed misses.
+     - ``signoff sim signoff/notch.toml thd_3p5mhz --schematic`` at the seven corners:
+       -71.57 dB at ff_hot, the worst, with fundamentals of 0.18 to 0.39 V; on a copy with
+       tests/faults/ca_halved_thd.patch applied, -48.44 dB at rhigh_clow_hot (short form;
+       -48.42 dB long), the only corner past the limit, and -55.99 dB at ss_hot.
+       ``test_halved_ca_is_caught_by_thd_edge_on_both_forms`` in tests/test_forms.py, and
+       the faults check of ``signoff run signoff/notch.toml``.
    * - DR29 A 10 % margin is smaller than the machine's own spread
      - The same work took 53.2 minutes pinned on an idle machine and 62.8 on a busy one,
        and ``make test`` 7.7 against 12.0 minutes, so a run planned at 54 minutes
@@ -1043,9 +1060,11 @@ this table names the run that made it.
        than 0.06 dB from 4 us (a probe run for this repair with a one-notch deck of its
        own, not committed). The entry on thd_peak reads -50.5 dB, inside the limit on
        both forms, so it is no catch and stays listed.
-     - ``test_thd_short_form_against_the_long_form`` at ss_hot: 0.01 dB apart at 1 MHz
-       and 0.23 dB at 3 MHz. The patched copy's run at its catching corner comes with
-       row thd_edge, the next repair.
+     - ``test_thd_short_form_against_the_long_form`` at ss_hot: 0.01 dB apart at 1 MHz,
+       0.23 dB at 3 MHz and 0.35 dB at 3.5 MHz, where the short form takes two periods
+       because one read 0.53 dB apart. ``test_halved_ca_is_caught_by_thd_edge_on_both_forms``
+       runs the copy with CA halved at rhigh_clow_hot: -48.44 dB on the short form and
+       -48.42 dB on the long, 1.58 dB past the limit against the 1.0 dB asked.
    * - DR31 An enable window shorter than the 2 us limit turns legal settling into errors
      - A window ending about 1.1 us after the PD edge leaves the ss_hot copies, which
        settle at 1.26 us, outside their band at its end, so the enable rows void.

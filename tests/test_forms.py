@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -64,19 +65,19 @@ def cells():
     return "\n".join([bias.netlist(design), ota.netlist(design), notch.netlist(design, benches.drawn(ROOT).counts)])
 
 
-def run(body, cells, folder, form, names):
-    corner = optimise.corners(ROOT / "signoff" / "notch.limits.toml")[CORNER]
-    return sim.read_figures(sim.run(optimise.deck(body, cells, corner), folder, form=form), names)
+def run(body, cells, folder, form, names, corner=CORNER):
+    at = optimise.corners(ROOT / "signoff" / "notch.limits.toml")[corner]
+    return sim.read_figures(sim.run(optimise.deck(body, cells, at), folder, form=form), names)
 
 
-def both(body, cells, folder, names):
-    found = {form: run(body, cells, Path(folder) / form, form, names) for form in sim.FORMS}
+def both(body, cells, folder, names, corner=CORNER):
+    found = {form: run(body, cells, Path(folder) / form, form, names, corner) for form in sim.FORMS}
     return found["short"], found["long"]
 
 
-def report(kind, differences):
+def report(kind, differences, corner=CORNER):
     for difference in differences:
-        print(f"{kind} at {CORNER}: {difference.figure} short {difference.short:.4f}, long {difference.long:.4f}, "
+        print(f"{kind} at {corner}: {difference.figure} short {difference.short:.4f}, long {difference.long:.4f}, "
               f"{difference.apart:.4f} apart against {difference.tolerance:g}", flush=True)
 
 
@@ -88,7 +89,7 @@ def patched_thdbench(folder, patched_copy):
     return module
 
 
-@pytest.mark.parametrize("name", ["thd", "thd_3mhz"])
+@pytest.mark.parametrize("name", ["thd", "thd_3mhz", "thd_3p5mhz"])
 def test_thd_short_form_against_the_long_form(pdk_root, tmp_path, cells, name):
     print(f"running {name} in both forms at {CORNER}", flush=True)
     short, long = both(thdbench.deck(thdbench.case(name)), cells, tmp_path, list(thdbench.FIGURES))
@@ -107,6 +108,33 @@ def test_thd_with_no_settling_fails_the_comparison(pdk_root, tmp_path, cells, pa
     missed = forms.misses("thd", short, long)
     report("thd_3mhz with no settling", forms.compare("thd", short, long))
     assert [miss.figure for miss in missed] == ["thd_db"]
+
+
+def test_halved_ca_is_caught_by_thd_edge_on_both_forms(pdk_root, tmp_path, patched_module):
+    # DR30: a catch counts only where the long form lies past the limit by more than
+    # twice the short form's tolerance
+    halved = patched_module(tmp_path / "copy", "../faults/ca_halved_thd.patch", "nilnotchkit/blocks/notch.py",
+                            "notch_ca_halved_forms")
+    for part in ("design/notch.toml", "design/primitives.toml"):
+        (tmp_path / "copy" / part).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / "copy" / part).write_text((ROOT / part).read_text())
+    design = point.load(ROOT / "design" / "notch.toml")
+    text = halved.write(tmp_path / "copy", benches.drawn(ROOT).counts).read_text()
+    halved_cells = "\n".join([bias.netlist(design), ota.netlist(design), text])
+    limit = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "notch.toml").read_text())["spec"]
+                 if row["name"] == "thd_edge")
+    corner = "rhigh_clow_hot"
+    print(f"running thd_3p5mhz in both forms at {corner} with CA halved", flush=True)
+    short, long = both(thdbench.deck(thdbench.case("thd_3p5mhz")), halved_cells, tmp_path, list(thdbench.FIGURES),
+                       corner)
+    differences = forms.compare("thd", short, long)
+    report("thd_3p5mhz with CA halved", differences, corner)
+    assert all(difference.held for difference in differences)
+    margin = 2 * forms.TOLERANCES["thd"]["thd_db"]
+    print(f"long form {long['thd_db'] - limit:+.2f} dB past the {limit:g} dB of thd_edge, against {margin:g} dB",
+          flush=True)
+    assert long["thd_db"] > limit + margin
+    assert short["thd_db"] > limit
 
 
 def test_enable_short_form_against_the_long_form(pdk_root, tmp_path, cells):

@@ -272,9 +272,9 @@ def test_r2_crossed_notch_fails_the_depth_measure(pdk_root, tmp_path, design, co
 
 
 def test_halved_ca_fails_the_passband_row(pdk_root, tmp_path, design, counts, patched_module):
-    # the stand-in for fault entry ca_halved_passband, whose ff_hot run voids (design
-    # review OS7): with CA halved, f0 and Q rise by the square root of two and the
-    # response leaves the required H(s) by more than row passband's 1 dB at tt
+    # the passband part of design review OS7, which signoff can't count as a catch
+    # because the ff_hot run voids: with CA halved, f0 and Q rise by the square root of
+    # two and the response leaves the required H(s) by more than row passband's 1 dB at tt
     import tomllib
     halved = patched_module(tmp_path, "../faults/ca_halved_thd.patch", "nilnotchkit/blocks/notch.py", "notch_ca_halved")
     for part in ("design/notch.toml", "design/primitives.toml"):

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PAGE = ROOT / "doc" / "notch.md"
 RUNS = ROOT / "build" / "runs" / "doc" / "notch"
 NETLISTS = ROOT / "build" / "netlists"
-THD_BENCHES = ("thd", "thd_3mhz", "thd_cm_low", "thd_cm_high", "thd_1p2", "thd_1p4", "thd_3mhz_1p2")
+THD_BENCHES = ("thd", "thd_3mhz", "thd_cm_low", "thd_cm_high", "thd_3p5mhz", "thd_1p2", "thd_1p4", "thd_3mhz_1p2")
 BENCHES = ("supply", "enable", "noise", *THD_BENCHES, "notch")
 NOMINAL = ("--samples", "0")
 # the spare thd decks above full scale are benches of this configuration only
@@ -52,7 +52,7 @@ CORNER_COLUMNS = (
     Column("notch.edge_mhz", "-3 dB edge (MHz)", ".3f"),
     Column("notch.passband_err_db", "passband error (dB)", ".2f"),
     Column("noise.dr_db", "DR (dB)", ".2f"),
-    Column("thd.thd_db thd_3mhz.thd_db", "THD 1 / 3 MHz (dB)", ".1f"),
+    Column("thd.thd_db thd_3mhz.thd_db thd_3p5mhz.thd_db", "THD 1 / 3 / 3.5 MHz (dB)", ".1f"),
     Column("thd_cm_low.thd_db thd_cm_high.thd_db", "THD 1 MHz, CM -50 / +50 mV (dB)", ".1f"),
     Column("thd_1p2.thd_db thd_1p4.thd_db", "THD 1 MHz, 1.2 / 1.4 x full scale (dB)", ".1f"),
     Column("enable.t_settle_us enable.t_settle_unloaded_us", "enable, loaded / unloaded (us)", ".3f"),

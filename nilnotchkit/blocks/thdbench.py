@@ -42,6 +42,8 @@ CASES = (
          "thd_cm_low"),
     Case("thd_cm_high", 1e6, 1.0, 0.05, 1, "a full-scale 1 MHz sine with the input common mode 50 mV above VOCM",
          "thd_cm_high"),
+    # one period at 3.5 MHz reads 0.53 dB from the long form at ss_hot, two read 0.35 dB
+    Case("thd_3p5mhz", 3.5e6, 1.0, 0.0, 2, "a full-scale 3.5 MHz sine", "thd_edge"),
     Case("thd_1p2", 1e6, 1.2, 0.0, 1, "a 1 MHz sine at 1.2 times full scale", ""),
     Case("thd_1p4", 1e6, 1.4, 0.0, 1, "a 1 MHz sine at 1.4 times full scale", ""),
     Case("thd_3mhz_1p2", 3e6, 1.2, 0.0, 1, "a 3 MHz sine at 1.2 times full scale", ""),

@@ -233,7 +233,7 @@ VOCM, and biases INP and INN from a copy of VOCM.
 | benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
 | benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when a PD-low operating point is more than 1 % off its input times the 10 Hz gain at zero input (DR17), when an output leaves its band in the last 0.2 us of the window, or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
 | benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, and the dynamic range against 0.08 V^2; its share script (nilnotchkit.blocks.noiseshare) prints each OTA's and each resistor's share, the OTAs' flicker part and the largest elements (schematic only) |
-| benches/thd.sp, thd_3mhz.sp, thd_cm_low.sp, thd_cm_high.sp | THD of harmonics 2 to 9 and the fundamental of one notch for one tone and amplitude each: a full-scale sine at 1 MHz (row thd), at 3 MHz (thd_peak), and at 1 MHz with the input common mode 50 mV below and above VOCM (thd_cm_low, thd_cm_high); a fundamental below 0.1 V peak voids the run |
+| benches/thd.sp, thd_3mhz.sp, thd_cm_low.sp, thd_cm_high.sp, thd_3p5mhz.sp | THD of harmonics 2 to 9 and the fundamental of one notch for one tone and amplitude each: a full-scale sine at 1 MHz (row thd), at 3 MHz (thd_peak), at 1 MHz with the input common mode 50 mV below and above VOCM (thd_cm_low, thd_cm_high), and at 3.5 MHz, the upper end at tt of the band that row dr integrates (thd_edge); a fundamental below 0.1 V peak voids the run |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
 
 nilnotchkit.blocks.thdbench writes the thd decks (`make benches`), and also
@@ -248,7 +248,7 @@ shell variable bench_form picks one; signoff/notch.toml sets it in .spiceinit fr
 
 | deck | short form | long form | short against long, at ss_hot |
 |---|---|---|---|
-| thd decks | 4 us of settling, three times the class-AB sink bias's R C at ss_hot (DR30), then one period | 8 us, then 8 periods | THD within 0.5 dB |
+| thd decks | 4 us of settling, three times the class-AB sink bias's R C at ss_hot (DR30), then one period (two at 3.5 MHz) | 8 us, then 8 periods | THD within 0.5 dB |
 | enable | the window ends at 3.2 us, 2 us after the PD edge plus the 0.2 us over which the end checks read each band (DR31) | 6 us | each settling time within 0.01 us |
 | notch | 50 points a decade, 101 around the least point | 100 and 201 | depth within 0.2 dB, passband error within 0.1 dB, f_notch within 0.02 MHz, DC gain within 0.01 dB |
 
