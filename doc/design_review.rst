@@ -986,9 +986,8 @@ The CI budget before the layouts
 
 The fourth and fifth rounds of the design review read the plan's CI time table against
 the machine's own spread, and the THD rows against the fault of a halved CA, before any
-block is laid out. Their findings DR22, DR27 and DR29 to DR31 are taken up here; DR28
-belongs to the repair of the MIM units. A figure in this table names the run that made
-it.
+block is laid out. Their findings DR22, DR27 and DR29 to DR31 are taken up here, and DR28
+is open. A figure in this table names the run that made it.
 
 .. list-table:: The CI budget's findings
    :header-rows: 1
@@ -1035,6 +1034,25 @@ it.
        -48.42 dB long), the only corner past the limit, and -55.99 dB at ss_hot.
        ``test_halved_ca_is_caught_by_thd_edge_on_both_forms`` in tests/test_forms.py, and
        the faults check of ``signoff run signoff/notch.toml``.
+   * - DR28 The notch holds 772 MIM units, and the faults budget no extraction
+     - The built netlist holds 432 cap_cmim units in the biquad (CA 134, CB 75, C1 7 a
+       side), 168 in each OTA and 4 in the bias cell. At signoff's 2 to 3 minutes for
+       256 units one extraction of the notch takes 6 to 9 minutes, and each fault entry
+       that patches the design point extracts it again.
+     - high
+     - Open. A change was built and run but not landed: each OTA and bias capacitor as
+       one cap_cmim device of the value of its count of small units, CA and CB in the
+       largest square unit that keeps both within a quantisation tolerance of 0.5 %
+       (16.7 um, 16 and 9 units a side) and C1 in its own (9.1 um, 3 units), 71 devices
+       in all. Its ``signoff run signoff/notch.toml`` on the schematic failed: the
+       enable deck's six-copy operating point fell to ngspice's transient op at
+       ss_cold, ff_cold and rlow_chigh_cold, which starts from PD's value at 0 s and
+       so lands in power-down, and the deck voided on its DC-gain check (DR17); the
+       noise bench's share script read -nan for one CMFB device at ff_cold. Those
+       capacitors add no DC path, so the change only moved the solver's path. The
+       operating points found only by a transient (design review ON7) are repaired
+       first, and the unit change lands after them.
+     - None yet.
    * - DR29 A 10 % margin is smaller than the machine's own spread
      - The same work took 53.2 minutes pinned on an idle machine and 62.8 on a busy one,
        and ``make test`` 7.7 against 12.0 minutes, so a run planned at 54 minutes
