@@ -326,34 +326,43 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone of 46134a1, held to 2 cores with
-`taskset -c 0,1`, nothing else running on the machine:
+Measured by one run of `.ci/run` on a clean clone of a769052 with an empty HOME, held to 2
+cores with `taskset -c 0,1`, nothing else running on the machine. .ci/run prints each
+step's time.
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 791 tests, the 30-sample Monte Carlos of the pairs and the mirrors, the scaling engine's short ngspice runs, the OTA, bias and notch cells at tt, the noise bench's shares at tt, the benches' stand-ins and failing cases, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 41 s |
-| `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 48 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the six notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot | 23 min 58 s |
-| `signoff run signoff/notch.toml`, faults | 6 planted faults: the supply bench twice, the THD bench twice, the notch bench once and the bias bench over its samples | 18 min 25 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 42 min 24 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 53 min 9 s |
+| `make test` | 861 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 7 s, of which pytest 6 min 35 s |
+| `make gds study` | | 8 s |
+| `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 11 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 36 s |
+| `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 53 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 14 min 29 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 22 min 55 s |
 
-That is inside the 60 minutes that CI may take on 2 cores, by less than this machine's own
-spread: `make test` took 11 min 59 s in the unpinned run of af1bb36 the same day, and the
-run of 44d55fd (62 min 46 s, its first 18 minutes beside a `make optimise`) was over.
+That is inside the 32 minutes planned for the schematic-only run, so that the layouts fit
+in 48 (design review DR29), and it leaves room for this machine's own spread: the run of
+714c0bd the same day, with other work on the other six cores, took 17 min 57 s, and its
+`make test` 5 min 59 s. Before this repair, at 46134a1, `make test` ran its 791 tests in
+one worker in 7 min 41 s and the whole run took 53 min 9 s. The form comparisons of
+tests/test_forms.py take about 6 of the tests' core-minutes.
 
-The spec step's time by bench, in the run of 44d55fd: each run's time is taken from the times of
-its deck and its log in build/signoff/notch/spec, summed over its corners and samples, and
-halved for the two cores.
+The spec step's time by bench, in the run of a769052: each run's time is taken from the
+times of its deck and its log in build/signoff/notch/spec, summed over its corners and
+samples, and halved for the two cores.
 
 | bench | runs | minutes on 2 cores |
 |---|---|---|
-| thd | 7 corners | 8.6 |
-| enable | 7 corners | 5.9 |
-| notch | 7 corners and 30 samples | 4.3 |
-| ota | 7 corners | 2.7 |
-| loops | 7 corners | 1.5 |
-| bias | 7 corners and 30 samples at 2 of them | 1.3 |
-| powerdown | 4 corners | 0.5 |
-| noise | 7 corners, with its share script | 0.6 |
+| enable | 7 corners | 4.0 |
+| ota | 7 corners | 1.2 |
+| notch | 7 corners and 30 samples | 1.2 |
+| thd_3mhz | 7 corners | 0.8 |
+| thd_3p5mhz | 7 corners | 0.7 |
+| thd_cm_high | 7 corners | 0.6 |
+| loops | 7 corners | 0.6 |
+| bias | 7 corners and 30 samples at 2 of them | 0.6 |
+| thd | 7 corners | 0.5 |
+| thd_cm_low | 7 corners | 0.5 |
+| powerdown | 4 corners | 0.4 |
+| noise | 7 corners, with its share script | 0.3 |
 | supply | 7 corners | 0.1 |
