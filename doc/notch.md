@@ -1,5 +1,5 @@
 <!-- The tables and plots of this page are written by `make doc` (nilnotchkit.blocks.notchdoc)
-from these runs: `signoff sim signoff/notch.toml supply enable noise thd notch --schematic --samples 0` at the seven corners;
+from these runs: `signoff sim signoff/notch_spare.toml supply enable noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4 thd_3mhz_1p2 notch --schematic --samples 0` at the seven corners;
 `signoff sim signoff/notch.toml powerdown --schematic --samples 0` at its rows' corners;
 `signoff sim signoff/notch.toml notch --schematic --corner tt` over 30 mismatch samples;
 and signoff's own decks of the notch and noise benches, run again with their data written out.
@@ -94,18 +94,19 @@ Four choices in the benches go beyond what the plan's bench table states:
 ## Figures at each corner
 
 <!-- notchdoc: corners -->
-Figures of the notch benches on the schematic from `signoff sim signoff/notch.toml supply
-enable noise thd notch --schematic --samples 0` (run folder build/runs/doc/notch/corners).
+Figures of the notch benches on the schematic from `signoff sim signoff/notch_spare.toml
+supply enable noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4
+thd_3mhz_1p2 notch --schematic --samples 0` (run folder build/runs/doc/notch/corners).
 
-| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
+| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 / 3.5 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.811 | 9.94 | -0.057 | 38.6 | 9.90 | 3.526 | 0.56 | 70.61 | -74.0 / -79.2 | -74.2 / -73.9 | -70.4 / -67.1 | 0.992 / 0.858 | 1.004 / 0.859 | 0.496 / 0.511 |
-| ss_hot | 0.826 | 10.48 | -0.080 | 37.3 | 8.11 | 2.876 | 0.64 | 69.38 | -67.8 / -80.1 | -67.9 / -67.7 | -63.0 / -57.5 | 1.256 / 1.110 | 1.258 / 1.111 | 0.709 / 0.667 |
-| ss_cold | 0.726 | 8.91 | -0.047 | 40.8 | 8.30 | 2.961 | 0.57 | 72.40 | -74.8 / -88.0 | -74.9 / -74.6 | -71.0 / -67.2 | 0.989 / 0.906 | 0.982 / 0.904 | 0.500 / 0.653 |
-| ff_hot | 0.847 | 10.30 | -0.080 | 35.5 | 11.94 | 4.234 | 0.65 | 68.31 | -69.8 / -68.8 | -70.1 / -69.5 | -66.2 / -63.0 | 0.881 / 0.778 | 0.881 / 0.779 | 0.406 / 0.394 |
-| ff_cold | 0.810 | 9.53 | -0.043 | 39.5 | 12.18 | 4.350 | 0.51 | 71.52 | -78.8 / -78.4 | -79.0 / -78.6 | -75.4 / -72.3 | 0.796 / 0.681 | 0.819 / 0.682 | 0.366 / 0.386 |
-| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.4 | 9.89 | 3.504 | 0.68 | 68.50 | -66.3 / -69.8 | -66.4 / -66.1 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.563 / 0.529 |
-| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.2 | 10.00 | 3.568 | 0.55 | 72.35 | -79.2 / -86.1 | -79.3 / -79.0 | -75.7 / -72.6 | 0.961 / 0.835 | 0.987 / 0.836 | 0.462 / 0.497 |
+| tt | 0.811 | 9.94 | -0.057 | 38.6 | 9.90 | 3.525 | 0.57 | 70.61 | -74.2 / -79.1 / -85.3 | -74.3 / -74.0 | -70.5 / -67.1 | 0.992 / 0.858 | 1.004 / 0.859 | 0.496 / 0.511 |
+| ss_hot | 0.826 | 10.48 | -0.080 | 37.3 | 8.11 | 2.876 | 0.58 | 69.38 | -67.8 / -80.3 / -88.0 | -67.9 / -67.7 | -63.1 / -57.5 | 1.256 / 1.110 | 1.258 / 1.111 | 0.709 / 0.667 |
+| ss_cold | 0.726 | 8.91 | -0.047 | 40.8 | 8.30 | 2.960 | 0.53 | 72.40 | -74.9 / -88.1 / -98.1 | -75.0 / -74.8 | -71.0 / -67.3 | 0.989 / 0.906 | 0.982 / 0.904 | 0.500 / 0.653 |
+| ff_hot | 0.847 | 10.30 | -0.080 | 35.5 | 11.95 | 4.233 | 0.65 | 68.31 | -69.9 / -68.6 / -71.6 | -70.1 / -69.6 | -66.2 / -62.9 | 0.881 / 0.778 | 0.881 / 0.779 | 0.406 / 0.394 |
+| ff_cold | 0.810 | 9.53 | -0.043 | 39.5 | 12.18 | 4.350 | 0.46 | 71.52 | -79.0 / -78.0 / -81.6 | -79.2 / -78.8 | -75.5 / -72.4 | 0.796 / 0.681 | 0.819 / 0.682 | 0.366 / 0.386 |
+| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.4 | 9.89 | 3.503 | 0.68 | 68.50 | -66.3 / -69.9 / -75.3 | -66.5 / -66.2 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.563 / 0.529 |
+| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.2 | 9.99 | 3.567 | 0.49 | 72.35 | -79.4 / -85.7 / -93.9 | -79.5 / -79.2 | -75.8 / -72.7 | 0.961 / 0.835 | 0.987 / 0.836 | 0.462 / 0.497 |
 
 <!-- notchdoc: end -->
 
