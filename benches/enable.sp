@@ -30,13 +30,16 @@
 * default supply for a run by hand; signoff's own vdd comes later and wins
 .param vdd = 1.2
 
-* supplies and power-down; op reads the dc values, the transient starts from the waves
+* Supplies and power-down. op reads the dc values. The waves hold the same values
+* until the control block sets the transient's waves just before tran, so that an
+* operating point that ngspice finds only by its transient op, which starts from the
+* values at 0 s, is still the PD-low state and not power-down (design review DR28).
 Vdd vdd 0 dc {vdd}
 
 * The ramp takes 0.2 us, because at ff_cold the outputs settle before the end of a
 * 1 us ramp, which leaves no time to count. The bias bench keeps the 1 us ramp.
-Vramp vramp 0 dc {vdd} pwl(0 0 0.8u 0 1u {vdd})
-Vpd pd 0 dc 0 pulse({vdd} 0 0.995u 10n 10n 1 2)
+Vramp vramp 0 dc {vdd} pwl(0 {vdd} 0.8u {vdd} 1u {vdd})
+Vpd pd 0 dc 0 pulse(0 0 0.995u 10n 10n 1 2)
 
 * pd copies: 0.4 V on a copy of VOCM
 Ecopy_pd copy_pd 0 vocm_pd 0 1
@@ -168,6 +171,12 @@ alter vinn_ramp dc = -0.2
 alter vinp_ramp_unloaded dc = 0.2
 alter vinn_ramp_unloaded dc = -0.2
 alter vfs dc = 1
+
+* the transient's waves: PD high until it falls through half VDD at 1 us, and VDD of
+* the ramp copies from 0 V at 0.8 us to full at 1 us
+let vdd_dc = @vdd[dc]
+alter @vpd[pulse] = [ $&vdd_dc 0 0.995u 10n 10n 1 2 ]
+alter @vramp[pwl] = [ 0 0 0.8u 0 1u $&vdd_dc ]
 
 * last exits from both bands, counted from 1 us
 tran 10n $&stop

@@ -81,7 +81,16 @@ print dr_db out_noise_uv in_noise_uv edge_mhz
 * nilnotchkit.blocks.noiseshare reads shares.txt after the run and prints each OTA's
 * share and the largest devices. Delete this block for an extracted run, which renames
 * the devices.
-noise v(outp,outn) Vinp lin 200 1k $edge 1
+*
+* The summary sweeps 20 points a decade down from the edge, so that its last point is
+* the edge and its first lies within a twentieth of a decade below 1 kHz. ngspice
+* integrates each device between two points as a power law in frequency, and on a
+* linear grid near the edge the steps are so narrow that a device whose density jumps
+* by a third between two points overflows that law to -nan. A CMFB device of OA2,
+* whose share of the differential output is only rounding, did so at ff_cold once the
+* capacitors became single devices (design review DR28).
+let share_start = edge_hz / 10^(ceil(20 * log10(edge_hz / 1e3)) / 20)
+noise v(outp,outn) Vinp dec 20 $&share_start $edge 1
 let bench_total_v2 = {$ac_plot}.out_v2
 print all > shares.txt
 .endc

@@ -50,12 +50,12 @@ Ewref wref 0 vocm 0 1
 Ibwl vddw ibwl dc 10u
 R3wlp vocm wlin 10504.4
 R3wln vocm wlip 10504.4
-C1wlp vocm wlin 3.52379e-13
-C1wln vocm wlip 3.52379e-13
+C1wlp vocm wlin 3.77013e-13
+C1wln vocm wlip 3.77013e-13
 R4wlp wlp wlin 13505.6
 R4wln wln wlip 13505.6
-CBwlp wlp wlin 3.77549e-12
-CBwln wln wlip 3.77549e-12
+CBwlp wlp wlin 3.78906e-12
+CBwln wln wlip 3.78906e-12
 Xwl vddw 0 pd ibwl wlip wlin wlp wln vocm wlcmo wlcmo ota
 RLwlp wlp wref 5k
 CLwlp wlp wref 2p
@@ -64,22 +64,22 @@ CLwln wln wref 2p
 Ibwu vddw ibwu dc 10u
 R3wup vocm wuin 10504.4
 R3wun vocm wuip 10504.4
-C1wup vocm wuin 3.52379e-13
-C1wun vocm wuip 3.52379e-13
+C1wup vocm wuin 3.77013e-13
+C1wun vocm wuip 3.77013e-13
 R4wup wup wuin 13505.6
 R4wun wun wuip 13505.6
-CBwup wup wuin 3.77549e-12
-CBwun wun wuip 3.77549e-12
+CBwup wup wuin 3.78906e-12
+CBwun wun wuip 3.78906e-12
 Xwu vddw 0 pd ibwu wuip wuin wup wun vocm wucmo wucmo ota
 Ibwd vddw ibwd dc 10u
 R3wdp vocm wdin 10504.4
 R3wdn vocm wdip 10504.4
-C1wdp vocm wdin 3.52379e-13
-C1wdn vocm wdip 3.52379e-13
+C1wdp vocm wdin 3.77013e-13
+C1wdn vocm wdip 3.77013e-13
 R4wdp wdp wdin 13505.6
 R4wdn wdn wdip 13505.6
-CBwdp wdp wdin 3.77549e-12
-CBwdn wdn wdip 3.77549e-12
+CBwdp wdp wdin 3.78906e-12
+CBwdn wdn wdip 3.78906e-12
 Xwd vddw 0 pd ibwd wdip wdin wdp wdn vocm wdcmo wdcmo ota
 RLwdp wdp wref 5k
 CLwdp wdp wref 2p
@@ -88,47 +88,21 @@ CLwdn wdn wref 2p
 Ibwn vddw ibwn dc 10u
 R3wnp vocm wnin 10504.4
 R3wnn vocm wnip 10504.4
-C1wnp vocm wnin 3.52379e-13
-C1wnn vocm wnip 3.52379e-13
+C1wnp vocm wnin 3.77013e-13
+C1wnn vocm wnip 3.77013e-13
 R4wnp wnp wnin 13505.6
 R4wnn wnn wnip 13505.6
-CBwnp wnp wnin 3.77549e-12
-CBwnn wnn wnip 3.77549e-12
+CBwnp wnp wnin 3.78906e-12
+CBwnn wnn wnip 3.78906e-12
 Xwn vddw 0 pd ibwn wnip wnin wnp wnn vocm wncmo wncmo ota
 .ic v(wlp)=0 v(wln)=0 v(wlip)=0 v(wlin)=0 v(xwl.d1)={vdd} v(xwl.d2)={vdd}
 + v(xwl.ht)={vdd}
 .ic v(wup)=0 v(wun)=0 v(wuip)=0 v(wuin)=0 v(xwu.d1)={vdd} v(xwu.d2)={vdd}
 + v(xwu.ht)={vdd}
 .ic v(wdp)=0 v(wdn)=0 v(wdip)=0 v(wdin)=0 v(xwd.d1)={vdd} v(xwd.d2)={vdd}
-+ v(xwd.ht)={vdd} v(xwd.sgp)={vdd} v(xwd.sgn)={vdd} v(xwd.xckp_1.1)={vdd} v(xwd.xckp_2.1)={vdd} v(xwd.xckp_3.1)={vdd}
-+ v(xwd.xckp_4.1)={vdd} v(xwd.xckp_5.1)={vdd} v(xwd.xckp_6.1)={vdd} v(xwd.xckp_7.1)={vdd} v(xwd.xckp_8.1)={vdd} v(xwd.xckp_9.1)={vdd}
-+ v(xwd.xckp_10.1)={vdd} v(xwd.xckp_11.1)={vdd} v(xwd.xckp_12.1)={vdd} v(xwd.xckp_13.1)={vdd} v(xwd.xckp_14.1)={vdd} v(xwd.xckp_15.1)={vdd}
-+ v(xwd.xckp_16.1)={vdd} v(xwd.xckp_17.1)={vdd} v(xwd.xckp_18.1)={vdd} v(xwd.xckp_19.1)={vdd} v(xwd.xckp_20.1)={vdd} v(xwd.xckp_21.1)={vdd}
-+ v(xwd.xckp_22.1)={vdd} v(xwd.xckp_23.1)={vdd} v(xwd.xckp_24.1)={vdd} v(xwd.xckp_25.1)={vdd} v(xwd.xckp_26.1)={vdd} v(xwd.xckp_27.1)={vdd}
-+ v(xwd.xckp_28.1)={vdd} v(xwd.xckp_29.1)={vdd} v(xwd.xckp_30.1)={vdd} v(xwd.xckp_31.1)={vdd} v(xwd.xckp_32.1)={vdd} v(xwd.xckp_33.1)={vdd}
-+ v(xwd.xckp_34.1)={vdd} v(xwd.xckp_35.1)={vdd} v(xwd.xckp_36.1)={vdd} v(xwd.xckp_37.1)={vdd} v(xwd.xckp_38.1)={vdd} v(xwd.xckp_39.1)={vdd}
-+ v(xwd.xckp_40.1)={vdd} v(xwd.xckn_1.1)={vdd} v(xwd.xckn_2.1)={vdd} v(xwd.xckn_3.1)={vdd} v(xwd.xckn_4.1)={vdd} v(xwd.xckn_5.1)={vdd}
-+ v(xwd.xckn_6.1)={vdd} v(xwd.xckn_7.1)={vdd} v(xwd.xckn_8.1)={vdd} v(xwd.xckn_9.1)={vdd} v(xwd.xckn_10.1)={vdd} v(xwd.xckn_11.1)={vdd}
-+ v(xwd.xckn_12.1)={vdd} v(xwd.xckn_13.1)={vdd} v(xwd.xckn_14.1)={vdd} v(xwd.xckn_15.1)={vdd} v(xwd.xckn_16.1)={vdd} v(xwd.xckn_17.1)={vdd}
-+ v(xwd.xckn_18.1)={vdd} v(xwd.xckn_19.1)={vdd} v(xwd.xckn_20.1)={vdd} v(xwd.xckn_21.1)={vdd} v(xwd.xckn_22.1)={vdd} v(xwd.xckn_23.1)={vdd}
-+ v(xwd.xckn_24.1)={vdd} v(xwd.xckn_25.1)={vdd} v(xwd.xckn_26.1)={vdd} v(xwd.xckn_27.1)={vdd} v(xwd.xckn_28.1)={vdd} v(xwd.xckn_29.1)={vdd}
-+ v(xwd.xckn_30.1)={vdd} v(xwd.xckn_31.1)={vdd} v(xwd.xckn_32.1)={vdd} v(xwd.xckn_33.1)={vdd} v(xwd.xckn_34.1)={vdd} v(xwd.xckn_35.1)={vdd}
-+ v(xwd.xckn_36.1)={vdd} v(xwd.xckn_37.1)={vdd} v(xwd.xckn_38.1)={vdd} v(xwd.xckn_39.1)={vdd} v(xwd.xckn_40.1)={vdd}
++ v(xwd.ht)={vdd} v(xwd.sgp)={vdd} v(xwd.sgn)={vdd} v(xwd.xckp.1)={vdd} v(xwd.xckn.1)={vdd}
 .ic v(wnp)=0 v(wnn)=0 v(wnip)=0 v(wnin)=0 v(xwn.d1)={vdd} v(xwn.d2)={vdd}
-+ v(xwn.ht)={vdd} v(xwn.sgp)={vdd} v(xwn.sgn)={vdd} v(xwn.xckp_1.1)={vdd} v(xwn.xckp_2.1)={vdd} v(xwn.xckp_3.1)={vdd}
-+ v(xwn.xckp_4.1)={vdd} v(xwn.xckp_5.1)={vdd} v(xwn.xckp_6.1)={vdd} v(xwn.xckp_7.1)={vdd} v(xwn.xckp_8.1)={vdd} v(xwn.xckp_9.1)={vdd}
-+ v(xwn.xckp_10.1)={vdd} v(xwn.xckp_11.1)={vdd} v(xwn.xckp_12.1)={vdd} v(xwn.xckp_13.1)={vdd} v(xwn.xckp_14.1)={vdd} v(xwn.xckp_15.1)={vdd}
-+ v(xwn.xckp_16.1)={vdd} v(xwn.xckp_17.1)={vdd} v(xwn.xckp_18.1)={vdd} v(xwn.xckp_19.1)={vdd} v(xwn.xckp_20.1)={vdd} v(xwn.xckp_21.1)={vdd}
-+ v(xwn.xckp_22.1)={vdd} v(xwn.xckp_23.1)={vdd} v(xwn.xckp_24.1)={vdd} v(xwn.xckp_25.1)={vdd} v(xwn.xckp_26.1)={vdd} v(xwn.xckp_27.1)={vdd}
-+ v(xwn.xckp_28.1)={vdd} v(xwn.xckp_29.1)={vdd} v(xwn.xckp_30.1)={vdd} v(xwn.xckp_31.1)={vdd} v(xwn.xckp_32.1)={vdd} v(xwn.xckp_33.1)={vdd}
-+ v(xwn.xckp_34.1)={vdd} v(xwn.xckp_35.1)={vdd} v(xwn.xckp_36.1)={vdd} v(xwn.xckp_37.1)={vdd} v(xwn.xckp_38.1)={vdd} v(xwn.xckp_39.1)={vdd}
-+ v(xwn.xckp_40.1)={vdd} v(xwn.xckn_1.1)={vdd} v(xwn.xckn_2.1)={vdd} v(xwn.xckn_3.1)={vdd} v(xwn.xckn_4.1)={vdd} v(xwn.xckn_5.1)={vdd}
-+ v(xwn.xckn_6.1)={vdd} v(xwn.xckn_7.1)={vdd} v(xwn.xckn_8.1)={vdd} v(xwn.xckn_9.1)={vdd} v(xwn.xckn_10.1)={vdd} v(xwn.xckn_11.1)={vdd}
-+ v(xwn.xckn_12.1)={vdd} v(xwn.xckn_13.1)={vdd} v(xwn.xckn_14.1)={vdd} v(xwn.xckn_15.1)={vdd} v(xwn.xckn_16.1)={vdd} v(xwn.xckn_17.1)={vdd}
-+ v(xwn.xckn_18.1)={vdd} v(xwn.xckn_19.1)={vdd} v(xwn.xckn_20.1)={vdd} v(xwn.xckn_21.1)={vdd} v(xwn.xckn_22.1)={vdd} v(xwn.xckn_23.1)={vdd}
-+ v(xwn.xckn_24.1)={vdd} v(xwn.xckn_25.1)={vdd} v(xwn.xckn_26.1)={vdd} v(xwn.xckn_27.1)={vdd} v(xwn.xckn_28.1)={vdd} v(xwn.xckn_29.1)={vdd}
-+ v(xwn.xckn_30.1)={vdd} v(xwn.xckn_31.1)={vdd} v(xwn.xckn_32.1)={vdd} v(xwn.xckn_33.1)={vdd} v(xwn.xckn_34.1)={vdd} v(xwn.xckn_35.1)={vdd}
-+ v(xwn.xckn_36.1)={vdd} v(xwn.xckn_37.1)={vdd} v(xwn.xckn_38.1)={vdd} v(xwn.xckn_39.1)={vdd} v(xwn.xckn_40.1)={vdd}
++ v(xwn.ht)={vdd} v(xwn.sgp)={vdd} v(xwn.sgn)={vdd} v(xwn.xckp.1)={vdd} v(xwn.xckn.1)={vdd}
 
 .control
 * open-loop gain and unity-gain frequency

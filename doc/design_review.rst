@@ -645,8 +645,16 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
      - low
      - None yet. Each such run still meets its rows, and a dead bias cell voids the thd
        run through its fundamental check. Which of the two cells' changes makes the
-       stepping fail has not been run down.
-     - Open: named in the closing note of issue 16; no test holds it.
+       stepping fail has not been run down. Probes during DR28, on one copy of the notch
+       at ss_cold with the single-device capacitors, read: plain Newton fails and gmin
+       stepping fails with or without the wake devices, with the bias cell replaced by
+       ideal 10 uA sources and with every rppd replaced by an ideal resistor, and source
+       stepping then converges on some copies and not on others of the same DC circuit.
+       No single floating node was found. The singular-matrix warnings that name rppd
+       internal nodes appear during the stepping and are not the cause.
+     - Open (issue 29). Since DR28 the enable deck at ss_cold, ff_cold and
+       rlow_chigh_cold reaches its operating point by the transient op, and its DC-gain
+       check holds that point. No test holds the transient op's absence yet.
 
 Findings on the bias cell's offset
 ----------------------------------
@@ -986,8 +994,8 @@ The CI budget before the layouts
 
 The fourth and fifth rounds of the design review read the plan's CI time table against
 the machine's own spread, and the THD rows against the fault of a halved CA, before any
-block is laid out. Their findings DR22, DR27 and DR29 to DR31 are taken up here, and DR28
-is open. A figure in this table names the run that made it.
+block is laid out. Their findings DR22 and DR27 to DR31 are taken up here. A figure in
+this table names the run that made it.
 
 .. list-table:: The CI budget's findings
    :header-rows: 1
@@ -1035,24 +1043,43 @@ is open. A figure in this table names the run that made it.
        ``test_halved_ca_is_caught_by_thd_edge_on_both_forms`` in tests/test_forms.py, and
        the faults check of ``signoff run signoff/notch.toml``.
    * - DR28 The notch holds 772 MIM units, and the faults budget no extraction
-     - The built netlist holds 432 cap_cmim units in the biquad (CA 134, CB 75, C1 7 a
+     - The built netlist held 432 cap_cmim units in the biquad (CA 134, CB 75, C1 7 a
        side), 168 in each OTA and 4 in the bias cell. At signoff's 2 to 3 minutes for
        256 units one extraction of the notch takes 6 to 9 minutes, and each fault entry
        that patches the design point extracts it again.
      - high
-     - Open. A change was built and run but not landed: each OTA and bias capacitor as
-       one cap_cmim device of the value of its count of small units, CA and CB in the
-       largest square unit that keeps both within a quantisation tolerance of 0.5 %
-       (16.7 um, 16 and 9 units a side) and C1 in its own (9.1 um, 3 units), 71 devices
-       in all. Its ``signoff run signoff/notch.toml`` on the schematic failed: the
-       enable deck's six-copy operating point fell to ngspice's transient op at
-       ss_cold, ff_cold and rlow_chigh_cold, which starts from PD's value at 0 s and
-       so lands in power-down, and the deck voided on its DC-gain check (DR17); the
-       noise bench's share script read -nan for one CMFB device at ff_cold. Those
-       capacitors add no DC path, so the change only moved the solver's path. The
-       operating points found only by a transient (design review ON7) are repaired
-       first, and the unit change lands after them.
-     - None yet.
+     - The OTA's and the bias cell's capacitors are each one cap_cmim device of the
+       value that the design point's count of small units gives. CA and CB share the
+       largest square unit that keeps both within the engine's quantisation tolerance of
+       0.5 % (16.7 um, 16 and 9 units a side), and C1 takes its own (9.1 um, 3 units),
+       which also draws C1 within 0.5 % where OS6 found it 6.65 % short. The notch holds
+       71 cap_cmim devices. The committed point's [study] figures at tt were requoted
+       from a fresh run, and the design point's header names that edit. The change adds
+       no DC path but moves ngspice's solver: the enable deck's operating point at
+       ss_cold, ff_cold and rlow_chigh_cold is then found only by ngspice's transient op,
+       which starts from the sources' values at 0 s. The deck's PD and ramp waves now hold
+       their dc values until the control block sets the transient's waves just before
+       tran, so that operating point is the PD-low state, and the deck's DC-gain check
+       (DR17) holds it at all seven corners. The noise bench's device summary at ff_cold
+       read -nan for a CMFB device of OA2, whose differential share is only rounding:
+       ngspice's power-law integral overflows on the narrow top steps of a linear grid.
+       The summary now sweeps 20 points a decade ending at the edge. C1 at its engine
+       value lowers f_notch at tt from 9.90 to 9.57 MHz, the 3.4 % that its shortfall
+       had raised it, and the stretch row f_notch reads 7.83 to 11.79 MHz.
+     - doc/scaling.md (``make doc``) prints the units, the counts, the quantised values
+       and the notch's cap_cmim count. In tests/test_passives.py,
+       ``test_capacitor_tolerance_at_its_edge``,
+       ``test_a_unit_too_large_for_ca_is_refused_by_name`` (22.4 um leaves CA 0.73 %
+       long), ``test_the_committed_units_are_the_engine_s_largest_at_the_design_point``
+       and ``test_a_lumped_capacitor_holds_its_count_of_small_units``. Every row on the
+       schematic at the seven corners and depth_mc over 30 samples, before and after, in
+       doc/notch.md, Fewer MIM units: all 36 schematic items met in both runs.
+       ``test_waves_hold_the_operating_point_until_the_transient`` and
+       ``test_altered_waves_drive_the_transient`` in tests/test_enable.py;
+       ``test_share_summary_integrates_rn_to_the_edge`` in tests/test_noisebench.py
+       (the summary against 4kTR on the RC stand-in, within 0.2 %; ngspice's decade grid
+       from 1 kHz reads 0.8 % short there and fails it). ON7 stays open: three enable
+       runs still reach their operating point by the transient op.
    * - DR29 A 10 % margin is smaller than the machine's own spread
      - The same work took 53.2 minutes pinned on an idle machine and 62.8 on a busy one,
        and ``make test`` 7.7 against 12.0 minutes, so a run planned at 54 minutes

@@ -291,6 +291,9 @@ def prepare(folder, text, root=ROOT):
         (folder / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(root) / part, folder / part)
     (folder / "design" / "notch.toml").write_text(text)
+
+    # draw the trial's capacitors in the units that the engine picks for its y1 and y2
+    benches.fit_units(folder)
     paths = build.netlists(folder)
     benches.write(folder, folder / "loops.sp")
     cells = {path.stem: path.read_text() for path in paths}
@@ -763,14 +766,52 @@ def check_committed(folder, jobs=1, path=POINT, root=ROOT):
     return committed, measured, agree(committed, measured)
 
 
+REQUOTE_NOTE = [
+    "# Hand edit: the [study] figures at tt below were requoted by `python -m nilnotchkit.optimise",
+    "# requote` from a fresh run of this point's benches, after its capacitors were redrawn in",
+    "# fewer MIM units (design review DR28). The kept values are the study's.",
+]
+
+
+def requoted_text(text, measured):
+    """The design point's text with each [study] figure set from measured and the note added once."""
+    lines = text.split("\n")
+    for key, value in measured.items():
+        bench, _, name = key.split("/")
+        tables = [k for k, line in enumerate(lines) if line.strip() == f"[study.{bench}]"]
+        if len(tables) != 1:
+            raise OptimiseError(f"the design point has {len(tables)} [study.{bench}] tables, not one")
+        rows = [k for k in range(tables[0] + 1, len(lines)) if lines[k].startswith(f'"{name}" = ')]
+        if not rows:
+            raise OptimiseError(f"[study.{bench}] has no {name}")
+        lines[rows[0]] = f'"{name}" = {float(f"{value:.7g}")!r}'
+    if REQUOTE_NOTE[0] not in lines:
+        last = next(k for k, line in enumerate(lines) if not line.startswith("#"))
+        lines[last:last] = REQUOTE_NOTE
+    text = "\n".join(lines)
+    tomllib.loads(text)
+    return text
+
+
+def requote(folder, jobs=1, path=POINT, root=ROOT):
+    """Rewrite the committed point's [study] figures from a fresh run at tt."""
+    path = Path(path)
+    committed, measured, _ = check_committed(folder, jobs, path, root)
+    if set(committed) != set(measured):
+        raise OptimiseError(f"the fresh run gives {sorted(set(measured) ^ set(committed))} unlike the study")
+    path.write_text(requoted_text(path.read_text(), measured))
+    return path
+
+
 def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="python -m nilnotchkit.optimise", description=__doc__.split("\n")[0])
-    parser.add_argument("command", nargs="?", choices=("study", "join", "report"), default="study",
+    parser.add_argument("command", nargs="?", choices=("study", "join", "report", "requote"), default="study",
                         help="study: the whole study from scratch, its re-run and design/notch.toml; "
                              "join: add trials to a shared study at --storage and write nothing else; "
-                             "report: doc/optimise.md from build/optimise/study.json")
+                             "report: doc/optimise.md from build/optimise/study.json; "
+                             "requote: the committed point's [study] figures from a fresh run at tt")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--batch", type=int, default=BATCH)
@@ -783,6 +824,8 @@ def main(argv=None):
     if args.command == "report":
         from nilnotchkit import optimisedoc
         print(f"wrote {optimisedoc.write()}")
+    elif args.command == "requote":
+        print(f"wrote {requote(args.folder / 'requote', args.jobs)}")
     elif args.command == "join":
         if not args.storage:
             parser.error("join needs --storage, the URL of the shared study")

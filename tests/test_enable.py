@@ -1,5 +1,6 @@
 """Enable bench tests"""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -285,7 +286,8 @@ def test_zero_input_gain_restores_every_input():
     # each source set to 0 for the 10 Hz gain is set back before the transient
     lines = deck_lines()
     zeroed = {line.split()[1] for line in lines if line.startswith("alter ") and line.endswith("dc = 0")}
-    restored = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("alter ") and not line.endswith("dc = 0")}
+    restored = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("alter ") and
+                not line.endswith("dc = 0") and not line.split()[1].startswith("@")}
     assert zeroed == set(restored) == {"vinp_pd", "vinn_pd", "vinp_pd_unloaded", "vinn_pd_unloaded", "vinp_ramp",
                                        "vinn_ramp", "vinp_ramp_unloaded", "vinn_ramp_unloaded", "vfs"}
     for name, value in restored.items():
@@ -293,6 +295,51 @@ def test_zero_input_gain_restores_every_input():
         assert f"dc {value} " in source + " ", (name, source)
     assert lines.index(deck_line("ac ")) < min(i for i, line in enumerate(lines) if line.startswith("alter ") and
                                                  not line.endswith("dc = 0")) < lines.index(deck_line("tran "))
+
+
+def test_waves_hold_the_operating_point_until_the_transient():
+    # An operating point that ngspice finds only by its transient op starts from the
+    # waves' values at 0 s, so those are the dc values: PD low and the ramp at VDD.
+    # The transient's waves are set after the 10 Hz gain and before tran.
+    lines = deck_lines()
+    vpd = next(line for line in lines if line.startswith("Vpd "))
+    vramp = next(line for line in lines if line.startswith("Vramp "))
+    assert vpd == "Vpd pd 0 dc 0 pulse(0 0 0.995u 10n 10n 1 2)"
+    assert vramp == "Vramp vramp 0 dc {vdd} pwl(0 {vdd} 0.8u {vdd} 1u {vdd})"
+    pulse = deck_line("alter @vpd[pulse] = ")
+    pwl = deck_line("alter @vramp[pwl] = ")
+    assert pulse == "alter @vpd[pulse] = [ $&vdd_dc 0 0.995u 10n 10n 1 2 ]"
+    assert pwl == "alter @vramp[pwl] = [ 0 0 0.8u 0 1u $&vdd_dc ]"
+    assert deck_line("let vdd_dc = ") == "let vdd_dc = @vdd[dc]"
+    assert (lines.index(deck_line("ac ")) < lines.index(deck_line("let vdd_dc = ")) < lines.index(pulse)
+            < lines.index(deck_line("tran ")))
+    assert lines.index(pwl) < lines.index(deck_line("tran "))
+
+
+def test_altered_waves_drive_the_transient(pdk_root, tmp_path):
+    # the alter lines of the deck, run on a resistor load: PD high until 1 us, the ramp
+    # from 0 V at 0.8 us to VDD at 1 us, and both at their dc values for op
+    lines = deck_lines()
+    deck = "\n".join([
+        "* enable bench test: the transient's waves",
+        ".param vdd = 1.08",
+        "Vdd vdd 0 dc {vdd}",
+        next(line for line in lines if line.startswith("Vramp ")),
+        next(line for line in lines if line.startswith("Vpd ")),
+        "Rpd pd 0 1meg", "Rramp vramp 0 1meg",
+        ".control", "op", "let op_pd = v(pd)", "let op_ramp = v(vramp)",
+        deck_line("let vdd_dc = "), deck_line("alter @vpd[pulse] = "), deck_line("alter @vramp[pwl] = "),
+        "tran 10n 1.5u",
+        "meas tran pd_early find v(pd) at=0.5u", "meas tran pd_late find v(pd) at=1.2u",
+        "meas tran ramp_early find v(vramp) at=0.5u", "meas tran ramp_late find v(vramp) at=1.2u",
+        "let op_pd = op1.op_pd", "let op_ramp = op1.op_ramp",
+        "print op_pd op_ramp", ".endc", ".end", ""])
+    names = ["op_pd", "op_ramp", "pd_early", "pd_late", "ramp_early", "ramp_late"]
+    found = sim.read_figures(sim.run(deck, tmp_path), names)
+    print(", ".join(f"{name} {found[name]:.4f} V" for name in names), flush=True)
+    assert found["op_pd"] == pytest.approx(0, abs=1e-9) and found["op_ramp"] == pytest.approx(1.08)
+    assert found["pd_early"] == pytest.approx(1.08) and found["pd_late"] == pytest.approx(0, abs=1e-9)
+    assert found["ramp_early"] == pytest.approx(0, abs=1e-9) and found["ramp_late"] == pytest.approx(1.08)
 
 
 # ---- the figures as read from a log ----------------------------------------------
@@ -348,4 +395,6 @@ def test_quarter_sinks_void_the_dc_gain_check(pdk_root, tmp_path, patched_copy):
         sim.run(sim.corner_header("* enable test run") + cells + "\n" + body + "\n", tmp_path / "run")
     text = (tmp_path / "run" / "run.log").read_text()
     print("\n".join(line for line in text.splitlines() if line.startswith(("dm_pd ", "dc_gain_pd ", "error: "))), flush=True)
-    assert "error: the settled output of pd is more than 1 % off its input times the DC gain" in text
+    voided = [line for line in text.splitlines() if line.startswith("error: ")]
+    assert len(voided) == 1
+    assert re.fullmatch(r"error: the settled output of \w+ is more than 1 % off its input times the DC gain", voided[0])

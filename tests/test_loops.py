@@ -397,7 +397,6 @@ def test_counts_and_units_come_from_the_engine(deck_text):
     drawn = benches.drawn(ROOT)
     units = passives.load_units()
     rppd = ("w=" + spice.um(units.rppd_w_um), "l=" + spice.um(units.rppd_l_um))
-    cmim = ("w=" + spice.um(units.cmim_w_um), "l=" + spice.um(units.cmim_l_um))
     print(f"counts from the engine: {drawn.counts}", flush=True)
     for copy in ("loaded", "unloaded"):
         for side in ("p", "n"):
@@ -405,7 +404,8 @@ def test_counts_and_units_come_from_the_engine(deck_text):
                 _, found, model, sizes = strings(deck_text, f"{element}{side}_{copy}")
                 assert found == count, f"{element}{side}_{copy}"
                 assert model == ("rppd" if element.startswith("R") else "cap_cmim")
-                assert sizes == {rppd if model == "rppd" else cmim}
+                w, l = units.size(element)
+                assert sizes == {rppd if model == "rppd" else ("w=" + spice.um(w), "l=" + spice.um(l))}
 
 
 def test_only_kit_devices_and_the_load(deck_text):
@@ -483,12 +483,19 @@ def project_copy(tmp_path, point_text):
     return tmp_path
 
 
+def fitted_copy(tmp_path, point_text):
+    """A copy whose capacitor units are the engine's at its own y1 and y2."""
+    project_copy(tmp_path, point_text)
+    benches.fit_units(tmp_path)
+    return tmp_path
+
+
 GOOD_POINT = "[notch]\ny1 = 1.0\ny2 = 1.0\n\n[ota]\nibias_ua = 10.0\n\n[vocm]\nratio = 0.575\n"
 OTA_VOCM = "[ota]\nibias_ua = 10.0\n[vocm]\nratio = 0.575\n"
 
 
 def test_a_good_point_writes(tmp_path):
-    out = benches.write(project_copy(tmp_path, GOOD_POINT))
+    out = benches.write(fitted_copy(tmp_path, GOOD_POINT))
     assert "Evocm vocm 0 vdd 0 0.575" in out.read_text()
     assert "Ibias1 vdd oa1_ibias dc 10u" in out.read_text()
 
@@ -496,15 +503,20 @@ def test_a_good_point_writes(tmp_path):
 def test_the_point_s_impedance_factors_reach_the_drawn_values(tmp_path):
     # y1 = 1.5 multiplies every admittance at OA1's input: R1 and R2 take 2/3 of their
     # units and CA 1.5 times its own, and OA2's elements stay as they are
-    plain = benches.drawn(project_copy(tmp_path / "plain", GOOD_POINT)).counts
-    scaled_root = project_copy(tmp_path / "scaled", GOOD_POINT.replace("y1 = 1.0", "y1 = 1.5"))
-    scaled = benches.drawn(scaled_root).counts
+    # (each point draws its capacitors in its own units, so those are compared by value,
+    # each within the engine's tolerance of its own value)
+    plain = benches.drawn(fitted_copy(tmp_path / "plain", GOOD_POINT))
+    scaled_root = fitted_copy(tmp_path / "scaled", GOOD_POINT.replace("y1 = 1.0", "y1 = 1.5"))
+    scaled = benches.drawn(scaled_root)
     assert "engine.design(1.5, 1)" in benches.deck(scaled_root)
     for name in ("R1", "R2"):
-        assert abs(scaled[name] - plain[name] / 1.5) <= 1
-    assert abs(scaled["CA"] - 1.5 * plain["CA"]) <= 1
-    for name in ("R3", "R4", "CB", "C1"):
-        assert scaled[name] == plain[name]
+        assert abs(scaled.counts[name] - plain.counts[name] / 1.5) <= 1
+    for name in ("R3", "R4"):
+        assert scaled.counts[name] == plain.counts[name]
+    both = 2 * passives.CAPACITOR_TOLERANCE
+    assert getattr(scaled.typical, "CA") / getattr(plain.typical, "CA") == pytest.approx(1.5, rel=both)
+    for name in ("CB", "C1"):
+        assert getattr(scaled.typical, name) == pytest.approx(getattr(plain.typical, name), rel=both)
 
 
 @pytest.mark.parametrize("text, words", [

@@ -77,6 +77,32 @@ def test_integration_against_4ktr(pdk_root, tmp_path):
     assert found["in_noise_uv"] == pytest.approx(found["out_noise_uv"], rel=1e-3)
 
 
+def share_summary(folder, case):
+    """Run the committed deck whole, with its summary block, and read the summary it writes."""
+    deck = sim.corner_header("* noise bench test run") + (CASES / case).read_text() + BENCH.read_text()
+    log = sim.run(deck, folder / case.removesuffix(".spice"))
+    text = (log.parent / "shares.txt").read_text()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if line.startswith("onoise_total"))}
+
+
+def test_share_summary_integrates_rn_to_the_edge(pdk_root, tmp_path):
+    # The summary's grid runs from just below 1 kHz up to the edge itself. ngspice's own
+    # decade grid from 1 kHz stops at its last point below the edge, 3.548 MHz here, and
+    # loses 0.8 % of Rn's power, past the 0.2 % that this test allows.
+    print("running the noise bench with its summary block on the RC low-pass", flush=True)
+    found = sim.read_figures(run_bench(tmp_path / "bench", "noise_rc.spice"), FIGURES)
+    summary = share_summary(tmp_path / "summary", "noise_rc.spice")
+    edge_hz = found["edge_mhz"] * 1e6
+    rn = [value for name, value in summary.items() if name.endswith(".rn")]
+    assert len(rn) == 1, sorted(summary)
+    summary_v2 = rn[0] ** 2
+    hand_v2 = hand_noise_v2(edge_hz)
+    print(f"Rn's power in the summary {summary_v2:.5e} V^2, 4kTR from 1 kHz to the edge {hand_v2:.5e} V^2, "
+          f"ratio {summary_v2 / hand_v2:.5f}", flush=True)
+    assert summary_v2 / hand_v2 == pytest.approx(1, abs=0.002)
+
+
 def test_input_referral_shows_the_gain(pdk_root, tmp_path):
     print("running the noise bench on the RC low-pass with DC gain 1 and with 0.5", flush=True)
     unity = sim.read_figures(run_bench(tmp_path, "noise_rc.spice"), FIGURES)

@@ -99,9 +99,12 @@ def test_the_fault_text_is_the_fault_patch(tmp_path):
 
 
 def test_the_committed_point_is_the_hand_point_with_the_kept_values():
-    # no hand edit: design/notch.toml is design/hand.toml with the kept trial's values,
-    # the study's header and its figures at tt
+    # design/notch.toml is design/hand.toml with the kept trial's values, the study's
+    # header and its figures at tt; the one hand edit is the requote of those figures,
+    # which names itself under the header
     committed = optimise.POINT.read_text()
+    assert committed.count(optimise.REQUOTE_NOTE[0]) == 1
+    committed = committed.replace("\n".join(optimise.REQUOTE_NOTE) + "\n", "")
     design = tomllib.loads(committed)
     values = optimise.hand_values(design)
     first = committed.split("\n")[:2]
@@ -449,3 +452,16 @@ def test_two_workers_share_one_study_through_postgresql(postgres, tmp_path):
     assert len(by_worker["left"]) == len(by_worker["right"]) == 6
     assert sorted(trial.number for trial in trials) == list(range(12))
     assert all(trial.state.is_finished() for trial in trials)
+
+
+def test_requote_sets_each_figure_and_names_its_reason_once():
+    text = "# made by a study\n\n[notch]\ny1 = 1.0\n\n[study.noise]\n\"dr_db\" = 68.0\n"
+    once = optimise.requoted_text(text, {"noise/tt/dr_db": 70.123456789})
+    assert '"dr_db" = 70.12346' in once and once.count(optimise.REQUOTE_NOTE[0]) == 1
+    assert once.index(optimise.REQUOTE_NOTE[0]) < once.index("[notch]")
+    twice = optimise.requoted_text(once, {"noise/tt/dr_db": 69.0})
+    assert twice.count(optimise.REQUOTE_NOTE[0]) == 1 and '"dr_db" = 69.0' in twice
+    with pytest.raises(OptimiseError, match=r"0 \[study.supply\] tables"):
+        optimise.requoted_text(text, {"supply/tt/idd_ma": 0.8})
+    with pytest.raises(OptimiseError, match="has no depth_db"):
+        optimise.requoted_text(text.replace("noise", "notch"), {"notch/tt/depth_db": 38.0})

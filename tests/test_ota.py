@@ -48,7 +48,12 @@ def test_only_kit_devices_and_no_multiplier(text):
 def test_every_size_comes_from_the_point(design, text):
     tail = design["ota"]["tail"]
     assert f"XMT TAIL IBIAS VSS VSS sg13_lv_nmos w={tail['w_um']:g}u l={tail['l_um']:g}u ng={tail['ng']}" in text
-    assert sum(line.startswith("XCCP_") for line in text.splitlines()) == design["ota"]["miller_units"]
+    # CC is one cap_cmim of miller_units small cells
+    miller = [line for line in text.splitlines() if line.startswith("XCC")]
+    assert [line.split()[:4] for line in miller] == [["XCCP", "D1", "ZP", "cap_cmim"], ["XCCN", "D2", "ZN", "cap_cmim"]]
+    unit = point.units()["cmim_unit"]
+    side = float(miller[0].split("w=")[1].split("u")[0])
+    assert side ** 2 == pytest.approx(design["ota"]["miller_units"] * unit[0] * unit[1], rel=0.02)
     assert sum(line.startswith("XRSP_") for line in text.splitlines()) == design["ota"]["rsense_units"]
 
 
@@ -89,8 +94,8 @@ def test_class_ab_sinks_follow_their_drivers(design):
     for side, out, drive in (("P", "OUTP", "D1"), ("N", "OUTN", "D2")):
         assert instance(text, f"M7{side}")[1:5] == [out, f"SG{side}", "VSS", "VSS"]
         assert instance(text, f"M5{side}")[1:3] == [out, drive]
-        couple = [line.split() for line in lines if line.startswith(f"XCK{side}_")]
-        assert len(couple) == own["couple_units"]
+        couple = [line.split() for line in lines if line.startswith(f"XCK{side} ")]
+        assert len(couple) == 1
         assert all(words[1:4] == [f"SG{side}", drive, "cap_cmim"] for words in couple)
         # RK is one serpentine rppd of sink_bias_units segments from IBIAS to the sink gate
         assert instance(text, f"RK{side}")[1:5] == ["IBIAS", f"SG{side}", "VSS", "rppd"]
@@ -101,7 +106,7 @@ def test_class_ab_sinks_follow_their_drivers(design):
     # the timer: HT pulled up in power-down, CH to VDD, a mirror sink, two inverters
     assert instance(text, "MHU")[1:5] == ["HT", "PDB", "VDD", "VDD"]
     assert instance(text, "MHD")[1:5] == ["HT", "IBIAS", "VSS", "VSS"]
-    assert sum(line.startswith("XCH_") for line in lines) == own["hold_cap_units"]
+    assert [line.split()[:4] for line in lines if line.startswith("XCH")] == [["XCH", "HT", "VDD", "cap_cmim"]]
     assert instance(text, "MHTP")[1:3] == ["HOLDB", "HT"] and instance(text, "MHTN")[1:3] == ["HOLDB", "HT"]
     assert instance(text, "MHIP")[1:3] == ["HOLD", "HOLDB"] and instance(text, "MHIN")[1:3] == ["HOLD", "HOLDB"]
 
@@ -116,8 +121,7 @@ def test_sleep_state_sets_the_coupling_capacitors(design):
     assert "v(xwl.ht)={vdd}" in words and "v(xwd.ht)={vdd}" in words
     assert not [word for word in words if word.startswith(("v(xwl.sg", "v(xwl.xck"))]
     inner = [word for word in words if word.startswith("v(xwd.xck")]
-    assert len(inner) == 2 * units
-    assert f"v(xwd.xckp_{units}.1)={{vdd}}" in inner and f"v(xwd.xckn_1.1)={{vdd}}" in inner
+    assert units > 1 and inner == ["v(xwd.xckp.1)={vdd}", "v(xwd.xckn.1)={vdd}"]
     assert text.count(".ic ") == 2
 
 
@@ -307,7 +311,7 @@ def test_coupling_capacitor_left_charged_fails_a_wake_row(pdk_root, tmp_path, pa
     unheld = patched_module(tmp_path, "classab_no_hold.patch", "nilnotchkit/blocks/ota.py", "ota_unheld")
     design = variant(point.load(ROOT / "design" / "notch.toml"), "class_ab")
     text = unheld.netlist(design)
-    assert "XMKNP" not in text and "XCKP_1 SGP D1 " in text
+    assert "XMKNP" not in text and "XCKP SGP D1 " in text
     print("running the ota bench at tt on class AB without its hold switches", flush=True)
     figures = [copy[1] for copy in otabench.WAKE_COPIES]
     found = sim.read_figures(bench_on(tmp_path, design, text), figures)
@@ -323,7 +327,7 @@ def test_coupling_capacitor_left_out_fails_the_thd_row(pdk_root, tmp_path, patch
     uncoupled = patched_module(tmp_path, "classab_no_couple.patch", "nilnotchkit/blocks/ota.py", "ota_uncoupled")
     design = variant(point.load(ROOT / "design" / "notch.toml"), "class_ab")
     text = uncoupled.netlist(design)
-    assert "XCKP_" not in text and "XM7P OUTP SGP VSS VSS" in text
+    assert "XCKP " not in text and "XM7P OUTP SGP VSS VSS" in text
     cells = "\n".join([bias.netlist(design), text, notch.netlist(design, benches.drawn(ROOT).counts)])
     # the corner's supply goes last, after the bench's default of 1.2 V, as signoff puts it
     from nilnotchkit import optimise

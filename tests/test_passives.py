@@ -69,6 +69,11 @@ def test_unit_values_against_ngspice(tmp_path, models, units, res, cap, temp):
     assert c * 1e15 == pytest.approx(figures["c_ff"], rel=1e-4)
 
 
+def same_units(r, c):
+    """Every resistor in units of r and every capacitor in units of c."""
+    return {name: (r if name.startswith("R") else c) for name in ("R1", "R2", "R3", "R4", "CA", "CB", "C1")}
+
+
 def test_corner_notch_by_hand(models, units):
     resistor, capacitor = models
     r_tt, c_tt = passives.unit_values(units, resistor, capacitor)
@@ -78,9 +83,9 @@ def test_corner_notch_by_hand(models, units):
     ends = 35 * (1 - 950e-6 * dt)
     cap = (1.65e-15 * 5.74 ** 2 + 40e-18 * 4 * 5.74) * (1 + 3.6e-6 * dt + 2e-9 * dt * dt)
     net, _ = engine.design()
-    count_of = passives.counts(net, r_tt, c_tt)
-    hot = network.f_notch(passives.built(count_of, body + ends, cap))
-    typical = network.f_notch(passives.built(count_of, r_tt, c_tt))
+    count_of = passives.counts(net, same_units(r_tt, c_tt))
+    hot = network.f_notch(passives.built(count_of, same_units(body + ends, cap)))
+    typical = network.f_notch(passives.built(count_of, same_units(r_tt, c_tt)))
     assert hot / typical == pytest.approx(r_tt * c_tt / ((body + ends) * cap), rel=1e-9)
     assert 8.0e6 < hot < 8.3e6
 
@@ -98,7 +103,7 @@ def test_corners_come_from_the_specification():
 def test_counts_round_to_the_nearest_unit(units, models):
     r, c = passives.unit_values(units, *models)
     net, x = engine.design()
-    count_of = passives.counts(net, r, c)
+    count_of = passives.counts(net, same_units(r, c))
     assert count_of["R3"] == round(10e3 / x / r)
     assert count_of["CA"] == round(engine.capacitor() * x / c)
     assert count_of["C1"] == round(engine.NORMALISED.C1 * engine.capacitor() / c)
@@ -108,10 +113,55 @@ def test_counts_round_to_the_nearest_unit(units, models):
 @pytest.mark.parametrize("ratio, even, nearest", [(20.9, 20, 21), (21.1, 22, 21), (15.4, 16, 15), (15.6, 16, 16)])
 def test_rounding_in_both_directions(ratio, even, nearest):
     # R1 and R2 round to an even count, the others to the nearest whole unit
-    net = network.Network(R1=ratio, R2=ratio, R3=ratio, R4=ratio, CA=ratio, CB=ratio, C1=ratio)
-    count_of = passives.counts(net, 1.0, 1.0)
+    net = network.Network(R1=ratio, R2=ratio, R3=ratio, R4=ratio, CA=20.0, CB=20.0, C1=20.0)
+    count_of = passives.counts(net, same_units(1.0, 1.0))
     assert count_of["R1"] == count_of["R2"] == even
-    assert count_of["R3"] == count_of["CA"] == count_of["C1"] == nearest
+    assert count_of["R3"] == count_of["R4"] == nearest
+
+
+@pytest.mark.parametrize("name", ["CA", "CB", "C1"])
+@pytest.mark.parametrize("ratio, inside", [(10.0495, True), (10.0505, False), (9.951, True), (9.949, False)])
+def test_capacitor_tolerance_at_its_edge(name, ratio, inside):
+    # ten units drawn for 10.05 units is 0.5 % short, and for 9.95 units 0.5 % long
+    values = dict(R1=10.0, R2=10.0, R3=10.0, R4=10.0, CA=10.0, CB=10.0, C1=10.0)
+    values[name] = ratio
+    net = network.Network(**values)
+    if inside:
+        assert passives.counts(net, same_units(1.0, 1.0))[name] == 10
+    else:
+        with pytest.raises(ScalingError, match=rf"{name} drawn as 10 units .* outside the quantisation tolerance of 0.5 %"):
+            passives.counts(net, same_units(1.0, 1.0))
+    print(f"{name} at {ratio} units drawn as 10: {'kept' if inside else 'refused'}", flush=True)
+
+
+def test_a_unit_too_large_for_ca_is_refused_by_name(models):
+    # at the design point a 22.4 um array unit leaves CA 0.73 % long
+    resistor, capacitor = models
+    net, _ = engine.design(1.05, 0.75)
+    units = passives.load_units()
+    units = passives.replace(units, capacitors=dict(units.capacitors, cmim_array_unit=(22.4, 22.4)))
+    with pytest.raises(ScalingError, match=r"^CA drawn as 9 units .* \+0.73 %"):
+        passives.counts(net, passives.element_units(units, resistor, capacitor))
+
+
+def test_the_committed_units_are_the_engine_s_largest_at_the_design_point(models):
+    resistor, capacitor = models
+    net, _ = engine.design(1.05, 0.75)
+    units = passives.load_units()
+    assert passives.engine_units(net, capacitor, units).capacitors == units.capacitors
+    side, found = passives.largest_side({"CA": net.CA, "CB": net.CB}, capacitor)
+    assert (side, found) == (16.7, {"CA": 16, "CB": 9})
+    # a grid step larger leaves one of them outside the tolerance, up to 22.2 um
+    for larger in (16.8, 17.5, 20.0, 22.2):
+        unit = capacitor.value(larger, larger)
+        errors = [abs(round(value / unit) * unit / value - 1) for value in (net.CA, net.CB)]
+        assert max(errors) > passives.CAPACITOR_TOLERANCE, larger
+
+
+def test_largest_side_refuses_when_nothing_fits(models):
+    _, capacitor = models
+    with pytest.raises(ScalingError, match="no square unit from 5.74 to 6 um keeps CA"):
+        passives.largest_side({"CA": 3.3e-14}, capacitor, low=5.74, high=6.0)
 
 
 @pytest.mark.parametrize("name, value", [("C1", 1.2), ("R1", 0.6), ("R2", 0.2)])
@@ -119,14 +169,14 @@ def test_too_few_units_are_refused(name, value):
     values = dict(R1=10.0, R2=10.0, R3=10.0, R4=10.0, CA=10.0, CB=10.0, C1=10.0)
     values[name] = value
     with pytest.raises(ScalingError, match=name):
-        passives.counts(network.Network(**values), 1.0, 1.0)
+        passives.counts(network.Network(**values), same_units(1.0, 1.0))
 
 
 def test_quantised_shift_by_hand(units, models):
     r, c = passives.unit_values(units, *models)
     net, _ = engine.design()
-    count_of = passives.counts(net, r, c)
-    drawn = passives.built(count_of, r, c)
+    count_of = passives.counts(net, same_units(r, c))
+    drawn = passives.built(count_of, same_units(r, c))
     hand = 1 / (2 * math.pi * math.sqrt(count_of["R1"] * r * count_of["R3"] * r * count_of["C1"] * c * count_of["CA"] * c))
     assert network.f_notch(drawn) == pytest.approx(hand, rel=1e-12)
     assert abs(hand / 10e6 - 1) < 0.03
@@ -256,3 +306,19 @@ def test_garbled_specification(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ScalingError, match=message):
         passives.load_corners(path)
+
+
+# ---- one cap_cmim device for a count of small units ---------------------------------------
+
+@pytest.mark.parametrize("units_count", [1, 4, 20, 30, 40])
+def test_a_lumped_capacitor_holds_its_count_of_small_units(models, units, units_count):
+    from nilnotchkit.blocks import spice
+    _, capacitor = models
+    line, = spice.lumped_capacitor("CX", "A", "B", units_count, (units.cmim_w_um, units.cmim_l_um), capacitor)
+    side = float(line.split("w=")[1].split("u")[0])
+    assert line == f"XCX A B cap_cmim w={spice.um(side)} l={spice.um(side)}"
+    # by hand: 1.5 fF/um^2 of area and 0.04 fF/um of edge at tt
+    hand = units_count * (1.5e-15 * 5.74 ** 2 + 40e-18 * 4 * 5.74)
+    lumped = 1.5e-15 * side ** 2 + 40e-18 * 4 * side
+    print(f"{units_count} units: one {side:.2f} um square, {lumped / hand - 1:+.4%} off", flush=True)
+    assert lumped == pytest.approx(hand, rel=1e-3)

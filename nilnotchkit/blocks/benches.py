@@ -46,12 +46,27 @@ def factors(design):
 
 
 def drawn(root):
-    """The engine's design at the design point's y1 and y2 in whole units of the primitives."""
+    """The engine's design at the design point's y1 and y2 in whole units of the primitives.
+
+    The capacitor units are those of design/primitives.toml, and the engine refuses any
+    that leaves a capacitor outside its quantisation tolerance.
+    """
     root = Path(root)
     y1, y2 = factors(point.load(root / "design" / "notch.toml"))
     net, _ = engine.design(y1, y2)
     return passives.drawn(net, units_path=root / "design" / "primitives.toml",
-                          limits_path=root / "signoff" / "notch.limits.toml")
+                          limits_path=root / "signoff" / "notch.limits.toml", given=True)
+
+
+def fit_units(root):
+    """Set the capacitor units of root's design/primitives.toml to the engine's choice at its
+    design point's y1 and y2, for a copy of the project at another point (a study trial)."""
+    root = Path(root)
+    y1, y2 = factors(point.load(root / "design" / "notch.toml"))
+    net, _ = engine.design(y1, y2)
+    path = root / "design" / "primitives.toml"
+    units = passives.engine_units(net, passives.capacitor_model(), passives.load_units(path))
+    return passives.write_units(path, units)
 
 
 def _ota(k):
@@ -62,8 +77,7 @@ def _ota(k):
 
 def _biquad(name, first, second, loaded, counts, units, ibias_ua):
     """One fully differential biquad: two OTAs, each element once per side, R3 crossed."""
-    r_unit = (units.rppd_w_um, units.rppd_l_um)
-    c_unit = (units.cmim_w_um, units.cmim_l_um)
+    sizes = {element: units.size(element) for element in counts}
     lines = [f"* {name} copy: OA1 is Xoa{first}, OA2 is Xoa{second}"]
 
     # place the OTAs and feed their bias pins
@@ -90,7 +104,7 @@ def _biquad(name, first, second, loaded, counts, units, ibias_ua):
         tag = f"{side}_{name}"
         nodes = {"vin": "vocm", "sum1": sum1, "vo1": vo1, "vo1_crossed": vo1_crossed,
                  "sum2": sum2, "vout": vout}
-        lines += notch.biquad(tag, nodes, counts, r_unit, c_unit, "0")
+        lines += notch.biquad(tag, nodes, counts, sizes, "0")
         if loaded:
             lines.append(f"Rload{tag} {vout} vload {LOAD_OHM}")
             lines.append(f"Cload{tag} {vout} vload {LOAD_F}")

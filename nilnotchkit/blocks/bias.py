@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from nilnotchkit.blocks import point, spice
+from nilnotchkit.scaling import passives
 from nilnotchkit.blocks.spice import NMOS, PMOS
 
 PORTS = "VDD VSS PD IBIAS1 IBIAS2"
@@ -72,7 +73,7 @@ def netlist(design, unit_sizes=None, pair=None):
         m("MC2", "GATE", "MIRROR", "CASL", "VSS", "cascode"),
         m("MA3", "MIRROR", "MIRROR", "VDD", "VDD", "load"),
         m("MA4", "GATE", "MIRROR", "VDD", "VDD", "load"),
-        *spice.capacitor("CG", "GATE", "VDD", counts["gate_cap_units"], capacitor),
+        *spice.lumped_capacitor("CG", "GATE", "VDD", counts["gate_cap_units"], capacitor, passives.capacitor_model()),
         "",
         "* start-up: MU1 copies the diode current and MU2 the total, so SENSE stays high",
         "* and MU4 pulls GATE down while the resistors carry nearly all of the current.",

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from nilnotchkit.blocks import point, spice
+from nilnotchkit.scaling import passives
 from nilnotchkit.blocks.spice import NMOS, PMOS
 
 PORTS = "VDD VSS PD INP INN OUTP OUTN VOCM"
@@ -10,23 +11,30 @@ SIDES = ("P", "N")
 OTHER = {"P": "N", "N": "P"}
 
 
-def biquad(tag, nodes, counts, r_unit, c_unit, bulk):
+def element_sizes(unit_sizes):
+    """The (w, l) of the unit that each element of the biquad is drawn in."""
+    sizes = {name: unit_sizes["rppd_unit"] for name in ("R1", "R2", "R3", "R4")}
+    sizes.update({name: unit_sizes[table] for name, table in passives.CAPACITOR_UNITS.items()})
+    return sizes
+
+
+def biquad(tag, nodes, counts, sizes, bulk):
     """Each element of one half of the biquad, whole units, R1 in two halves, R3 crossed.
 
     nodes maps vin, sum1, vo1, vo1_crossed, sum2 and vout to the half's nets; tag names
-    the half's elements.
+    the half's elements, and sizes gives each element's unit (w, l).
     """
     half = counts["R1"] // 2
     mid = f"R1{tag}_MID"
     lines = []
-    lines += spice.resistor(f"R1A{tag}", nodes["vin"], mid, bulk, half, r_unit)
-    lines += spice.resistor(f"R1B{tag}", mid, nodes["sum1"], bulk, counts["R1"] - half, r_unit)
-    lines += spice.resistor(f"R2{tag}", nodes["vout"], nodes["sum1"], bulk, counts["R2"], r_unit)
-    lines += spice.capacitor(f"CA{tag}", nodes["sum1"], nodes["vo1"], counts["CA"], c_unit)
-    lines += spice.resistor(f"R3{tag}", nodes["vo1_crossed"], nodes["sum2"], bulk, counts["R3"], r_unit)
-    lines += spice.capacitor(f"CB{tag}", nodes["sum2"], nodes["vout"], counts["CB"], c_unit)
-    lines += spice.resistor(f"R4{tag}", nodes["sum2"], nodes["vout"], bulk, counts["R4"], r_unit)
-    lines += spice.capacitor(f"C1{tag}", nodes["sum2"], nodes["vin"], counts["C1"], c_unit)
+    lines += spice.resistor(f"R1A{tag}", nodes["vin"], mid, bulk, half, sizes["R1"])
+    lines += spice.resistor(f"R1B{tag}", mid, nodes["sum1"], bulk, counts["R1"] - half, sizes["R1"])
+    lines += spice.resistor(f"R2{tag}", nodes["vout"], nodes["sum1"], bulk, counts["R2"], sizes["R2"])
+    lines += spice.capacitor(f"CA{tag}", nodes["sum1"], nodes["vo1"], counts["CA"], sizes["CA"])
+    lines += spice.resistor(f"R3{tag}", nodes["vo1_crossed"], nodes["sum2"], bulk, counts["R3"], sizes["R3"])
+    lines += spice.capacitor(f"CB{tag}", nodes["sum2"], nodes["vout"], counts["CB"], sizes["CB"])
+    lines += spice.resistor(f"R4{tag}", nodes["sum2"], nodes["vout"], bulk, counts["R4"], sizes["R4"])
+    lines += spice.capacitor(f"C1{tag}", nodes["sum2"], nodes["vin"], counts["C1"], sizes["C1"])
     return lines
 
 
@@ -44,7 +52,7 @@ def read_vocm(design):
 
 def netlist(design, counts, unit_sizes=None):
     unit_sizes = unit_sizes or point.units()
-    wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
+    long_unit, elements = unit_sizes["rppd_long_unit"], element_sizes(unit_sizes)
     ratio, upper, lower, sizes = read_vocm(design)
     lines = [
         "* notch: fully differential active-RC band-notch biquad with power-down",
@@ -67,7 +75,7 @@ def netlist(design, counts, unit_sizes=None):
         nodes = {"vin": f"IN{side}", "sum1": f"S1{other}", "vo1": f"O1{side}",
                  "vo1_crossed": f"O1{other}", "sum2": f"S2{other}", "vout": f"OUT{side}"}
         lines.append(f"* half of OUT{side}; R3 comes from O1{other}, the one crossing")
-        lines += biquad(side, nodes, counts, wide, cap, "VSS")
+        lines += biquad(side, nodes, counts, elements, "VSS")
         lines.append("")
 
     # gate both dividers, and hold their outputs at VSS in power-down

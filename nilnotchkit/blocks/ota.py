@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from nilnotchkit.blocks import point, spice
+from nilnotchkit.scaling import passives
 from nilnotchkit.blocks.spice import NMOS, PMOS
 
 PORTS = "VDD VSS PD IBIAS INP INN OUTP OUTN VOCM CMO CMC"
@@ -61,7 +62,7 @@ def read(design, pairs=None):
     return sizes, counts
 
 
-def output_stage(name, counts, m, long_unit, cap):
+def output_stage(name, counts, m, long_unit, cap, model):
     """The sinks of the second stage: mirrors of IBIAS, or class-AB sinks coupled to the drivers."""
     if name == "class_a":
         return [
@@ -73,8 +74,8 @@ def output_stage(name, counts, m, long_unit, cap):
         "* the IBIAS diode, so the sink idles at its mirror ratio and pulls its peak on demand",
         m("M7P", "OUTP", "SGP", "VSS", "VSS", "sink"),
         m("M7N", "OUTN", "SGN", "VSS", "VSS", "sink"),
-        *spice.capacitor("CKP", "SGP", "D1", counts["couple_units"], cap),
-        *spice.capacitor("CKN", "SGN", "D2", counts["couple_units"], cap),
+        *spice.lumped_capacitor("CKP", "SGP", "D1", counts["couple_units"], cap, model),
+        *spice.lumped_capacitor("CKN", "SGN", "D2", counts["couple_units"], cap, model),
         *spice.serpentine("RKP", "IBIAS", "SGP", "VSS", counts["sink_bias_units"], long_unit),
         *spice.serpentine("RKN", "IBIAS", "SGN", "VSS", counts["sink_bias_units"], long_unit),
         "",
@@ -91,7 +92,7 @@ def output_stage(name, counts, m, long_unit, cap):
         "* with a slow HOLD edge the switches let go of the sink gates before the first",
         "* stage has settled (design review CA2)",
         m("MHU", "HT", "PDB", "VDD", "VDD", "hold_pullup"),
-        *spice.capacitor("CH", "HT", "VDD", counts["hold_cap_units"], cap),
+        *spice.lumped_capacitor("CH", "HT", "VDD", counts["hold_cap_units"], cap, model),
         m("MHD", "HT", "IBIAS", "VSS", "VSS", "hold_sink"),
         m("MHTP", "HOLDB", "HT", "VDD", "VDD", "timer_inverter_p"),
         m("MHTN", "HOLDB", "HT", "VSS", "VSS", "timer_inverter_n"),
@@ -106,6 +107,7 @@ def netlist(design, unit_sizes=None, pairs=None):
     name, _ = stage(design)
     unit_sizes = unit_sizes or point.units()
     wide, long_unit, cap = unit_sizes["rppd_unit"], unit_sizes["rppd_long_unit"], unit_sizes["cmim_unit"]
+    model = passives.capacitor_model()
     m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
     lines = [
         "* ota: fully differential two-stage Miller OTA with CMFB and power-down",
@@ -125,19 +127,19 @@ def netlist(design, unit_sizes=None, pairs=None):
         f"* second stage, {name.replace('_', '-')} output",
         m("M5P", "OUTP", "D1", "VDD", "VDD", "driver"),
         m("M5N", "OUTN", "D2", "VDD", "VDD", "driver"),
-        *output_stage(name, counts, m, long_unit, cap),
+        *output_stage(name, counts, m, long_unit, cap, model),
         "",
         "* Miller compensation with nulling resistors",
         *spice.resistor("RZP", "OUTP", "ZP", "VSS", counts["rzero_units"], wide),
-        *spice.capacitor("CCP", "D1", "ZP", counts["miller_units"], cap),
+        *spice.lumped_capacitor("CCP", "D1", "ZP", counts["miller_units"], cap, model),
         *spice.resistor("RZN", "OUTN", "ZN", "VSS", counts["rzero_units"], wide),
-        *spice.capacitor("CCN", "D2", "ZN", counts["miller_units"], cap),
+        *spice.lumped_capacitor("CCN", "D2", "ZN", counts["miller_units"], cap, model),
         "",
         "* common-mode sense",
         *spice.resistor("RSP", "OUTP", "CMS", "VSS", counts["rsense_units"], long_unit),
         *spice.resistor("RSN", "OUTN", "CMS", "VSS", counts["rsense_units"], long_unit),
-        *spice.capacitor("CSP", "OUTP", "CMS", counts["sense_cap_units"], cap),
-        *spice.capacitor("CSN", "OUTN", "CMS", counts["sense_cap_units"], cap),
+        *spice.lumped_capacitor("CSP", "OUTP", "CMS", counts["sense_cap_units"], cap, model),
+        *spice.lumped_capacitor("CSN", "OUTN", "CMS", counts["sense_cap_units"], cap, model),
         "",
         "* CMFB amplifier, degenerated; the loads mirror the sense side's diode, so CMO",
         "* rises when the output common mode is low",

@@ -191,6 +191,7 @@ def sleep_state(design, copies):
     its PLUS pin and an inner node, and under uic the capacitor's charge is set by that
     node, not by the pin: CK's PLUS pin is the sink gate, so each unit's inner node
     starts at 0 V (charged to VDD against the driver gate) unless its copy sets it to VDD.
+    Each CK is one cap_cmim device.
     """
     stage, own = ota.stage(design)
     lines = []
@@ -201,8 +202,8 @@ def sleep_state(design, copies):
             ics.append(f"v(x{prefix}.ht)={{vdd}}")
             if discharged:
                 ics += [f"v(x{prefix}.sg{side})={{vdd}}" for side in ("p", "n")]
-                units = point.count(own, "couple_units", f"ota.{stage}")
-                ics += [f"v(x{prefix}.xck{side}_{k}.1)={{vdd}}" for side in ("p", "n") for k in range(1, units + 1)]
+                point.count(own, "couple_units", f"ota.{stage}")
+                ics += [f"v(x{prefix}.xck{side}.1)={{vdd}}" for side in ("p", "n")]
         rows = [" ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
         lines += [".ic " + rows[0], *("+ " + row for row in rows[1:])]
     return "\n".join(lines)

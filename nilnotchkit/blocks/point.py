@@ -9,7 +9,7 @@ from nilnotchkit.primitives import params
 ROOT = Path(__file__).resolve().parents[2]
 POINT = ROOT / "design" / "notch.toml"
 PRIMITIVES = ROOT / "design" / "primitives.toml"
-UNITS = ("rppd_unit", "rppd_long_unit", "cmim_unit")
+UNITS = ("rppd_unit", "rppd_long_unit", "cmim_unit", "cmim_array_unit", "cmim_c1_unit")
 
 
 class PointError(ValueError):

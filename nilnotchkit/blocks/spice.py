@@ -1,5 +1,7 @@
 """SPICE lines of kit devices"""
 
+import math
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
@@ -34,3 +36,25 @@ def capacitor(name, plus, minus, units, unit):
     """units cap_cmim cells in parallel, top plate on plus."""
     w, l = unit
     return [f"X{name}_{k} {plus} {minus} cap_cmim w={um(w)} l={um(l)}" for k in range(1, units + 1)]
+
+
+def square_side(value_f, area_f_um2, sidewall_f_um, grid_um=0.01):
+    """The side in um, on the grid, of the square cap_cmim nearest value_f.
+
+    The kit's cap_cmim is area_f_um2 w l plus sidewall_f_um 2 (w + l).
+    """
+    if value_f <= 0 or area_f_um2 <= 0:
+        raise ValueError(f"no square cap_cmim gives {value_f!r} F")
+    side = (-4 * sidewall_f_um + math.sqrt(16 * sidewall_f_um ** 2 + 4 * area_f_um2 * value_f)) / (2 * area_f_um2)
+    return round(side / grid_um) * grid_um
+
+
+def lumped_capacitor(name, plus, minus, units, unit, capacitor):
+    """One square cap_cmim, top plate on plus, of the value of units cells of unit (w, l).
+
+    capacitor is the kit's cap_cmim model (nilnotchkit.scaling.passives.capacitor_model).
+    """
+    w, l = unit
+    value = units * capacitor.value(w, l)
+    side = square_side(value, capacitor.area_f_um2["typ"], capacitor.sidewall_f_um)
+    return [f"X{name} {plus} {minus} cap_cmim w={um(side)} l={um(side)}"]

@@ -52,8 +52,8 @@ def study(y1=1.0, y2=1.0, runs=Path("build/runs/noise"), name=kit.KIT,
     # Table 1's values, unrounded, with each corner's unit spreads (the plan's DR4 figures)
     level = {}
     for corner, at in units.corners.items():
-        spread = {element: units.r_unit / at.r_unit for element in RESISTORS}
-        spread.update({element: at.c_unit / units.c_unit for element in CAPACITORS})
+        spread = {element: units.unit_of[element] / at.unit_of[element] for element in RESISTORS}
+        spread.update({element: at.unit_of[element] / units.unit_of[element] for element in CAPACITORS})
         level[corner] = (at.corner, table1.admittances_times(**spread))
     dr_table1, _ = _corner_dr(level)
 

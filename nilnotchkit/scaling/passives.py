@@ -3,7 +3,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from nilnotchkit import kit
@@ -19,6 +19,15 @@ _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # drawn in two equal halves, so the count is even (R1's halves carry the planted short,
 # and R2 follows R1 so that the DC gain G1/G2 stays exact)
 HALVED = ("R1", "R2")
+
+# the unit table of each capacitor of the biquad in design/primitives.toml
+CAPACITOR_UNITS = {"CA": "cmim_array_unit", "CB": "cmim_array_unit", "C1": "cmim_c1_unit"}
+
+# A drawn capacitor may lie at most this far from the engine's value, so that the
+# rounding of CA, CB and C1 moves f0, Q and f_notch by at most about a quarter of a
+# percent each.
+CAPACITOR_TOLERANCE = 0.005
+SIDE_GRID_UM = 0.1
 
 
 @dataclass(frozen=True)
@@ -64,6 +73,14 @@ class Units:
     rppd_l_um: float
     cmim_w_um: float
     cmim_l_um: float
+    # (w, l) in um of each capacitor table of CAPACITOR_UNITS
+    capacitors: dict
+
+    def size(self, name):
+        """The (w, l) in um of the unit that element name is drawn in."""
+        if name in RESISTORS:
+            return self.rppd_w_um, self.rppd_l_um
+        return self.capacitors[CAPACITOR_UNITS[name]]
 
 
 @dataclass(frozen=True)
@@ -191,7 +208,8 @@ def _toml(path, what):
 
 def load_units(path=DESIGN):
     data = _toml(path, "parameter file")
-    for table in ("rppd_unit", "cmim_unit"):
+    tables = ("rppd_unit", "cmim_unit", *sorted(set(CAPACITOR_UNITS.values())))
+    for table in tables:
         if not isinstance(data.get(table), dict):
             raise ScalingError(f"{path} has no [{table}] table")
     return Units(
@@ -199,6 +217,8 @@ def load_units(path=DESIGN):
         rppd_l_um=_size(data["rppd_unit"], "l_um", "rppd_unit", path),
         cmim_w_um=_size(data["cmim_unit"], "w_um", "cmim_unit", path),
         cmim_l_um=_size(data["cmim_unit"], "l_um", "cmim_unit", path),
+        capacitors={table: (_size(data[table], "w_um", table, path), _size(data[table], "l_um", table, path))
+                    for table in sorted(set(CAPACITOR_UNITS.values()))},
     )
 
 
@@ -232,27 +252,70 @@ def load_spec(name, path=LIMITS):
 
 
 def unit_values(units, resistor, capacitor, res="typ", cap="typ", temp=TNOM_C):
+    """The rppd unit and the small cap_cmim unit that the OTA's and bias cell's counts use."""
     return (resistor.value(units.rppd_w_um, units.rppd_l_um, res, temp),
             capacitor.value(units.cmim_w_um, units.cmim_l_um, cap, temp))
 
 
-def counts(net, r_unit, c_unit):
-    """Whole units for every element, rounded to the nearest count."""
+def element_units(units, resistor, capacitor, res="typ", cap="typ", temp=TNOM_C):
+    """The value of the unit that each element of the biquad is drawn in."""
+    values = {}
+    for name in RESISTORS + CAPACITORS:
+        w, l = units.size(name)
+        values[name] = resistor.value(w, l, res, temp) if name in RESISTORS else capacitor.value(w, l, cap, temp)
+    return values
+
+
+def counts(net, unit_of):
+    """Whole units for every element, rounded to the nearest count.
+
+    unit_of gives each element's unit value. A capacitor whose drawn value lies more
+    than CAPACITOR_TOLERANCE from the engine's is refused.
+    """
     result = {}
     for name in RESISTORS + CAPACITORS:
-        unit = r_unit if name in RESISTORS else c_unit
-        ratio = getattr(net, name) / unit
+        unit = unit_of[name]
+        value = getattr(net, name)
+        ratio = value / unit
         count = 2 * round(ratio / 2) if name in HALVED else round(ratio)
         if count < 2:
-            raise ScalingError(f"{name} = {getattr(net, name):.4g} is less than two units of {unit:.4g}")
+            raise ScalingError(f"{name} = {value:.4g} is less than two units of {unit:.4g}")
+        error = count * unit / value - 1
+        if name in CAPACITORS and abs(error) > CAPACITOR_TOLERANCE:
+            raise ScalingError(f"{name} drawn as {count} units of {unit * 1e15:.2f} fF lies {100 * error:+.2f} % "
+                               f"from the engine's {value * 1e12:.4f} pF, outside the quantisation tolerance "
+                               f"of {100 * CAPACITOR_TOLERANCE:g} %")
         result[name] = int(count)
     return result
 
 
-def built(count_of, r_unit, c_unit):
+def built(count_of, unit_of):
     """The network that whole units give: resistors in series, capacitors in parallel."""
-    return Network(**{name: count_of[name] * (r_unit if name in RESISTORS else c_unit)
-                      for name in RESISTORS + CAPACITORS})
+    return Network(**{name: count_of[name] * unit_of[name] for name in RESISTORS + CAPACITORS})
+
+
+def largest_side(values, capacitor, tolerance=CAPACITOR_TOLERANCE, grid=SIDE_GRID_UM, low=None, high=60.0):
+    """The largest square unit side on the grid that keeps every value within tolerance.
+
+    values are capacitances in F, drawn from one unit; the search runs down the grid from
+    high to low (the small cmim unit's side by default) and returns the side and its counts.
+    """
+    if not values:
+        raise ScalingError("no capacitor to size a unit for")
+    low = load_units().cmim_w_um if low is None else low
+    for k in range(math.floor(high / grid + 1e-9), math.ceil(low / grid - 1e-9) - 1, -1):
+        side = round(k * grid, 6)
+        unit = capacitor.value(side, side)
+        found = {}
+        for name, value in values.items():
+            count = round(value / unit)
+            if count < 2 or abs(count * unit / value - 1) > tolerance:
+                break
+            found[name] = count
+        else:
+            return side, found
+    raise ScalingError(f"no square unit from {low:g} to {high:g} um keeps {', '.join(values)} "
+                       f"within {100 * tolerance:g} %")
 
 
 def extremes(values):
@@ -273,8 +336,7 @@ class AtCorner:
 
     corner: Corner
     net: Network
-    r_unit: float
-    c_unit: float
+    unit_of: dict  # element name: its unit's value at this corner
 
 
 @dataclass(frozen=True)
@@ -282,20 +344,53 @@ class Drawn:
     """Whole units at the typical corner, and what they give at each corner."""
 
     counts: dict
-    r_unit: float
-    c_unit: float
+    unit_of: dict  # element name: its unit's value at the typical corner
     typical: Network
     corners: dict  # corner name: AtCorner
+    units: Units
+
+    @property
+    def r_unit(self):
+        return self.unit_of["R1"]
 
 
-def drawn(net, name=kit.KIT, units_path=DESIGN, limits_path=LIMITS):
-    """Count whole units at the typical corner and take them to every corner."""
+def engine_units(net, capacitor, units):
+    """units with each capacitor table at the largest side that keeps its elements within tolerance."""
+    tables = {}
+    for table in sorted(set(CAPACITOR_UNITS.values())):
+        values = {name: getattr(net, name) for name, owner in CAPACITOR_UNITS.items() if owner == table}
+        side, _ = largest_side(values, capacitor, low=units.cmim_w_um)
+        tables[table] = (side, side)
+    return replace(units, capacitors=tables)
+
+
+def drawn(net, name=kit.KIT, units_path=DESIGN, limits_path=LIMITS, given=False):
+    """Count whole units at the typical corner and take them to every corner.
+
+    The capacitor units are the engine's own choice for net, or with given those of
+    units_path, which must keep every capacitor within the tolerance.
+    """
     resistor, capacitor = resistor_model(name), capacitor_model(name)
     units = load_units(units_path)
-    r_unit, c_unit = unit_values(units, resistor, capacitor)
-    count_of = counts(net, r_unit, c_unit)
+    if not given:
+        units = engine_units(net, capacitor, units)
+    unit_of = element_units(units, resistor, capacitor)
+    count_of = counts(net, unit_of)
     corners = {}
     for corner in load_corners(limits_path):
-        r, c = unit_values(units, resistor, capacitor, corner.res, corner.cap, corner.temp)
-        corners[corner.name] = AtCorner(corner, built(count_of, r, c), r, c)
-    return Drawn(count_of, r_unit, c_unit, built(count_of, r_unit, c_unit), corners)
+        at = element_units(units, resistor, capacitor, corner.res, corner.cap, corner.temp)
+        corners[corner.name] = AtCorner(corner, built(count_of, at), at)
+    return Drawn(count_of, unit_of, built(count_of, unit_of), corners, units)
+
+
+def write_units(path, units):
+    """Set each capacitor table of the parameter file at path to the sides in units."""
+    path = Path(path)
+    text = path.read_text()
+    for table, (w, l) in units.capacitors.items():
+        pattern = rf"(^\[{table}\]\s*\nw_um = )[^\n]*(\nl_um = )[^\n]*"
+        text, found = re.subn(pattern, rf"\g<1>{w:g}\g<2>{l:g}", text, flags=re.M)
+        if found != 1:
+            raise ScalingError(f"{path} has no [{table}] table of w_um and l_um lines")
+    path.write_text(text)
+    return path

@@ -143,7 +143,7 @@ admittance at OA1's input (R1, R2, CA) by y1 and at OA2's (R3, R4, CB, C1) by y2
 | i_peak_oa1_ua, i_peak_oa2_ua | the largest output current per side for a full-scale sine from DC to 20 MHz; OA2's includes the stated load of 5 kOhm and 2 pF |
 | i_peak_oa2_network_ua | OA2's current into R2, R4 and CB alone |
 | review_rule | the values by Table 1's own rule, with the DC gain at 1/1.1015 |
-| quantised | whole rppd and cap_cmim units, the drawn values, and the shift of f_notch and of the DC gain |
+| quantised | whole rppd and cap_cmim units, the capacitor units that the engine picks (largest_units) and the design point's (design_point, with the notch's cap_cmim count), the drawn values, and the shift of f_notch and of the DC gain |
 | f_notch_corners_mhz, window_room | f_notch of the drawn units at each corner, and how far it lies inside the notch bench's 5 to 20 MHz window |
 | swing_share | each OTA's swing at 1 MHz and 3 MHz over its designed peak, with CA as designed and halved |
 
@@ -154,9 +154,21 @@ more than the 5.2 dB of dynamic range that they leave at the worst corner at y1 
 class-A floor of the four output stages alone (twice each peak current) comes to 1.5 mA of
 the 2 mA row (four times the sum of i_peak_oa1_ua and i_peak_oa2_ua from
 `nilnotchkit scaling --json --y1 4 --y2 4`). The unit
-rppd (2 by 3.6 um) and the unit cap_cmim (5.74 um square) are set in design/primitives.toml.
-Their values and corner spreads are read from the kit's model files, and
-`nilnotchkit scaling --json` gives 500.2 Ohm and 50.34 fF at the typical corner. R1 and R2 are drawn in two equal halves, so their counts are even.
+rppd (2 by 3.6 um) is set in design/primitives.toml, and its value and corner spreads are
+read from the kit's model files: 500.2 Ohm at the typical corner. R1 and R2 are drawn in
+two equal halves, so their counts are even.
+
+CA and CB share one square cap_cmim unit and C1 takes one of its own. For each, the engine
+picks the largest side on a 0.1 um grid that keeps every capacitor it draws within 0.5 % of
+the engine's value, and it refuses a given unit that leaves a capacitor outside that
+tolerance, naming the capacitor. design/primitives.toml holds the engine's choice at the
+design point ([cmim_array_unit], 16.7 um, 421.0 fF, for CA 16 and CB 9 units a side, and
+[cmim_c1_unit], 9.1 um, 125.7 fF, for C1 3 units a side), and the build draws from it. The
+OTA's and the bias cell's capacitors set no ratio with the biquad's, so each is one
+cap_cmim device, sized to the value of the design point's count of the small 5.74 um
+[cmim_unit] cells. The notch then holds 71 cap_cmim devices, against 772 before (design
+review DR28). A study trial at other y1 and y2 draws its capacitors in the engine's units
+for its own point.
 
 doc/scaling.md compares every value with Table 1 and says where each difference comes from.
 It also checks the peak of the sweep against the review's second method, a histogram of an
@@ -201,7 +213,8 @@ output stages side by side.
 `python -m nilnotchkit.blocks.gmid` sweeps sg13_lv_nmos and sg13_lv_pmos from the kit's
 models and writes the lookup tables in design/gmid/. The design point design/notch.toml
 holds every size, bias current, Miller capacitor and nulling resistor, in whole cap_cmim and
-rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spice from it.
+rppd units, and nilnotchkit.blocks writes build/netlists/ota.spice and bias.spice from it,
+each capacitor as one cap_cmim device of its count of units.
 
 | bench | cell | prints |
 |---|---|---|
@@ -217,7 +230,8 @@ the extracted OTA of Step 4 will need another form of that measure.
 ## Notch
 
 `notch` (ports VDD VSS PD INP INN OUTP OUTN VOCM) holds OA1, OA2, one bias cell, R1 to R4
-of rppd units (R1 in two halves), CA, CB and C1 of cap_cmim units, the one crossing on R3,
+of rppd units (R1 in two halves), CA, CB and C1 of cap_cmim units (the array unit and
+C1's own), the one crossing on R3,
 and two gated rppd dividers at 0.575 VDD: one for the CMFB reference and one for the VOCM
 pin, which PD pulls to VSS. nilnotchkit.blocks.notch writes build/netlists/notch.spice.
 doc/notch.md describes it, with its element values against the engine's, its response and
@@ -306,7 +320,12 @@ is build/optimise/study.journal; `--storage URL` takes an Optuna RDB URL instead
 trials to a shared study (each worker with its own seed). The tests start a PostgreSQL
 server and run two such workers, with a stand-in evaluator, on one study. CI runs the
 committed point's benches once at tt in a fresh process and compares every figure with the
-study's (tests/test_optimise.py).
+study's (tests/test_optimise.py). After the capacitors were redrawn in fewer MIM units
+(DR28), `python -m nilnotchkit.optimise requote` ran the kept point's benches at tt again
+and set those figures in design/notch.toml, whose header names that edit; the kept values
+are the study's. At tt the passband error fell from 0.563 to 0.252 dB and f_notch from 9.90
+to 9.57 MHz, because C1 is now drawn within 0.5 % of the engine's value where it was 6.65 %
+short (design review OS6).
 
 The study of `make optimise JOBS=8` on this machine ran 40 trials in 76 minutes and kept trial
 32: y1 = 1.05, y2 = 0.75, the first-stage tail and the sinks as hand-sized (18 and 10 fingers)

@@ -72,16 +72,16 @@ differential noise, which is twice one half's.
 
 | corner | temperature | rppd | cap_cmim | -3 dB edge | noise, one half | DR |
 |---|---|---|---|---|---|---|
-| tt | 27 C | typ | typ | 3.6231 MHz | -86.86 dB | 72.88 dB |
-| ss_hot | 125 C | wcs | wcs | 2.9780 MHz | -86.04 dB | 72.06 dB |
-| ss_cold | -40 C | wcs | wcs | 3.0341 MHz | -88.36 dB | 74.38 dB |
-| ff_hot | 125 C | bcs | bcs | 4.3765 MHz | -85.18 dB | 71.20 dB |
-| ff_cold | -40 C | bcs | bcs | 4.4481 MHz | -87.50 dB | 73.52 dB |
-| rhigh_clow_hot | 125 C | wcs | bcs | 3.6264 MHz | -85.18 dB | 71.20 dB |
-| rlow_chigh_cold | -40 C | bcs | wcs | 3.6528 MHz | -88.36 dB | 74.38 dB |
+| tt | 27 C | typ | typ | 3.6240 MHz | -86.85 dB | 72.87 dB |
+| ss_hot | 125 C | wcs | wcs | 2.9751 MHz | -86.04 dB | 72.06 dB |
+| ss_cold | -40 C | wcs | wcs | 3.0312 MHz | -88.36 dB | 74.38 dB |
+| ff_hot | 125 C | bcs | bcs | 4.3839 MHz | -85.17 dB | 71.19 dB |
+| ff_cold | -40 C | bcs | bcs | 4.4556 MHz | -87.49 dB | 73.51 dB |
+| rhigh_clow_hot | 125 C | wcs | bcs | 3.6325 MHz | -85.17 dB | 71.19 dB |
+| rlow_chigh_cold | -40 C | bcs | wcs | 3.6493 MHz | -88.36 dB | 74.38 dB |
 
-The worst corner is ff_hot, at 71.20 dB. The dr row of the specification asks for at least 66
-dB, so 5.20 dB is left there for the OTAs' noise and for raising the impedance level (first
+The worst corner is ff_hot, at 71.19 dB. The dr row of the specification asks for at least 66
+dB, so 5.19 dB is left there for the OTAs' noise and for raising the impedance level (first
 design review, DR4). At the typical corner, before rounding to whole units, the design's DR is
 72.79 dB.
 
@@ -93,9 +93,9 @@ below are at Table 1's scaled values, not rounded, with each corner's spreads.
 | corner | plan | engine |
 |---|---|---|
 | tt | 72.1 dB | 72.08 dB |
-| ss_hot | not given | 71.26 dB |
+| ss_hot | not given | 71.27 dB |
 | ss_cold | not given | 73.59 dB |
-| ff_hot | 70.4 dB | 70.41 dB |
-| ff_cold | not given | 72.73 dB |
-| rhigh_clow_hot | 70.4 dB | 70.41 dB |
+| ff_hot | 70.4 dB | 70.40 dB |
+| ff_cold | not given | 72.72 dB |
+| rhigh_clow_hot | 70.4 dB | 70.40 dB |
 | rlow_chigh_cold | not given | 73.59 dB |

@@ -47,9 +47,9 @@ engine's values at y1 = 1.05 and y2 = 0.75, the design point's [notch] factors
 | R2 | 20 | 10.004 kOhm | 9.524 kOhm | +5.04 % |
 | R3 | 21 | 10.504 kOhm | 10.428 kOhm | +0.73 % |
 | R4 | 27 | 13.506 kOhm | 13.333 kOhm | +1.29 % |
-| CA | 134 | 6.7455 pF | 6.7569 pF | -0.17 % |
-| CB | 75 | 3.7755 pF | 3.7747 pF | +0.02 % |
-| C1 | 7 | 0.3524 pF | 0.3775 pF | -6.65 % |
+| CA | 16 | 6.7361 pF | 6.7569 pF | -0.31 % |
+| CB | 9 | 3.7891 pF | 3.7747 pF | +0.38 % |
+| C1 | 3 | 0.3770 pF | 0.3775 pF | -0.12 % |
 
 <!-- notchdoc: end -->
 
@@ -100,13 +100,13 @@ thd_3mhz_1p2 notch --schematic --samples 0` (run folder build/runs/doc/notch/cor
 
 | corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 / 3.5 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.811 | 9.94 | -0.057 | 38.6 | 9.90 | 3.525 | 0.57 | 70.61 | -74.2 / -79.1 / -85.3 | -74.3 / -74.0 | -70.5 / -67.1 | 0.992 / 0.858 | 1.004 / 0.859 | 0.496 / 0.511 |
-| ss_hot | 0.826 | 10.48 | -0.080 | 37.3 | 8.11 | 2.876 | 0.58 | 69.38 | -67.8 / -80.3 / -88.0 | -67.9 / -67.7 | -63.1 / -57.5 | 1.256 / 1.110 | 1.258 / 1.111 | 0.709 / 0.667 |
-| ss_cold | 0.726 | 8.91 | -0.047 | 40.8 | 8.30 | 2.960 | 0.53 | 72.40 | -74.9 / -88.1 / -98.1 | -75.0 / -74.8 | -71.0 / -67.3 | 0.989 / 0.906 | 0.982 / 0.904 | 0.500 / 0.653 |
-| ff_hot | 0.847 | 10.30 | -0.080 | 35.5 | 11.95 | 4.233 | 0.65 | 68.31 | -69.9 / -68.6 / -71.6 | -70.1 / -69.6 | -66.2 / -62.9 | 0.881 / 0.778 | 0.881 / 0.779 | 0.406 / 0.394 |
-| ff_cold | 0.810 | 9.53 | -0.043 | 39.5 | 12.18 | 4.350 | 0.46 | 71.52 | -79.0 / -78.0 / -81.6 | -79.2 / -78.8 | -75.5 / -72.4 | 0.796 / 0.681 | 0.819 / 0.682 | 0.366 / 0.386 |
-| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.4 | 9.89 | 3.503 | 0.68 | 68.50 | -66.3 / -69.9 / -75.3 | -66.5 / -66.2 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.563 / 0.529 |
-| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.2 | 9.99 | 3.567 | 0.49 | 72.35 | -79.4 / -85.7 / -93.9 | -79.5 / -79.2 | -75.8 / -72.7 | 0.961 / 0.835 | 0.987 / 0.836 | 0.462 / 0.497 |
+| tt | 0.811 | 9.94 | -0.057 | 38.3 | 9.57 | 3.509 | 0.25 | 70.62 | -74.2 / -79.2 / -85.5 | -74.3 / -74.0 | -70.5 / -67.1 | 0.989 / 0.854 | 1.001 / 0.856 | 0.498 / 0.512 |
+| ss_hot | 0.826 | 10.48 | -0.080 | 37.1 | 7.83 | 2.859 | 0.27 | 69.40 | -67.8 / -80.5 / -88.4 | -67.9 / -67.7 | -63.1 / -57.5 | 1.259 / 1.112 | 1.261 / 1.113 | 0.711 / 0.668 |
+| ss_cold | 0.726 | 8.91 | -0.047 | 40.5 | 8.02 | 2.943 | 0.16 | 72.42 | -74.9 / -88.4 / -98.6 | -75.0 / -74.8 | -71.0 / -67.3 | 1.007 / 0.915 | 1.001 / 0.913 | 0.501 / 0.655 |
+| ff_hot | 0.847 | 10.30 | -0.080 | 35.2 | 11.55 | 4.219 | 0.43 | 68.32 | -69.9 / -68.6 / -71.6 | -70.1 / -69.6 | -66.2 / -62.9 | 0.880 / 0.777 | 0.881 / 0.779 | 0.406 / 0.394 |
+| ff_cold | 0.810 | 9.53 | -0.043 | 39.2 | 11.79 | 4.334 | 0.24 | 71.53 | -79.0 / -78.0 / -81.6 | -79.2 / -78.8 | -75.5 / -72.3 | 0.798 / 0.681 | 0.820 / 0.682 | 0.368 / 0.386 |
+| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.1 | 9.57 | 3.492 | 0.34 | 68.51 | -66.3 / -69.9 / -75.4 | -66.4 / -66.1 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.564 / 0.529 |
+| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.0 | 9.66 | 3.547 | 0.20 | 72.37 | -79.3 / -85.8 / -94.2 | -79.5 / -79.2 | -75.8 / -72.7 | 0.950 / 0.826 | 0.978 / 0.827 | 0.469 / 0.499 |
 
 <!-- notchdoc: end -->
 
@@ -134,7 +134,7 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 
 | samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
 |---|---|---|---|---|
-| 30 | 38.30 | 38.62 | 38.84 | 0.110 |
+| 30 | 38.08 | 38.32 | 38.53 | 0.106 |
 
 <!-- notchdoc: end -->
 
@@ -152,6 +152,73 @@ in CI. One run of each with JOBS=6, on the schematics of the hand-sized point's 
   noise power (10 min 27 s).
 
 These figures are copied here from the runs' output, which is not committed.
+
+## Fewer MIM units
+
+CA and CB are drawn in one square cap_cmim unit of 16.7 um, 16 and 9 units a side, and C1
+in a unit of its own of 9.1 um, 3 units a side. These are the largest units that keep
+each element within the scaling engine's quantisation tolerance of 0.5 % (the scaling
+page gives the units, the counts and the shift of f_notch and of the DC gain). The OTA's
+and the bias cell's capacitors set no ratio with the biquad's, so each is one cap_cmim
+device of the value that its count of 5.74 um units gave before. The notch holds 71
+cap_cmim devices instead of 772. By signoff's note of 2 to 3 minutes of RC extraction for
+256 units, an extraction of the notch, and of each fault entry's patched copy, then takes
+under a minute instead of 6 to 9 (design review DR28). The layouts will measure it.
+
+The table gives each row's schematic item of `signoff run signoff/notch.toml`, in the
+short forms, before and after the change. Before is the run in the CI of 480408e on a
+clean clone, held to 2 cores. After is a run held to 6 cores of this commit's design and
+benches, with the enable deck's waves and the noise summary's grid that the change needed
+(design review DR28). Each cell gives the worst figure, where signoff found it, and the
+item's verdict. Every item is met in both runs. The largest shift is the passband error,
+which falls from 0.68 to 0.43 dB because C1 is now drawn within 0.5 % of the engine's
+value, where it was 6.65 % short. The depth loses 0.3 dB at ff_hot and keeps more than
+10 dB to its limit. For the same reason the notch moves down by 3.4 % (9.90 to 9.57 MHz
+at tt): C1's shortfall had raised it by that much. The stretch row f_notch reads 7.83 to
+11.79 MHz over the seven corners after the change, against 8.11 to 12.18 MHz before,
+inside its 7.5 to 12.5 MHz either way.
+
+<!-- The table is written by `python -m nilnotchkit.blocks.rowcompare BEFORE AFTER --doc doc/notch.md`
+from the build/signoff/notch/report.json of the two runs. -->
+<!-- rowcompare: begin -->
+| row | limit | unit | before | after | change |
+|---|---|---|---|---|---|
+| idd | at most 2 | mA | 0.8637 at rlow_chigh_cold (pass) | 0.8637 at rlow_chigh_cold (pass) | +1e-07 |
+| ipd | at most 1 | uA | 0.07176 at tt (pass) | 0.07177 at tt (pass) | +3.09e-06 |
+| t_enable | at most 2 | us | 1.256 at ss_hot (pass) | 1.259 at ss_hot (pass) | +0.00262 |
+| dr | at least 66 | dB | 68.31 at ff_hot (pass) | 68.32 at ff_hot (pass) | +0.00796 |
+| thd | at most -50 | dB | -66.31 at rhigh_clow_hot (pass) | -66.3 at rhigh_clow_hot (pass) | +0.00895 |
+| depth | at least 25 | dB | 35.49 at ff_hot (pass) | 35.2 at ff_hot (pass) | -0.296 |
+| depth_mc | at least 25 | dB | 38.3 at tt sample 17 (pass) | 38.08 at tt sample 11 (pass) | -0.224 |
+| thd_peak | at most -50 | dB | -68.65 at ff_hot (pass) | -68.64 at ff_hot (pass) | +0.00199 |
+| thd_edge | at most -50 | dB | -71.57 at ff_hot (pass) | -71.59 at ff_hot (pass) | -0.0182 |
+| idd_budget | at most 1.08 | mA | 0.8637 at rlow_chigh_cold (pass) | 0.8637 at rlow_chigh_cold (pass) | +1e-07 |
+| t_enable_sleep | at most 2 | us | 1.258 at ss_hot (pass) | 1.261 at ss_hot (pass) | +0.00265 |
+| t_enable_ramp | at most 2 | us | 0.709 at ss_hot (pass) | 0.7112 at ss_hot (pass) | +0.00218 |
+| t_enable_unloaded | at most 2 | us | 1.11 at ss_hot (pass) | 1.112 at ss_hot (pass) | +0.00197 |
+| t_enable_sleep_unloaded | at most 2 | us | 1.111 at ss_hot (pass) | 1.113 at ss_hot (pass) | +0.00203 |
+| t_enable_ramp_unloaded | at most 2 | us | 0.6667 at ss_hot (pass) | 0.6684 at ss_hot (pass) | +0.00164 |
+| dm_pm | at least 50 | deg | 62.31 at ff_cold (pass) | 62.24 at ff_cold (pass) | -0.0632 |
+| dm_pm_unloaded | at least 50 | deg | 78.71 at ff_hot (pass) | 78.52 at ff_hot (pass) | -0.189 |
+| sat_margin | at least 0 | mV | 49.77 at ss_hot (pass) | 49.77 at ss_hot (pass) | +0 |
+| ota_cm_error | at most 10 | mV | 3.499 at ff_hot (pass) | 3.499 at ff_hot (pass) | -1e-06 |
+| ota_ipd | at most 0.1 | uA | 0.02685 at tt (pass) | 0.02685 at tt (pass) | -4.1e-07 |
+| ota_wake | at most 1 | us | 0.4516 at ss_cold (pass) | 0.4522 at ss_cold (pass) | +0.000668 |
+| ota_wake_unloaded | at most 1 | us | 0.4512 at ss_cold (pass) | 0.4518 at ss_cold (pass) | +0.000602 |
+| ota_wake_discharged | at most 1 | us | 0.08592 at ss_cold (pass) | 0.08595 at ss_cold (pass) | +2.56e-05 |
+| ota_wake_discharged_unloaded | at most 1 | us | 0.08793 at ss_cold (pass) | 0.08792 at ss_cold (pass) | -8.83e-06 |
+| bias_current | at least 8.7, at most 12 | uA | 8.915 at ss_cold (pass) | 8.915 at ss_cold (pass) | +0 |
+| bias_start | at most 0.5 | us | 0.17 at ff_hot (pass) | 0.17 at ff_hot (pass) | -6.1e-05 |
+| bias_restart | at most 0.5 | us | 0.3898 at ss_cold (pass) | 0.3906 at ss_cold (pass) | +0.00079 |
+| bias_ipd | at most 0.1 | uA | 0.03047 at tt (pass) | 0.03047 at tt (pass) | +3e-08 |
+| bias_ipd_enabled | at most 0.1 | uA | 0.03051 at tt (pass) | 0.03051 at tt (pass) | +3.3e-07 |
+| bias_current_spread | at most 0.0167 | sigma/mean | 0.01535 at ff_hot (pass) | 0.01547 at ff_hot (pass) | +0.00012 |
+| bias_amp_offset | at most 0.5 | mV | 0.263 at ff_hot (pass) | 0.263 at ff_hot (pass) | -1e-07 |
+| passband | at most 1 | dB | 0.682 at rhigh_clow_hot (pass) | 0.4306 at ff_hot (pass) | -0.251 |
+| thd_cm_low | at most -50 | dB | -66.46 at rhigh_clow_hot (pass) | -66.45 at rhigh_clow_hot (pass) | +0.0088 |
+| thd_cm_high | at most -50 | dB | -66.15 at rhigh_clow_hot (pass) | -66.14 at rhigh_clow_hot (pass) | +0.0091 |
+| dr_design | at least 68 | dB | 68.31 at ff_hot (pass) | 68.32 at ff_hot (pass) | +0.00796 |
+<!-- rowcompare: end -->
 
 ## Response and noise
 

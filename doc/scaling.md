@@ -75,10 +75,25 @@ OA2's peak, 1.1015 (second review, case 3), and both OTAs then peak at that
 multiple of the input, 0.22 V per side. The impedance factors multiply every admittance at
 OA1's input (R1, R2, CA) by y1 and at OA2's (R3, R4, CB, C1) by y2.
 
-Each resistor is a series string of rppd units of 500.21 Ω and each
-capacitor a parallel set of cap_cmim units of 50.34 fF, both at the
-typical corner and 27 C from the kit's models and the unit sizes in design/primitives.toml.
-R1 and R2 are drawn in two equal halves, so their counts are even.
+Each resistor is a series string of rppd units of 500.21 Ω. CA and CB
+are parallel sets of cap_cmim array units of 716.35 fF, and C1 of its
+own units of 251.68 fF, all at the typical corner and 27 C from the
+kit's models and the rppd unit of design/primitives.toml. R1 and R2 are drawn in two equal
+halves, so their counts are even.
+
+Each capacitor unit is the largest square, on a 0.1 µm grid, that keeps its elements
+within the engine's quantisation tolerance of 0.5 %, and the engine refuses a
+unit that leaves a capacitor outside it (design review DR28). The design point draws its units
+from design/primitives.toml, which holds the engine's choice at its own y1 and y2.
+
+| unit | elements | side here | counts here | side at y1 = 1.05, y2 = 0.75 | counts there |
+|---|---|---|---|---|---|
+| array | CA, CB | 21.8 µm | CA 9, CB 7 | 16.7 µm | CA 16, CB 9 |
+| C1 | C1 | 12.9 µm | C1 2 | 9.1 µm | C1 3 |
+
+At the design point the notch holds 71 cap_cmim devices: 56 units in the
+biquad, 7 in each OTA and 1 in the bias cell, where each capacitor is one
+device sized for the design point's count of small units.
 
 | element | value | units | drawn value | rounding |
 |---|---|---|---|---|
@@ -86,13 +101,13 @@ R1 and R2 are drawn in two equal halves, so their counts are even.
 | R2 | 10.0000 kΩ | 20 | 10.0042 kΩ | +0.04 % |
 | R3 | 7.8210 kΩ | 16 | 8.0033 kΩ | +2.33 % |
 | R4 | 10.0000 kΩ | 20 | 10.0042 kΩ | +0.04 % |
-| CA | 6.4351 pF | 128 | 6.4435 pF | +0.13 % |
-| CB | 5.0329 pF | 100 | 5.0340 pF | +0.02 % |
-| C1 | 0.5033 pF | 10 | 0.5034 pF | +0.02 % |
+| CA | 6.4351 pF | 9 | 6.4471 pF | +0.19 % |
+| CB | 5.0329 pF | 7 | 5.0144 pF | -0.37 % |
+| C1 | 0.5033 pF | 2 | 0.5034 pF | +0.01 % |
 
-Rounding moves f_notch by -1.24 % to 9.876 MHz and the DC gain by +0.000 dB
-(H(0) = -1.0000). The drawn values peak at 1.0943 at the
-output and 1.1102 at OA1.
+Rounding moves f_notch by -1.26 % to 9.874 MHz and the DC gain by +0.000 dB
+(H(0) = -1.0000). The drawn values peak at 1.0929 at the
+output and 1.1070 at OA1.
 
 ## f_notch at the corners
 
@@ -103,13 +118,13 @@ minimum between 5 and 20 MHz (first design review, DR1).
 
 | corner | f_notch |
 |---|---|
-| tt | 9.876 MHz |
-| ss_hot | 8.117 MHz |
-| ss_cold | 8.270 MHz |
-| ff_hot | 11.929 MHz |
-| ff_cold | 12.125 MHz |
-| rhigh_clow_hot | 9.885 MHz |
-| rlow_chigh_cold | 9.957 MHz |
+| tt | 9.874 MHz |
+| ss_hot | 8.107 MHz |
+| ss_cold | 8.259 MHz |
+| ff_hot | 11.942 MHz |
+| ff_cold | 12.137 MHz |
+| rhigh_clow_hot | 9.895 MHz |
+| rlow_chigh_cold | 9.944 MHz |
 
 The lowest notch (ss_hot) lies 1.62 times above the window's
 lower edge and the highest (ff_cold) 1.65 times below its upper
