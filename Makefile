@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds benches study optimise doc compare signoff signoff-primitives signoff-notch mc corners test clean
+.PHONY: all env gds check-arrays benches study optimise doc compare signoff signoff-primitives signoff-notch mc corners test clean
 
 all: signoff
 
@@ -53,7 +53,11 @@ optimise: env
 
 signoff: signoff-primitives signoff-notch
 
-signoff-primitives: gds
+# each array's border of dummies and its capacitors' centroids, read from the GDS
+check-arrays: gds
+	$(RUN) -m nilnotchkit.primitives.arraycheck build/gds/resarray_*.gds build/gds/caparray_*.gds
+
+signoff-primitives: gds check-arrays
 	signoff run signoff/primitives.toml
 
 signoff-notch: gds study

@@ -1248,8 +1248,75 @@ was read from the formula; no run was made for it.
        them no bound, and a hand formula of depth against a ratio error at ideal OTAs
        reads an infinite depth.
      - medium
-     - None yet: when the arrays are drawn, their rows take their bounds from what the
-       ratios do move, the f_notch window (25 %), the passband (the kept point reads
-       0.677 dB against the study's 0.7) and the DC gain (R2/R1), and from the depth
-       that the real OTA leaves, by a run with the ratio error against one without.
-     - None yet (``cells:resarray``, ``cells:caparray`` in signoff/pending).
+     - The arrays' ratio rows take their bounds from half of the passband row's margin
+       (0.57 dB after DR28), shared by R4/R3, CA/CB and C1/CB by their slopes in the
+       ideal network, and the bias block's from row bias_current's margin and the bias
+       pair's sigma budget; the values are stretch rows held to the f_notch window's
+       4.3 % of room at ss_hot. The derivation stands beside the rows in
+       signoff/primitives.toml. A run of the notch bench with a ratio error against
+       one without, on the real OTAs, was not made.
+     - tests/test_zeros.py on the ideal-OTA study netlist: C1 or R3 4 % high in both
+       halves moves the notch to 0.98058 of its frequency as the hand formula does and
+       leaves more than 80 dB of depth; R3 of one half 2.5 % and 5 % high reads 107.7
+       and 96.0 dB, 11.7 dB for the doubling against 12.04 dB for a residual of second
+       order. The rows in ``signoff run signoff/primitives.toml`` (README, Primitives).
+
+The rppd and cap_cmim arrays
+----------------------------
+
+These came up when the arrays of issue 20 were drawn and extracted. The figures are from
+``signoff sim signoff/primitives.toml arrays`` and ``signoff run signoff/primitives.toml``
+on the arrays' commit, extracted, at tt, ss_hot and ff_cold.
+
+.. list-table:: Findings on the passive arrays
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - PA1 The arrays' wiring adds 2 to 4 % to every resistor
+     - With one Via1 and one Via2 on each pad, R1A read 7.8 % above ten kit segments at
+       tt; with two of each 4.0 %; with four of each 2.2 %, and the bias block's R2, whose
+       segments lie seven apart, 3.5 % (3.8 % at ff_cold). The bias cell's IBIAS falls
+       about 1.1 % for each 1 % on all its resistors (its schematic at ss_cold with every
+       string's segments 1 % longer), so drawn from this array at its present counts it
+       would read about 3.4 % low, past the 2.46 % that row bias_current leaves at
+       ss_cold.
+     - high
+     - Four vias of each kind on every pad. The rest is a common error, which the
+       ratios do not see (R3 over R2 -1.03 % at worst) and which the string counts take
+       up: when the bias cell is laid out, its counts are re-centred on the extracted
+       array. Open until then.
+     - Stretch rows r1a_value to ccp_value print it at each corner; the pending row
+       ``notch:spec:bias_current`` names it.
+   * - PA2 C1's own unit carries more fringe for its size than CB's
+     - The extraction adds each unit's plate fringe, which the kit's model leaves out:
+       0.64 % on C1's 9.1 um units against 0.33 % on CB's 16.7 um units at tt, so C1/CB
+       reads 0.31 % high (0.34 % at ff_cold), where CA/CB, in one unit, reads 0.013 %.
+       The kit's model itself puts the 9.1 um unit 0.53 % above its share of the area.
+     - low
+     - Kept: it is the price of DR28's units, and row c1_cb_ratio_sys takes the largest
+       systematic share of the passband budget (0.5 %). The bench takes C1/CB against
+       the kit units' own ratio, not the drawn areas'.
+     - Row c1_cb_ratio_sys.
+   * - PA3 Floating plates of the dummy capacitors
+     - The first cap arrays left each dummy's top plate on a net of its own, and the
+       arrays bench then reached its operating point only by ngspice's transient op
+       (singular matrix at the dummies' plates).
+     - medium
+     - Each dummy's top plate is joined by a TopVia1 outside its MIM to the frame of the
+       dummies' bottom plates, which is tied to the ring; the schematic puts both plates
+       of every dummy on B.
+     - The arrays bench's operating point without the transient op at every corner;
+       LVS matches the dummies on B.
+   * - PA4 R3 and R4 at the design point's counts
+     - Issue 20 names R3 of 16 segments beside R4 of 20; the design point draws 21 and
+       27 (design/notch.toml through the engine's counts), and two odd counts cannot
+       both sit exactly on the middle of a row.
+     - low
+     - resarray_r34 draws 21 and 27 with the last segment of each in the two middle
+       places: R3's centroid lies 0.024 of a pitch left of the middle, R4's 0.019 right.
+     - ``test_every_resistor_of_a_set_shares_the_centroid`` in tests/test_resarray.py.

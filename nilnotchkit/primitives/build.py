@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from nilnotchkit.primitives import netlist, params
+from nilnotchkit.primitives import caparray, netlist, params, resarray
 from nilnotchkit.primitives.diffpair import draw_pair
 from nilnotchkit.primitives.guardring import draw_ring_cell
 from nilnotchkit.primitives.mirror import draw_mirror
@@ -29,4 +29,15 @@ def build(root, design=params.DESIGN):
         print(f"drawing {mirror.name}", flush=True)
         draw_mirror(mirror).write(gds / f"{mirror.name}.gds")
         (netlists / f"{mirror.name}.spice").write_text(netlist.mirror_netlist(mirror))
-    return [p.name for p in pairs] + [r.name for r in rings] + [m.name for m in mirrors]
+    arrays = resarray.load(design)
+    for array in arrays:
+        print(f"drawing {array.name}", flush=True)
+        resarray.draw_resarray(array).write(gds / f"{array.name}.gds")
+        (netlists / f"{array.name}.spice").write_text(resarray.netlist(array))
+    capacitors = caparray.load(design)
+    for array in capacitors:
+        print(f"drawing {array.name}", flush=True)
+        caparray.draw_caparray(array).write(gds / f"{array.name}.gds")
+        (netlists / f"{array.name}.spice").write_text(caparray.netlist(array))
+    return ([p.name for p in pairs] + [r.name for r in rings] + [m.name for m in mirrors] + [a.name for a in arrays]
+            + [c.name for c in capacitors])

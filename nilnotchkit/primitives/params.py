@@ -48,6 +48,45 @@ class Ring:
     kind: str = "psub"
 
 
+class PatternRows:
+    """A pattern of one letter an element, rows joined by '/'."""
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def letters(self):
+        return sorted(set(self.pattern) - {"/"})
+
+    def count(self, letter):
+        return self.pattern.count(letter)
+
+
+def check_rows(name, array, elements):
+    """The pattern's letters must be the elements' and its rows of one length."""
+    if set(array.letters) != set(elements):
+        raise ParameterError(f"{name}: the pattern's letters and the elements differ")
+    if len({len(row) for row in array.rows}) != 1:
+        raise ParameterError(f"{name}: the rows differ in length")
+
+
+def array_netlist(array, elements, title, writer, grid, line):
+    """An array's subcircuit: one line a unit in reading order, from line(key, row,
+    column, number), where number counts the units of that key so far."""
+    body = RING_NETS["psub"]
+    counts = ", ".join(f"{elements[letter]} {array.count(letter)}" for letter in array.letters)
+    lines = [f"* {array.name}: {title}, pattern {array.pattern}, {counts}",
+             f"* written from design/primitives.toml by {writer}",
+             f".subckt {array.name} {' '.join(array.ports())} {body}"]
+    numbers = {}
+    for r, row in enumerate(grid):
+        for c, key in enumerate(row):
+            numbers[key] = numbers.get(key, 0) + 1
+            lines.append(line(key, r, c, numbers[key]))
+    return "\n".join(lines + [".ends", ""])
+
+
 # the kinds of ring, the device that each one encloses and the net of its taps, which
 # is the body of the cells inside it
 RING_KINDS = {"psub": "nmos", "nwell": "pmos"}

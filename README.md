@@ -61,12 +61,62 @@ kit folder stops the build with a message that names what is missing.
 | ring_nwell_s, ring_nwell_m, ring_nwell_l | closed ntap ring in one n-well around one small pmos | D G S W |
 | mirror_n_sink, mirror_n_tail, mirror_n_cmfb | interdigitated nmos mirror (two-finger units in the parameter set's pattern, a dummy unit at each end) inside a p-substrate ring | DA, a drain an output (DB, DC), G S B |
 | mirror_p_load, mirror_p_bias, mirror_p_amp | interdigitated pmos mirror, drawn the same way, inside an n-well ring | DA, a drain an output (DB to DD), G S W |
+| resarray_r1, resarray_r34 | interleaved rppd segment array (2 by 3.6 um segments in one row in the parameter set's pattern, a dummy segment at each end) inside a p-substrate ring; R1A and R1B of 10 segments each, R3 of 21 beside R4 of 27 | NAME_1 and NAME_2 of each resistor, B |
+| resarray_bias | the same as a block of five rows, with a row of dummies below and above: the bias cell's R2 of 35 segments, R3L and R3R of 115 | R2_1 R2_2 R3L_1 R3L_2 R3R_1 R3R_2 B |
+| caparray_ab, caparray_c1, caparray_miller | common-centroid cap_cmim array of two capacitors inside a ring of dummy units and a p-substrate ring: CA (16 units) and CB (9) of one notch half in the 16.7 um unit, C1P and C1N (3 each) in the 9.1 um unit, the OTA's Miller capacitors CCP and CCN (2 each) in a 22.4 um unit | NAME_T (top plate) and NAME_B (bottom plate) of each capacitor, B |
 
 The pairs' gates, drains and sources are routed identically for both halves: Metal2 stubs
 from every unit to Metal3 buses, gates above the row and drains and sources below it. Port
 labels sit on the buses, and B on the ring. The mirrors are routed the same way, with one
 gate bus, a 3 um source bus and a drain bus a letter; the dummies' terminals are tied to
 the ring (B, or W for the n-well).
+
+Each resistor of an rppd array runs as a serpentine through its own segments, joined top
+to top and bottom to bottom by Metal3 tracks, with four Via1 and four Via2 on every pad. In
+a block each resistor leaves a row at its top, so every row holds an odd count of it. The
+patterns put every resistor of a set on the middle of the array, except where two odd
+counts make that impossible: R3 and R4 lie 0.024 and 0.019 of a pitch off it, and the
+bias block's R3L and R3R 0.13 either side. The dummy segments' pads are tied to the ring.
+
+Each capacitor of a cap_cmim array has a TopMetal2 line over every row for its top plates
+and a Metal4 line under it for its bottom plates, with a TopVia2 or a row of Via4 on each
+of its units. The first capacitor's lines run from its trunks on the left across the
+whole row and the second's from the right, so that both are as long and cross the same
+units. The dummies' bottom plates form one Metal5 frame, each dummy's top plate is joined
+to it by a TopVia1 outside its MIM, and the frame is tied to the ring.
+
+`make check-arrays`, which `make` and CI run after the build, reads each array's GDS
+(nilnotchkit.primitives.arraycheck): every row of segments must start and end with a
+dummy, every unit on a cap array's border must be a dummy, and each capacitor's centroid
+must lie within 0.2 of a pitch of the middle. tests/test_arraycheck.py runs it on a copy
+that draws a cap array's rows in letter order and on one that drops a row's dummies; both
+fail.
+
+The arrays bench (benches/passive_arrays.sp) prints each resistor and capacitor against its
+count of units times one kit unit, and the ratios that set the response, on the extracted
+arrays. The notch's depth does not bound these ratios: its zeros follow the mean of the two
+halves at first order, and a ratio error inside a half moves f_notch but keeps the zeros
+on the jw axis (tests/test_zeros.py, on the ideal-OTA study netlist). The limits come from
+the passband row's margin and from the bias current's, as derived beside each row in
+signoff/primitives.toml. The kit models mismatch for both rppd and cap_cmim, so every
+ratio has a sigma row; C1/CB is taken against the ratio of two lone kit units in the same
+run, whose own mismatch adds to its sigma. Figures from `signoff run
+signoff/primitives.toml` on the commit that drew the arrays, extracted, worst of tt,
+ss_hot and ff_cold, and sigma over 30 samples at tt:
+
+| row | figure | limit | extracted |
+|---|---|---|---|
+| r34_ratio_sys, r34_ratio_sigma | R4/R3 against 27/21 | 0.2 %, sigma 0.3 % | -0.050 %, sigma 0.20 % |
+| cab_ratio_sys, cab_ratio_sigma | CA/CB against 16/9 | 0.2 %, sigma 0.2 % | +0.014 %, sigma 0.029 % |
+| c1_cb_ratio_sys, c1_cb_ratio_sigma | C1/CB against 3 over 9 kit units | 0.5 %, sigma 0.3 % | +0.344 %, sigma 0.145 % |
+| bias_ratio_sys, bias_ratio_sigma | R3 over R2 against 115/35 | 2.2 %, sigma 1.05 % | -1.03 %, sigma 0.10 % |
+| r1a_value to ccp_value (stretch) | each element against its units | 4.3 % | resistors +2.0 to +3.8 %, capacitors +0.17 to +0.71 % |
+
+The resistors' wiring adds 2.0 to 3.8 % (R2 the most, whose segments lie seven apart),
+although every pad carries four vias of each kind; with a single via of each, R1A read 7.8 % over its units at tt.
+For the bias cell, whose IBIAS falls about 1.1 % for each 1 % on all its resistors, that is
+more than row bias_current's margin at ss_cold (design review PA1): the string counts are
+re-centred on the extracted array when the bias cell is laid out.
 
 The offset bench (benches/pair_offset.sp) prints each pair's systematic input offset on the
 extracted netlist and its offset sigma over 30 fixed-seed mismatch samples. The limit of
@@ -352,7 +402,7 @@ step's time.
 | step | runs | time |
 |---|---|---|
 | `make test` | 861 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 7 s, of which pytest 6 min 35 s |
-| `make gds study` | | 8 s |
+| `make gds check-arrays study` | | 8 s (before the arrays' check) |
 | `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 11 s |
 | `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 36 s |
 | `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 53 s |
