@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # run from the checkout, so that a planted patch in a copy of the project is the code that runs
 RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY)
 
-.PHONY: all env gds check-arrays benches study optimise doc compare signoff signoff-primitives signoff-notch mc corners test clean
+.PHONY: all env gds check-arrays check-rings check-rules benches study optimise doc compare signoff signoff-primitives signoff-notch mc corners test clean
 
 all: signoff
 
@@ -57,7 +57,15 @@ signoff: signoff-primitives signoff-notch
 check-arrays: gds
 	$(RUN) -m nilnotchkit.primitives.arraycheck build/gds/resarray_*.gds build/gds/caparray_*.gds
 
-signoff-primitives: gds check-arrays
+# every primitive's devices in closed rings of their kind, from the GDS
+check-rings: gds
+	$(RUN) -m nilnotchkit.checks.guardring signoff/primitives.toml
+
+# each primitive's margins to the kit's LU.b and wide-metal spacing rules
+check-rules: gds
+	$(RUN) -m nilnotchkit.checks.rules signoff/primitives.toml
+
+signoff-primitives: gds check-arrays check-rings check-rules
 	signoff run signoff/primitives.toml
 
 signoff-notch: gds study

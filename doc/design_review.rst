@@ -1266,7 +1266,7 @@ The rppd and cap_cmim arrays
 
 These came up when the arrays of issue 20 were drawn and extracted. The figures are from
 ``signoff sim signoff/primitives.toml arrays`` and ``signoff run signoff/primitives.toml``
-on the arrays' commit, extracted, at tt, ss_hot and ff_cold.
+on the arrays' commits, extracted, at tt, ss_hot and ff_cold.
 
 .. list-table:: Findings on the passive arrays
    :header-rows: 1
@@ -1277,17 +1277,18 @@ on the arrays' commit, extracted, at tt, ss_hot and ff_cold.
      - Severity
      - Fix
      - Test or run that covers it
-   * - PA1 The arrays' wiring adds 2 to 4 % to every resistor
+   * - PA1 The arrays' wiring adds 2 to 3 % to every resistor
      - With one Via1 and one Via2 on each pad, R1A read 7.8 % above ten kit segments at
-       tt; with two of each 4.0 %; with four of each 2.2 %, and the bias block's R2, whose
-       segments lie seven apart, 3.5 % (3.8 % at ff_cold). The bias cell's IBIAS falls
-       about 1.1 % for each 1 % on all its resistors (its schematic at ss_cold with every
-       string's segments 1 % longer), so drawn from this array at its present counts it
-       would read about 3.4 % low, past the 2.46 % that row bias_current leaves at
-       ss_cold.
+       tt; with two of each 4.0 %; with four of each 2.2 %, and 2.1 % once the Metal3
+       tracks were drawn 0.6 um wide, as their writer meant, and not 0.4 um. The bias
+       block's R2, whose segments lie seven apart, reads 3.0 % (3.2 % at ff_cold). The
+       bias cell's IBIAS falls about 1.1 % for each 1 % on all its resistors (its
+       schematic at ss_cold with every string's segments 1 % longer), so drawn from this
+       array at its present counts it would read about 3 % low, past the 2.46 % that row
+       bias_current leaves at ss_cold.
      - high
      - Four vias of each kind on every pad. The rest is a common error, which the
-       ratios do not see (R3 over R2 -1.03 % at worst) and which the string counts take
+       ratios do not see (R3 over R2 -0.69 % at worst) and which the string counts take
        up: when the bias cell is laid out, its counts are re-centred on the extracted
        array. Open until then.
      - Stretch rows r1a_value to ccp_value print it at each corner; the pending row

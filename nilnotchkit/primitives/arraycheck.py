@@ -7,6 +7,7 @@ from statistics import mean
 
 import klayout.db as db
 
+from nilnotchkit.checks import gds
 from nilnotchkit.primitives import draw
 
 # how far a capacitor's centroid may lie from the array's middle, in unit pitches; the
@@ -19,18 +20,7 @@ class ArrayError(ValueError):
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ArrayError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ArrayError(f"{path} is not a readable GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ArrayError(f"{path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return gds.read(path, ArrayError)
 
 
 def _units(layout, top, prefix):

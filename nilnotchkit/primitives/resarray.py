@@ -236,7 +236,7 @@ def draw_resarray(array):
                 canvas.box(draw.METAL2, x - STUB_WIDTH / 2, pad_y, x + STUB_WIDTH / 2, end)
                 _vias(canvas, draw.VIA1, draw.METAL2, x, pad_y)
                 _vias(canvas, draw.VIA2, draw.METAL3, x, y)
-            bus(canvas, y, *spans[net])
+            bus(canvas, y, *spans[net], width=TRACK_WIDTH)
             if "_n" not in net:
                 canvas.label(draw.METAL3_TEXT, net, sum(spans[net]) / 2, y)
 

@@ -20,7 +20,7 @@ On a fresh machine, from the checkout:
 
 | command | what it does |
 |---|---|
-| `make` | creates the Python environment in .venv, draws every layout and writes every netlist, then runs `signoff run` on signoff/primitives.toml and signoff/notch.toml |
+| `make` | creates the Python environment in .venv, draws every layout and writes every netlist, runs the arrays', rings' and rules' own layout checks, then runs `signoff run` on signoff/primitives.toml and signoff/notch.toml |
 | `make test` | creates the same environment and runs the tests, one pytest-xdist worker for each core that the process may run on (its CPU affinity, so `taskset -c 0,1 make test` runs two) |
 
 `make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
@@ -101,22 +101,67 @@ the passband row's margin and from the bias current's, as derived beside each ro
 signoff/primitives.toml. The kit models mismatch for both rppd and cap_cmim, so every
 ratio has a sigma row; C1/CB is taken against the ratio of two lone kit units in the same
 run, whose own mismatch adds to its sigma. Figures from `signoff run
-signoff/primitives.toml` on the commit that drew the arrays, extracted, worst of tt,
-ss_hot and ff_cold, and sigma over 30 samples at tt:
+signoff/primitives.toml` on the commit that added the layout checks and drew the arrays'
+tracks 0.6 um wide, extracted, worst of tt, ss_hot and ff_cold, and sigma over 30 samples
+at tt:
 
 | row | figure | limit | extracted |
 |---|---|---|---|
-| r34_ratio_sys, r34_ratio_sigma | R4/R3 against 27/21 | 0.2 %, sigma 0.3 % | -0.050 %, sigma 0.20 % |
+| r34_ratio_sys, r34_ratio_sigma | R4/R3 against 27/21 | 0.2 %, sigma 0.3 % | -0.034 %, sigma 0.20 % |
 | cab_ratio_sys, cab_ratio_sigma | CA/CB against 16/9 | 0.2 %, sigma 0.2 % | +0.014 %, sigma 0.029 % |
 | c1_cb_ratio_sys, c1_cb_ratio_sigma | C1/CB against 3 over 9 kit units | 0.5 %, sigma 0.3 % | +0.344 %, sigma 0.145 % |
-| bias_ratio_sys, bias_ratio_sigma | R3 over R2 against 115/35 | 2.2 %, sigma 1.05 % | -1.03 %, sigma 0.10 % |
-| r1a_value to ccp_value (stretch) | each element against its units | 4.3 % | resistors +2.0 to +3.8 %, capacitors +0.17 to +0.71 % |
+| bias_ratio_sys, bias_ratio_sigma | R3 over R2 against 115/35 | 2.2 %, sigma 1.05 % | -0.69 %, sigma 0.10 % |
+| r1a_value to ccp_value (stretch) | each element against its units | 4.3 % | resistors +2.0 to +3.2 %, capacitors +0.17 to +0.71 % |
 
-The resistors' wiring adds 2.0 to 3.8 % (R2 the most, whose segments lie seven apart),
+The resistors' wiring adds 2.0 to 3.2 % (R2 the most, whose segments lie seven apart),
 although every pad carries four vias of each kind; with a single via of each, R1A read 7.8 % over its units at tt.
 For the bias cell, whose IBIAS falls about 1.1 % for each 1 % on all its resistors, that is
 more than row bias_current's margin at ss_cold (design review PA1): the string counts are
 re-centred on the extracted array when the bias cell is laid out.
+
+Two more checks read every cell of signoff/primitives.toml from its GDS; `make` and CI run
+them after the build, and neither repeats signoff's DRC or LVS. `make check-rings`
+(nilnotchkit.checks.guardring) fails unless every nmos, cap_cmim and rppd device lies in
+the hole of a closed ptap ring, and every pmos in that of a closed ntap ring in n-well,
+with the device's own diffusion, MIM or poly resistor wholly inside the hole. The fault
+ring_deleted of signoff/primitives.toml draws pair_ota without its ring, and signoff sees
+the check fail on it. `make check-rules` (nilnotchkit.checks.rules) prints each cell's
+margins to two of the kit's rules, with their values read from the kit's rule file
+(sg13g2_tech_default.json, which its DRC deck reads): LU.b, the 20 um that N+ diffusion
+outside n-well may lie from a substrate tie, taken at every point of the diffusion
+(stricter than the kit's deck, which flags only diffusion wholly beyond it), and the
+spacing beside wide lines of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR). A negative margin fails. Margins in um from the printed output of `make
+check-rings check-rules` on the commit that added the checks ("none": no wide line with a
+neighbour within 10 um; "no N+": no N+ diffusion outside n-well):
+
+| cell | devices in rings | LU.b margin | least wide-spacing margin (layer, rule) | least margin |
+|---|---|---|---|---|
+| pair_bias | 10 | 14.64 | 0.060 (Metal3, Mn.e) | 0.060 |
+| pair_cmfb | 18 | 15.89 | 0.060 (Metal3, Mn.e) | 0.060 |
+| pair_ota | 18 | 14.45 | 0.060 (Metal3, Mn.e) | 0.060 |
+| ring_psub_s | 1 | 19.09 | none | 19.09 |
+| ring_psub_m | 1 | 18.70 | 0.650 (Metal1, M1.e) | 0.650 |
+| ring_psub_l | 1 | 18.05 | 1.050 (Metal1, M1.e) | 1.050 |
+| ring_nwell_s | 1 | no N+ | none | none |
+| ring_nwell_m | 1 | no N+ | 0.960 (Metal1, M1.e) | 0.960 |
+| ring_nwell_l | 1 | no N+ | 1.360 (Metal1, M1.e) | 1.360 |
+| mirror_n_sink | 23 | 13.91 | 0.060 (Metal3, Mn.e) | 0.060 |
+| mirror_n_tail | 22 | 13.91 | 0.060 (Metal3, Mn.e) | 0.060 |
+| mirror_n_cmfb | 10 | 13.91 | 0.060 (Metal3, Mn.e) | 0.060 |
+| mirror_p_load | 16 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| mirror_p_bias | 10 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| mirror_p_amp | 6 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| resarray_r1 | 22 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| resarray_r34 | 50 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| resarray_bias | 385 | no N+ | 0.060 (Metal3, Mn.e) | 0.060 |
+| caparray_ab | 49 | no N+ | 0.400 (Metal5, Mn.f) | 0.400 |
+| caparray_c1 | 20 | no N+ | 0.400 (Metal5, Mn.f) | 0.400 |
+| caparray_miller | 16 | no N+ | 0.400 (Metal5, Mn.f) | 0.400 |
+
+The 0.06 um of the pairs, mirrors and resistor arrays is the space between 0.4 um Metal3
+buses (or a 0.6 um track) drawn 0.3 um apart, where Mn.e asks 0.24 um beside a line wider
+than 0.39 um.
 
 The offset bench (benches/pair_offset.sp) prints each pair's systematic input offset on the
 extracted netlist and its offset sigma over 30 fixed-seed mismatch samples. The limit of
@@ -402,7 +447,7 @@ step's time.
 | step | runs | time |
 |---|---|---|
 | `make test` | 861 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 7 s, of which pytest 6 min 35 s |
-| `make gds check-arrays study` | | 8 s (before the arrays' check) |
+| `make gds check-arrays check-rings check-rules study` | | 8 s (before the layout checks) |
 | `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 11 s |
 | `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 36 s |
 | `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 53 s |
