@@ -1321,3 +1321,32 @@ on the arrays' commits, extracted, at tt, ss_hot and ff_cold.
      - resarray_r34 draws 21 and 27 with the last segment of each in the two middle
        places: R3's centroid lies 0.024 of a pitch left of the middle, R4's 0.019 right.
      - ``test_every_resistor_of_a_set_shares_the_centroid`` in tests/test_resarray.py.
+
+Repairs before the OTA's layout
+-------------------------------
+
+Issue 29 gathers weaknesses that the notch schematic's issues named but that no bench or
+test held. The table grows as each is repaired; ON2 and ON7 above stay open until theirs.
+
+.. list-table:: Repairs before the OTA's layout
+   :header-rows: 1
+   :widths: 14 24 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - KR1 The PCell folder race had no test
+     - The kit's PCell loader writes each preprocessed module to the temp folder as
+       NAME_pre.py and deletes it after the import, so builds side by side in one temp
+       folder delete each other's modules. nilnotchkit/kit.py registers the library in a
+       temp folder of its own, but the crash had not been reproduced on demand.
+     - medium
+     - The case: four registrations side by side in one shared temp folder, eight
+       rounds. With the fix reverted in a patched copy of kit.py
+       (tests/cases/kit_shared_temp.patch), 8 of 32 failed in the kit's loader in the run
+       that added the test (held to two cores); with the fix, none of 32.
+     - ``test_builds_side_by_side_register_the_library`` and
+       ``test_the_reverted_fix_loses_modules_side_by_side`` in tests/test_kit_race.py.
+
