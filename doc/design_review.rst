@@ -603,8 +603,12 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        36.5 dB at ss_cold, against 36.3 dB before), and the tails move to L = 4 um. The
        product stays close to one, so it is open for the class-AB revision and the search.
      - The loops bench's sign check at all seven corners (OA1's CM loop gain 57 to 69 dB,
-       ``signoff sim``). The margin of the product itself is not measured by any bench;
-       it is named in doc/ota.md, Noise, and miss:ota_noise_third stays listed.
+       ``signoff sim``). The product itself is measured by the cmnet bench (issue 29):
+       OA1's CM loop through the network with its CMFB cut reads T = -0.59 at ss_cold,
+       4.55 dB below unity and the least over the whole corner product, not the 0.9 of
+       the estimate; row cmnet_margin holds 3 dB, and a first-stage tail at L = 0.5 um
+       (tests/cases/ota_tail_short.patch) fails it at ss_cold. doc/ota.md, Common mode,
+       prints the seven corners and the four skewed ones.
    * - ON3 The wider input pair moves OA1's DM crossover to 444 MHz
      - With the input pair at 16 fingers a side, OA1's DM loop gain at ss_cold crossed at
        444 MHz with 43.5 degrees of margin, because gm1 times the nulling resistor lifts
@@ -1326,7 +1330,7 @@ Repairs before the OTA's layout
 -------------------------------
 
 Issue 29 gathers weaknesses that the notch schematic's issues named but that no bench or
-test held. The table grows as each is repaired; ON2 and ON7 above stay open until theirs.
+test held. The table grows as each is repaired. ON2 above names the cmnet bench that now measures it; ON7 stays open.
 
 .. list-table:: Repairs before the OTA's layout
    :header-rows: 1

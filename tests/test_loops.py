@@ -13,7 +13,7 @@ import pytest
 import scipy.linalg
 
 from nilnotchkit import kit, sim
-from nilnotchkit.blocks import benches, point, spice
+from nilnotchkit.blocks import benches, ota, point, spice
 from nilnotchkit.scaling import engine, passives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,9 +101,9 @@ def with_parameters(text, changes):
     return text
 
 
-def variant_files(name, folder, deck):
+def variant_files(name, folder, deck, variants=VARIANTS):
     """The stand-in file and the deck text of one variant."""
-    change = dict(VARIANTS[name])
+    change = dict(variants[name])
     base = STAND_IN.read_text()
     one = change.pop("oa1", None)
     if change.pop("swap", False):
@@ -173,13 +173,15 @@ class Nodal:
         """gm (v(plus) - v(minus)) flowing from source through the element to sink."""
         self.sources[name] = (source, sink, plus, minus, gm)
 
-    def matrices(self, cut=None):
+    def matrices(self, cut=()):
+        """G and C without the controlled sources named in cut, one name or a set."""
+        cut = {cut} if isinstance(cut, str) else set(cut or ())
         size = len(self.nodes)
         g, c = np.zeros((size, size)), np.zeros((size, size))
         for matrix, row, column, value in self.stamps:
             (g if matrix == "g" else c)[row, column] += value
         for name, (source, sink, plus, minus, gm) in self.sources.items():
-            if name == cut:
+            if name in cut:
                 continue
             for row, sign in ((self.node(source), 1), (self.node(sink), -1)):
                 for column, polarity in ((self.node(plus), 1), (self.node(minus), -1)):
@@ -699,3 +701,98 @@ def test_reader_refuses_a_damaged_log(runs, tmp_path, change, words):
 def test_reader_refuses_a_missing_log(tmp_path):
     with pytest.raises(sim.SimError, match="missing"):
         benches.read(tmp_path / "run.log")
+
+
+# ---- OA1's common-mode loop through the network (the cmnet deck) --------------------
+
+# the stand-in as it is, and with OA1's gain from input to output common mode six times
+# higher, so that the loop through the network is no longer small
+CMNET_VARIANTS = {"nominal": {}, "oa1_icm_high": {"oa1": {"a_icm": "60"}}}
+CMNET_TOLERANCE = 0.02
+# row cmnet_margin's limit in signoff/notch.toml
+CMNET_MARGIN_DB = 3.0
+
+
+def cmnet_hand(name, loaded, freqs=(1.0,)):
+    """OA1's CM loop gain through the network by nodal analysis, CMFB cut, at each frequency.
+
+    The loop is broken at the two sources that carry OA1's inner common-mode node to its
+    outputs: each is driven by a unit test voltage instead, and the loop gain is minus
+    what returns to that node. OA1's CMFB control is left out, as the deck's cut holds
+    CMC at AC ground.
+    """
+    change = dict(CMNET_VARIANTS[name])
+    base = stand_in_parameters(STAND_IN.read_text())
+    one = change.pop("oa1", {})
+    second = base | {key: spice_number(value) for key, value in change.items()}
+    first = second | {key: spice_number(value) for key, value in one.items()}
+    nodal = hand_network(first, second, loaded)
+    outs = [f"icm{side}_out_1" for side in ("p", "n")]
+    g, c = nodal.matrices(cut={"cmc_1", *outs})
+    drive = np.zeros(len(nodal.nodes), dtype=complex)
+    for out in outs:
+        _, sink, _, _, gm = nodal.sources[out]
+        drive[nodal.node(sink)] += gm
+    freqs = np.asarray(freqs, dtype=float)
+    y = g[None, :, :] + 1j * TWO_PI * freqs[:, None, None] * c[None, :, :]
+    v = np.linalg.solve(y, np.broadcast_to(drive, (len(freqs), len(drive)))[..., None])[..., 0]
+    return -v[:, nodal.node("oa1_icm")]
+
+
+@pytest.fixture(scope="module")
+def cmnet_runs(tmp_path_factory):
+    kit.model_dir()
+    base = tmp_path_factory.mktemp("cmnet")
+    found = {}
+    for name in CMNET_VARIANTS:
+        folder = base / name
+        folder.mkdir()
+        stand_in, deck = variant_files(name, folder, benches.cmnet_deck(ROOT), CMNET_VARIANTS)
+        log = sim.run(with_header(deck, stand_in), folder)
+        found[name] = sim.read_figures(log, benches.cmnet_figure_names())
+    return found
+
+
+@pytest.mark.parametrize("name", list(CMNET_VARIANTS))
+def test_cmnet_deck_against_the_nodal_hand_calculation(cmnet_runs, name):
+    # the deck's sweep: 50 points a decade from 1 Hz to 20 GHz
+    freqs = 10 ** (np.arange(0, 50 * math.log10(20e9) + 1e-9) / 50)
+    for suffix, loaded in (("", True), ("_unloaded", False)):
+        sweep = cmnet_hand(name, loaded, freqs)
+        hand = sweep[0]
+        deck = cmnet_runs[name][f"cmnet_t_dc{suffix}"]
+        print(f"{name}{suffix}: OA1's CM loop through the network at 1 Hz {deck:.5f} by the deck, "
+              f"{hand.real:.5f} by hand", flush=True)
+        assert hand.real < 0 and abs(hand.imag) < 1e-3 * abs(hand.real)
+        assert deck == pytest.approx(hand.real, rel=CMNET_TOLERANCE)
+        margin = cmnet_runs[name][f"cmnet_margin{suffix}_db"]
+        peak = float(np.max(np.abs(sweep)))
+        print(f"  its largest magnitude over the sweep: {-margin:.3f} dB by the deck, "
+              f"{20 * math.log10(peak):.3f} dB by hand", flush=True)
+        assert margin == pytest.approx(-20 * math.log10(peak), abs=0.1)
+
+
+def test_cmnet_cuts_only_oa1_s_cmfb():
+    deck = benches.cmnet_deck(ROOT)
+    assert re.findall(r"(?m)^Lcut(\d) oa\1_cmo oa\1_cmc 1e\+12$", deck) == ["1", "3"]
+    assert re.findall(r"(?m)^Ccut(\d) oa\1_cmc 0 1000$", deck) == ["1", "3"]
+    assert re.findall(r"(?m)^Vcm(\d) ", deck) == ["2", "4"]
+
+
+def test_a_short_tail_turns_the_loop_past_unity(pdk_root, tmp_path, patched_copy):
+    # the first stage's tail at L = 0.5 um, at ss_cold with its 1.08 V, both views
+    copy = patched_copy(tmp_path / "copy", "ota_tail_short.patch", ["design/notch.toml"])
+    figures = {}
+    for tag, path in (("drawn", ROOT / "design" / "notch.toml"), ("short tail", copy / "design" / "notch.toml")):
+        design = point.load(path)
+        pairs = {key: point.pair_size(name) for key, name in ota.PAIRS.items()}
+        body = (ROOT / "benches" / "cmnet.sp").read_text().split("\n", 1)[1].replace(".param vdd = 1.2", ".param vdd = 1.08")
+        deck = (sim.corner_header("* cmnet test run", process="ss", res="wcs", cap="wcs", temp=-40, vdd=1.08)
+                + ota.netlist(design, pairs=pairs) + "\n" + body)
+        figures[tag] = sim.read_figures(sim.run(deck, tmp_path / tag.replace(" ", "_")), ["cmnet_t_dc", "cmnet_margin_db"])
+        print(f"{tag}: T at 1 Hz {figures[tag]['cmnet_t_dc']:.3f}, margin {figures[tag]['cmnet_margin_db']:.2f} dB",
+              flush=True)
+    assert figures["drawn"]["cmnet_margin_db"] > CMNET_MARGIN_DB
+    assert figures["short tail"]["cmnet_t_dc"] < -1
+    assert figures["short tail"]["cmnet_margin_db"] < CMNET_MARGIN_DB
+

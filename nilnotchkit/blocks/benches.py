@@ -1,4 +1,4 @@
-"""The loops bench deck"""
+"""The loops and cmnet bench decks"""
 
 from pathlib import Path
 
@@ -16,6 +16,11 @@ SWEEP = "ac dec 50 1 20g"
 # the DC sign of each loop gain: DM from the network, CM from the network and the OTA
 # (see the deck's comment), and a run that reads another sign is voided
 SIGNS = {"dm": {"oa1": 1, "oa2": -1}, "cm": {"oa1": 1, "oa2": -1}}
+
+# the CMFB cut of the cmnet deck: a DC short and, from 1 Hz up, an open with CMC at AC
+# ground (6e12 ohm against 1.6e-4 ohm at 1 Hz)
+CUT_HENRY = 1e12
+CUT_FARAD = 1e3
 
 # each copy of the biquad: its name, its OA1 and OA2 instances and whether it is loaded
 COPIES = (("loaded", 1, 2, True), ("unloaded", 3, 4, False))
@@ -75,8 +80,12 @@ def _ota(k):
     return f"Xoa{k} " + " ".join(nodes) + " ota"
 
 
-def _biquad(name, first, second, loaded, counts, units, ibias_ua):
-    """One fully differential biquad: two OTAs, each element once per side, R3 crossed."""
+def _biquad(name, first, second, loaded, counts, units, ibias_ua, cmfb_open=()):
+    """One fully differential biquad: two OTAs, each element once per side, R3 crossed.
+
+    The OTAs named in cmfb_open have their CMFB closed at DC and cut at AC, CMO to CMC
+    through a huge inductor and CMC held by a huge capacitor, in place of the CM probe.
+    """
     sizes = {element: units.size(element) for element in counts}
     lines = [f"* {name} copy: OA1 is Xoa{first}, OA2 is Xoa{second}"]
 
@@ -90,8 +99,12 @@ def _biquad(name, first, second, loaded, counts, units, ibias_ua):
         for side in ("p", "n"):
             lines.append(f"Vdm{k}{side} oa{k}_out{side} oa{k}_net{side} dc 0 ac 0")
             lines.append(f"Idm{k}{side} 0 oa{k}_out{side} dc 0 ac 0")
-        lines.append(f"Vcm{k} oa{k}_cmo oa{k}_cmc dc 0 ac 0")
-        lines.append(f"Icm{k} 0 oa{k}_cmo dc 0 ac 0")
+        if k in cmfb_open:
+            lines.append(f"Lcut{k} oa{k}_cmo oa{k}_cmc {CUT_HENRY:g}")
+            lines.append(f"Ccut{k} oa{k}_cmc 0 {CUT_FARAD:g}")
+        else:
+            lines.append(f"Vcm{k} oa{k}_cmo oa{k}_cmc dc 0 ac 0")
+            lines.append(f"Icm{k} 0 oa{k}_cmo dc 0 ac 0")
 
     # draw the passives of each half; the half of OUTP feeds back to INN
     other = {"p": "n", "n": "p"}
@@ -271,6 +284,84 @@ def deck(root=ROOT):
 def read(log):
     """Every figure of a loops log, strictly."""
     return sim.read_figures(log, figure_names())
+
+
+def _cmnet_control():
+    """OA1's CM loop through the network, CMFB cut, by Tian's probe in phase in both leads."""
+    lines = [".control", "set norefvalue", "* CM probes of OA1 in both copies, in phase"]
+    firsts = [first for _, first, _, _ in COPIES]
+    plots = []
+    for run, source in (("v", "Vdm"), ("i", "Idm")):
+        lines += [f"alter @{source}{k}{side}[acmag] = 1" for k in firsts for side in ("p", "n")]
+        plots.append(f"p_net_{run}")
+        lines += [SWEEP, f"set {plots[-1]} = $curplot"]
+        for k in firsts:
+            lines += [f"let net{k}_v{run} = (v(oa{k}_outp) + v(oa{k}_outn))/2",
+                      f"let net{k}_i{run} = (i(Vdm{k}p) + i(Vdm{k}n))/2"]
+        lines += [f"alter @{source}{k}{side}[acmag] = 0" for k in firsts for side in ("p", "n")]
+    lines += ["* Tian's loop gain; its value at 1 Hz, and its largest magnitude over the sweep"]
+    names = []
+    by_voltage, by_current = (f"{{${plot}}}." for plot in plots)
+    for (name, k, _, _) in COPIES:
+        suffix = "" if name == "loaded" else "_unloaded"
+        vv, iv = f"{by_voltage}net{k}_vv", f"{by_voltage}net{k}_iv"
+        vi, ii = f"{by_current}net{k}_vi", f"{by_current}net{k}_ii"
+        lines += [f"let net{k}_t = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))",
+                  f"let cmnet_t_dc{suffix} = real(net{k}_t[0])",
+                  f"let cmnet_peak{suffix}_db = db(maximum(abs(net{k}_t)))",
+                  f"let cmnet_margin{suffix}_db = -cmnet_peak{suffix}_db"]
+        names += [f"cmnet_t_dc{suffix}", f"cmnet_peak{suffix}_db", f"cmnet_margin{suffix}_db"]
+    lines += [f"print {name}" for name in names]
+    lines += [".endc"]
+    return lines, names
+
+
+def cmnet_figure_names():
+    return _cmnet_control()[1]
+
+
+def cmnet_deck(root=ROOT):
+    counts, units, ibias_ua, ratio = design_values(root)
+    y1, y2 = factors(point.load(Path(root) / "design" / "notch.toml"))
+    lines = [
+        "* cmnet: OA1's common-mode loop through the biquad network, CMFB cut",
+        "* Written by nilnotchkit.blocks.benches from the design point design/notch.toml",
+        f"* and the scaling engine's whole units for engine.design({y1:g}, {y2:g}), as the",
+        "* loops deck.",
+        "*",
+        "* The same two copies as the loops deck, each with OA1's CMFB closed at DC and cut",
+        "* from 1 Hz up. OA1's output common mode returns to its input only through OA2: R3",
+        "* and R4 divide it onto OA2's input, OA2's CMFB holds most of it off OA2's output,",
+        "* and R2 and R1 divide what is left onto OA1's input, where OA1's own common-mode",
+        "* gain, with its CMFB cut, closes the loop. The loop is positive, so Tian's loop",
+        "* gain T reads negative at DC, and at T = -1 the common mode latches: with the CMFB",
+        "* closed, its loop then changes sign. The probe is the loops deck's DM probe in both",
+        "* output leads, driven in phase, with vv, iv, vi and ii taken as (p + n)/2.",
+        "",
+        "* default supply for a run by hand; signoff's own vdd comes later and wins",
+        ".param vdd = 1.2",
+        "",
+        "* supply, power-down low, VOCM and the copy that the load returns to",
+        "Vdd vdd 0 dc {vdd}",
+        "Vpd pd 0 dc 0",
+        f"Evocm vocm 0 vdd 0 {ratio:g}",
+        "Eload vload 0 vocm 0 1",
+        "",
+    ]
+    for name, first, second, loaded in COPIES:
+        lines += _biquad(name, first, second, loaded, counts, units, ibias_ua, cmfb_open=(first,))
+        lines.append("")
+    lines += _cmnet_control()[0]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def write_cmnet(root=ROOT, out=None):
+    root = Path(root)
+    out = root / "benches" / "cmnet.sp" if out is None else Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(cmnet_deck(root))
+    return out
 
 
 def write(root=ROOT, out=None):

@@ -14,5 +14,6 @@ def decks(root, folder=None):
     """Write the generated benches into benches/, or into folder to compare them."""
     root = Path(root)
     folder = Path(folder) if folder else root / "benches"
-    written = [otabench.write(root, folder / "ota.sp"), benches.write(root, folder / "loops.sp")]
+    written = [otabench.write(root, folder / "ota.sp"), benches.write(root, folder / "loops.sp"),
+               benches.write_cmnet(root, folder / "cmnet.sp")]
     return written + thdbench.write(root, folder)

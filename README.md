@@ -25,7 +25,7 @@ On a fresh machine, from the checkout:
 
 `make gds` draws the layouts into build/gds and writes the netlists of the primitives, the
 OTA, the bias cell and the notch into build/netlists without signing off. `make benches`
-writes the generated bench decks benches/ota.sp and benches/loops.sp from the design point
+writes the generated bench decks benches/ota.sp, benches/loops.sp and benches/cmnet.sp from the design point
 and the scaling engine, and `make study` writes the same decks into build/benches, where
 signoff compares them with the committed ones. `make doc` writes the scaling study,
 doc/scaling.md, the noise study, doc/noise.md with its plot doc/noise.svg, the tables of
@@ -315,6 +315,7 @@ each capacitor as one cap_cmim device of its count of units.
 |---|---|---|
 | benches/ota.sp | ota | DC gain, unity-gain frequency with 2 pF a side, supply current, output common-mode error, the power-down current with the inputs at 0.575 VDD and at 0 V, the least saturation margin with the outputs 0.22 V from VOCM (the run fails if either output misses it by more than 5 mV), and the wake-up time from the sleep state to a common mode within 10 mV of VOCM, with the stated load and without it, each with the class-AB coupling capacitors charged as sleep leaves them and discharged |
 | benches/loops.sp | ota | DM and CM phase margins and crossovers of both OTAs in the biquad's network by Tian's probe, with the stated load and without it; a loop gain whose DC sign differs from the expected one fails the run |
+| benches/cmnet.sp | ota | OA1's common-mode loop through the biquad's network with its CMFB cut, by Tian's probe in both output leads in phase: its value at DC and how far its largest magnitude stays below unity, with the stated load and without it |
 | benches/bias.sp | bias | the bias current at each output, the cell's own current, its current in power-down, its start-up after a VDD ramp and after a PD pulse, and the offset that the error amplifier leaves between the core branches (LEFT - RIGHT) |
 
 Both ota decks are generated, so edit their generators (nilnotchkit/blocks/otabench.py and

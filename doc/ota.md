@@ -47,6 +47,40 @@ whose CM loop gain at DC has another sign than these, as it does for the DM loop
 reversed CMFB cannot pass. An OTA with better common-mode rejection would turn OA2's sign
 positive, and the expected signs in nilnotchkit.blocks.benches must then change with it.
 
+OA1's output common mode does reach its input at DC, though not through CA: R3 and R4
+divide it onto OA2's input, OA2's CMFB holds all but a few percent of it off OA2's
+output, and R2 and R1 divide the rest onto OA1's input, where OA1's own common-mode gain
+closes the loop. With OA1's CMFB cut, that loop is positive, and where it reached unity
+the CMFB loop above would change sign and the common mode would latch (design review
+ON2). The cmnet bench (benches/cmnet.sp) measures it by Tian's probe in both output leads
+of OA1, driven in phase, with OA1's CMFB closed at DC and cut from 1 Hz up, and row
+cmnet_margin keeps its largest magnitude 3 dB below unity. The figures below are from
+`signoff sim signoff/notch.toml cmnet --schematic --samples 0` at the seven corners and
+`signoff sim signoff/skewed.toml cmnet --schematic --samples 0` at the four skewed ones
+(slow NMOS with fast PMOS and the reverse, hot at 1.08 V and cold at 1.32 V), on the
+commit that added the bench; loaded and unloaded read within 0.03 dB of each other. The
+largest magnitude lies at DC at every corner, so the loop has no crossover and no phase
+margin to read.
+
+| corner | T at DC | margin (dB) |
+|---|---|---|
+| tt | -0.324 | 9.79 |
+| ss_hot | -0.352 | 9.08 |
+| ss_cold | -0.592 | 4.55 |
+| ff_hot | -0.118 | 17.02 |
+| ff_cold | -0.273 | 11.28 |
+| rhigh_clow_hot | -0.245 | 12.21 |
+| rlow_chigh_cold | -0.329 | 9.66 |
+| sf_hot (1.08 V, 125 C) | -0.235 | 12.57 |
+| fs_hot (1.08 V, 125 C) | -0.224 | 12.99 |
+| sf_cold (1.32 V, -40 C) | -0.354 | 9.02 |
+| fs_cold (1.32 V, -40 C) | -0.357 | 8.94 |
+
+Over the whole corner product (`signoff sim build/corners.toml cmnet`, 243 corners) the
+least margin is ss_cold's. tests/test_loops.py holds the deck against a nodal analysis of
+the behavioural stand-in in the same network (within 2 % at DC), and a copy whose
+first-stage tail is drawn at L = 0.5 um reads T = -1.10 at ss_cold and fails the row.
+
 With the outputs near 0 V after sleep, both input pairs are off and the loads are turned
 down, so nothing would pull the first stage low (DR15). A detector then takes over: an
 NMOS with its gate at the sensed common mode holds a node at VSS against a PMOS of about
