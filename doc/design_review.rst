@@ -655,7 +655,13 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        ideal 10 uA sources and with every rppd replaced by an ideal resistor, and source
        stepping then converges on some copies and not on others of the same DC circuit.
        No single floating node was found. The singular-matrix warnings that name rppd
-       internal nodes appear during the stepping and are not the cause.
+       internal nodes appear during the stepping and are not the cause. A further probe
+       after the cmnet bench (ON2): with both tails drawn at L = 8 um, which lowers the
+       first stage's common-mode gain, one copy at ss_cold converged by gmin stepping
+       where the drawn one needed the transient op, and at L = 2 um it got worse; but
+       the six-copy enable deck at L = 8 um still fell to the transient op at ss_cold
+       and ff_cold, so the positive common-mode loop through the network is not shown
+       to be the cause either.
      - Open (issue 29). Since DR28 the enable deck at ss_cold, ff_cold and
        rlow_chigh_cold reaches its operating point by the transient op, and its DC-gain
        check holds that point. No test holds the transient op's absence yet.

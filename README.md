@@ -441,25 +441,25 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone of a769052 with an empty HOME, held to 2
-cores with `taskset -c 0,1`, nothing else running on the machine. .ci/run prints each
+Measured by one run of `.ci/run` on a clean clone of 05067c0 with an empty HOME, held to 2
+cores with `taskset -c 0,1`, nothing else running on those two cores. .ci/run prints each
 step's time.
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 861 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, and two study workers on a PostgreSQL server | 7 min 7 s, of which pytest 6 min 35 s |
-| `make gds check-arrays check-rings check-rules study` | | 8 s (before the layout checks) |
-| `signoff run signoff/primitives.toml` | 15 cells, the offset and mirror benches at 3 corners and 30 samples, 1 fault | 1 min 11 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 36 s |
-| `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 53 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 14 min 29 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 22 min 55 s |
+| `make test` | 948 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, the PCell race case and two study workers on a PostgreSQL server | 7 min 47 s, of which pytest 7 min 14 s |
+| `make gds check-arrays check-rings check-rules study` | every layout and netlist, and the project's own layout checks | 14 s |
+| `signoff run signoff/primitives.toml` | 21 cells, the offset, mirror and arrays benches at 3 corners and 30 samples, 2 faults | 2 min 35 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops, cmnet and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 14 s |
+| `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 44 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 13 min 58 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 24 min 34 s |
 
 That is inside the 32 minutes planned for the schematic-only run, so that the layouts fit
-in 48 (design review DR29), and it leaves room for this machine's own spread: the run of
-714c0bd the same day, with other work on the other six cores, took 17 min 57 s, and its
-`make test` 5 min 59 s. Before this repair, at 46134a1, `make test` ran its 791 tests in
-one worker in 7 min 41 s and the whole run took 53 min 9 s. The form comparisons of
+in 48 (design review DR29). The run of a769052, before the unit change, the arrays and
+the layout checks, took 22 min 55 s, with `make test` at 7 min 7 s and the primitives at
+1 min 11 s. Before the CI budget repair, at 46134a1, `make test` ran its 791 tests in one
+worker in 7 min 41 s and the whole run took 53 min 9 s. The form comparisons of
 tests/test_forms.py take about 6 of the tests' core-minutes.
 
 The spec step's time by bench, in the run of a769052: each run's time is taken from the
