@@ -55,7 +55,7 @@ signoff: signoff-primitives signoff-notch
 
 # each array's border of dummies and its capacitors' centroids, read from the GDS
 check-arrays: gds
-	$(RUN) -m nilnotchkit.primitives.arraycheck build/gds/resarray_*.gds build/gds/caparray_*.gds
+	$(RUN) -m nilnotchkit.checks.arrays build/gds/resarray_*.gds build/gds/caparray_*.gds
 
 # every primitive's devices in closed rings of their kind, from the GDS
 check-rings: gds

@@ -2,7 +2,8 @@
 
 import pytest
 
-from nilnotchkit.primitives import arraycheck, caparray, resarray
+from nilnotchkit.checks import arrays
+from nilnotchkit.primitives import caparray, resarray
 
 
 @pytest.fixture(scope="module")
@@ -20,10 +21,10 @@ def drawn(tmp_path_factory):
 
 def test_the_committed_arrays_pass(drawn):
     print("checking the committed arrays", flush=True)
-    assert arraycheck.main([str(path) for path in drawn.values()]) == 0
-    assert arraycheck.check_caps(drawn["caparray_ab"]) == {"low": 0, "high": 0}
-    assert arraycheck.check_caps(drawn["caparray_c1"])["low"] == pytest.approx(1 / 6)
-    assert arraycheck.check_resistors(drawn["resarray_bias"]) == 7
+    assert arrays.main([str(path) for path in drawn.values()]) == 0
+    assert arrays.check_caps(drawn["caparray_ab"]) == {"low": 0, "high": 0}
+    assert arrays.check_caps(drawn["caparray_c1"])["low"] == pytest.approx(1 / 6)
+    assert arrays.check_resistors(drawn["resarray_bias"]) == 7
 
 
 def test_one_sided_cap_array_fails(patched_module, tmp_path):
@@ -32,8 +33,8 @@ def test_one_sided_cap_array_fails(patched_module, tmp_path):
         path = tmp_path / f"{array.name}.gds"
         bad.draw_caparray(array).write(path)
         print(f"checking {array.name} drawn in letter order", flush=True)
-        with pytest.raises(arraycheck.ArrayError, match="centroid"):
-            arraycheck.check_caps(path)
+        with pytest.raises(arrays.ArrayError, match="centroid"):
+            arrays.check_caps(path)
 
 
 def test_resistor_rows_without_dummies_fail(patched_module, tmp_path):
@@ -41,13 +42,13 @@ def test_resistor_rows_without_dummies_fail(patched_module, tmp_path):
     array = next(item for item in bad.load() if item.name == "resarray_r1")
     path = tmp_path / "resarray_r1.gds"
     bad.draw_resarray(array).write(path)
-    with pytest.raises(arraycheck.ArrayError, match="wired, not a dummy"):
-        arraycheck.check_resistors(path)
-    assert arraycheck.main([str(path)]) == 1
+    with pytest.raises(arrays.ArrayError, match="wired, not a dummy"):
+        arrays.check_resistors(path)
+    assert arrays.main([str(path)]) == 1
 
 
 def fake_caps(monkeypatch, units):
-    monkeypatch.setattr(arraycheck, "cap_letters", lambda path: ("fake", units))
+    monkeypatch.setattr(arrays, "cap_letters", lambda path: ("fake", units))
 
 
 def ring(inner):
@@ -73,24 +74,24 @@ def shifted(dx, dy):
 def test_centroid_tolerance_at_its_edge_in_each_direction(monkeypatch, dx, dy, passes):
     fake_caps(monkeypatch, shifted(dx, dy))
     if passes:
-        assert arraycheck.check_caps("fake")["low"] == pytest.approx(max(dx, dy))
+        assert arrays.check_caps("fake")["low"] == pytest.approx(max(dx, dy))
     else:
-        with pytest.raises(arraycheck.ArrayError, match="centroid of the low line"):
-            arraycheck.check_caps("fake")
+        with pytest.raises(arrays.ArrayError, match="centroid of the low line"):
+            arrays.check_caps("fake")
 
 
 def test_a_wired_border_unit_fails(monkeypatch):
     fake_caps(monkeypatch, ring([["low", "high", "low"], ["high", "low", "high"], ["low", "high", "low"]])
               + [(0, 2, "high")])
-    with pytest.raises(arraycheck.ArrayError, match="border but not a dummy"):
-        arraycheck.check_caps("fake")
+    with pytest.raises(arrays.ArrayError, match="border but not a dummy"):
+        arrays.check_caps("fake")
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(arraycheck.ArrayError, match="missing"):
-        arraycheck.check_caps(tmp_path / "none.gds")
+    with pytest.raises(arrays.ArrayError, match="missing"):
+        arrays.check_caps(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
-    with pytest.raises(arraycheck.ArrayError, match="not a readable GDS"):
-        arraycheck.check_resistors(garbled)
-    assert arraycheck.main([str(garbled)]) == 1
+    with pytest.raises(arrays.ArrayError, match="not a readable GDS"):
+        arrays.check_resistors(garbled)
+    assert arrays.main([str(garbled)]) == 1

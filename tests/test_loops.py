@@ -14,7 +14,7 @@ import scipy.linalg
 
 from nilnotchkit import kit, sim
 from nilnotchkit.blocks import benches, ota, point, spice
-from nilnotchkit.scaling import engine, passives
+from nilnotchkit.scaling import passives
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "ota_macro.spice"

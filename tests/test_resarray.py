@@ -1,6 +1,5 @@
 """Interleaved rppd segment arrays: parameters, netlists and layouts"""
 
-import re
 from statistics import mean
 
 import klayout.db as db

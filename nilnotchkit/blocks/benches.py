@@ -152,6 +152,11 @@ def _probe_vectors(loop, k, run):
     return [f"let {loop}{k}_v{run} = {volts}", f"let {loop}{k}_i{run} = {amps}"]
 
 
+def _tian(name, vv, iv, vi, ii):
+    """Tian's loop gain from the probe's voltage run (vv, iv) and current run (vi, ii)."""
+    return f"let {name} = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))"
+
+
 def _loop_gain(loop, k, label, plots, sign):
     """Tian's loop gain of one probe from its two runs, and its DC gain, crossover and phase.
 
@@ -163,7 +168,7 @@ def _loop_gain(loop, k, label, plots, sign):
     t = f"{loop}{k}_t"
     wrong = "le" if sign > 0 else "ge"
     lines = [
-        f"let {t} = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))",
+        _tian(t, vv, iv, vi, ii),
         f"let {t}_db = db({t})",
         f"let {t}_deg = 180/pi*cph({t})",
         f"let {t}_at = real(frequency[0])*10^(-2*(real({t}[0]) {wrong} 0))",
@@ -239,14 +244,40 @@ def figure_names():
     return _control()[1]
 
 
-def deck(root=ROOT):
+def _deck(root, title, cmfb_open, control):
+    """A deck of the two copies: its title lines, the shared supply and VOCM, the copies
+    with the CMFB of each copy's OA1 cut at AC where cmfb_open, and the control block."""
     counts, units, ibias_ua, ratio = design_values(root)
     y1, y2 = factors(point.load(Path(root) / "design" / "notch.toml"))
-    lines = [
+    lines = [line.format(y1=f"{y1:g}", y2=f"{y2:g}") for line in title]
+    lines += [
+        "",
+        "* default supply for a run by hand; signoff's own vdd comes later and wins",
+        ".param vdd = 1.2",
+        "",
+        "* supply, power-down low, VOCM and the copy that the load returns to",
+        "Vdd vdd 0 dc {vdd}",
+        "Vpd pd 0 dc 0",
+        f"Evocm vocm 0 vdd 0 {ratio:g}",
+        "Eload vload 0 vocm 0 1",
+        "",
+    ]
+    for name, first, second, loaded in COPIES:
+        lines += _biquad(name, first, second, loaded, counts, units, ibias_ua,
+                         cmfb_open=(first,) if cmfb_open else ())
+        lines.append("")
+    lines += control
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def deck(root=ROOT):
+    counts, _, ibias_ua, ratio = design_values(root)
+    title = [
         "* loops: DM and CM loop gain of ota by Tian's probe in the biquad network",
         "* Written by nilnotchkit.blocks.benches from the design point design/notch.toml",
         "* ([ota] ibias_ua, [vocm] ratio) and the whole units that the scaling engine gives",
-        f"* for engine.design({y1:g}, {y2:g}), the design point's [notch] y1 and y2, with the",
+        "* for engine.design({y1}, {y2}), the design point's [notch] y1 and y2, with the",
         "* unit sizes of design/primitives.toml.",
         "*",
         "* Element counts per side: " + ", ".join(f"{name} {counts[name]}" for name in counts),
@@ -262,23 +293,8 @@ def deck(root=ROOT):
         "* taken as (p - n)/2 for DM), Tian's loop gain is",
         "*   T = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))",
         "* Every probe that a run does not excite is zero, so the other loops stay closed.",
-        "",
-        "* default supply for a run by hand; signoff's own vdd comes later and wins",
-        ".param vdd = 1.2",
-        "",
-        "* supply, power-down low, VOCM and the copy that the load returns to",
-        "Vdd vdd 0 dc {vdd}",
-        "Vpd pd 0 dc 0",
-        f"Evocm vocm 0 vdd 0 {ratio:g}",
-        "Eload vload 0 vocm 0 1",
-        "",
     ]
-    for name, first, second, loaded in COPIES:
-        lines += _biquad(name, first, second, loaded, counts, units, ibias_ua)
-        lines.append("")
-    lines += _control()[0]
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return _deck(root, title, False, _control()[0])
 
 
 def read(log):
@@ -306,7 +322,7 @@ def _cmnet_control():
         suffix = "" if name == "loaded" else "_unloaded"
         vv, iv = f"{by_voltage}net{k}_vv", f"{by_voltage}net{k}_iv"
         vi, ii = f"{by_current}net{k}_vi", f"{by_current}net{k}_ii"
-        lines += [f"let net{k}_t = -1/(1 - 1/(2*({iv}*{vi} - {vv}*{ii}) + {vv} + {ii}))",
+        lines += [_tian(f"net{k}_t", vv, iv, vi, ii),
                   f"let cmnet_t_dc{suffix} = real(net{k}_t[0])",
                   f"let cmnet_peak{suffix}_db = db(maximum(abs(net{k}_t)))",
                   f"let cmnet_margin{suffix}_db = -cmnet_peak{suffix}_db"]
@@ -321,12 +337,10 @@ def cmnet_figure_names():
 
 
 def cmnet_deck(root=ROOT):
-    counts, units, ibias_ua, ratio = design_values(root)
-    y1, y2 = factors(point.load(Path(root) / "design" / "notch.toml"))
-    lines = [
+    title = [
         "* cmnet: OA1's common-mode loop through the biquad network, CMFB cut",
         "* Written by nilnotchkit.blocks.benches from the design point design/notch.toml",
-        f"* and the scaling engine's whole units for engine.design({y1:g}, {y2:g}), as the",
+        "* and the scaling engine's whole units for engine.design({y1}, {y2}), as the",
         "* loops deck.",
         "*",
         "* The same two copies as the loops deck, each with OA1's CMFB closed at DC and cut",
@@ -337,38 +351,20 @@ def cmnet_deck(root=ROOT):
         "* gain T reads negative at DC, and at T = -1 the common mode latches: with the CMFB",
         "* closed, its loop then changes sign. The probe is the loops deck's DM probe in both",
         "* output leads, driven in phase, with vv, iv, vi and ii taken as (p + n)/2.",
-        "",
-        "* default supply for a run by hand; signoff's own vdd comes later and wins",
-        ".param vdd = 1.2",
-        "",
-        "* supply, power-down low, VOCM and the copy that the load returns to",
-        "Vdd vdd 0 dc {vdd}",
-        "Vpd pd 0 dc 0",
-        f"Evocm vocm 0 vdd 0 {ratio:g}",
-        "Eload vload 0 vocm 0 1",
-        "",
     ]
-    for name, first, second, loaded in COPIES:
-        lines += _biquad(name, first, second, loaded, counts, units, ibias_ua, cmfb_open=(first,))
-        lines.append("")
-    lines += _cmnet_control()[0]
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return _deck(root, title, True, _cmnet_control()[0])
 
 
 def write_cmnet(root=ROOT, out=None):
-    root = Path(root)
-    out = root / "benches" / "cmnet.sp" if out is None else Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(cmnet_deck(root))
-    return out
+    return _write(Path(root), out, "cmnet.sp", cmnet_deck)
 
 
 def write(root=ROOT, out=None):
-    root = Path(root)
-    out = root / "benches" / "loops.sp" if out is None else Path(out)
-    text = deck(root)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return _write(Path(root), out, "loops.sp", deck)
 
+
+def _write(root, out, name, make):
+    out = root / "benches" / name if out is None else Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(make(root))
+    return out

@@ -2,7 +2,6 @@
 
 import tomllib
 from dataclasses import dataclass
-from statistics import mean
 
 import klayout.db as db
 
@@ -22,7 +21,6 @@ BOTTOM_LINE_INSET = 0.5
 TOP_LINE_WIDTH = 2.0
 BOTTOM_LINE_WIDTH = 1.0
 TOPVIA2_SIZE = 0.9
-VIA_SIZE = 0.19
 VIA4_PITCH = 0.45
 TRUNK_CLEARANCE = 3.0
 
@@ -67,20 +65,12 @@ def grid(array):
     return [[DUMMY] * width] + [[DUMMY] + list(row) + [DUMMY] for row in array.rows] + [[DUMMY] * width]
 
 
-def centroids(array):
-    """Each letter's centroid as (column, row) in unit pitches, with the array's middle."""
-    rows = grid(array)
-    places = [(c, r, key) for r, row in enumerate(rows) for c, key in enumerate(row)]
-    found = {letter: (mean(c for c, _, key in places if key == letter), mean(r for _, r, key in places if key == letter))
-             for letter in array.letters}
-    return found, ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
-
-
 def _via_row(canvas, layer, x, y, count):
     first = x - (count - 1) * VIA4_PITCH / 2
     for k in range(count):
         cx = first + k * VIA4_PITCH
-        canvas.box(layer, cx - VIA_SIZE / 2, y - VIA_SIZE / 2, cx + VIA_SIZE / 2, y + VIA_SIZE / 2)
+        half = draw.VIA_SIZE / 2
+        canvas.box(layer, cx - half, y - half, cx + half, y + half)
 
 
 def draw_caparray(array):

@@ -56,13 +56,6 @@ def load(path=params.DESIGN):
 
 def check(array):
     params.check_rows(array.name, array, array.resistors)
-    # a serpentine leaves a row at the top only after an odd count of segments
-    for letter in array.letters:
-        for number, row in enumerate(array.rows[:-1]):
-            if row.count(letter) % 2 == 0:
-                raise params.ParameterError(
-                    f"{array.name}: {array.resistors[letter]} has an even count of segments in row {number + 1}, "
-                    "so it cannot leave that row at the top")
     links(array)
 
 
@@ -110,8 +103,11 @@ def links(array):
                 nets[(there, exit_side)] = net
                 exit_side = BOTTOM if exit_side == TOP else TOP
             else:
+                # a serpentine leaves a row at the top only after an odd count of segments
                 if exit_side != TOP:
-                    raise params.ParameterError(f"{array.name}: {name} leaves row {here[0]} at the bottom")
+                    raise params.ParameterError(
+                        f"{array.name}: {name} has an even count of segments in row {here[0]}, "
+                        "so it cannot leave that row at the top")
                 nets[(here, TOP)] = net
                 nets[(there, BOTTOM)] = net
                 exit_side = TOP
@@ -153,14 +149,15 @@ def _banded_tracks(intervals, sides):
     return found
 
 
-def _vias(canvas, via, metal, x, y):
-    """A row of VIAS vias across x, with the metal's endcaps around them."""
+def _vias(canvas, via, metals, x, y):
+    """A row of VIAS vias across x, with the endcaps of each metal around them."""
     half = draw.VIA_SIZE / 2
     first = x - (VIAS - 1) * VIA_PITCH / 2
     for k in range(VIAS):
         cx = first + k * VIA_PITCH
         canvas.box(via, cx - half, y - half, cx + half, y + half)
-    canvas.box(metal, x - STUB_WIDTH / 2, y - half - draw.VIA_ENDCAP, x + STUB_WIDTH / 2, y + half + draw.VIA_ENDCAP)
+    for metal in metals:
+        canvas.box(metal, x - STUB_WIDTH / 2, y - half - draw.VIA_ENDCAP, x + STUB_WIDTH / 2, y + half + draw.VIA_ENDCAP)
 
 
 def draw_resarray(array):
@@ -181,8 +178,8 @@ def draw_resarray(array):
     rows = grid(array)
     nets = links(array)
 
-    # group each channel's pads by net; the x of a pad's stub
-    def stub_x(column, side):
+    # group each channel's pads by net; a pad's stub runs up the middle of its column
+    def stub_x(column):
         return column * pitch + middle
 
     channels = {}
@@ -192,7 +189,7 @@ def draw_resarray(array):
     for k, by_net in channels.items():
         intervals = []
         for net, members in by_net.items():
-            at = [stub_x(c, side) for (_, c), side in members]
+            at = [stub_x(c) for (_, c), _ in members]
             left, right = min(at), max(at)
             if len(at) == 1:
                 left, right = left - PORT_HALF_LENGTH, right + PORT_HALF_LENGTH
@@ -224,9 +221,9 @@ def draw_resarray(array):
             else:
                 y = row_y[0] + pad[BOTTOM].bottom - TRACK_OFFSET - tracks[k][net] * TRACK_PITCH
             for (r, c), side in members:
-                x = stub_x(c, side)
+                x = stub_x(c)
                 pad_y = row_y[r] + (pad[side].bottom + pad[side].top) / 2
-                _vias(canvas, draw.VIA1, draw.METAL1, x, pad_y)
+                _vias(canvas, draw.VIA1, (draw.METAL1, draw.METAL2), x, pad_y)
                 end = y + (TRACK_WIDTH / 2 if y > pad_y else -TRACK_WIDTH / 2)
                 low, high = sorted((pad_y, end))
                 for other_low, other_high, other in stubs.get(c, []):
@@ -234,8 +231,7 @@ def draw_resarray(array):
                         raise RuntimeError(f"{array.name}: the stubs of {net} and {other} meet in column {c}")
                 stubs.setdefault(c, []).append((low, high, net))
                 canvas.box(draw.METAL2, x - STUB_WIDTH / 2, pad_y, x + STUB_WIDTH / 2, end)
-                _vias(canvas, draw.VIA1, draw.METAL2, x, pad_y)
-                _vias(canvas, draw.VIA2, draw.METAL3, x, y)
+                _vias(canvas, draw.VIA2, (draw.METAL3,), x, y)
             bus(canvas, y, *spans[net], width=TRACK_WIDTH)
             if "_n" not in net:
                 canvas.label(draw.METAL3_TEXT, net, sum(spans[net]) / 2, y)

@@ -5,8 +5,6 @@ import sys
 from pathlib import Path
 from statistics import mean
 
-import klayout.db as db
-
 from nilnotchkit.checks import gds
 from nilnotchkit.primitives import draw
 
@@ -96,7 +94,7 @@ def check_resistors(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="arraycheck")
+    parser = argparse.ArgumentParser(prog="arrays")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
     failed = False

@@ -86,7 +86,7 @@ units. The dummies' bottom plates form one Metal5 frame, each dummy's top plate 
 to it by a TopVia1 outside its MIM, and the frame is tied to the ring.
 
 `make check-arrays`, which `make` and CI run after the build, reads each array's GDS
-(nilnotchkit.primitives.arraycheck): every row of segments must start and end with a
+(nilnotchkit.checks.arrays): every row of segments must start and end with a
 dummy, every unit on a cap array's border must be a dummy, and each capacitor's centroid
 must lie within 0.2 of a pitch of the middle. tests/test_arraycheck.py runs it on a copy
 that draws a cap array's rows in letter order and on one that drops a row's dummies; both
