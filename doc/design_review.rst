@@ -1353,10 +1353,13 @@ test held. The table grows as each is repaired. ON2 above names the cmnet bench 
        folder delete each other's modules. nilnotchkit/kit.py registers the library in a
        temp folder of its own, but the crash had not been reproduced on demand.
      - medium
-     - The case: four registrations side by side in one shared temp folder, eight
-       rounds. With the fix reverted in a patched copy of kit.py
-       (tests/cases/kit_shared_temp.patch), 8 of 32 failed in the kit's loader in the run
-       that added the test (held to two cores); with the fix, none of 32.
+     - The case: four registrations side by side in one shared temp folder, each
+       waiting at a start file so that they reach the registration together. With the
+       fix, eight rounds, and none of 32 may fail. With the fix reverted in a patched
+       copy of kit.py (tests/cases/kit_shared_temp.patch), up to 40 rounds until one
+       fails, which must fail in the kit's loader. Started without the start file, the
+       reverted copy failed 8 of 32 held to two cores but none of 32 in a CI run under
+       eight busy test workers, so the start file and the count up to a failure came in.
      - ``test_builds_side_by_side_register_the_library`` and
        ``test_the_reverted_fix_loses_modules_side_by_side`` in tests/test_kit_race.py.
 
