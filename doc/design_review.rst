@@ -808,6 +808,11 @@ class-A stage. The severity follows the grading of the tables above.
        that hold the coupling.
      - ``test_coupling_capacitor_left_out_fails_the_thd_row`` in tests/test_ota.py (the
        patch tests/cases/classab_no_couple.patch).
+   * - ST1 Wake-up overstresses lv devices
+     - PD falling after sleep: 1.74 V drain-source at rlow_chigh_cold.
+     - high
+     - Open.
+     - Rows stress_ds, stress_gate and _hv forms.
 
 The search of Step 2, part (c)
 ------------------------------
