@@ -72,8 +72,8 @@ signoff-notch: gds study
 	signoff run signoff/notch.toml
 
 # outside CI: 300 mismatch samples of the notch bench at tt; the notch and noise benches
-# over the full corner product, and the thd decks above full scale at the seven corners,
-# each in its long form
+# over the full corner product, each in its long form, and the stress bench over it; and
+# the thd decks above full scale at the seven corners, in their long form
 JOBS ?= $(shell nproc)
 
 mc: gds
@@ -82,6 +82,7 @@ mc: gds
 corners: gds
 	$(RUN) -m nilnotchkit.cli corners --out build/corners.toml
 	signoff sim build/corners.toml notch noise --schematic --samples 0 -D bench_form=long -j $(JOBS) --out build/runs/corners
+	signoff sim build/corners.toml stress --schematic --samples 0 -j $(JOBS) --out build/runs/corners_stress
 	signoff sim signoff/notch_spare.toml thd_1p2 thd_1p4 thd_3mhz_1p2 --schematic -D bench_form=long -j $(JOBS) --out build/runs/corners_spare
 
 test: env

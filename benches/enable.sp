@@ -9,10 +9,11 @@
 * every time counts from there. The settled values are each copy's PD-low operating
 * point, and a copy settles at the later of its last exits from 1 % of the final
 * differential output and from 10 mV of the final common mode (DR8). The run is voided
-* when an end lies outside a band, when a time is not positive, when an operating
-* point's output is more than 1 % off its input times the 10 Hz gain at zero input,
-* which the notch bench measures (DR17), or when the supply current at the end of the
-* transient is more than 5 % off the operating point's, so that an output stage
+* when an end lies outside a band, when a time is not positive, when the 10 Hz gain at
+* zero input, which the notch bench measures, lies more than 1 dB from -1 (a dead stage
+* settles too, to its own operating point), when an operating point's output is more
+* than 1 % off its input times that gain (DR17), or when the supply current at the end
+* of the transient is more than 5 % off the operating point's, so that an output stage
 * still recovering from its enable cannot pass (DR19).
 *
 * The transient ends 2 us after the PD edge plus the 0.2 us span over which the end
@@ -157,6 +158,10 @@ foreach case pd pd_unloaded sleep sleep_unloaded ramp ramp_unloaded
   let dc_gain_$case = real((v(outp_$case) - v(outn_$case)) / (v(inp_$case) - v(inn_$case)))
   let dm_linear = dc_gain_$case * op1.in_$case
   print dc_gain_$case
+  if dc_gain_$case > -0.891 | dc_gain_$case < -1.122
+    echo "error: the 10 Hz gain of $case lies more than 1 dB from the notch's -1, so a stage is dead"
+    quit 1
+  end
   if abs(op1.dm_$case - dm_linear) > 0.01 * abs(dm_linear)
     echo "error: the settled output of $case is more than 1 % off its input times the DC gain"
     quit 1

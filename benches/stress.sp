@@ -1,27 +1,29 @@
 * stress bench: voltages across the sg13_lv devices of cell notch at a wake-up after a long sleep
 *
 * Four copies of notch start from the PD-high operating point. PD falls from VDD to 0 V
-* through 500 Ohm at 0.1 us, in 0.2 ns on the fast copies and in 1 us on the slow ones.
-* On one copy of each pair the inputs follow the copy's own VOCM with 0.4 V
+* through 500 Ohm at 0.1 us, in 0.2 ns (tfall) on the fast copies and in 1 us on the
+* slow ones. On one copy of each pair the inputs follow the copy's own VOCM with 0.4 V
 * differential, so that they sit at VSS in sleep; on the other a driver holds them at
-* 0.575 VDD with 0.4 V differential throughout. Each output drives 5 kOhm and 2 pF to
-* a copy of VOCM.
+* 0.575 VDD with 0.4 V differential throughout. Each output drives 5 kOhm and 2 pF to a
+* copy of VOCM.
 *
 * The figures come from the nets that set the largest device voltages. Each net of the
 * first list holds a drain or source of a device whose other end is on VDD, or near
 * VSS, so its distance from either rail is read as a drain-source voltage, and so is
 * the distance between a sink gate and its IBIAS line, across a hold switch. The sink
-* gates meet the rails only at gates, sources and bulks, so their distance from either
-* rail is read against the 1.6 V that the kit allows for any pair of terminals, and the
-* first list against its 1.5 V from drain to source.
+* gates and the slowed PD lines (PDS) meet the rails only at gates, sources and bulks,
+* so their distance from either rail is read against the 1.6 V that the kit allows for
+* any pair of terminals, and the first list against its 1.5 V from drain to source.
 
-* default supply for a run by hand; signoff's own vdd comes later and wins
+* default supply for a run by hand; signoff's own vdd comes later and wins. tfall is the
+* fast edge's fall time, which `signoff sim --at tfall=...` sweeps
 .param vdd = 1.2
+.param tfall = 0.2n
 
 Vdd vdd 0 dc {vdd}
 
 * PD, high at the operating point
-Vpdf pdf_drive 0 dc {vdd} pulse({vdd} 0 0.1u 0.2n 0.2n 10u 20u)
+Vpdf pdf_drive 0 dc {vdd} pulse({vdd} 0 0.1u {tfall} {tfall} 10u 20u)
 Rpdf pdf_drive pd_fast 500
 Vpds pds_drive 0 dc {vdd} pulse({vdd} 0 0.1u 1u 1u 10u 20u)
 Rpds pds_drive pd_slow 500
@@ -75,13 +77,13 @@ let supply = v(vdd)[0]
 
 * check that each copy slept and woke
 foreach copy fast_follow fast_held slow_follow slow_held
-  meas tran vocm_sleep find v(vocm_$copy) at=0.05u
-  meas tran vocm_wake find v(vocm_$copy) at=3u
-  if abs(vocm_sleep) > 0.01
+  meas tran vocm_sleep_$copy find v(vocm_$copy) at=0.05u
+  meas tran vocm_wake_$copy find v(vocm_$copy) at=3u
+  if abs(vocm_sleep_$copy) > 0.01
     echo "error: VOCM of $copy is more than 10 mV from VSS before the PD edge, so it did not sleep"
     quit 1
   end
-  if abs(vocm_wake / supply - 0.575) > 0.01
+  if abs(vocm_wake_$copy / supply - 0.575) > 0.01
     echo "error: VOCM of $copy is not at 0.575 VDD at the end, so it did not wake"
     quit 1
   end
@@ -93,23 +95,20 @@ foreach copy fast_follow fast_held slow_follow slow_held
   let ds_$copy = 0
   let gate_$copy = 0
   foreach net ib1 ib2 tvocm tvref cm1 cm2 xbias.sense xoa1.d1 xoa1.d2 xoa1.wk xoa1.cd2 xoa2.d1 xoa2.d2 xoa2.wk xoa2.cd2
-    let wave = v(x{$copy}.$net)
-    meas tran top max wave
-    meas tran bottom min wave
+    let top = vecmax(v(x{$copy}.$net))
+    let bottom = vecmin(v(x{$copy}.$net))
     let far = (top + supply - bottom + abs(top - supply + bottom)) / 2
     let ds_$copy = (ds_$copy + far + abs(ds_$copy - far)) / 2
   end
-  foreach net xoa1.sgp xoa1.sgn xoa2.sgp xoa2.sgn
-    let wave = v(x{$copy}.$net)
-    meas tran top max wave
-    meas tran bottom min wave
+  foreach net xoa1.sgp xoa1.sgn xoa2.sgp xoa2.sgn xoa1.pds xoa2.pds xbias.pds
+    let top = vecmax(v(x{$copy}.$net))
+    let bottom = vecmin(v(x{$copy}.$net))
     let far = (top + supply - bottom + abs(top - supply + bottom)) / 2
     let gate_$copy = (gate_$copy + far + abs(gate_$copy - far)) / 2
   end
   foreach ota 1 2
     foreach side p n
-      let wave = abs(v(x{$copy}.xoa{$ota}.sg$side) - v(x{$copy}.ib$ota))
-      meas tran across max wave
+      let across = vecmax(abs(v(x{$copy}.xoa{$ota}.sg$side) - v(x{$copy}.ib$ota)))
       let ds_$copy = (ds_$copy + across + abs(ds_$copy - across)) / 2
     end
   end

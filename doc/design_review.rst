@@ -811,7 +811,8 @@ class-A stage. The severity follows the grading of the tables above.
    * - ST1 Wake-up overstresses lv devices
      - PD falling after sleep: 1.74 V drain-source at rlow_chigh_cold.
      - high
-     - Open.
+     - Tail-fed wake sinks; pull-ups released once IBIAS is up; rppd-slowed PD at WK and
+       SENSE.
      - Rows stress_ds, stress_gate and _hv forms.
 
 The search of Step 2, part (c)

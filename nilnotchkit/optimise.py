@@ -769,7 +769,8 @@ def check_committed(folder, jobs=1, path=POINT, root=ROOT):
 REQUOTE_NOTE = [
     "# Hand edit: the [study] figures at tt below were requoted by `python -m nilnotchkit.optimise",
     "# requote` from a fresh run of this point's benches, after its capacitors were redrawn in",
-    "# fewer MIM units (design review DR28). The kept values are the study's.",
+    "# fewer MIM units (design review DR28) and again after the wake-up mend of design review",
+    "# ST1. The kept values are the study's.",
 ]
 
 

@@ -244,13 +244,18 @@ def test_time_not_positive_voids(pdk_root, tmp_path, last, passes):
 
 # ---- the settled output against the DC gain (DR17) -----------------------------
 
+def gain_case(tmp_path, gain, dm):
+    """The deck's 10 Hz gain loop on a stand-in of the given gain whose operating point read dm."""
+    circuit = ["Vinp inp_x 0 dc 0 ac 0.5", "Vinn inn_x 0 dc 0 ac 0.5 180",
+               f"Eoutp outp_x 0 inp_x inn_x {gain / 2}", f"Eoutn outn_x 0 inp_x inn_x {-gain / 2}"]
+    values = {"dm_x": dm, "in_x": 0.4}
+    return lambda: run_case(tmp_path, circuit, values, deck_line("ac "), loop_body("ac "), ["dc_gain_x"], printed=False)
+
+
 @pytest.mark.parametrize("ratio, passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
 def test_settled_output_against_the_dc_gain(pdk_root, tmp_path, ratio, passes):
     gain = -0.99
-    circuit = ["Vinp inp_x 0 dc 0 ac 0.5", "Vinn inn_x 0 dc 0 ac 0.5 180",
-               f"Eoutp outp_x 0 inp_x inn_x {gain / 2}", f"Eoutn outn_x 0 inp_x inn_x {-gain / 2}"]
-    values = {"dm_x": 0.4 * gain * ratio, "in_x": 0.4}
-    run = lambda: run_case(tmp_path, circuit, values, deck_line("ac "), loop_body("ac "), ["dc_gain_x"], printed=False)
+    run = gain_case(tmp_path, gain, 0.4 * gain * ratio)
     if passes:
         assert run()["dc_gain_x"] == pytest.approx(gain, rel=1e-9)
     else:
@@ -258,6 +263,18 @@ def test_settled_output_against_the_dc_gain(pdk_root, tmp_path, ratio, passes):
             run()
         assert "more than 1 % off its input times the DC gain" in (tmp_path / "run.log").read_text()
     print(f"settled output {ratio:.4f} x input x gain: {'kept' if passes else 'voided'}", flush=True)
+
+
+@pytest.mark.parametrize("gain, passes", [(-0.892, True), (-0.890, False), (-1.121, True), (-1.123, False)])
+def test_dc_gain_within_a_db_of_unity(pdk_root, tmp_path, gain, passes):
+    run = gain_case(tmp_path, gain, 0.4 * gain)
+    if passes:
+        assert run()["dc_gain_x"] == pytest.approx(gain, rel=1e-9)
+    else:
+        with pytest.raises(sim.SimError, match="exited with 1"):
+            run()
+        assert "lies more than 1 dB from the notch's -1" in (tmp_path / "run.log").read_text()
+    print(f"10 Hz gain {gain}: {'kept' if passes else 'voided'}", flush=True)
 
 
 # ---- the supply current at the end against the operating point's (DR19) --------

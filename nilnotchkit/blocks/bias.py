@@ -12,7 +12,7 @@ PAIR_PRIMITIVE = "pair_bias"
 
 DEVICES = ("source", "diode", "pair", "cascode", "load", "sense", "sense_mirror", "sense_load", "inject",
            "switch_n", "switch_p", "inverter_n", "inverter_p")
-COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units")
+COUNTS = ("ptat_units", "ctat_units", "degeneration_units", "gate_cap_units", "edge_units")
 
 
 def pair_size(path=PRIMITIVES):
@@ -38,6 +38,7 @@ def netlist(design, unit_sizes=None, pair=None):
     sizes, counts = read(design, pair or pair_size())
     unit_sizes = unit_sizes or point.units()
     resistor, capacitor = unit_sizes["rppd_unit"], unit_sizes["cmim_unit"]
+    long_unit = unit_sizes["rppd_long_unit"]
     width, length, fingers = sizes["diode"]
     sizes["diode_wide"] = (width * counts["ratio"], length, fingers * counts["ratio"])
     m = lambda name, d, g, s, b, key: spice.mos(name, d, g, s, b, PMOS if b == "VDD" else NMOS, sizes[key])
@@ -81,7 +82,7 @@ def netlist(design, unit_sizes=None, pair=None):
         "* ff_hot with SENSE near VSS, and the amplifier takes that up as offset.",
         m("MU1", "SENSE", "LEFT", "VSS", "VSS", "sense"),
         m("MU2", "SENSE", "GATE", "VDD", "VDD", "sense_mirror"),
-        m("MU3", "SENSE", "PD", "VDD", "VDD", "sense_load"),
+        m("MU3", "SENSE", "PDS", "VDD", "VDD", "sense_load"),
         m("MU4", "GATE", "SENSE", "STACK", "VSS", "inject"),
         m("MU5", "STACK", "SENSE", "VSS", "VSS", "inject"),
         "",
@@ -90,7 +91,11 @@ def netlist(design, unit_sizes=None, pair=None):
         m("MINVN", "PDB", "PD", "VSS", "VSS", "inverter_n"),
         m("MPG", "GATE", "PDB", "VDD", "VDD", "switch_p"),
         m("MPM", "MIRROR", "PDB", "VDD", "VDD", "switch_p"),
-        m("MPS", "SENSE", "PD", "VSS", "VSS", "switch_n"),
+        "* The sense load and SENSE's pull-down take PD through a long rppd, so that the",
+        "* load's channel charge comes through the pull-down and a fast PD edge cannot pull",
+        "* SENSE below VSS.",
+        *spice.serpentine("RPD", "PD", "PDS", "VSS", counts["edge_units"], long_unit),
+        m("MPS", "SENSE", "PDS", "VSS", "VSS", "switch_n"),
         ".ends",
         "",
     ]

@@ -18,7 +18,7 @@ PAGE = ROOT / "doc" / "notch.md"
 RUNS = ROOT / "build" / "runs" / "doc" / "notch"
 NETLISTS = ROOT / "build" / "netlists"
 THD_BENCHES = ("thd", "thd_3mhz", "thd_cm_low", "thd_cm_high", "thd_3p5mhz", "thd_1p2", "thd_1p4", "thd_3mhz_1p2")
-BENCHES = ("supply", "enable", "noise", *THD_BENCHES, "notch")
+BENCHES = ("supply", "enable", "stress", "noise", *THD_BENCHES, "notch")
 NOMINAL = ("--samples", "0")
 # the spare thd decks above full scale are benches of this configuration only
 SPARE_CONFIG = "signoff/notch_spare.toml"
@@ -58,6 +58,7 @@ CORNER_COLUMNS = (
     Column("enable.t_settle_us enable.t_settle_unloaded_us", "enable, loaded / unloaded (us)", ".3f"),
     Column("enable.t_settle_sleep_us enable.t_settle_sleep_unloaded_us", "from sleep (us)", ".3f"),
     Column("enable.t_settle_ramp_us enable.t_settle_ramp_unloaded_us", "after a ramp (us)", ".3f"),
+    Column("stress.stress_ds_v stress.stress_gate_v", "wake-up, drain-source / gate (V)", ".3f"),
 )
 
 POWERDOWN_COLUMNS = (

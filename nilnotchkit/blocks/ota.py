@@ -18,8 +18,9 @@ SIGNAL_PATH = {
 
 DEVICES = ("bias_diode", "tail", "input", "load", "driver",
            "cmfb_tail", "cmfb_input", "cmfb_load",
-           "wake_sense", "wake_load", "wake_sink", "switch_n", "switch_p")
-LONG_RESISTORS = ("rsense_units",)
+           "wake_sense", "wake_load", "wake_sink", "switch_n", "switch_p",
+           "alive_sense", "alive_load", "alive_inverter_n", "alive_inverter_p")
+LONG_RESISTORS = ("rsense_units", "edge_units")
 RESISTORS = ("rzero_units", "rdegen_units")
 CAPACITORS = ("miller_units", "sense_cap_units")
 
@@ -151,12 +152,14 @@ def netlist(design, unit_sizes=None, pairs=None):
         m("MC3", "CMO", "CMO", "VDD", "VDD", "cmfb_load"),
         m("MC4", "CD2", "CD2", "VDD", "VDD", "cmfb_load"),
         "",
-        "* wake-up: with the outputs near 0 V both input pairs are off, so WK pulls the",
-        "* first stage down and the drivers lift the outputs (DR15)",
+        "* wake-up: with the outputs near 0 V both input pairs are off, so WK steers the",
+        "* tail current into the first stage and the drivers lift the outputs (DR15). The",
+        "* wake sinks draw from the tail so that D1 and D2 fall no faster than IBIAS can",
+        "* follow, because CK carries that fall through the hold switches onto the IBIAS line.",
         m("MW1", "WK", "CMS", "VSS", "VSS", "wake_sense"),
-        m("MW2", "WK", "PD", "VDD", "VDD", "wake_load"),
-        m("MW3", "D1", "WK", "VSS", "VSS", "wake_sink"),
-        m("MW4", "D2", "WK", "VSS", "VSS", "wake_sink"),
+        m("MW2", "WK", "PDS", "VDD", "VDD", "wake_load"),
+        m("MW3", "D1", "WK", "TAIL", "VSS", "wake_sink"),
+        m("MW4", "D2", "WK", "TAIL", "VSS", "wake_sink"),
         "",
         "* power-down: bias line and outputs to VSS, first stage and CMFB loads to VDD.",
         "* The tails are left to float behind their off mirrors, because a tail pulled to",
@@ -167,12 +170,25 @@ def netlist(design, unit_sizes=None, pairs=None):
         m("MPDB", "IBIAS", "PD", "VSS", "VSS", "switch_n"),
         m("MPDOP", "OUTP", "PD", "VSS", "VSS", "switch_n"),
         m("MPDON", "OUTN", "PD", "VSS", "VSS", "switch_n"),
-        m("MPDW", "WK", "PD", "VSS", "VSS", "switch_n"),
-        m("MPUD1", "D1", "PDB", "VDD", "VDD", "switch_p"),
-        m("MPUD2", "D2", "PDB", "VDD", "VDD", "switch_p"),
-        m("MPUCO", "CMO", "PDB", "VDD", "VDD", "switch_p"),
-        m("MPUCC", "CMC", "PDB", "VDD", "VDD", "switch_p"),
-        m("MPUC2", "CD2", "PDB", "VDD", "VDD", "switch_p"),
+        "",
+        "* WK's load and its pull-down switch take PD through a long rppd. The load's",
+        "* channel charge, drawn as it turns on, then comes through the switch, which is",
+        "* still on, and not from WK, which a fast PD edge would pull below VSS.",
+        *spice.serpentine("RPD", "PD", "PDS", "VSS", counts["edge_units"], long_unit),
+        m("MPDW", "WK", "PDS", "VSS", "VSS", "switch_n"),
+        "",
+        "* The pull-ups hold D1, D2 and the CMFB's nodes at VDD until IBIAS is up (ALIVE).",
+        "* At the PD edge the load pulls the outputs toward VOCM, and through the Miller",
+        "* capacitors that step would lift an undriven D1 or D2 above VDD.",
+        m("MAL1", "ALB", "IBIAS", "VSS", "VSS", "alive_sense"),
+        m("MAL2", "ALB", "VSS", "VDD", "VDD", "alive_load"),
+        m("MAIP", "ALIVE", "ALB", "VDD", "VDD", "alive_inverter_p"),
+        m("MAIN", "ALIVE", "ALB", "VSS", "VSS", "alive_inverter_n"),
+        m("MPUD1", "D1", "ALIVE", "VDD", "VDD", "switch_p"),
+        m("MPUD2", "D2", "ALIVE", "VDD", "VDD", "switch_p"),
+        m("MPUCO", "CMO", "ALIVE", "VDD", "VDD", "switch_p"),
+        m("MPUCC", "CMC", "ALIVE", "VDD", "VDD", "switch_p"),
+        m("MPUC2", "CD2", "ALIVE", "VDD", "VDD", "switch_p"),
         ".ends",
         "",
     ]

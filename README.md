@@ -341,10 +341,11 @@ VOCM, and biases INP and INN from a copy of VOCM.
 |---|---|
 | benches/supply.sp | the supply current with PD low, and each OTA's bias current through a replica of its bias diode |
 | benches/powerdown.sp | the supply current with PD high from power-up, after a full enable and with the inputs held at the enabled common mode, and the largest of the three |
-| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when a PD-low operating point is more than 1 % off its input times the 10 Hz gain at zero input (DR17), when an output leaves its band in the last 0.2 us of the window, or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
+| benches/enable.sp | the settling time to 1 % and a common mode within 10 mV after the PD edge, from every node at 0 V after sleep, and after a VDD ramp with PD low, each with the stated load and without it; the run fails when the 10 Hz gain at zero input lies more than 1 dB from -1, when a PD-low operating point is more than 1 % off its input times that gain (DR17), when an output leaves its band in the last 0.2 us of the window, or when the supply current at the end of the transient is more than 5 % off the operating point's (DR19) |
 | benches/noise.sp | the output noise integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, and the dynamic range against 0.08 V^2; its share script (nilnotchkit.blocks.noiseshare) prints each OTA's and each resistor's share, the OTAs' flicker part and the largest elements (schematic only) |
 | benches/thd.sp, thd_3mhz.sp, thd_cm_low.sp, thd_cm_high.sp, thd_3p5mhz.sp | THD of harmonics 2 to 9 and the fundamental of one notch for one tone and amplitude each: a full-scale sine at 1 MHz (row thd), at 3 MHz (thd_peak), at 1 MHz with the input common mode 50 mV below and above VOCM (thd_cm_low, thd_cm_high), and at 3.5 MHz, the upper end at tt of the band that row dr integrates (thd_edge); a fundamental below 0.1 V peak voids the run |
 | benches/notch.sp | the DC gain, the depth in the 5 to 20 MHz window with the 6 dB rule, f_notch, the -3 dB edge and the passband error against the required H(s) |
+| benches/stress.sp | the largest voltage across the sg13_lv devices at a PD falling edge after a long sleep, PD falling in 0.2 ns and in 1 us, the inputs following VOCM or held at 0.575 VDD: the distance from either rail of the nets that set it, and of each sink gate from its IBIAS line, against the kit's 1.5 V from drain to source (stress_ds) and 1.6 V for the sink gates and the slowed PD lines (stress_gate); tests/test_stress.py checks its nets against a scan of every device's terminals at tt |
 
 nilnotchkit.blocks.thdbench writes the thd decks (`make benches`), and also
 thd_1p2.sp, thd_1p4.sp and thd_3mhz_1p2.sp, 1 MHz at 1.2 and 1.4 times full scale and
@@ -421,7 +422,9 @@ study's (tests/test_optimise.py). After the capacitors were redrawn in fewer MIM
 and set those figures in design/notch.toml, whose header names that edit; the kept values
 are the study's. At tt the passband error fell from 0.563 to 0.252 dB and f_notch from 9.90
 to 9.57 MHz, because C1 is now drawn within 0.5 % of the engine's value where it was 6.65 %
-short (design review OS6).
+short (design review OS6). The requote ran again after the wake-up mend of design review
+ST1 added the OTA's IBIAS detector and the slowed PD lines, and moved the supply current at
+tt from 0.8106 to 0.8117 mA and the CM phase margin from 54.76 to 54.74 degrees.
 
 The study of `make optimise JOBS=8` on this machine ran 40 trials in 76 minutes and kept trial
 32: y1 = 1.05, y2 = 0.75, the first-stage tail and the sinks as hand-sized (18 and 10 fingers)

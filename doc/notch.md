@@ -1,5 +1,5 @@
 <!-- The tables and plots of this page are written by `make doc` (nilnotchkit.blocks.notchdoc)
-from these runs: `signoff sim signoff/notch_spare.toml supply enable noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4 thd_3mhz_1p2 notch --schematic --samples 0` at the seven corners;
+from these runs: `signoff sim signoff/notch_spare.toml supply enable stress noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4 thd_3mhz_1p2 notch --schematic --samples 0` at the seven corners;
 `signoff sim signoff/notch.toml powerdown --schematic --samples 0` at its rows' corners;
 `signoff sim signoff/notch.toml notch --schematic --corner tt` over 30 mismatch samples;
 and signoff's own decks of the notch and noise benches, run again with their data written out.
@@ -69,10 +69,11 @@ decks in benches/, the same ones that signoff will run on the extracted notch.
 |---|---|---|
 | supply | idd_ma, ibias_ua | supply current with PD low; the bias current through a replica of each OTA's bias diode, held at the IBIAS net's voltage, so that no device probe is needed (DR8) |
 | powerdown | ipd_ua | three copies with PD high: from power-up, after a full enable, and after an enable with the inputs held at the enabled VOCM by their own driver (DR7); the current is averaged from 8 to 10 us and ipd_ua is the largest of the three |
-| enable | t_settle_us and five more | six copies: from the PD-high state, from every node at 0 V (sleep), and after a VDD ramp with PD low, each with the load and without it (DR15); a copy settles at the later of its last exits from 1 % of the final differential output and from 10 mV of the final common mode; the run fails when a PD-low output is more than 1 % off its input times the 10 Hz gain at zero input (DR17) or the supply current at the end more than 5 % off the operating point's (DR19) |
+| enable | t_settle_us and five more | six copies: from the PD-high state, from every node at 0 V (sleep), and after a VDD ramp with PD low, each with the load and without it (DR15); a copy settles at the later of its last exits from 1 % of the final differential output and from 10 mV of the final common mode; the run fails when the 10 Hz gain at zero input lies more than 1 dB from -1, when a PD-low output is more than 1 % off its input times that gain (DR17) or the supply current at the end more than 5 % off the operating point's (DR19) |
 | noise | dr_db | output noise of OUTP - OUTN integrated from 1 kHz to the measured -3 dB edge, referred to the input by the DC gain, against the full-scale 0.08 V^2 |
 | thd | thd_db, thd_3mhz_db, thd_cm_low_db, thd_cm_high_db | a full-scale sine (0.4 V differential peak) at 1 MHz, at 3 MHz (DR6), and at 1 MHz with the input common mode 50 mV below and above VOCM; harmonics 2 to 9 from a DFT over exactly 1 us after 1.5 us of settling; thd_1p2_db and thd_1p4_db, at 1.2 and 1.4 times full scale, and thd_3mhz_1p2_db, at 3 MHz and 1.2 times full scale, are printed and gate nothing |
 | notch | dc_gain_db, depth_db, f_notch_mhz, edge_mhz, passband_err_db | AC sweep from 10 Hz to 100 MHz; depth below the DC gain at the least point of 5 to 20 MHz, refined by a linear sweep around it (DR1); passband error against the required H(s) scaled to the measured f_notch, from 10 Hz to the -3 dB edge |
+| stress | stress_ds_v, stress_gate_v | four copies from the PD-high operating point, PD falling through 500 Ohm in 0.2 ns and in 1 us, the inputs following VOCM or held at 0.575 VDD; the largest distance from either rail over the transient of the nets that set the largest device voltages, and of each sink gate from its IBIAS line (Device voltages at wake-up, below) |
 
 Four choices in the benches go beyond what the plan's bench table states:
 
@@ -219,6 +220,45 @@ from the build/signoff/notch/report.json of the two runs. -->
 | thd_cm_high | at most -50 | dB | -66.15 at rhigh_clow_hot (pass) | -66.14 at rhigh_clow_hot (pass) | +0.0091 |
 | dr_design | at least 68 | dB | 68.31 at ff_hot (pass) | 68.32 at ff_hot (pass) | +0.00796 |
 <!-- rowcompare: end -->
+
+## Device voltages at wake-up
+
+The kit rates the sg13_lv devices at 1.5 V from drain to source, and its safe operating
+area check flags 1.6 V across any other pair of terminals. A wake-up after a long sleep
+moves many nodes at once, before the bias cell has started, so the stress bench starts
+four copies from the PD-high operating point with PD falling in 0.2 ns and in 1 us, the
+inputs following VOCM or held at 0.575 VDD. It reads, over the transient, the nets that
+set the largest device voltages: the IBIAS lines, the first-stage outputs, WK, the CMFB
+nodes, the bias cell's sense node and the dividers' switch nodes against both rails,
+each sink gate against its IBIAS line (all held to 1.5 V), and the sink gates and the
+slowed PD lines against both rails (held to 1.6 V). Rows stress_ds and stress_gate hold
+them at the seven corners, and stress_ds_hv and stress_gate_hv with ss devices at -40 C
+and 1.32 V, where the devices switch hardest at the largest supply.
+
+Three paths took devices past their ratings before the OTA and the bias cell were mended
+(doc/ota.md). The figures are from the stress bench at tt on the commit that added it.
+
+| path | at tt | mend |
+|---|---|---|
+| With the inputs held, the wake sinks pulled the first-stage outputs down within nanoseconds, and each coupling capacitor carried the step onto its sink gate and, through the hold switches, onto the IBIAS line, which only the bias cell's 10 uA lifts. | IBIAS line and sink gates 0.36 V below VSS | The wake sinks draw from the tail, so the first-stage outputs fall no faster than the IBIAS line can follow. |
+| The load pulled the outputs toward VOCM before the bias cell had started, and the Miller capacitors lifted the undriven first-stage outputs. | first-stage outputs 0.33 V above VDD | The pull-ups of the first stage and the CMFB let go only once the IBIAS line is up (ALIVE). |
+| At a fast PD edge the PD-gated loads of WK and of the bias cell's sense node drew their channel charge from those nodes. | WK 0.29 V and the sense node 0.17 V below VSS | The loads and their nodes' pull-downs take PD through a long rppd, so that the pull-down, still on, supplies the charge. |
+
+On the mended schematic the drain-source figure reaches 1.406 V at rlow_chigh_cold and
+the gate figure 1.395 V at ff_cold, and 1.400 and 1.406 V with ss devices at -40 C and
+1.32 V (`signoff run signoff/notch.toml`, rows stress_ds to stress_gate_hv; the corner
+table above gives each corner). Before the mend the same rows read 1.738 and 1.738 V at
+rlow_chigh_cold and 1.770 and 1.771 V at ss, -40 C and 1.32 V. PD edges of 1, 3 and 10 ns
+move the figures by less than 7 mV at ss with -40 C and 1.32 V, rlow_chigh_cold and
+ff_cold (`signoff sim signoff/notch.toml stress --schematic --at tfall=1n,3n,10n` at those
+corners), and `make corners` runs the bench over the whole corner product.
+
+The bench reads nets, not devices, so a test checks its lists against every device once:
+at tt a scan of the terminals of every sg13_lv device in the same run
+(`test_bench_nets_hold_the_largest_device_voltages_at_tt` in tests/test_stress.py) finds
+the largest drain-source voltage, 1.270 V on the VOCM divider's PMOS switch, below the
+bench's 1.280 V, and the largest voltage across any other pair, 1.280 V from the gate to
+the drain of a first-stage pull-up, no higher than the bench's drain-source figure.
 
 ## Response and noise
 

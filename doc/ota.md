@@ -83,10 +83,16 @@ first-stage tail is drawn at L = 0.5 um reads T = -1.10 at ss_cold and fails the
 
 With the outputs near 0 V after sleep, both input pairs are off and the loads are turned
 down, so nothing would pull the first stage low (DR15). A detector then takes over: an
-NMOS with its gate at the sensed common mode holds a node at VSS against a PMOS of about
-1 uA, and when the common mode falls below the NMOS threshold that node rises and pulls
-both first-stage outputs down. The drivers then lift the outputs until the detector lets
-go and the CMFB takes over. The ota bench starts one OTA from that state in OA2's network
+NMOS with its gate at the sensed common mode holds a node (WK) at VSS against a PMOS of
+about 1 uA, and when the common mode falls below the NMOS threshold WK rises, and two
+NMOS from the first-stage outputs to the tail steer the tail current into both of them.
+The drivers then lift the outputs until the detector lets go and the CMFB takes over.
+The wake sinks draw from the tail and not from VSS, because each coupling capacitor of
+the output stage carries the fall of its first-stage output onto its sink gate and,
+while the hold switches are closed, onto the IBIAS line, which only the bias cell's
+10 uA lifts. From the tail the first-stage outputs fall no faster than the IBIAS line
+can follow. Sinks to VSS pulled the line 0.36 V below VSS at tt (Device voltages at
+wake-up, in doc/notch.md). The ota bench starts one OTA from that state in OA2's network
 (outputs and inputs at 0 V, first stage at VDD) and prints the time to a common mode that
 stays within 10 mV of VOCM. A run whose common mode ends outside that band fails.
 
@@ -97,9 +103,19 @@ mirrors, which the bias line turns off. A tail pulled to VSS under drains pulled
 would let a pair conduct whenever its gates sit at the common mode, and the first
 switches did exactly that: 405 uA per OTA at tt with the inputs and VOCM held at
 0.575 VDD, and 130 uA with the inputs at 0 V, through the CMFB's reference side
-(tests/test_ota.py keeps that case). The wake-up detector's PMOS has PD on its gate, so
-it draws nothing in power-down. The first-stage outputs at VDD and the outputs at 0 V
-are the state from which the enable rows start.
+(tests/test_ota.py keeps that case). The wake-up detector's PMOS draws nothing in
+power-down. The first-stage outputs at VDD and the outputs at 0 V are the state from
+which the enable rows start.
+
+Two more parts keep the devices within their ratings at the PD edge (Device voltages at
+wake-up, in doc/notch.md, which gives the runs). The pull-ups to VDD let go only once the
+IBIAS line is up: a 2/2 um mirror of the IBIAS diode against a 0.15/10 um PMOS, and an
+inverter, make the signal ALIVE. The stated load pulls the outputs toward VOCM before the
+bias cell has started, and through the Miller capacitors that step lifted the undriven
+first-stage outputs 0.33 V above VDD at tt. The wake-up detector's PMOS and WK's
+pull-down switch take PD through one rppd of 50 segments (PDS), so that at a fast PD edge
+the PMOS's channel charge comes through the switch, which is still on, and not from WK,
+which it pulled 0.29 V below VSS at tt.
 
 The ota bench measures the power-down current of one OTA with IBIAS unfed, as the bias
 cell leaves it, once with the inputs and VOCM held at 0.575 VDD by a driver that keeps
@@ -171,13 +187,13 @@ noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | DC gain (dB) | GBW, 2 pF (MHz) | supply (uA) | CM error (mV) | least sat. margin (mV) | PD current (uA) | wake, loaded / unloaded (us) | DM PM, loaded / unloaded (deg) | CM PM, loaded / unloaded (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 56.4 | 96 | 388 | 2.2 | 137 | 0.027 | 0.352 / 0.388 | 67.9 / 84.0 | 54.8 / 59.9 |
-| ss_hot | 53.6 | 64 | 376 | 2.7 | 50 | 0.39 | 0.398 / 0.400 | 72.4 / 84.7 | 57.9 / 61.8 |
-| ss_cold | 57.0 | 134 | 387 | 2.4 | 52 | 0.00023 | 0.452 / 0.452 | 70.2 / 87.1 | 59.6 / 65.1 |
-| ff_hot | 55.2 | 72 | 390 | 3.5 | 117 | 2.4 | 0.236 / 0.282 | 66.2 / 78.5 | 50.5 / 55.0 |
-| ff_cold | 58.9 | 134 | 403 | 1.9 | 212 | 0.0065 | 0.326 / 0.343 | 62.2 / 80.6 | 50.5 / 56.8 |
-| rhigh_clow_hot | 53.7 | 72 | 378 | 2.9 | 50 | 0.96 | 0.287 / 0.334 | 67.3 / 80.7 | 52.7 / 57.2 |
-| rlow_chigh_cold | 58.7 | 125 | 403 | 1.9 | 212 | 0.0017 | 0.403 / 0.447 | 68.8 / 86.4 | 56.7 / 62.2 |
+| tt | 56.4 | 96 | 389 | 2.2 | 137 | 0.024 | 0.350 / 0.420 | 67.9 / 84.0 | 54.7 / 59.9 |
+| ss_hot | 53.6 | 64 | 376 | 2.7 | 50 | 0.36 | 0.398 / 0.438 | 72.4 / 84.7 | 57.9 / 61.8 |
+| ss_cold | 57.0 | 134 | 387 | 2.4 | 52 | 0.00025 | 0.449 / 0.500 | 70.2 / 87.1 | 59.6 / 65.1 |
+| ff_hot | 55.2 | 72 | 390 | 2.7 | 117 | 2.1 | 0.240 / 0.300 | 66.2 / 78.5 | 50.4 / 54.9 |
+| ff_cold | 58.9 | 134 | 404 | 1.9 | 212 | 0.0064 | 0.375 / 0.394 | 62.2 / 80.6 | 50.5 / 56.8 |
+| rhigh_clow_hot | 53.7 | 72 | 378 | 2.7 | 50 | 0.84 | 0.288 / 0.339 | 67.3 / 80.7 | 52.7 / 57.2 |
+| rlow_chigh_cold | 58.7 | 125 | 403 | 1.9 | 212 | 0.0018 | 0.480 / 0.494 | 68.8 / 86.4 | 56.7 / 62.2 |
 
 <!-- otadoc: end -->
 
@@ -418,13 +434,13 @@ with the largest elements from each corner's post.log.
 
 | corner | DR (dB) | edge (MHz) | OA1 / OA2 (%) | OA1 flicker (%) | R1 to R4 (%) | OTAs / resistors | largest elements (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 70.62 | 3.51 | 22.5 / 9.7 | 8.8 | 67.4 | 0.48 | R2P 9.7, R2N 9.7, R3N 8.0 |
-| ss_hot | 69.40 | 2.86 | 26.9 / 11.3 | 11.4 | 61.5 | 0.62 | R2P 8.8, R2N 8.8, OA1.M4 8.5 |
-| ss_cold | 72.42 | 2.94 | 20.8 / 8.0 | 9.8 | 70.9 | 0.41 | R2P 10.3, R2N 10.3, R3N 8.3 |
-| ff_hot | 68.32 | 4.22 | 26.2 / 12.9 | 8.0 | 60.5 | 0.65 | R2P 8.5, R2N 8.5, OA1.M4 8.1 |
-| ff_cold | 71.53 | 4.33 | 19.2 / 8.6 | 6.9 | 71.8 | 0.39 | R2P 10.3, R2N 10.3, R3N 8.5 |
-| rhigh_clow_hot | 68.51 | 3.49 | 25.6 / 11.9 | 8.8 | 62.1 | 0.60 | R2P 8.8, R2N 8.8, OA1.M3 8.0 |
-| rlow_chigh_cold | 72.37 | 3.55 | 20.5 / 8.4 | 8.8 | 70.7 | 0.41 | R2N 10.2, R2P 10.2, R3P 8.3 |
+| tt | 70.62 | 3.51 | 22.5 / 9.7 | 8.8 | 67.4 | 0.48 | R2P 9.7, R2N 9.7, R3P 8.0 |
+| ss_hot | 69.40 | 2.86 | 26.9 / 11.3 | 11.4 | 61.5 | 0.62 | R2N 8.8, R2P 8.8, OA1.M3 8.5 |
+| ss_cold | 72.42 | 2.94 | 20.8 / 8.0 | 9.8 | 70.9 | 0.41 | R2P 10.3, R2N 10.3, R3P 8.3 |
+| ff_hot | 68.33 | 4.22 | 26.1 / 12.9 | 8.0 | 60.6 | 0.64 | R2N 8.5, R2P 8.5, OA1.M3 8.1 |
+| ff_cold | 71.53 | 4.33 | 19.2 / 8.6 | 6.9 | 71.8 | 0.39 | R2N 10.3, R2P 10.3, R3P 8.5 |
+| rhigh_clow_hot | 68.51 | 3.49 | 25.6 / 11.9 | 8.8 | 62.1 | 0.60 | R2N 8.8, R2P 8.8, OA1.M3 8.0 |
+| rlow_chigh_cold | 72.37 | 3.55 | 20.5 / 8.4 | 8.8 | 70.7 | 0.41 | R2P 10.2, R2N 10.2, R3N 8.3 |
 
 <!-- otadoc: end -->
 
@@ -506,7 +522,11 @@ A start-up sense compares a copy of the diode current with a copy of the total c
 and two stacked injectors (MU4 and MU5) pull the mirror gate line down while the resistors
 carry almost all of the current. PD turns off the sense load, clamps the sense node, the
 mirror gates and the amplifier's mirror, and leaves the injectors unable to conduct, so
-nothing injects in power-down (DR7).
+nothing injects in power-down (DR7). The sense load and the sense node's clamp take PD
+through one rppd of 25 segments, for the same reason as WK's in the OTA: the load's
+channel charge then comes through the clamp, where a fast PD edge pulled the sense node
+0.24 V below VSS at ss, -40 C and 1.32 V. The rppd delays the restart by 15 ns at
+ss_cold (the table below).
 
 The bias bench loads each output with the OTA's IBIAS diode, ramps VDD from 0 V in 1 us
 with PD low, and pulses PD high for 3 us. Each time runs from the ramp's end or the PD
@@ -595,13 +615,13 @@ bias noise --schematic` (run folder build/runs/doc/corners).
 
 | corner | IBIAS (uA) | ratio to tt | own current (uA) | PD current (uA) | start (us) | restart (us) |
 |---|---|---|---|---|---|---|
-| tt | 9.94 | 1.000 | 31.1 | 0.030 | 0.000 | 0.263 |
-| ss_hot | 10.48 | 1.054 | 33.5 | 0.38 | 0.000 | 0.281 |
-| ss_cold | 8.91 | 0.897 | 25.0 | 0.00014 | 0.099 | 0.391 |
-| ff_hot | 10.31 | 1.037 | 37.1 | 2.2 | 0.170 | 0.233 |
-| ff_cold | 9.54 | 0.959 | 29.9 | 0.0038 | 0.000 | 0.243 |
-| rhigh_clow_hot | 9.41 | 0.946 | 31.5 | 0.93 | 0.105 | 0.277 |
-| rlow_chigh_cold | 10.27 | 1.033 | 30.9 | 0.00085 | 0.000 | 0.258 |
+| tt | 9.94 | 1.000 | 31.1 | 0.030 | 0.000 | 0.277 |
+| ss_hot | 10.48 | 1.054 | 33.5 | 0.38 | 0.000 | 0.299 |
+| ss_cold | 8.91 | 0.897 | 25.0 | 0.00014 | 0.101 | 0.406 |
+| ff_hot | 10.31 | 1.037 | 37.1 | 2.2 | 0.173 | 0.238 |
+| ff_cold | 9.54 | 0.959 | 29.9 | 0.0038 | 0.000 | 0.255 |
+| rhigh_clow_hot | 9.41 | 0.946 | 31.5 | 0.93 | 0.108 | 0.295 |
+| rlow_chigh_cold | 10.27 | 1.033 | 30.9 | 0.00085 | 0.000 | 0.270 |
 
 <!-- otadoc: end -->
 
