@@ -294,7 +294,7 @@ def test_halved_ca_fails_the_passband_row(pdk_root, tmp_path, design, counts, pa
 
 def test_notch_frequency_against_the_drawn_zeros(pdk_root, tmp_path, design, counts, text):
     # the zeros of -(G1 G3 + s^2 C1 CA): f = sqrt(G1 G3 / (C1 CA)) / 2 pi, whole units at
-    # tt; the OTAs' finite gain-bandwidth lowers the measured notch about 3 %
+    # tt; the OTAs' finite gain-bandwidth lowers the measured notch a few percent
     typical = benches.drawn(ROOT).typical
     zeros_hz = math.sqrt(1 / (typical.R1 * typical.R3 * typical.C1 * typical.CA)) / (2 * math.pi)
     print("running the notch bench at tt on the schematic", flush=True)

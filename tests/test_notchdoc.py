@@ -111,3 +111,20 @@ def test_data_run_refuses_two_control_blocks(tmp_path):
     (source / "run.sp").write_text("title\n.control\n.endc\n.control\n.endc\n.end\n")
     with pytest.raises(DocError, match="exactly one .endc"):
         notchdoc.data_run(source, tmp_path / "again", [])
+
+
+# ---- the stress bench's point at 1.32 V ---------------------------------------------
+
+@pytest.mark.parametrize("ds, gate, text", [(1.4004, 1.406, "1.400 / 1.406 V"), (1.406, 1.4004, "1.406 / 1.400 V")])
+def test_stress_point_keeps_its_order(ds, gate, text):
+    bench, label = notchdoc.STRESS_POINT
+    figures = {(bench, label, "stress_ds_v"): ds, (bench, label, "stress_gate_v"): gate,
+               (bench, "ss_cold", "stress_ds_v"): 1.2, (bench, "ss_cold", "stress_gate_v"): 1.3}
+    assert notchdoc.stress_point_text(figures).endswith(f"read {text}.")
+
+
+def test_stress_point_refuses_a_missing_figure():
+    bench, label = notchdoc.STRESS_POINT
+    figures = {(bench, label, "stress_ds_v"): 1.4, (bench, "ss_cold", "stress_gate_v"): 1.3}
+    with pytest.raises(DocError, match="no figure stress_gate_v of the stress bench at ss_cold vdd=1.32"):
+        notchdoc.stress_point_text(figures)

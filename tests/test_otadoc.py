@@ -28,16 +28,26 @@ LOGS = {
 # ---- one figure line ---------------------------------------------------------
 
 def test_good_line():
-    bench, corner, values, more = otadoc.parse_line("ota rhigh_clow_hot: gbw_hz=1.1072e+08, t_start_us=0")
-    print(bench, corner, values, more, flush=True)
-    assert (bench, corner, more) == ("ota", "rhigh_clow_hot", 0)
+    bench, corner, at, values, more = otadoc.parse_line("ota rhigh_clow_hot: gbw_hz=1.1072e+08, t_start_us=0")
+    print(bench, corner, at, values, more, flush=True)
+    assert (bench, corner, at, more) == ("ota", "rhigh_clow_hot", "", 0)
     assert values == {"gbw_hz": 1.1072e8, "t_start_us": 0.0}
 
 
 def test_line_with_more():
-    _, _, values, more = otadoc.parse_line("loops tt: a=1, b=-2.5e-3 and 26 more")
+    _, _, _, values, more = otadoc.parse_line("loops tt: a=1, b=-2.5e-3 and 26 more")
     assert values == {"a": 1.0, "b": -2.5e-3}
     assert more == 26
+
+
+@pytest.mark.parametrize("line, at", [
+    ("stress ss_cold vdd=1.32: stress_ds_v=1.4004, stress_gate_v=1.406", "vdd=1.32"),
+    ("stress ss_cold vdd=1.32 temp=-40: stress_ds_v=1.4004, stress_gate_v=1.406", "vdd=1.32 temp=-40"),
+])
+def test_line_of_a_point(line, at):
+    bench, corner, found, values, more = otadoc.parse_line(line)
+    assert (bench, corner, found, more) == ("stress", "ss_cold", at, 0)
+    assert values == {"stress_ds_v": 1.4004, "stress_gate_v": 1.406}
 
 
 @pytest.mark.parametrize("line, words", [
@@ -50,6 +60,9 @@ def test_line_with_more():
     ("ota tt: gain=1, b=nan", "b is nan"),
     ("ota tt: gain=inf", "gain is inf"),
     ("ota tt: gain=1, gain=1", "twice"),
+    ("ota tt vdd=: gain=1", "not a figure line"),
+    ("ota tt vdd: gain=1", "not a figure line"),
+    ("ota tt vdd=1.32 : gain=1", "not a figure line"),
 ])
 def test_bad_line(line, words):
     print(f"refusing {line!r}", flush=True)
@@ -94,6 +107,33 @@ def test_bad_output(change, words):
         otadoc.parse_output(change(OUTPUT), ("ota", "loops"), CORNERS)
 
 
+POINT = ("ota", "ss_hot vdd=1.32")
+POINT_LINE = "ota ss_hot vdd=1.32: gain_at_1k=51.9, dc_gain_db=51.9, idd_ua=640.5\n"
+
+
+def with_point(text):
+    return text.replace("loops tt:", POINT_LINE + "loops tt:")
+
+
+def test_point_reads():
+    printed = otadoc.parse_output(with_point(OUTPUT), ("ota", "loops"), CORNERS, points=(POINT,))
+    assert printed[POINT].values["idd_ua"] == 640.5
+    assert printed["ota", "ss_hot"].values["idd_ua"] == 617.97
+
+
+@pytest.mark.parametrize("change, points, words", [
+    (with_point, (), "ota ss_hot vdd=1.32 was not asked for"),
+    (with_point, (("ota", "ss_hot vdd=1.2"),), "ota ss_hot vdd=1.32 was not asked for"),
+    (lambda text: text, (POINT,), "no figures for ota ss_hot vdd=1.32"),
+    (lambda text: with_point(with_point(text)), (POINT,), "ota ss_hot vdd=1.32 is printed twice"),
+    (lambda text: text.replace("loops tt:", POINT_LINE.replace("ss_hot", "ff_hot") + "loops tt:"),
+     (("ota", "ff_hot vdd=1.32"),), "corner 'ff_hot'"),
+])
+def test_bad_point(change, points, words):
+    with pytest.raises(DocError, match=words):
+        otadoc.parse_output(change(OUTPUT), ("ota", "loops"), CORNERS, points=points)
+
+
 # ---- figures from the logs -------------------------------------------------------
 
 @pytest.fixture
@@ -130,6 +170,19 @@ def test_figure_that_the_line_leaves_out(spec):
     printed = otadoc.parse_output(OUTPUT, ("ota", "loops"), CORNERS)
     with pytest.raises(DocError, match="ota tt prints no sink_ua"):
         otadoc.logged_figures(printed, [("ota", "sink_ua")], spec)
+
+
+def test_figures_of_a_point_from_its_folder(spec):
+    folder = spec / "ota" / "ss_hot_vdd_1.32"
+    folder.mkdir()
+    (folder / "run.log").write_text("dc_gain_db = 5.1900000000e+01\nidd_ua = 6.4050000000e+02\n")
+    printed = otadoc.parse_output(with_point(OUTPUT), ("ota", "loops"), CORNERS, points=(POINT,))
+    figures = otadoc.logged_figures(printed, WANTED, spec)
+    assert figures["ota", "ss_hot vdd=1.32", "idd_ua"] == 640.5
+    assert figures["ota", "ss_hot", "idd_ua"] == 617.97
+    folder.joinpath("run.log").unlink()
+    with pytest.raises(sim.SimError, match="ss_hot_vdd_1.32/run.log is missing"):
+        otadoc.logged_figures(printed, WANTED, spec)
 
 
 @pytest.mark.parametrize("change, words", [

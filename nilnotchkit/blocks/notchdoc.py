@@ -61,6 +61,9 @@ CORNER_COLUMNS = (
     Column("stress.stress_ds_v stress.stress_gate_v", "wake-up, drain-source / gate (V)", ".3f"),
 )
 
+# rows stress_ds_hv and stress_gate_hv add a run of the stress bench at ss_cold with VDD at 1.32 V
+STRESS_POINT = ("stress", "ss_cold vdd=1.32")
+
 POWERDOWN_COLUMNS = (
     Column("powerdown.ipd_ua", "PD high, worst (uA)", significant(2)),
     Column("powerdown.ipd_powerup_ua", "from power-up (uA)", significant(2)),
@@ -94,6 +97,18 @@ def element_rows():
             texts = (f"{drawn_value * 1e12:.4f} pF", f"{value * 1e12:.4f} pF")
         rows.append([name, str(drawn.counts[name]), *texts, f"{100 * (drawn_value / value - 1):+.2f} %"])
     return rows
+
+
+def stress_point_text(figures):
+    """The wake-up figures of the stress bench's run at ss_cold with VDD at 1.32 V."""
+    bench, label = STRESS_POINT
+    names = ("stress_ds_v", "stress_gate_v")
+    missing = [name for name in names if (bench, label, name) not in figures]
+    if missing:
+        raise DocError(f"no figure {', '.join(missing)} of the {bench} bench at {label}")
+    ds, gate = (figures[bench, label, name] for name in names)
+    return (f"With ss devices at -40 C and VDD at 1.32 V (the run of rows stress_ds_hv and "
+            f"stress_gate_hv), the wake-up figures read {ds:.3f} / {gate:.3f} V.")
 
 
 # ---- data runs for the plots ---------------------------------------------------
@@ -206,7 +221,7 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
     # run the notch benches at every corner
     folder = runs / "corners"
     output, log = otadoc.run_signoff(folder, jobs, BENCHES, NOMINAL, config=SPARE_CONFIG)
-    printed = otadoc.parse_output(output, BENCHES, names, display(log))
+    printed = otadoc.parse_output(output, BENCHES, names, display(log), points=(STRESS_POINT,))
     wanted = [pair for column in CORNER_COLUMNS for pair in column.names()]
     figures = otadoc.logged_figures(printed, wanted, folder / "spec", display(log))
     print(f"read {len(figures)} figures of {len(printed)} bench runs", flush=True)
@@ -253,7 +268,8 @@ def write_doc(page=PAGE, runs=RUNS, jobs=None):
     }
     tables = {
         "elements": otadoc.markdown(ELEMENT_HEADINGS, element_rows()),
-        "corners": otadoc.corner_table(CORNER_COLUMNS, figures, names),
+        "corners": (otadoc.corner_table(CORNER_COLUMNS, figures, names) + "\n\n"
+                    + otadoc.caption(stress_point_text(figures))),
         "powerdown": otadoc.corner_table(POWERDOWN_COLUMNS, pd_figures, POWERDOWN_CORNERS),
         "mc": mc,
     }

@@ -154,7 +154,8 @@ def display(path):
 
 # ---- the signoff run ---------------------------------------------------------
 
-LINE = re.compile(r"([a-z]\w*) (\w+): (.+)")
+# a row's at entry adds runs whose lines name the point after the corner: "stress ss_cold vdd=1.32:"
+LINE = re.compile(r"([a-z]\w*) (\w+)((?: [A-Za-z_]\w*=[^\s,:=]+)*): (.+)")
 MORE = re.compile(r"(.*\S) and (\d+) more")
 # a row with samples adds a line of ranges over them, which the tables do not use
 MISMATCH = re.compile(r"([a-z]\w*) (\w+) mismatch: \S.*")
@@ -162,11 +163,13 @@ ITEM = re.compile(r"([A-Za-z_]\w*)=([^\s,=]+)")
 
 
 def parse_line(line, where="signoff output"):
-    """Bench, corner, the printed figures and the count of figures left unprinted."""
+    """Bench, corner, the point of a row's at entry ('' for none), the printed figures and the
+    count of figures left unprinted."""
     match = LINE.fullmatch(line)
     if not match:
         raise DocError(f"{where}: not a figure line: {line!r}")
-    bench, corner, rest = match.groups()
+    bench, corner, at, rest = match.groups()
+    at = at.strip()
     more = MORE.fullmatch(rest)
     count = 0
     if more:
@@ -177,12 +180,27 @@ def parse_line(line, where="signoff output"):
         if not found:
             raise DocError(f"{where}: {bench} {corner}: garbled figure {item!r}")
         name, text = found.groups()
-        sim.add_figure(values, name, text, f"{where}: {bench} {corner}", DocError)
-    return bench, corner, values, count
+        sim.add_figure(values, name, text, f"{where}: {bench} {corner} {at}".rstrip(), DocError)
+    return bench, corner, at, values, count
 
 
-def parse_output(text, benches, corner_names, where="signoff output"):
-    """Every bench at every corner from the standard output of signoff sim."""
+def point_label(corner, at):
+    """The key of a run: its corner, followed by the point of a row's at entry if it has one."""
+    return f"{corner} {at}" if at else corner
+
+
+def point_folder(label):
+    """The run folder that signoff sim gives a corner or a point: 'ss_cold vdd=1.32' runs in
+    ss_cold_vdd_1.32."""
+    return label.replace(" ", "_").replace("=", "_")
+
+
+def parse_output(text, benches, corner_names, where="signoff output", points=()):
+    """Every bench at every corner from the standard output of signoff sim.
+
+    points lists the (bench, label) pairs of the runs that rows' at entries add, labelled
+    'corner name=value'; each must be printed, and a point not listed is refused.
+    """
     printed = {}
     finished = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -197,17 +215,21 @@ def parse_output(text, benches, corner_names, where="signoff output"):
             if spread.group(1) not in benches or spread.group(2) not in corner_names:
                 raise DocError(f"{place}: mismatch line of {spread.group(1)} {spread.group(2)}, which was not asked for")
             continue
-        bench, corner, values, count = parse_line(line, place)
+        bench, corner, at, values, count = parse_line(line, place)
         if bench not in benches:
             raise DocError(f"{place}: bench {bench!r} was not asked for")
         if corner not in corner_names:
             raise DocError(f"{place}: corner {corner!r} is not one of {', '.join(corner_names)}")
-        if (bench, corner) in printed:
-            raise DocError(f"{place}: {bench} {corner} is printed twice")
-        printed[bench, corner] = Printed(values, count, number)
+        label = point_label(corner, at)
+        if at and (bench, label) not in points:
+            raise DocError(f"{place}: {bench} {label} was not asked for")
+        if (bench, label) in printed:
+            raise DocError(f"{place}: {bench} {label} is printed twice")
+        printed[bench, label] = Printed(values, count, number)
 
-    # check that every bench ran at every corner
-    missing = [f"{b} {c}" for b in benches for c in corner_names if (b, c) not in printed]
+    # check that every bench ran at every corner and point
+    asked = [(b, c) for b in benches for c in corner_names] + list(points)
+    missing = [f"{b} {c}" for b, c in asked if (b, c) not in printed]
     if missing:
         raise DocError(f"{where}: no figures for {', '.join(missing)}")
     if not finished:
@@ -233,7 +255,7 @@ def logged_figures(printed, names, spec, where="signoff output"):
         if hidden and not line.more:
             raise DocError(f"{where}:{line.number}: {bench} {corner} prints no {', '.join(hidden)}")
         # a bench's post script writes its figures to post.log beside the run's own log
-        folder = Path(spec) / bench / corner
+        folder = Path(spec) / bench / point_folder(corner)
         logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else [])
         logged = sim.read_figures(logs, wanted)
         for name in wanted:

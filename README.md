@@ -31,7 +31,8 @@ signoff compares them with the committed ones. `make doc` writes the scaling stu
 doc/scaling.md, the noise study, doc/noise.md with its plot doc/noise.svg, the tables of
 doc/ota.md from one `signoff sim` run of the ota, loops and bias benches at the seven
 corners (about 20 s on 8 cores), and the tables and plots of doc/notch.md from `signoff
-sim` runs of the notch benches (below; about 5 minutes on 6 cores), with the thd decks above full scale from signoff/notch_spare.toml. `make study`
+sim` runs of the notch benches (below; 8 min 55 s on 8 cores for the tables now
+committed), with the thd decks above full scale from signoff/notch_spare.toml. `make study`
 writes the first two pages into build/doc, where `signoff run signoff/notch.toml` compares
 each page with the committed one. The plots are not compared, because their bytes follow
 matplotlib's version.

@@ -96,18 +96,21 @@ Four choices in the benches go beyond what the plan's bench table states:
 
 <!-- notchdoc: corners -->
 Figures of the notch benches on the schematic from `signoff sim signoff/notch_spare.toml
-supply enable noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4
+supply enable stress noise thd thd_3mhz thd_cm_low thd_cm_high thd_3p5mhz thd_1p2 thd_1p4
 thd_3mhz_1p2 notch --schematic --samples 0` (run folder build/runs/doc/notch/corners).
 
-| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 / 3.5 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.811 | 9.94 | -0.057 | 38.3 | 9.57 | 3.509 | 0.25 | 70.62 | -74.2 / -79.2 / -85.5 | -74.3 / -74.0 | -70.5 / -67.1 | 0.989 / 0.854 | 1.001 / 0.856 | 0.498 / 0.512 |
-| ss_hot | 0.826 | 10.48 | -0.080 | 37.1 | 7.83 | 2.859 | 0.27 | 69.40 | -67.8 / -80.5 / -88.4 | -67.9 / -67.7 | -63.1 / -57.5 | 1.259 / 1.112 | 1.261 / 1.113 | 0.711 / 0.668 |
-| ss_cold | 0.726 | 8.91 | -0.047 | 40.5 | 8.02 | 2.943 | 0.16 | 72.42 | -74.9 / -88.4 / -98.6 | -75.0 / -74.8 | -71.0 / -67.3 | 1.007 / 0.915 | 1.001 / 0.913 | 0.501 / 0.655 |
-| ff_hot | 0.847 | 10.30 | -0.080 | 35.2 | 11.55 | 4.219 | 0.43 | 68.32 | -69.9 / -68.6 / -71.6 | -70.1 / -69.6 | -66.2 / -62.9 | 0.880 / 0.777 | 0.881 / 0.779 | 0.406 / 0.394 |
-| ff_cold | 0.810 | 9.53 | -0.043 | 39.2 | 11.79 | 4.334 | 0.24 | 71.53 | -79.0 / -78.0 / -81.6 | -79.2 / -78.8 | -75.5 / -72.3 | 0.798 / 0.681 | 0.820 / 0.682 | 0.368 / 0.386 |
-| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.1 | 9.57 | 3.492 | 0.34 | 68.51 | -66.3 / -69.9 / -75.4 | -66.4 / -66.1 | -61.9 / -57.1 | 1.081 / 0.946 | 1.082 / 0.948 | 0.564 / 0.529 |
-| rlow_chigh_cold | 0.864 | 10.27 | -0.043 | 40.0 | 9.66 | 3.547 | 0.20 | 72.37 | -79.3 / -85.8 / -94.2 | -79.5 / -79.2 | -75.8 / -72.7 | 0.950 / 0.826 | 0.978 / 0.827 | 0.469 / 0.499 |
+| corner | supply (mA) | IBIAS (uA) | DC gain (dB) | depth (dB) | f_notch (MHz) | -3 dB edge (MHz) | passband error (dB) | DR (dB) | THD 1 / 3 / 3.5 MHz (dB) | THD 1 MHz, CM -50 / +50 mV (dB) | THD 1 MHz, 1.2 / 1.4 x full scale (dB) | enable, loaded / unloaded (us) | from sleep (us) | after a ramp (us) | wake-up, drain-source / gate (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.812 | 9.94 | -0.057 | 38.3 | 9.57 | 3.509 | 0.25 | 70.62 | -74.2 / -79.2 / -85.5 | -74.3 / -74.0 | -70.5 / -67.1 | 0.966 / 0.877 | 0.979 / 0.881 | 0.499 / 0.512 | 1.280 / 1.261 |
+| ss_hot | 0.826 | 10.48 | -0.080 | 37.1 | 7.83 | 2.859 | 0.27 | 69.40 | -67.8 / -80.5 / -88.4 | -67.9 / -67.7 | -63.1 / -57.5 | 1.262 / 1.133 | 1.264 / 1.132 | 0.715 / 0.669 | 1.165 / 1.117 |
+| ss_cold | 0.727 | 8.91 | -0.047 | 40.5 | 8.02 | 2.943 | 0.16 | 72.42 | -74.9 / -88.4 / -98.6 | -75.0 / -74.8 | -71.0 / -67.3 | 0.953 / 0.966 | 0.939 / 0.968 | 0.554 / 0.681 | 1.184 / 1.139 |
+| ff_hot | 0.847 | 10.30 | -0.079 | 35.2 | 11.55 | 4.220 | 0.43 | 68.33 | -69.9 / -68.6 / -71.6 | -70.1 / -69.6 | -66.2 / -62.9 | 0.893 / 0.798 | 0.893 / 0.796 | 0.407 / 0.394 | 1.391 / 1.347 |
+| ff_cold | 0.812 | 9.53 | -0.043 | 39.2 | 11.79 | 4.334 | 0.24 | 71.53 | -79.0 / -78.0 / -81.6 | -79.2 / -78.8 | -75.5 / -72.3 | 0.669 / 0.757 | 0.754 / 0.763 | 0.366 / 0.385 | 1.391 / 1.395 |
+| rhigh_clow_hot | 0.751 | 9.41 | -0.083 | 36.1 | 9.57 | 3.492 | 0.34 | 68.51 | -66.3 / -69.9 / -75.4 | -66.5 / -66.2 | -61.9 / -57.1 | 1.085 / 0.966 | 1.087 / 0.964 | 0.452 / 0.530 | 1.151 / 1.109 |
+| rlow_chigh_cold | 0.866 | 10.27 | -0.043 | 40.0 | 9.66 | 3.547 | 0.20 | 72.37 | -79.3 / -85.8 / -94.2 | -79.5 / -79.2 | -75.8 / -72.7 | 0.800 / 0.938 | 0.930 / 0.940 | 0.484 / 0.508 | 1.406 / 1.393 |
+
+With ss devices at -40 C and VDD at 1.32 V (the run of rows stress_ds_hv and
+stress_gate_hv), the wake-up figures read 1.400 / 1.406 V.
 
 <!-- notchdoc: end -->
 
@@ -120,10 +123,10 @@ build/runs/doc/notch/powerdown); the first column is the greatest of the other t
 
 | corner | PD high, worst (uA) | from power-up (uA) | after an enable (uA) | inputs held at the enabled VOCM (uA) |
 |---|---|---|---|---|
-| tt | 0.072 | 0.068 | 0.068 | 0.072 |
-| ss_hot | 1.0 | 0.94 | 0.94 | 1.0 |
-| ff_hot | 6.4 | 6.1 | 6.1 | 6.4 |
-| rhigh_clow_hot | 2.5 | 2.4 | 2.4 | 2.5 |
+| tt | 0.067 | 0.063 | 0.063 | 0.067 |
+| ss_hot | 0.94 | 0.88 | 0.88 | 0.94 |
+| ff_hot | 5.6 | 5.4 | 5.4 | 5.6 |
+| rhigh_clow_hot | 2.3 | 2.2 | 2.2 | 2.3 |
 
 <!-- notchdoc: end -->
 
@@ -135,7 +138,7 @@ notch --schematic --corner tt` (run folder build/runs/doc/notch/mc).
 
 | samples | least depth (dB) | mean (dB) | greatest (dB) | sigma (dB) |
 |---|---|---|---|---|
-| 30 | 38.08 | 38.32 | 38.53 | 0.106 |
+| 30 | 38.14 | 38.33 | 38.54 | 0.097 |
 
 <!-- notchdoc: end -->
 
@@ -265,10 +268,11 @@ the drain of a first-stage pull-up, no higher than the bench's drain-source figu
 ![|H| at three corners against the required H(s)](notch.svg)
 
 The OTAs' finite gain-bandwidth lowers the notch by about 2 % at tt against the notch of
-the drawn elements alone, 9.90 against 10.07 MHz (the case
-test_notch_frequency_against_the_drawn_zeros in tests/test_notch.py), and the resistor
-and capacitor corners move it from 8.11 MHz at ss_hot to 12.18 MHz at ff_cold, in the
-corner table above. The f_notch row (7.5 to 12.5 MHz) is printed and gates nothing; the
+the drawn elements alone, 9.57 MHz in the corner table above against 9.74 MHz from
+sqrt(1 / (R1 R3 C1 CA)) / 2 pi with the element table's values (the case
+test_notch_frequency_against_the_drawn_zeros in tests/test_notch.py makes the same
+comparison), and the resistor and capacitor corners move it from 7.83 MHz at ss_hot to
+11.79 MHz at ff_cold. The f_notch row (7.5 to 12.5 MHz) is printed and gates nothing; the
 study of doc/optimise.md holds it as a constraint.
 
 ![Output noise density at three corners](notch_noise.svg)
