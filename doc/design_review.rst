@@ -551,6 +551,12 @@ The severity follows the grading of the tables above.
        hot corners of ipd_hot are printed; the bench is not run at the cold corners.
      - ``test_power_down_current_against_an_operating_point`` in tests/test_supply.py
        holds the tt figures within 2 % of an operating point with PD high.
+   * - NB6 The power-down figures leave out the inputs' current
+     - An input held at VOCM in power-down sinks over R1 + R2 into the pulled-down
+       outputs.
+     - low
+     - doc/notch.md says so in its ports table and power-down section.
+     - None; documents only.
 
 Third round of the design review, and the OTA's noise revision
 --------------------------------------------------------------

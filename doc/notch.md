@@ -18,7 +18,7 @@ counts, with kit devices only.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | PD | input | high powers the block down and pulls VOCM to VSS |
-| INP, INN | input | the differential input, biased at VOCM by the driver |
+| INP, INN | input | the differential input, biased at VOCM by the driver. In power-down an input held above VSS sinks its voltage over R1 + R2 (20.0 kOhm at tt), so the driver should follow VOCM to VSS. |
 | OUTP, OUTN | output | the differential output, 5 kOhm and 2 pF a side to VOCM |
 | VOCM | output | a copy of the block's common-mode reference, 0.575 VDD |
 
@@ -114,7 +114,9 @@ stress_gate_hv), the wake-up figures read 1.400 / 1.406 V.
 
 <!-- notchdoc: end -->
 
-The power-down current runs only at the corners of its rows.
+The power-down current runs only at the corners of its rows. The figures count VDD alone.
+With the inputs held at the enabled VOCM, each input also sinks its voltage over R1 + R2
+into the outputs, which power-down pulls to VSS.
 
 <!-- notchdoc: powerdown -->
 Power-down current from VDD at the corners of the ipd and ipd_hot rows from `signoff sim
