@@ -668,9 +668,12 @@ the OTA was resized for noise. The severity follows the grading of the tables ab
        the six-copy enable deck at L = 8 um still fell to the transient op at ss_cold
        and ff_cold, so the positive common-mode loop through the network is not shown
        to be the cause either.
-     - Open (issue 29). Since DR28 the enable deck at ss_cold, ff_cold and
-       rlow_chigh_cold reaches its operating point by the transient op, and its DC-gain
-       check holds that point. No test holds the transient op's absence yet.
+     - Open (issue 29). In the clean-clone CI of a738cfa the enable deck at tt, ss_cold,
+       ff_cold and rlow_chigh_cold and the noise and notch decks at ss_cold reach their
+       operating point by the transient op, and the enable deck's DC-gain check holds
+       that point. At tt that is since the mend of ST1, and it more than doubles the
+       enable deck's time there (README, Run times). No test holds the transient op's
+       absence yet.
 
 Findings on the bias cell's offset
 ----------------------------------

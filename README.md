@@ -445,43 +445,66 @@ each design review finding to the test or run that covers it.
 
 ## Run times
 
-Measured by one run of `.ci/run` on a clean clone of 05067c0 with an empty HOME, held to 2
+Measured by one run of `.ci/run` on a clean clone of a738cfa with an empty HOME, held to 2
 cores with `taskset -c 0,1`, nothing else running on those two cores. .ci/run prints each
 step's time.
 
 | step | runs | time |
 |---|---|---|
-| `make test` | 948 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, the PCell race case and two study workers on a PostgreSQL server | 7 min 47 s, of which pytest 7 min 14 s |
-| `make gds check-arrays check-rings check-rules study` | every layout and netlist, and the project's own layout checks | 14 s |
-| `signoff run signoff/primitives.toml` | 21 cells, the offset, mirror and arrays benches at 3 corners and 30 samples, 2 faults | 2 min 35 s |
-| `signoff run signoff/notch.toml`, spec | the ota, loops, cmnet and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 11 min 14 s |
-| `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 2 min 44 s |
-| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 13 min 58 s |
-| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 24 min 34 s |
+| `make test` | 1002 tests on two pytest-xdist workers, among them the short forms against the long forms at ss_hot and the planted short forms, the 30-sample Monte Carlos of the pairs and the mirrors, the OTA, bias and notch cells at tt, the committed design point's benches at tt against the study's figures, the stress bench's device scan at tt, the PCell race case and two study workers on a PostgreSQL server | 10 min 43 s, of which pytest 9 min 51 s |
+| `make gds check-arrays check-rings check-rules study` | every layout and netlist, and the project's own layout checks | 19 s |
+| `signoff run signoff/primitives.toml` | 21 cells, the offset, mirror and arrays benches at 3 corners and 30 samples, 2 faults | 3 min 44 s |
+| `signoff run signoff/notch.toml`, spec | the ota, loops, cmnet and bias benches and the notch benches on the schematics at seven corners (the powerdown bench at four, the stress bench also at ss_cold with 1.32 V), the notch bench over 30 samples at tt and the bias bench over 30 samples at tt and ff_hot, in their short forms | 23 min 47 s |
+| `signoff run signoff/notch.toml`, faults | 6 entries: the supply bench twice, one thd deck each for three entries, the bias bench over its samples | 5 min 2 s |
+| `signoff run signoff/notch.toml`, whole | with the rebuilt pages and decks and the lock | 28 min 49 s |
+| the whole of `.ci/run` | including the Python environment with lcapy, SciPy, matplotlib and Optuna | 43 min 35 s |
 
-That is inside the 32 minutes planned for the schematic-only run, so that the layouts fit
-in 48 (design review DR29). The run of a769052, before the unit change, the arrays and
-the layout checks, took 22 min 55 s, with `make test` at 7 min 7 s and the primitives at
-1 min 11 s. Before the CI budget repair, at 46134a1, `make test` ran its 791 tests in one
-worker in 7 min 41 s and the whole run took 53 min 9 s. The form comparisons of
-tests/test_forms.py take about 6 of the tests' core-minutes.
+That is inside the 48 minutes planned for CI, but over the 32 minutes that design review
+DR29 planned for the schematic-only run, so the layouts' steps have about 4 minutes left
+on this machine. The CI that landed 6d1d218, with the same benches, reported 1779 s
+(29 min 39 s) on its own machine. Since the run of 05067c0 below, the notch's spec step
+grew from 11 min 14 s to 23 min 47 s; the table at the end gives each bench against the
+run of a769052, the last one timed by bench:
 
-The spec step's time by bench, in the run of a769052: each run's time is taken from the
-times of its deck and its log in build/signoff/notch/spec, summed over its corners and
-samples, and halved for the two cores.
+- the stress bench of design review ST1, new: 4.7 minutes on 2 cores;
+- the enable bench, 7.9 minutes against 4.0: since the wake-up mend of ST1 its operating
+  point at tt, as at ss_cold, ff_cold and rlow_chigh_cold before (design review ON7),
+  converges only by ngspice's transient fallback after gmin and source stepping fail.
+  With ngspice's rusage, one run of the enable deck at tt on one core spent about 105 of
+  its 137 s on the operating point at a738cfa, against about 32 of 57 s at 9f983ab,
+  before the mend;
+- the other benches took 1.0 (thd_3mhz) to 1.8 (loops) times their minutes, and the
+  faults step 1.8 times its 2 min 44 s. This run does not tell how much of that is the
+  machine and how much the mended OTA and bias cell. At ss_hot, where both converge
+  without the fallback, the enable deck took 104 s at 9f983ab and 111 s at a738cfa, in
+  one `signoff sim` run each, side by side on one core each.
 
-| bench | runs | minutes on 2 cores |
-|---|---|---|
-| enable | 7 corners | 4.0 |
-| ota | 7 corners | 1.2 |
-| notch | 7 corners and 30 samples | 1.2 |
-| thd_3mhz | 7 corners | 0.8 |
-| thd_3p5mhz | 7 corners | 0.7 |
-| thd_cm_high | 7 corners | 0.6 |
-| loops | 7 corners | 0.6 |
-| bias | 7 corners and 30 samples at 2 of them | 0.6 |
-| thd | 7 corners | 0.5 |
-| thd_cm_low | 7 corners | 0.5 |
-| powerdown | 4 corners | 0.4 |
-| noise | 7 corners, with its share script | 0.3 |
-| supply | 7 corners | 0.1 |
+The run of 05067c0 took 24 min 34 s, with `make test` at 7 min 47 s, the primitives at
+2 min 35 s and the notch's spec step at 11 min 14 s. The run of a769052, before the unit
+change, the arrays and the layout checks, took 22 min 55 s, with `make test` at 7 min 7 s
+and the primitives at 1 min 11 s. Before the CI budget repair, at 46134a1, `make test` ran
+its 791 tests in one worker in 7 min 41 s and the whole run took 53 min 9 s. The form
+comparisons of tests/test_forms.py take about 6 of the tests' core-minutes.
+
+The spec step's time by bench, in the runs of a769052 and a738cfa: each run's time is
+taken from the times of its deck and its log in build/signoff/notch/spec, summed over its
+corners and samples, and halved for the two cores. The stress and cmnet benches did not
+exist at a769052.
+
+| bench | runs | a769052, minutes on 2 cores | a738cfa, minutes on 2 cores |
+|---|---|---|---|
+| enable | 7 corners | 4.0 | 7.9 |
+| stress | 7 corners and ss_cold with 1.32 V | - | 4.7 |
+| notch | 7 corners and 30 samples | 1.2 | 2.0 |
+| ota | 7 corners | 1.2 | 1.6 |
+| loops | 7 corners | 0.6 | 1.1 |
+| thd_cm_high | 7 corners | 0.6 | 1.0 |
+| bias | 7 corners and 30 samples at 2 of them | 0.6 | 0.9 |
+| thd_cm_low | 7 corners | 0.5 | 0.9 |
+| thd_3p5mhz | 7 corners | 0.7 | 0.8 |
+| thd_3mhz | 7 corners | 0.8 | 0.8 |
+| thd | 7 corners | 0.5 | 0.7 |
+| powerdown | 4 corners | 0.4 | 0.4 |
+| noise | 7 corners, with its share script | 0.3 | 0.4 |
+| cmnet | 7 corners | - | 0.4 |
+| supply | 7 corners | 0.1 | 0.1 |
