@@ -63,6 +63,8 @@ def test_line_of_a_point(line, at):
     ("ota tt vdd=: gain=1", "not a figure line"),
     ("ota tt vdd: gain=1", "not a figure line"),
     ("ota tt vdd=1.32 : gain=1", "not a figure line"),
+    ("ota tt vdd=1.32: gain=1, b", "ota tt vdd=1.32: garbled"),
+    ("ota tt vdd=1.32: gain=nan", "ota tt vdd=1.32: gain is nan"),
 ])
 def test_bad_line(line, words):
     print(f"refusing {line!r}", flush=True)

@@ -170,6 +170,7 @@ def parse_line(line, where="signoff output"):
         raise DocError(f"{where}: not a figure line: {line!r}")
     bench, corner, at, rest = match.groups()
     at = at.strip()
+    run = f"{bench} {point_label(corner, at)}"
     more = MORE.fullmatch(rest)
     count = 0
     if more:
@@ -178,9 +179,9 @@ def parse_line(line, where="signoff output"):
     for item in rest.split(", "):
         found = ITEM.fullmatch(item)
         if not found:
-            raise DocError(f"{where}: {bench} {corner}: garbled figure {item!r}")
+            raise DocError(f"{where}: {run}: garbled figure {item!r}")
         name, text = found.groups()
-        sim.add_figure(values, name, text, f"{where}: {bench} {corner} {at}".rstrip(), DocError)
+        sim.add_figure(values, name, text, f"{where}: {run}", DocError)
     return bench, corner, at, values, count
 
 
